@@ -1,0 +1,33 @@
+PYTHON ?= python3
+VENV := .venv
+# The tool runs from src/ so that a patched copy of the project runs its own code.
+TOOL := PYTHONPATH=src $(VENV)/bin/python -m vantage_notch
+SIGNOFF ?= signoff
+
+.PHONY: all venv netlists layout signoff test clean
+
+all: netlists layout signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: venv
+	$(TOOL) netlists
+
+layout: venv
+	$(TOOL) layout
+
+signoff: netlists layout
+	$(SIGNOFF) run signoff/notch1m.toml
+
+test: netlists layout
+	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
+	$(SIGNOFF) run signoff/notch1m.toml
+
+clean:
+	rm -rf build

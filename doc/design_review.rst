@@ -1,0 +1,91 @@
+Design review findings
+======================
+
+The plan of record for ``biquad1m`` was reviewed before any cell was drawn. Each finding is listed here with the case that failed, the fix taken into the plan, and the test or run that covers it. Where that test does not exist yet, the row names the build step that brings it, and the item stays on ``signoff/pending``.
+
+Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and solver, 3 gm/ID tables, restoration and ``gm_unit`` sizing, 4 ``gm_unit`` layout, 5 ``gm_in``, ``cmfb`` and the section schematic, 6 ``dac5``, calibration and the ``section`` bench, 7 capacitor, resistor and DAC layout, 8 ``biquad1m`` layout and faults, 9 crossings and Monte Carlo, 10 hand-over views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The kit's ngspice res_xhigh_po is noiseless and flat in temperature. The Gm0 stage read 45 nV/√Hz against 131 with plain resistors.
+     - Every bench adds a noisy, temperature-scaled resistor and a noiseless negative conductance across each body.
+     - Step 3: the lone-resistor test at 27, −40 and 125 °C, then the ``section`` bench.
+   * - R2
+     - serious
+     - The notch at a fixed code spread 2.04 over the corners with a beta multiplier on res_xhigh_po, against 1.96 that the trim can cover.
+     - Gm spread target 1.27, a tail law that flattens Gm, DAC taps from a replica of the degeneration source.
+     - Step 3: the spread study over seven corners; step 6: rows notch_trimmed and notch_trimmed_mc.
+   * - R3
+     - serious
+     - A string graded at tt reached 2.54% per code at ss_cold.
+     - Grade at the steepest corner and check step and span at all seven corners.
+     - Step 6: the 32-code sweep (rows trim_step and trim_step_mc).
+   * - R4
+     - serious
+     - ``vctrl`` followed VDD and lost 131 mV at 1.62 V.
+     - String taps and ``vgate`` from a supply-independent replica reference.
+     - Step 9: the crossings study at 1.62 V.
+   * - R5
+     - serious
+     - A res_xhigh_po beta multiplier took the current per Gm cell to 17.9 uA at ff_hot.
+     - Current growth from tt to the worst corner held to 1.5.
+     - Step 3: the cell's supply at seven corners; step 6: rows supply_per_gm and supply_per_gm_mc.
+   * - R6
+     - serious
+     - Noise at 100 kHz was 138 nV/√Hz at tt and about 148 at ss_hot.
+     - One shared Gm0 tail behind split degeneration; Gm2 noise current at most 2 pA/√Hz.
+     - Step 5: the sizing noise table at every corner; step 6: rows noise_100k and noise_100k_mc and a hand check at one point.
+   * - R7
+     - serious
+     - A cell's noise current fell 11.9 dB from 10 kHz to 10 MHz, so no white Γ fits equation (2).
+     - Equation (2) is taken with each cell's measured 4kTΓGm(1 + f_k/f).
+     - Step 2: equation (2) as a function of frequency; step 3: the cell's fit; step 5: the comparison within 1 dB.
+   * - R8
+     - serious
+     - 125 ngspice processes took CI past 60 minutes on two cores.
+     - One ``section`` process per corner or sample, short AC sweeps, one signoff run in ``make test``.
+     - ``make test`` timed under ``taskset -c 0,1`` before each change that adds simulations.
+   * - R9
+     - moderate
+     - Gm0 tails left 19 mV of headroom against 108 mV needed.
+     - Input common mode equal to the output's, one shared tail, drop at most 0.3 V.
+     - Step 5: the sizing report of node voltages and margins; step 9: the crossings study.
+   * - R10
+     - moderate
+     - The derived values moved 0.27% with the definition of f_c.
+     - f_c is the half-power frequency.
+     - Step 2: the solver test at 0.1%.
+   * - R11
+     - moderate
+     - The MiM area was half the real need.
+     - Area budget of about 0.03 mm².
+     - Step 8: the stretch row area.
+   * - R12
+     - moderate
+     - Halving the degeneration W is caught by the notch row, not by THD.
+     - Two fault entries, one for each row.
+     - Step 3: both entries with the sizing.
+   * - R13
+     - moderate
+     - The trim search probed code 32 and fitted a parabola on an edge slope.
+     - Codes 0 and 31 first, a clamp at 31, an edge minimum is no notch.
+     - Step 6: tests of the routine at both ends and with no notch.
+   * - R14
+     - moderate
+     - A wildcard pending row hid a met row that regressed.
+     - Each pending row names one item, and ``signoff`` removes rows under which nothing fails.
+     - Every ``signoff run`` in ``make test``: the lock check compares the limits and pending rows with the locked copy, and each check fails a row under which nothing fails.
+   * - R15
+     - moderate
+     - Schematic noise vectors in an extracted deck void every figure of the run.
+     - The stretch figure gets its own ``share`` bench, grouped by instance nets.
+     - Step 6: the stretch row gm123_noise_share.

@@ -1,0 +1,204 @@
+from dataclasses import dataclass
+
+from ..netlist import Device, subckt
+from .primitives import (
+    GATE_PAD, IMPLANT_ENCL, KINDS, METAL_SPACE, SD_STRIP, VIA1, M2_ENCL_VIA1, Box, Drawing,
+    check_count, check_positive, device_length, mosfet, snap, tap_ring, via_stack,
+)
+
+GENERATOR = "vantage_notch.layout.cells"
+
+BUS = 0.30            # met2 bus width
+BUS_PITCH = 0.50
+POSITION_GAP = 0.50   # diffusion to diffusion between positions of a row
+STRAP = 0.40          # met3 strap joining the buses above and below the rows
+STRAP_PITCH = 0.80
+GATE_BUS_Y = 0.25     # centre of the upper gate bus; the lower one is its mirror
+RING_MARGIN = 0.40
+CONTACT_SHIFT = 0.25  # gate contacts sit off centre so both rows' gate wires pass
+ROW_Y = 1.10          # bottom of the upper row's diffusion
+
+
+@dataclass
+class PairSize:
+    w: float = 4.0
+    l: float = 1.0
+    fingers: int = 4
+
+    def check(self):
+        check_positive(w=self.w, l=self.l)
+        check_count("fingers", self.fingers)
+        if self.fingers % 4:
+            raise ValueError(f"fingers must be a multiple of 4 for ABBA over two rows, got {self.fingers}")
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+    @property
+    def per_position(self):
+        return self.fingers // 4
+
+
+def matched_pair(name, kind, size=None):
+    """Two devices A and B placed ABBA over two rows, with a dummy at each row end, in a tap ring.
+
+    The lower row is the upper row turned by half a turn with A and B
+    exchanged, so the two halves are drawn and routed alike and share a
+    centroid. kind 'nfet' sits in a p+ ring that is its only substrate tie
+    (port vss); kind 'pfet' sits in an n-well with an n+ ring (port vdd).
+    """
+    if kind not in KINDS:
+        raise ValueError(f"unknown device kind {kind!r}, expected nfet or pfet")
+    size = size or PairSize()
+    size.check()
+    supply = "vss" if kind == "nfet" else "vdd"
+    half = Drawing(f"{name}_half")
+    k = size.per_position
+    fw = size.finger_w
+    active_len = device_length(size.l, k)
+    dummy_len = device_length(size.l, 1)
+    order = ["dummy", "a", "b", "b", "a", "dummy"]
+    lengths = [dummy_len if p == "dummy" else active_len for p in order]
+    total = sum(lengths) + POSITION_GAP * (len(order) - 1)
+    shift = min(CONTACT_SHIFT, active_len / 2 - GATE_PAD / 2)
+    if 2 * shift < SD_STRIP + METAL_SPACE["met1"]:
+        raise ValueError(f"L = {size.l} um leaves no room for the gate wires of both rows")
+
+    # UPPER ROW
+    positions = []
+    x = snap(-total / 2)
+    for role, length in zip(order, lengths):
+        fingers = 1 if role == "dummy" else k
+        offset = 0.0 if role == "dummy" else -shift
+        device = mosfet(half, kind, fw * fingers, size.l, fingers, x, ROW_Y,
+                        gate_side="bottom", contact_offset=offset, implant=False)
+        positions.append((role, device))
+        x = snap(x + length + POSITION_GAP)
+    diff_top = ROW_Y + fw
+    edge = snap(total / 2)
+    half.box(KINDS[kind]["implant"], Box(-edge, ROW_Y, edge, diff_top).grow(IMPLANT_ENCL))
+
+    # BUSES ABOVE THE UPPER ROW, inner to outer
+    bus_nets = ["db", "da", "sb", "sa"]
+    bus_y = {net: snap(diff_top + 0.45 + i * BUS_PITCH) for i, net in enumerate(bus_nets)}
+    strap_x = {"d": snap(edge + RING_MARGIN / 2 + STRAP / 2 + 0.2)}
+    strap_x["s"] = snap(strap_x["d"] + STRAP_PITCH)
+    for role, device in positions:
+        if role == "dummy":
+            continue
+        for column, strip in enumerate(device.sd_strips):
+            net = device.terminal(column) + role
+            y = bus_y[net]
+            xc = (strip.x0 + strip.x1) / 2
+            half.rect("met1", strip.x0, strip.y0, strip.x1, y + VIA1 / 2 + 0.085)
+            via_stack(half, xc, y, "met1", "met2")
+    for net, y in bus_y.items():
+        terminal, role = net[0], net[1]
+        xs = [(strip.x0 + strip.x1) / 2 for r, device in positions if r == role
+              for column, strip in enumerate(device.sd_strips) if device.terminal(column) == terminal]
+        reach = VIA1 / 2 + M2_ENCL_VIA1
+        sx = strap_x[terminal]
+        if role == "a":
+            x0, x1 = -sx - STRAP / 2, max(xs) + reach
+        else:
+            x0, x1 = min(xs) - reach, sx + STRAP / 2
+        half.rect("met2", x0, y - BUS / 2, x1, y + BUS / 2)
+        strap_centre = -sx if role == "a" else sx
+        via_stack(half, strap_centre, y, "met2", "met3")
+        half.rect("met3", strap_centre - STRAP / 2, 0.0, strap_centre + STRAP / 2, y + STRAP / 2)
+
+    # GATE WIRES TO THE BUSES BETWEEN THE ROWS
+    gate_x = [(device.gate_pad.x0 + device.gate_pad.x1) / 2 for r, device in positions if r != "dummy"]
+    bus_reach = max(abs(x) for x in gate_x) + shift + VIA1 / 2 + M2_ENCL_VIA1
+    half.rect("met2", -bus_reach, GATE_BUS_Y - BUS / 2, bus_reach, GATE_BUS_Y + BUS / 2)
+    for role, device in positions:
+        if role == "dummy":
+            continue
+        pad = device.gate_pad
+        xc = (pad.x0 + pad.x1) / 2
+        y = GATE_BUS_Y if role == "a" else -GATE_BUS_Y
+        half.rect("met1", pad.x0, y - VIA1 / 2 - 0.085, pad.x1, pad.y1)
+        via_stack(half, xc, y, "met1", "met2")
+
+    # DUMMIES: gate, source and drain on one met1 plate
+    plates = []
+    for role, device in positions:
+        if role != "dummy":
+            continue
+        strips = device.sd_strips
+        plate = Box(strips[0].x0, device.gate_pad.y0, strips[-1].x1, strips[0].y1)
+        half.box("met1", plate)
+        plates.append(plate)
+
+    # WHOLE CELL
+    top = Drawing(name)
+    top.merge_from(half)
+    top.merge_from(half, rotate_half_turn=True)
+    inner = top.bbox().grow(RING_MARGIN)
+    outer, sides = tap_ring(top, inner, "p" if kind == "nfet" else "n")
+    for plate in plates:
+        top.rect("met1", plate.x0, plate.y1 - 0.01, plate.x1, inner.y1 + 0.01)
+        top.rect("met1", -plate.x1, -inner.y1 - 0.01, -plate.x0, -plate.y1 + 0.01)
+
+    # PORTS
+    for net, y in bus_y.items():
+        x0 = -strap_x[net[0]] if net[1] == "a" else strap_x[net[0]]
+        top.label("met2", net, Box(snap(x0 - 0.1), snap(y - 0.1), snap(x0 + 0.1), snap(y + 0.1)))
+    top.label("met2", "ga", Box(-0.1, GATE_BUS_Y - 0.1, 0.1, GATE_BUS_Y + 0.1))
+    top.label("met2", "gb", Box(-0.1, -GATE_BUS_Y - 0.1, 0.1, -GATE_BUS_Y + 0.1))
+    ring_top = sides[1]
+    top.label("met1", supply, Box(-0.1, snap(ring_top.center[1] - 0.1), 0.1, snap(ring_top.center[1] + 0.1)))
+
+    # SCHEMATIC
+    model = KINDS[kind]["model"]
+    body = supply
+    devices = []
+    for device_name in ("a", "b"):
+        for index in range(size.fingers):
+            devices.append(Device(f"{device_name.upper()}{index + 1}", model,
+                                  (f"d{device_name}", f"g{device_name}", f"s{device_name}", body),
+                                  {"w": fw, "l": size.l}))
+    for index in range(4):
+        devices.append(Device(f"DUMMY{index + 1}", model, (supply,) * 4, {"w": fw, "l": size.l}))
+    ports = ["da", "db", "ga", "gb", "sa", "sb", supply]
+    spice = subckt(name, ports, devices, f"{GENERATOR}.matched_pair({kind}, w={size.w}, "
+                   f"l={size.l}, fingers={size.fingers})")
+    gates = {"a": [], "b": [], "dummy": []}
+    turned = {"a": "b", "b": "a", "dummy": "dummy"}
+    for role, device in positions:
+        for gate in device.gates:
+            gates[role].append(gate)
+            gates[turned[role]].append(Box(-gate.x1, -gate.y1, -gate.x0, -gate.y0))
+    return Cell(top, spice, gates)
+
+
+@dataclass
+class Cell:
+    drawing: Drawing
+    spice: str
+    gates: dict       # gate rectangles of each device, in the cell's coordinates
+
+    @property
+    def name(self):
+        return self.drawing.cell.name
+
+
+def centroid(boxes):
+    """Area-weighted centre of a set of rectangles."""
+    total = sum(b.width * b.height for b in boxes)
+    if total <= 0:
+        raise ValueError("no area to take a centroid of")
+    x = sum(b.width * b.height * b.center[0] for b in boxes) / total
+    y = sum(b.width * b.height * b.center[1] for b in boxes) / total
+    return x, y
+
+
+def pair_cc(size=None):
+    """The NMOS input pair of the transconductors."""
+    return matched_pair("pair_cc", "nfet", size)
+
+
+def pfet_pair(size=None):
+    """Test cell of the PMOS primitive: two pfet_01v8 in an n-well with its n+ ring."""
+    return matched_pair("pfet_pair", "pfet", size)

@@ -1,0 +1,28 @@
+import gdstk
+import pytest
+
+from vantage_notch.layout.layers import layer
+
+
+def shapes(cell, name):
+    number, datatype = layer(name)
+    return [p for p in cell.polygons if (p.layer, p.datatype) == (number, datatype)]
+
+
+def overlap(cell, first, second):
+    return gdstk.boolean(shapes(cell, first), shapes(cell, second), "and")
+
+
+def covered(cell, name, x, y):
+    return any(p.contain((x, y)) for p in gdstk.boolean(shapes(cell, name), [], "or"))
+
+
+@pytest.fixture
+def helpers():
+    class Helpers:
+        pass
+    h = Helpers()
+    h.shapes = shapes
+    h.overlap = overlap
+    h.covered = covered
+    return h

@@ -1,0 +1,57 @@
+# vantage-notch
+
+vantage-notch sizes Gm-C filter sections from targets and proves them on SKY130 layout. The first section is `biquad1m`, the 1 MHz noninvasive biquad of "A Low-Power 2.4-GHz Transmitter/Receiver CMOS IC" (Zolfaghari and Razavi, Section V), built from nfet_01v8 and pfet_01v8 at 1.8 V with MiM and res_xhigh_po passives. Every shape is drawn by the project's own gdstk generators.
+
+## Set-up
+
+```
+make          # creates .venv, writes the schematics and layouts, runs signoff once
+make test     # the same build, pytest, then signoff once
+```
+
+CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+
+## What the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the faults |
+| ngspice 45, Magic, netgen, KLayout | called by `signoff`, and ngspice by the benches |
+| the sky130A kit under `$PDK_ROOT` | layer table, device models and rule decks |
+| Python 3.11 | the tool itself |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/notch1m.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not built or not met yet.
+
+Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, lcapy, gdstk and spicelib, with pytest for the tests. All of them are served by the package index under those names.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
+| `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout |
+
+Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makefile does, so that a patched copy of the project runs its own code.
+
+## Cells
+
+| cell | content | ports |
+|---|---|---|
+| `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
+| `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
+
+The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. Both cells are drawn at W = 4 um and L = 1 um per device (four fingers of 1 um) until the sizing sets them.
+
+## Layout
+
+The layer map `src/vantage_notch/layout/layers.py` takes every GDS number from the kit's layer properties for KLayout, and a test compares each entry with that table. The lower row of a pair is the upper row turned by half a turn with A and B exchanged, so the two halves are drawn and routed alike and share a centroid. Sources and drains reach met2 buses above and below the rows, which met3 straps join; the gates reach two met2 buses between the rows.
+
+GDS, waveforms and extraction output are built, never committed.
+
+## Faults
+
+Each fault of the specification is a patch under `tests/faults/`, planted by `signoff` in a copy of the project.
+
+| fault | patch | caught by |
+|---|---|---|
+| no_guard_ring | the p+ ring of `pair_cc` is drawn as metal only | `lvs:pair_cc`, whose body net is then untied |
