@@ -6,7 +6,7 @@ import pytest
 
 from vantage_notch.layout.layers import LAYERS, layer
 
-PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
 def kit_table():
