@@ -17,6 +17,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 netlists: venv
+	$(TOOL) size specs/notch1m.toml
 	$(TOOL) netlists
 
 layout: venv

@@ -48,7 +48,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - A cell's noise current fell 11.9 dB from 10 kHz to 10 MHz, so no white Γ fits equation (2).
      - Equation (2) is taken with each cell's measured 4kTΓGm(1 + f_k/f).
-     - Step 2: equation (2) as a function of frequency; step 3: the cell's fit; step 5: the comparison within 1 dB.
+     - ``Section.output_noise`` takes each cell's noise current as a function of frequency, tested in ``test_output_noise_takes_a_function_of_frequency``. Step 3: the cell's fit; step 5: the comparison within 1 dB.
    * - R8
      - serious
      - 125 ngspice processes took CI past 60 minutes on two cores.
@@ -63,7 +63,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - moderate
      - The derived values moved 0.27% with the definition of f_c.
      - f_c is the half-power frequency.
-     - Step 2: the solver test at 0.1%.
+     - ``tests/test_biquad.py``: the solver against the plan's table at 0.1%, and a hand check that abs(H)² is half its DC value at 400 kHz.
    * - R11
      - moderate
      - The MiM area was half the real need.

@@ -1,10 +1,13 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
 import gdstk
 
+from . import biquad
 from .layout import cells
+from .netlist import ideal_section
 
 KITS = ("sky130",)
 
@@ -56,6 +59,42 @@ def command_netlists(args):
         print(f"wrote {path}")
 
 
+SIZE_TABLE = [
+    # key, label, scale, unit
+    ("f_z_hz", "notch f_z", 1e-3, "kHz"),
+    ("f_c_hz", "cutoff f_c (half power)", 1e-3, "kHz"),
+    ("k", "k = f_p/f_z", 1, ""),
+    ("f_p_hz", "pole frequency f_p", 1e-3, "kHz"),
+    ("q", "pole Q", 1, ""),
+    ("rp_gm1", "R_P Gm1", 1, ""),
+    ("r_p_ohm", "R_P", 1e-3, "kOhm"),
+    ("c_f_farad", "C_F", 1e12, "pF"),
+    ("c_l_farad", "C_L", 1e12, "pF"),
+    ("gm0_siemens", "Gm0", 1e6, "uS"),
+    ("gm_unit_siemens", "Gm1 = Gm2 = Gm3", 1e6, "uS"),
+    ("h_3mhz_db", "abs(H) at 3 MHz", 1, "dB"),
+]
+
+
+def command_size(args):
+    check_kit(args.kit)
+    targets = biquad.read_targets(args.spec)
+    section = biquad.solve(targets)
+    values = section.as_dict()
+    netlist = ideal_section(section, name=f"{targets.name}_ideal",
+                            generator=f"vantage-notch size {args.spec}")
+    path = Path(args.out) / f"{targets.name}_ideal.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist)
+    if args.json:
+        print(json.dumps({"name": targets.name, **values}, indent=2))
+        return
+    print(f"{targets.name}: half-circuit values, maximally flat, DC gain {targets.dc_gain_db:g} dB")
+    for key, label, scale, unit in SIZE_TABLE:
+        print(f"  {label:<26} {values[key] * scale:12.5g} {unit}")
+    print(f"wrote {path}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="vantage-notch",
                                   description="Sizes Gm-C filter sections and draws them on SKY130.")
@@ -72,6 +111,13 @@ def parser():
     netlists.add_argument("--out", default="cells")
     netlists.add_argument("--kit", default="sky130")
     netlists.set_defaults(run=command_netlists)
+
+    size = commands.add_parser("size", help="solve a section's values from its targets")
+    size.add_argument("spec", help="targets, such as specs/notch1m.toml")
+    size.add_argument("--json", action="store_true", help="print one JSON object")
+    size.add_argument("--out", default="cells")
+    size.add_argument("--kit", default="sky130")
+    size.set_defaults(run=command_size)
     return top
 
 

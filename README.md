@@ -28,10 +28,30 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, lcapy, g
 
 | command | what it does |
 |---|---|
+| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and writes the ideal netlist `cells/notch1m_ideal.spice` |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout |
 
 Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makefile does, so that a patched copy of the project runs its own code.
+
+## The section's values
+
+`vantage-notch size` derives the half circuit of Fig. 10 by nodal analysis in sympy and solves it for the targets of `specs/notch1m.toml`. The notch fixes C_F C_L/(Gm2 Gm3), maximal flatness makes the ω² terms of the numerator and denominator of abs(H)² equal, and the cutoff is where abs(H)² is half its DC value. For the 1 MHz section:
+
+| quantity | value |
+|---|---|
+| k = f_p/f_z | 0.43256 |
+| f_p | 432.56 kHz |
+| Q | 0.78428 |
+| R_P | 173.78 kOhm |
+| C_F | 2.6997 pF |
+| C_L | 5.8642 pF |
+| Gm0 | 5.7545 uS |
+| abs(H) at 3 MHz | −15.55 dB |
+
+These come from `vantage-notch size specs/notch1m.toml`. The derived noise of Gm1 to Gm3 differs from the printed equation (2) in its last term, Gm3² Gm2/C_L² against Gm3² Gm1/C_L², and the two agree when Gm1 = Gm2, as here.
+
+The ideal netlist maps the half circuit onto the differential section: a transconductance Gm puts Gm v_id/2 into each output, R_P and C_F are drawn per side, and C_L is one floating C_L/2 between yp and yn. Each transconductor carries a white noise current of 4kTΓGm between its outputs, copied from a shorted resistor by a current-controlled source. The half circuit's v_out is half the differential output, so the differential noise density is four times equation (2). Tests compare the netlist's AC response with (1) within 0.01 dB and its noise with (2) within 0.1 dB.
 
 ## Cells
 
