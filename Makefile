@@ -4,9 +4,9 @@ VENV := .venv
 TOOL := PYTHONPATH=src $(VENV)/bin/python -m vantage_notch
 SIGNOFF ?= signoff
 
-.PHONY: all venv netlists layout signoff test clean
+.PHONY: all venv tables netlists layout signoff test clean
 
-all: netlists layout signoff
+all: tables netlists layout signoff
 
 venv: $(VENV)/.installed
 
@@ -15,6 +15,9 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+tables: venv
+	$(TOOL) tables
 
 netlists: venv
 	$(TOOL) size specs/notch1m.toml
@@ -26,7 +29,7 @@ layout: venv
 signoff: netlists layout
 	$(SIGNOFF) run signoff/notch1m.toml
 
-test: netlists layout
+test: tables netlists layout
 	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
 	$(SIGNOFF) run signoff/notch1m.toml
 

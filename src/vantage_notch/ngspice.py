@@ -19,6 +19,8 @@ ERROR_PATTERNS = [
     re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
 ]
 TIME_LIMIT_S = 1800   # a hung simulator, not a slow one
+# read by ngspice from the run folder before the deck; the kit's models need hsa
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SimulationError(RuntimeError):
@@ -55,6 +57,7 @@ def run(deck, folder, name="deck.sp"):
     if "num_threads=1" not in deck:
         raise SimulationError("a deck must set num_threads=1 in its control block")
     (folder / name).write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                               timeout=TIME_LIMIT_S)
