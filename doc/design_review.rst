@@ -18,12 +18,12 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - The kit's ngspice res_xhigh_po is noiseless and flat in temperature. The Gm0 stage read 45 nV/√Hz against 131 with plain resistors.
      - Every bench adds a noisy, temperature-scaled resistor and a noiseless negative conductance across each body.
-     - Step 3: the lone-resistor test at 27, −40 and 125 °C, then the ``section`` bench.
+     - ``tests/test_restore.py``: a lone 173.78 kOhm res_xhigh_po reads 4kTR within 0.5 dB at 27 °C and follows tc1 and tc2 within 1% at −40 and 125 °C, and without the restoration it stays flat and quiet. Step 6: the ``section`` bench uses the restoration.
    * - R2
      - serious
      - The notch at a fixed code spread 2.04 over the corners with a beta multiplier on res_xhigh_po, against 1.96 that the trim can cover.
      - Gm spread target 1.27, a tail law that flattens Gm, DAC taps from a replica of the degeneration source.
-     - Step 3: the spread study over seven corners; step 6: rows notch_trimmed and notch_trimmed_mc.
+     - Cell part: ``vantage-notch spread`` gives a Gm spread of 1.109 at the fixed code over the seven corners (``doc/gm_spread.rst``), with the bias law still ideal. Step 6: rows notch_trimmed and notch_trimmed_mc, with the real bias.
    * - R3
      - serious
      - A string graded at tt reached 2.54% per code at ss_cold.
@@ -38,7 +38,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - A res_xhigh_po beta multiplier took the current per Gm cell to 17.9 uA at ff_hot.
      - Current growth from tt to the worst corner held to 1.5.
-     - Step 3: the cell's supply at seven corners; step 6: rows supply_per_gm and supply_per_gm_mc.
+     - Cell part: ``vantage-notch spread`` gives a supply growth of 1.327 from tt to ff_hot. Step 6: rows supply_per_gm and supply_per_gm_mc.
    * - R6
      - serious
      - Noise at 100 kHz was 138 nV/√Hz at tt and about 148 at ss_hot.
@@ -48,7 +48,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - A cell's noise current fell 11.9 dB from 10 kHz to 10 MHz, so no white Γ fits equation (2).
      - Equation (2) is taken with each cell's measured 4kTΓGm(1 + f_k/f).
-     - ``Section.output_noise`` takes each cell's noise current as a function of frequency, tested in ``test_output_noise_takes_a_function_of_frequency``. Step 3: the cell's fit; step 5: the comparison within 1 dB.
+     - ``Section.output_noise`` takes each cell's noise current as a function of frequency (``test_output_noise_takes_a_function_of_frequency``). The cell bench fits 4kTΓGm(1 + f_k/f) to the cell's noise current at every corner (Γ 1.11 to 1.23, f_k 28 to 42 kHz, within 0.8 dB from 1 kHz to 10 MHz, ``doc/gm_spread.rst``). Step 5: the comparison within 1 dB.
    * - R8
      - serious
      - 125 ngspice processes took CI past 60 minutes on two cores.
@@ -73,7 +73,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - moderate
      - Halving the degeneration W is caught by the notch row, not by THD.
      - Two fault entries, one for each row.
-     - Step 3: both entries with the sizing.
+     - Both entries stand in ``signoff/notch1m.toml`` with ``tests/faults/half_degeneration_w.patch``. They stay pending until the ``section`` bench (step 6) lets their rows pass on the clean design.
    * - R13
      - moderate
      - The trim search probed code 32 and fitted a parabola on an edge slope.
@@ -89,3 +89,29 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - Schematic noise vectors in an extracted deck void every figure of the run.
      - The stretch figure gets its own ``share`` bench, grouped by instance nets.
      - Step 6: the stretch row gm123_noise_share.
+
+Second review
+-------------
+
+A second reading of the plan raised three cases. Each is kept here with what was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Finding
+     - Covered by
+   * - C1
+     - Gm1's sources sit about 0.2 V above those of Gm2 and Gm3, so on one shared reference its triode devices get 0.2 V less overdrive and Gm1 collapses, while the notch rows still pass.
+     - Held. The cell bench gives Gm1/Gm2 of 0.03 to 0.72 on the shared reference and 1.003 to 1.011 with a replica of Gm1's own. The bias law of the benches now refers each cell to its own midpoint.
+     - ``test_gm1_tracks_gm2_only_with_its_own_reference`` at tt and ss_cold; the rule stands in the pending row of ``bias``.
+   * - C2
+     - No bench powers the section up, so a bias that stays at zero current after power-up could pass every row.
+     - Not built yet: the bias cell does not exist.
+     - The pending row of ``bias`` requires a transient bench that ramps vdd from 0 V, fast and slow, at every corner and with mismatch.
+   * - C3
+     - The share bench groups devices by instance nets, so the PMOS loads of Gm1 to Gm3, whose nets all belong to the section, count in the total but not in the share, which then reads low.
+     - Not built yet: the ``share`` bench does not exist.
+     - The pending row of ``biquad1m`` requires the bench to count every PMOS whose drain is on X or Y and whose gate is on that node's common-mode control net, and to fail on any device left unassigned.

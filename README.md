@@ -28,9 +28,11 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, lcapy, g
 
 | command | what it does |
 |---|---|
-| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and writes the ideal netlist `cells/notch1m_ideal.spice` |
+| `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at tt, ss and ff and −40, 27 and 125 °C into `tables/` |
+| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values, writes the ideal netlist `cells/notch1m_ideal.spice`, sizes `gm_unit` into `cells/gm_unit.toml` and writes its report `doc/gm_unit_sizing.txt` |
+| `vantage-notch spread` | runs the `gm_unit` cell bench at the seven corners and prints Gm at the fixed code, its spread, the noise current, Γ, f_k and the supply |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
-| `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout |
+| `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/gm_unit.toml` |
 
 Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makefile does, so that a patched copy of the project runs its own code.
 
@@ -53,6 +55,16 @@ These come from `vantage-notch size specs/notch1m.toml`. The derived noise of Gm
 
 The ideal netlist maps the half circuit onto the differential section: a transconductance Gm puts Gm v_id/2 into each output, R_P and C_F are drawn per side, and C_L is one floating C_L/2 between yp and yn. Each transconductor carries a white noise current of 4kTΓGm between its outputs, copied from a shorted resistor by a current-controlled source. The half circuit's v_out is half the differential output, so the differential noise density is four times equation (2). Tests compare the netlist's AC response with (1) within 0.01 dB and its noise with (2) within 0.1 dB.
 
+## gm_unit
+
+`gm_unit` is the transconductor of Fig. 14(a): the pair `pair_cc`, a tail per side, M9 and M10 at `vctrl` in series between the sources with M7 and M8 at `vgate` in parallel, and PMOS loads whose gate comes from the common-mode loop. `vantage-notch size` sizes it for Gm2 first. The widths come from the gm/ID tables at tt, 27 °C, trying the current sources from the quietest up, and the width of M9 and M10 is then tuned by simulation to 25 uS at the middle code. A size is accepted when every saturated device keeps 0.1 V of V_DS − V_DSAT at all seven corners.
+
+The benches bias the cell by the law that the bias cell must provide: a tail current proportional to absolute temperature, and `vctrl` and `vgate` an overdrive, also proportional to absolute temperature, above a replica of M9 whose source is held at the cell's own degeneration midpoint. `doc/gm_spread.rst` gives the spread, noise and supply over the corners.
+
+## res_xhigh_po
+
+The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po must run its netlist through this step; no bench of the project simulates one yet.
+
 ## Cells
 
 | cell | content | ports |
@@ -60,7 +72,7 @@ The ideal netlist maps the half circuit onto the differential section: a transco
 | `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
 | `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
 
-The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. Both cells are drawn at W = 4 um and L = 1 um per device (four fingers of 1 um) until the sizing sets them.
+The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/gm_unit.toml`, and `pfet_pair` at W = 4 um and L = 1 um per device in four fingers.
 
 ## Layout
 
@@ -75,3 +87,4 @@ Each fault of the specification is a patch under `tests/faults/`, planted by `si
 | fault | patch | caught by |
 |---|---|---|
 | no_guard_ring | the p+ ring of `pair_cc` is drawn as metal only | `lvs:pair_cc`, whose body net is then untied |
+| half_degeneration_w_thd, half_degeneration_w_notch | the sizing writes M7 to M10 at half width | `spec:thd` and `spec:notch_trimmed`, once the `section` bench exists; pending until then |
