@@ -53,7 +53,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - 125 ngspice processes took CI past 60 minutes on two cores.
      - One ``section`` process per corner or sample, short AC sweeps, one signoff run in ``make test``.
-     - ``make test`` timed under ``taskset -c 0,1`` before each change that adds simulations.
+     - ``make test`` timed under ``taskset -c 0,1`` on a clean clone before each change that adds simulations. At commit ``0688491`` plus the write-up that followed it, it took 3 min 42 s, of which the fault reruns took 2 min.
    * - R9
      - moderate
      - Gm0 tails left 19 mV of headroom against 108 mV needed.

@@ -8,7 +8,7 @@ from vantage_notch import corners, ngspice, restore
 
 CASES = Path(__file__).parent / "cases"
 
-# lone R_P at tt, heads included, solved by hand from the kit's equations
+# lone R_P at tt, heads included; the length follows from the kit's equations below
 NOMINAL = 173.78e3
 WIDTH = 0.35
 SHEET = 2000.0                                        # sw_sky130_fd_pr__res_xhigh_po_rs at tt

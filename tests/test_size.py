@@ -15,7 +15,7 @@ def run(tmp_path, capsys, text=None, path=None, extra=()):
         path = tmp_path / "targets.toml"
         path.write_text(text)
     out = tmp_path / "out"
-    code = main(["size", str(path), "--out", str(out), "--skip-cells", *extra])
+    code = main(["size", str(path), "--out", str(out), "--section-only", *extra])
     captured = capsys.readouterr()
     written = list(out.iterdir()) if out.exists() else []
     return code, captured, written

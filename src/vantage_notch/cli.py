@@ -113,7 +113,7 @@ def command_size(args):
         for key, label, scale, unit in SIZE_TABLE:
             print(f"  {label:<26} {values[key] * scale:12.5g} {unit}")
         print(f"wrote {path}")
-    if args.skip_cells:
+    if args.section_only:
         return
     choices = SizingChoices(unit_gm=section.gm2)
     law = BiasLaw()
@@ -188,7 +188,7 @@ def parser():
     size.add_argument("--report", default=str(REPORT))
     size.add_argument("--work", default="build/size")
     size.add_argument("--jobs", type=int, default=2)
-    size.add_argument("--skip-cells", action="store_true", help="solve the section only")
+    size.add_argument("--section-only", action="store_true", help="solve the section only")
     size.add_argument("--kit", default="sky130")
     size.set_defaults(run=command_size)
 
