@@ -6,8 +6,7 @@ import pytest
 
 from vantage_notch import cellbench, corners, sizing, spread
 from vantage_notch.biquad import BOLTZMANN
-from vantage_notch.transconductor import (BiasLaw, GmUnitSize, degenerated_gm, degeneration_for, read_size,
-                                          write_size)
+from vantage_notch.transconductor import BiasLaw, GmUnitSize, read_size, write_size
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -70,16 +69,6 @@ def test_gm1_tracks_gm2_only_with_its_own_reference(sized, cells, tmp_path, corn
         assert a / b == pytest.approx(1, abs=0.03)
     # the review's case: one reference for all three cells leaves Gm1's triode devices nearly off
     assert shared.gm_middle / gm2.gm_middle < 0.8
-
-
-def test_degeneration_round_trip():
-    r = degeneration_for(60e-6, 25e-6)
-    assert degenerated_gm(60e-6, r) == pytest.approx(25e-6)
-    assert r == pytest.approx(2 * (60 / 25 - 1) / 60e-6)
-    with pytest.raises(ValueError):
-        degeneration_for(25e-6, 25e-6)
-    with pytest.raises(ValueError):
-        degeneration_for(20e-6, 25e-6)
 
 
 def test_sizes_round_trip(tmp_path, sized):

@@ -22,7 +22,7 @@ def test_a_good_deck_runs(tmp_path):
 
 def test_an_unknown_value_fails(tmp_path):
     run = ngspice.run(GOOD, tmp_path)
-    with pytest.raises(ngspice.SimulationError, match="no value 'v\\(c\\)'"):
+    with pytest.raises(ngspice.SimulationError, match="printed 0 values of 'v\\(c\\)'"):
         run.values("v(c)")
 
 
@@ -51,3 +51,17 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match="not on PATH"):
         ngspice.run(GOOD, tmp_path)
+
+
+def test_a_value_that_is_no_number_fails(tmp_path):
+    run = ngspice.run(GOOD, tmp_path)
+    run.log += "\nv(b) = nan\n"
+    with pytest.raises(ngspice.SimulationError, match="not a number"):
+        run.printed("v(b)")
+
+
+def test_a_value_printed_twice_is_not_one_value(tmp_path):
+    run = ngspice.run(GOOD.replace("print v(b)", "print v(b)\nprint v(b)"), tmp_path)
+    assert run.printed("v(b)") == pytest.approx([0.5, 0.5])
+    with pytest.raises(ngspice.SimulationError, match="2 values"):
+        run.values("v(b)")

@@ -62,18 +62,6 @@ def fill(template, values):
     return text
 
 
-def _values(log, name):
-    found = [float(m.group(1)) for m in re.finditer(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M | re.I)]
-    return found
-
-
-def _one(log, name):
-    found = _values(log, name)
-    if len(found) != 1:
-        raise BenchError(f"expected one value of {name} in the log, found {len(found)}")
-    return found[0]
-
-
 def run_gm_unit(size, law, corner, folder, cells, input_cm=1.25, output_cm=1.25, seed=1, replica_source=None):
     """One ngspice process at one corner: the Gm sweep over the codes, then noise, gout and THD at the middle code.
 
@@ -113,22 +101,21 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm=1.25, output_cm=1.25,
         "TSTOP": f"{THD_PERIODS[1] * period:.6g}",
     })
     run = ngspice.run(deck, folder)
-    log = run.log
-    gm = _values(log, "code_gm")
-    idd = _values(log, "code_idd")
+    gm = run.printed("code_gm")
+    idd = run.printed("code_idd")
     if len(gm) != len(bias["codes"]) or len(idd) != len(bias["codes"]):
         raise BenchError(f"{folder}: {len(gm)} Gm values for {len(bias['codes'])} codes")
-    nodes = {name: _one(log, f"v({name})") for name in ("vmid", "outp", "outn", "vbp", "vbn", "vctrl", "vgate")}
+    nodes = {name: run.values(f"v({name})") for name in ("vmid", "outp", "outn", "vbp", "vbn", "vctrl", "vgate")}
     devices = {}
     for name, kind in list(DEVICES.items()) + [("pair", "nfet")]:
         prefix = "xpair.xa1" if name == "pair" else f"x{name}"
-        devices[name] = {q: _one(log, f"@m.x1.{prefix}.msky130_fd_pr__{kind}_01v8[{q}]") for q in QUANTITIES}
+        devices[name] = {q: run.values(f"@m.x1.{prefix}.msky130_fd_pr__{kind}_01v8[{q}]") for q in QUANTITIES}
     raw = run.raw("noise.raw")
     frequency = np.real(ngspice.trace(raw, "frequency"))
     noise = np.real(ngspice.trace(raw, "onoise_spectrum")) ** 2
     thd, harmonics = thd_of(Path(folder) / "thd.txt", THD_FREQUENCY, THD_PERIODS)
-    return CellResult(corner.name, bias["codes"], gm, idd, _one(log, "supply"), nodes, devices,
-                      _one(log, "gout"), frequency, noise, thd, harmonics)
+    return CellResult(corner.name, bias["codes"], gm, idd, run.values("supply"), nodes, devices,
+                      run.values("gout"), frequency, noise, thd, harmonics)
 
 
 def thd_of(path, frequency, periods):

@@ -18,6 +18,7 @@ ERROR_PATTERNS = [
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
 ]
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 TIME_LIMIT_S = 1800   # a hung simulator, not a slow one
 # read by ngspice from the run folder before the deck; the kit's models need hsa
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -38,14 +39,21 @@ class Run:
             raise SimulationError(f"ngspice wrote no {name} in {self.folder}")
         return RawRead(str(path), verbose=False)
 
+    def printed(self, name):
+        """Every number printed as 'name = number' in the log, in order; a value that is no number fails."""
+        found = []
+        for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", self.log, re.MULTILINE | re.IGNORECASE):
+            if not NUMBER.fullmatch(match.group(1)):
+                raise SimulationError(f"{self.folder}: {name} = {match.group(1)} is not a number")
+            found.append(float(match.group(1)))
+        return found
+
     def values(self, name):
-        """Figures printed as 'name = number' in the log."""
-        found = {}
-        for match in re.finditer(r"^\s*([A-Za-z_][\w.()\[\]@#,:]*)\s*=\s*([-+0-9.eE]+)\s*$", self.log, re.MULTILINE):
-            found[match.group(1).lower()] = float(match.group(2))
-        if name.lower() not in found:
-            raise SimulationError(f"ngspice printed no value '{name}' in {self.folder}")
-        return found[name.lower()]
+        """The one number printed as 'name = number' in the log."""
+        found = self.printed(name)
+        if len(found) != 1:
+            raise SimulationError(f"ngspice printed {len(found)} values of '{name}' in {self.folder}, not one")
+        return found[0]
 
 
 def run(deck, folder, name="deck.sp"):

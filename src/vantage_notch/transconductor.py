@@ -112,18 +112,6 @@ def write_size(size, law, path, generator):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def degenerated_gm(gm, resistance):
-    """Gm of a pair with resistance between its sources, per the i_out = Gm v_id/2 convention."""
-    return gm / (1 + gm * resistance / 2)
-
-
-def degeneration_for(gm, target):
-    """Resistance between the sources that brings a pair of gm down to target."""
-    if not gm > target > 0:
-        raise ValueError(f"a pair of gm {gm:.3g} S cannot be degenerated to {target:.3g} S")
-    return 2 * (gm / target - 1) / gm
-
-
 def snap_um(value, grid=0.01):
     """Round a width up to a grid in um."""
     return round(math.ceil(value / grid - 1e-9) * grid, 6)

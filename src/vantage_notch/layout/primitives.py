@@ -44,8 +44,8 @@ SD_LEN = LICON_TO_GATE + CONT + LICON_TO_GATE
 SD_STRIP = 0.29             # met1 strip over a source or drain, wide enough for via1
 
 KINDS = {
-    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "tap_implant": "psdm"},
-    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "tap_implant": "nsdm"},
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm"},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm"},
 }
 
 
@@ -142,12 +142,6 @@ class Drawing:
             copy.points[:] = [[snap(x), snap(y)] for x, y in copy.points]
             self.cell.add(copy)
 
-    def layer_area(self, name):
-        number, datatype = layer(name)
-        merged = gdstk.boolean([p for p in self.cell.polygons
-                                if (p.layer, p.datatype) == (number, datatype)], [], "or")
-        return sum(p.area() for p in merged)
-
 
 def spread(length, size, space, margin):
     """Centres of as many cuts of a size as fit along a length with a margin at each end."""
@@ -234,13 +228,11 @@ class Mosfet:
         return "s" if column % 2 == 0 else "d"
 
 
-def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0,
-           strip_extent=None, implant=True):
+def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0, implant=True):
     """Draw a MOSFET of total width w over fingers with shared diffusion at (x0, y0).
 
     gate_side puts the poly pad that joins the gates above or below the
-    diffusion; contact_offset moves its contact from the centre in x. The
-    met1 strips over sources and drains run to strip_extent in y when given.
+    diffusion; contact_offset moves its contact from the centre in x.
     A row of devices leaves out the implant and draws one over the row.
     """
     if kind not in KINDS:
@@ -297,8 +289,6 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
         cuts = mcon_column(drawing, sx, li.y0, li.y1)
         y_low = cuts.y0 - M1_ENCL_MCON
         y_high = cuts.y1 + M1_ENCL_MCON
-        if strip_extent is not None:
-            y_low, y_high = min(y_low, strip_extent), max(y_high, strip_extent)
         device.sd_strips.append(drawing.rect("met1", sx - SD_STRIP / 2, y_low,
                                              sx + SD_STRIP / 2, y_high))
     return device
