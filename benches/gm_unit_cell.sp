@@ -50,7 +50,7 @@ foreach ov @OVLIST@
 end
 
 * everything else at the middle code
-alter Vov dc = @OVMID@
+alter Vov dc = @OV@
 op
 print v(vmid) v(outp) v(outn) v(vbp) v(vbn) v(vctrl) v(vgate)
 let supply = -i(Vdd)

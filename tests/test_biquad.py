@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from vantage_notch import biquad
+from vantage_notch import biquad, design
 from vantage_notch.biquad import CF, CL, Gm0, Gm1, Gm2, Gm3, RP, s, w
 
 CASES = Path(__file__).parent / "cases"
@@ -22,7 +22,7 @@ def printed(name):
 
 @pytest.fixture(scope="module")
 def section():
-    return biquad.solve(biquad.read_targets(ROOT / "specs" / "notch1m.toml"))
+    return biquad.solve(design.read(ROOT / "specs" / "notch1m.toml").targets)
 
 
 def test_transfer_function_is_equation_1():
@@ -56,11 +56,11 @@ PLAN = {
 
 @pytest.mark.parametrize("key", sorted(PLAN))
 def test_solver_reproduces_the_plan(section, key):
-    assert section.as_dict()[key] == pytest.approx(PLAN[key], rel=1e-3)
+    assert section.as_dict(3e6)[key] == pytest.approx(PLAN[key], rel=1e-3)
 
 
 def test_gain_at_3mhz(section):
-    assert section.as_dict()["h_3mhz_db"] == pytest.approx(-15.5, abs=0.05)
+    assert section.as_dict(3e6)["rejection_db"] == pytest.approx(-15.5, abs=0.05)
 
 
 def test_hand_calculation(section):

@@ -4,16 +4,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vantage_notch import cellbench, corners, sizing, spread
+from vantage_notch import cellbench, corners, design, sizing, spread
 from vantage_notch.biquad import BOLTZMANN
-from vantage_notch.transconductor import BiasLaw, GmUnitSize, read_size, write_size
+from vantage_notch.design import BiasLaw
+from vantage_notch.transconductor import GmUnitSize, read_size, size_text
 
 ROOT = Path(__file__).resolve().parents[1]
+CHOSEN = design.read(ROOT / "specs" / "notch1m.toml")
+CORE, OUTPUT = CHOSEN.operating.core_cm, CHOSEN.operating.output_cm
 
 
 @pytest.fixture(scope="module")
 def sized():
-    return read_size(ROOT / "cells" / "gm_unit.toml")
+    return read_size(ROOT / "cells" / "notch1m_sizes.toml"), CHOSEN.bias
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +28,7 @@ def cells(sized, tmp_path_factory):
 @pytest.fixture(scope="module")
 def typical(sized, cells, tmp_path_factory):
     size, law = sized
-    return cellbench.run_gm_unit(size, law, corners.by_name("tt"), tmp_path_factory.mktemp("tt"), cells)
+    return cellbench.run_gm_unit(size, law, corners.by_name("tt"), tmp_path_factory.mktemp("tt"), cells, CORE, CORE)
 
 
 def test_gm_against_a_hand_calculation(sized, typical):
@@ -61,9 +64,9 @@ def test_noise_fit_of_the_cell(sized, typical):
 def test_gm1_tracks_gm2_only_with_its_own_reference(sized, cells, tmp_path, corner):
     size, law = sized
     at = corners.by_name(corner)
-    gm2 = cellbench.run_gm_unit(size, law, at, tmp_path / "gm2", cells)
-    own = cellbench.run_gm_unit(size, law, at, tmp_path / "own", cells, input_cm=1.45)
-    shared = cellbench.run_gm_unit(size, law, at, tmp_path / "shared", cells, input_cm=1.45,
+    gm2 = cellbench.run_gm_unit(size, law, at, tmp_path / "gm2", cells, CORE, CORE)
+    own = cellbench.run_gm_unit(size, law, at, tmp_path / "own", cells, OUTPUT, CORE)
+    shared = cellbench.run_gm_unit(size, law, at, tmp_path / "shared", cells, OUTPUT, CORE,
                                    replica_source=gm2.nodes["vmid"])
     for a, b in zip(own.gm, gm2.gm):
         assert a / b == pytest.approx(1, abs=0.03)
@@ -72,10 +75,10 @@ def test_gm1_tracks_gm2_only_with_its_own_reference(sized, cells, tmp_path, corn
 
 
 def test_sizes_round_trip(tmp_path, sized):
-    size, law = sized
+    size, _ = sized
     path = tmp_path / "sizes.toml"
-    write_size(size, law, path, "a test")
-    assert read_size(path) == (size, law)
+    path.write_text(size_text(size, "a test"))
+    assert read_size(path) == size
     path.write_text(path.read_text().replace("tail_l", "tail_length"))
     with pytest.raises(ValueError, match="wrong keys"):
         read_size(path)
@@ -86,7 +89,8 @@ def test_sizes_round_trip(tmp_path, sized):
 
 
 def test_bias_law_scales_with_temperature():
-    law = BiasLaw(tail_current=2e-6, tail_exponent=0.5, codes=(0.1, 0.2, 0.3))
+    law = BiasLaw(tail_current=2e-6, tail_exponent=0.5, replica_current=0.2e-6, fixed_overdrive=0.2,
+                  codes=(0.1, 0.2, 0.3))
     hot = law.at(2 * 300.15)
     assert hot["tail_current"] == pytest.approx(2e-6 * math.sqrt(2))
     assert hot["codes"] == pytest.approx([0.2, 0.4, 0.6])
@@ -110,7 +114,7 @@ def test_extreme_refuses_garbled_values(values):
 
 def summary(gm_high=1.27, noise=2e-12, supply_hot=1.5):
     gm = {"tt": 1.0, "hot": gm_high}
-    return spread.summarize(gm, {"tt": 1e-12, "hot": noise}, {"tt": 1.0, "hot": supply_hot}, mim_spread=1.3)
+    return spread.summarize(gm, {"tt": 1e-12, "hot": noise}, {"tt": 1.0, "hot": supply_hot}, CHOSEN.study)
 
 
 def test_targets_just_inside_and_just_past():
@@ -124,9 +128,9 @@ def test_targets_just_inside_and_just_past():
 
 def test_summary_needs_matching_corners():
     with pytest.raises(spread.StudyError):
-        spread.summarize({"tt": 1.0}, {"tt": 1.0, "hot": 1.0}, {"tt": 1.0})
+        spread.summarize({"tt": 1.0}, {"tt": 1.0, "hot": 1.0}, {"tt": 1.0}, CHOSEN.study)
     with pytest.raises(spread.StudyError, match="no tt"):
-        spread.summarize({"hot": 1.0}, {"hot": 1.0}, {"hot": 1.0})
+        spread.summarize({"hot": 1.0}, {"hot": 1.0}, {"hot": 1.0}, CHOSEN.study)
 
 
 # NOISE FIT AND THD

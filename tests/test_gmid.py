@@ -4,11 +4,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from vantage_notch import gmid, ngspice
+from vantage_notch import corners, gmid, ngspice
 from vantage_notch.cli import main
 from vantage_notch.corners import Corner, header
 
-TABLES = Path(__file__).resolve().parents[1] / "tables"
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "tables"
 TT = Corner("tt", "tt", 1.8, 27.0)
 
 
@@ -92,7 +93,7 @@ def test_a_point_just_inside_the_edges_is_found():
 # FILES
 
 def test_every_table_is_there():
-    for corner in gmid.CORNERS:
+    for corner in corners.read(ROOT / "signoff" / "notch1m.limits.toml"):
         for device in gmid.DEVICES:
             lines = gmid.table_path(device, corner.name, TABLES).read_text().splitlines()
             assert lines[0] == gmid.FIRST_LINE
@@ -184,5 +185,8 @@ def test_a_wrong_kit_is_refused(tmp_path, capsys):
 
 
 def test_no_jobs_is_refused(tmp_path, capsys):
-    assert main(["tables", "--jobs", "0", "--out", str(tmp_path / "out")]) == 2
-    assert "--jobs must be at least 1" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as exit:
+        main(["tables", "--jobs", "0", "--out", str(tmp_path / "out")])
+    assert exit.value.code == 2
+    assert "--jobs: must be at least 1, got 0" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from vantage_notch import biquad, ideal
+from vantage_notch import biquad, design, ideal
 from vantage_notch.compare import CompareError, density_within, response_within
 from vantage_notch.netlist import ideal_section
 
@@ -26,7 +26,7 @@ def printed(name, section, variable):
 
 @pytest.fixture(scope="module")
 def section():
-    return biquad.solve(biquad.read_targets(ROOT / "specs" / "notch1m.toml"))
+    return biquad.solve(design.read(ROOT / "specs" / "notch1m.toml").targets)
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +35,8 @@ def netlist(section):
 
 
 def compare(section, text, folder):
-    f, h, fn, density = ideal.simulate(text, folder)
+    chosen = design.read(ROOT / "specs" / "notch1m.toml")
+    f, h, fn, density = ideal.simulate(text, folder, chosen.supply, chosen.operating.output_cm)
     expected_h = printed("equation_1", section, biquad.s)(2j * np.pi * f)
     # (2) is the half circuit's v_out; the differential output is twice the voltage
     expected_noise = 4 * printed("equation_2", section, biquad.w)(2 * np.pi * fn)

@@ -1,8 +1,6 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 import sympy as sp
@@ -124,7 +122,7 @@ class Section:
             total += np.real(g(2 * np.pi * f)) * density
         return total
 
-    def as_dict(self):
+    def as_dict(self, rejection_hz):
         return {
             "f_z_hz": self.f_z,
             "f_c_hz": self.f_c,
@@ -137,62 +135,13 @@ class Section:
             "c_l_farad": self.c_l,
             "gm0_siemens": self.gm0,
             "gm_unit_siemens": self.gm1,
-            "h_3mhz_db": float(20 * np.log10(abs(self.response([3e6])[0]))),
+            "rejection_hz": rejection_hz,
+            "rejection_db": float(20 * np.log10(abs(self.response([rejection_hz])[0]))),
         }
 
 
 class TargetError(ValueError):
     pass
-
-
-@dataclass
-class Targets:
-    name: str
-    notch_hz: float
-    cutoff_hz: float
-    unit_gm_siemens: float
-    passband: str
-    dc_gain_db: float
-
-    FIELDS = ("notch_hz", "cutoff_hz", "unit_gm_siemens", "passband", "dc_gain_db")
-
-
-def read_targets(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TargetError(f"cannot read targets {path}: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise TargetError(f"{path} is not valid TOML: {error}") from None
-    section = data.get("section")
-    if not isinstance(section, dict):
-        raise TargetError(f"{path} has no [section] table")
-    missing = [key for key in ("name",) + Targets.FIELDS if key not in section]
-    if missing:
-        raise TargetError(f"{path}: [section] lacks {', '.join(missing)}")
-    unknown = sorted(set(section) - set(("name",) + Targets.FIELDS + ("supply_v",)))
-    if unknown:
-        raise TargetError(f"{path}: unknown key {', '.join(unknown)} in [section]")
-    for key in ("notch_hz", "cutoff_hz", "unit_gm_siemens", "dc_gain_db"):
-        value = section[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise TargetError(f"{path}: {key} must be a number, got {value!r}")
-    for key in ("notch_hz", "cutoff_hz", "unit_gm_siemens"):
-        if section[key] <= 0:
-            raise TargetError(f"{path}: {key} must be positive, got {section[key]}")
-    if "supply_v" in section and not (isinstance(section["supply_v"], (int, float))
-                                      and section["supply_v"] > 0):
-        raise TargetError(f"{path}: supply_v must be a positive number")
-    if section["cutoff_hz"] >= section["notch_hz"]:
-        raise TargetError(f"{path}: the cutoff {section['cutoff_hz']} Hz must lie below "
-                          f"the notch {section['notch_hz']} Hz")
-    if section["passband"] != "maximally flat":
-        raise TargetError(f"{path}: passband {section['passband']!r} is not supported; "
-                          "only 'maximally flat' is")
-    return Targets(**{key: section[key] for key in ("name",) + Targets.FIELDS})
 
 
 @lru_cache(maxsize=None)
@@ -270,8 +219,3 @@ def solve(targets):
         r_p=r_p, c_f=c_f, c_l=c_l, gm0=gain / r_p,
         gm1=targets.unit_gm_siemens, gm2=targets.unit_gm_siemens, gm3=targets.unit_gm_siemens,
     )
-
-
-def thermal_current(gamma, gm, temperature=300.15):
-    """4kT*Gamma*Gm, the white noise current density of a transconductor (A^2/Hz)."""
-    return 4 * BOLTZMANN * temperature * gamma * gm

@@ -62,7 +62,7 @@ def fill(template, values):
     return text
 
 
-def run_gm_unit(size, law, corner, folder, cells, input_cm=1.25, output_cm=1.25, seed=1, replica_source=None):
+def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None):
     """One ngspice process at one corner: the Gm sweep over the codes, then noise, gout and THD at the middle code.
 
     The replica's source follows this cell's own degeneration midpoint,
@@ -91,10 +91,9 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm=1.25, output_cm=1.25,
         "IREP": f"{bias['replica_current']:.6g}",
         "TAIL_W": f"{size.tail_w:g}", "TAIL_L": f"{size.tail_l:g}",
         "TUNE_W": f"{size.tune_w:g}", "TUNE_L": f"{size.tune_l:g}",
-        "OV": f"{bias['middle']:.6g}",
         "OVG": f"{bias['fixed_overdrive']:.6g}",
         "OVLIST": " ".join(f"{code:.6g}" for code in bias["codes"]),
-        "OVMID": f"{bias['middle']:.6g}",
+        "OV": f"{bias['middle']:.6g}",
         "SAVES": f"{saves} {pair}",
         "NOISE_POINTS": "10", "NOISE_START": "1k", "NOISE_STOP": "10Meg",
         "TSTEP": f"{period / 500:.6g}",

@@ -1,26 +1,21 @@
 import argparse
 import json
+import signal
 import sys
 from pathlib import Path
 
 import gdstk
 
-from . import biquad, cellbench, corners, sizing, spread
+from . import biquad, cellbench, corners, design, gmid, ngspice, sizing, spread
 from .cellbench import BenchError
-from .gmid import command_tables
 from .kit import UsageError, check_kit
 from .layout import cells
 from .netlist import ideal_section
 from .ngspice import SimulationError
-from .transconductor import BiasLaw, SizingChoices, gm_unit_spice, read_size, write_size
+from .output import Outputs, note
+from .transconductor import gm_unit_spice, read_size, size_text
 
-SIZES = Path("cells/gm_unit.toml")
-REPORT = Path("doc/gm_unit_sizing.txt")
-
-
-def sized_pair():
-    size, _ = read_size(SIZES)
-    return cells.pair_cc(cells.PairSize(size.pair_w, size.pair_l, size.pair_fingers))
+SPEC = "specs/notch1m.toml"
 
 
 class Schematic:
@@ -32,50 +27,77 @@ class Schematic:
         self.drawing = None
 
 
-def gm_unit_schematic():
-    size, _ = read_size(SIZES)
-    return Schematic("gm_unit", gm_unit_spice(size, f"vantage-notch netlists from {SIZES}"))
+def sizes_path(args):
+    if args.sizes:
+        return Path(args.sizes)
+    return design.read(args.spec).outputs()["sizes"]
 
 
-# every cell and the generator that writes it
+def sized_pair(sizes):
+    size = read_size(sizes)
+    return cells.pair_cc(cells.PairSize(size.pair_w, size.pair_l, size.pair_fingers))
+
+
+def gm_unit_schematic(sizes):
+    return Schematic("gm_unit", gm_unit_spice(read_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
+
+
+# every cell and the generator that writes it, from the section's sizes
 CELLS = {
     "pair_cc": sized_pair,
-    "pfet_pair": cells.pfet_pair,
+    "pfet_pair": lambda sizes: cells.pfet_pair(),
     "gm_unit": gm_unit_schematic,
 }
 
 
-def pick_cells(names):
+def pick_cells(names, sizes):
     names = names or list(CELLS)
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise UsageError(f"no generator for cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
-    return [CELLS[name]() for name in names]
+    return [CELLS[name](sizes) for name in names]
 
 
-def write_gds(cell, path):
+def gds_bytes(cell, folder):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell.drawing.cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+    scratch = Path(folder) / f".{cell.name}.gds.new"
+    scratch.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(scratch))
+    data = scratch.read_bytes()
+    scratch.unlink()
+    return data
 
+
+# COMMANDS
 
 def command_layout(args):
     check_kit(args.kit)
-    for cell in pick_cells(args.cells):
-        if cell.drawing is None:
-            continue
-        path = Path(args.out) / f"{cell.name}.gds"
-        write_gds(cell, path)
+    drawn = [cell for cell in pick_cells(args.cells, sizes_path(args)) if cell.drawing is not None]
+    out = Path(args.out)
+    outputs = Outputs()
+    for cell in drawn:
+        outputs.add(out / f"{cell.name}.gds", gds_bytes(cell, out))
+    for path in outputs.commit():
         print(f"wrote {path}")
 
 
 def command_netlists(args):
     check_kit(args.kit)
-    for cell in pick_cells(args.cells):
-        path = Path(args.out) / f"{cell.name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(cell.spice)
+    outputs = Outputs()
+    for cell in pick_cells(args.cells, sizes_path(args)):
+        outputs.add(Path(args.out) / f"{cell.name}.spice", cell.spice)
+    for path in outputs.commit():
+        print(f"wrote {path}")
+
+
+def command_tables(args):
+    check_kit(args.kit)
+    note(f"sweeping nfet_01v8 and pfet_01v8 at {len(corners.read())} corners")
+    outputs = Outputs()
+    for name, text in gmid.build(args.jobs, Path(args.work)).items():
+        outputs.add(Path(args.out) / name, text)
+    for path in outputs.commit():
         print(f"wrote {path}")
 
 
@@ -92,57 +114,59 @@ SIZE_TABLE = [
     ("c_l_farad", "C_L", 1e12, "pF"),
     ("gm0_siemens", "Gm0", 1e6, "uS"),
     ("gm_unit_siemens", "Gm1 = Gm2 = Gm3", 1e6, "uS"),
-    ("h_3mhz_db", "abs(H) at 3 MHz", 1, "dB"),
+    ("rejection_db", "abs(H) at the rejection", 1, "dB"),
 ]
 
 
 def command_size(args):
     check_kit(args.kit)
-    targets = biquad.read_targets(args.spec)
-    section = biquad.solve(targets)
-    values = section.as_dict()
+    chosen = design.read(args.spec)
+    targets = chosen.targets
+    section = design.check_section(chosen, biquad.solve(targets))
+    values = section.as_dict(targets.rejection_hz)
     generator = f"vantage-notch size {args.spec}"
-    netlist = ideal_section(section, name=f"{targets.name}_ideal", generator=generator)
-    path = Path(args.out) / f"{targets.name}_ideal.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist)
+    paths = chosen.outputs(args.out)
+    if args.report:
+        paths["report"] = Path(args.report)
+    outputs = Outputs()
+    outputs.add(paths["ideal"], ideal_section(section, name=f"{targets.name}_ideal", generator=generator))
+    if not args.section_only:
+        attempt, attempts = sizing.size_gm_unit(chosen, Path(args.work) / targets.name, jobs=args.jobs)
+        outputs.add(paths["sizes"], size_text(attempt.size, generator))
+        outputs.add(paths["report"], sizing.report(attempt, attempts, chosen, generator))
+    written = outputs.commit()
+
     if args.json:
         print(json.dumps({"name": targets.name, **values}, indent=2))
-    else:
-        print(f"{targets.name}: half-circuit values, maximally flat, DC gain {targets.dc_gain_db:g} dB")
-        for key, label, scale, unit in SIZE_TABLE:
-            print(f"  {label:<26} {values[key] * scale:12.5g} {unit}")
-        print(f"wrote {path}")
-    if args.section_only:
         return
-    choices = SizingChoices(unit_gm=section.gm2)
-    law = BiasLaw()
-    attempt, attempts = sizing.size_gm_unit(choices, law, Path(args.work) / "gm_unit", jobs=args.jobs)
-    sizes = Path(args.out) / SIZES.name
-    write_size(attempt.size, law, sizes, generator)
-    report = Path(args.report)
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(sizing.report(attempt, attempts, choices, law, generator))
-    if not args.json:
-        print(f"wrote {sizes} and {report}; `vantage-notch netlists` writes the schematics from them")
+    print(f"{targets.name}: half-circuit values, maximally flat, DC gain {targets.dc_gain_db:g} dB")
+    for key, label, scale, unit in SIZE_TABLE:
+        if key == "rejection_db":
+            label = f"abs(H) at {targets.rejection:g} f_z ({targets.rejection_hz / 1e3:g} kHz)"
+        print(f"  {label:<30} {values[key] * scale:12.5g} {unit}")
+    print(f"wrote {', '.join(str(path) for path in written)}")
 
 
 def command_spread(args):
     check_kit(args.kit)
-    size, law = read_size(args.sizes)
-    work = Path(args.work)
+    chosen = design.read(args.spec)
+    law, study = chosen.bias, chosen.study
+    core, output = chosen.operating.core_cm, chosen.operating.output_cm
+    size = read_size(args.sizes or chosen.outputs()["sizes"])
+    work = Path(args.work) / chosen.name
     cells_folder = sizing.write_cells(size, work / "cells")
-    gm2 = spread.run(size, law, cells_folder, work / "gm2", args.jobs)
+    note("Gm2 and Gm3 at every corner")
+    gm2 = spread.run(size, law, cells_folder, work / "gm2", core, core, args.jobs)
     shared = None
     if args.gm1_reference == "shared":
         shared = {name: result.nodes["vmid"] for name, result in gm2.items()}
-    gm1 = spread.run(size, law, cells_folder, work / "gm1", args.jobs, input_cm=args.output_cm,
-                     replica_sources=shared)
-    summary = spread.summary_of(gm2)
-    print("Gm at the fixed code (middle), Gm2 and Gm3 at input common mode 1.25 V, "
-          f"Gm1 at {args.output_cm:g} V with "
+    note("Gm1 at every corner")
+    gm1 = spread.run(size, law, cells_folder, work / "gm1", output, core, args.jobs, replica_sources=shared)
+    summary = spread.summary_of(gm2, study)
+    print(f"Gm at the fixed code (middle), Gm2 and Gm3 at input common mode {core:g} V, "
+          f"Gm1 at {output:g} V with "
           + ("its own replica" if shared is None else "the replica of Gm2 and Gm3"))
-    print("corner    Gm2 (uS)  Gm1/Gm2  noise (pA/rtHz)  Gamma   f_k (kHz)  fit (dB)  supply (uA)")
+    print(f"corner    Gm2 (uS)  Gm1/Gm2  noise (pA/rtHz)  Gamma   f_k (kHz)  fit (dB)  supply (uA)")
     for name, result in gm2.items():
         kelvin = corners.by_name(name).kelvin
         gamma, corner_frequency, worst = cellbench.fit_noise(result.noise_frequency, result.noise_current / 4,
@@ -152,71 +176,101 @@ def command_spread(args):
               f"  {result.supply * 1e6:11.2f}")
     figures = summary.figures()
     print(f"Gm spread {figures['gm_spread']:.3f} ({summary.gm_high} over {summary.gm_low}), "
-          f"notch spread {figures['notch_spread']:.3f} with MiM spread {spread.MIM_SPREAD}")
+          f"notch spread {figures['notch_spread']:.3f} with MiM spread {study.mim_spread:g}")
     print(f"worst noise {figures['gm2_noise_pa']:.3f} pA/rtHz at {summary.noise_worst}, "
           f"supply growth {figures['supply_growth']:.3f} at {summary.supply_worst}")
     ratios = [g1 / g2 for name in gm2 for g1, g2 in zip(gm1[name].gm, gm2[name].gm)]
     print(f"Gm1/Gm2 over every code and corner: {min(ratios):.3f} to {max(ratios):.3f}")
     misses = summary.misses()
     for name, value in misses.items():
-        print(f"MISS {name}: {value:.3f} against {spread.TARGETS[name]}")
+        print(f"MISS {name}: {value:.3f} against {study.targets[name]:g}")
     print("all targets met" if not misses else f"{len(misses)} target(s) missed")
     return 1 if misses else 0
 
 
+# OPTIONS
+
+def jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, got {value}")
+    return value
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="vantage-notch",
+    formatter = argparse.ArgumentDefaultsHelpFormatter
+    top = argparse.ArgumentParser(prog="vantage-notch", formatter_class=formatter,
                                   description="Sizes Gm-C filter sections and draws them on SKY130.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    layout = commands.add_parser("layout", help="write the GDS of the drawn cells")
+    def command(name, text, run):
+        found = commands.add_parser(name, help=text, description=text, formatter_class=formatter)
+        found.set_defaults(run=run)
+        found.add_argument("--kit", default="sky130", help="process kit")
+        return found
+
+    def section_options(found):
+        found.add_argument("--spec", default=SPEC, help="the section's targets and design choices")
+        found.add_argument("--sizes", default=None,
+                           help="sizes to draw from (default: cells/NAME_sizes.toml of the spec's section)")
+
+    layout = command("layout", "write the GDS of the drawn cells", command_layout)
     layout.add_argument("cells", nargs="*", help="cells to draw (default: all)")
-    layout.add_argument("--out", default="build/gds")
-    layout.add_argument("--kit", default="sky130")
-    layout.set_defaults(run=command_layout)
+    layout.add_argument("--out", default="build/gds", help="folder of the GDS files")
+    section_options(layout)
 
-    netlists = commands.add_parser("netlists", help="write the schematics of the drawn cells")
+    netlists = command("netlists", "write the schematics of the cells", command_netlists)
     netlists.add_argument("cells", nargs="*", help="cells to write (default: all)")
-    netlists.add_argument("--out", default="cells")
-    netlists.add_argument("--kit", default="sky130")
-    netlists.set_defaults(run=command_netlists)
+    netlists.add_argument("--out", default="cells", help="folder of the schematics")
+    section_options(netlists)
 
-    size = commands.add_parser("size", help="solve a section's values from its targets")
-    size.add_argument("spec", help="targets, such as specs/notch1m.toml")
-    size.add_argument("--json", action="store_true", help="print one JSON object")
-    size.add_argument("--out", default="cells")
-    size.add_argument("--report", default=str(REPORT))
-    size.add_argument("--work", default="build/size")
-    size.add_argument("--jobs", type=int, default=2)
-    size.add_argument("--section-only", action="store_true", help="solve the section only")
-    size.add_argument("--kit", default="sky130")
-    size.set_defaults(run=command_size)
+    size = command("size", "solve a section's values from its targets and size its cells", command_size)
+    size.add_argument("spec", help="targets and design choices, such as specs/notch1m.toml")
+    size.add_argument("--json", action="store_true", help="print the section's values as one JSON object")
+    size.add_argument("--out", default="cells", help="folder of the ideal netlist and the sizes")
+    size.add_argument("--report", default=None, help="where the sizing report goes (default: doc/NAME_sizing.txt)")
+    size.add_argument("--work", default="build/size", help="folder of the simulation runs")
+    size.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+    size.add_argument("--section-only", action="store_true", help="solve the section only, size no cell")
 
-    study = commands.add_parser("spread", help="Gm spread, noise and supply of gm_unit over the corners")
-    study.add_argument("--sizes", default=str(SIZES))
-    study.add_argument("--work", default="build/spread")
-    study.add_argument("--jobs", type=int, default=2)
-    study.add_argument("--output-cm", type=float, default=1.45, help="input common mode of Gm1")
+    study = command("spread", "Gm spread, noise and supply of gm_unit over the corners", command_spread)
+    study.add_argument("spec", nargs="?", default=SPEC, help="targets and design choices")
+    study.add_argument("--sizes", default=None, help="sizes to simulate (default: cells/NAME_sizes.toml)")
+    study.add_argument("--work", default="build/spread", help="folder of the simulation runs")
+    study.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
-    study.add_argument("--kit", default="sky130")
-    study.set_defaults(run=command_spread)
 
-    tables = commands.add_parser("tables", help="sweep nfet_01v8 and pfet_01v8 into gm/ID tables")
-    tables.add_argument("--out", default="tables")
-    tables.add_argument("--kit", default="sky130")
-    tables.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
-    tables.set_defaults(run=command_tables)
+    tables = command("tables", "sweep nfet_01v8 and pfet_01v8 into gm/ID tables at every corner",
+                     command_tables)
+    tables.add_argument("--out", default="tables", help="folder of the tables")
+    tables.add_argument("--work", default="build/tables", help="folder of the simulation runs")
+    tables.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     return top
+
+
+def interrupted(signum, frame):
+    ngspice.STOP.set()
+    raise KeyboardInterrupt
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    ngspice.STOP.clear()
+    previous = signal.signal(signal.SIGINT, interrupted)
     try:
         code = args.run(args)
+    except (KeyboardInterrupt, ngspice.Interrupted):
+        print("vantage-notch: interrupted; no output was written", file=sys.stderr)
+        return 130
     except (UsageError, ValueError, OSError, SimulationError, BenchError, sizing.SizingError) as error:
         print(f"vantage-notch: {error}", file=sys.stderr)
         return 2
+    finally:
+        signal.signal(signal.SIGINT, previous)
     return code or 0
 
 

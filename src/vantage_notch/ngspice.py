@@ -1,6 +1,8 @@
 import re
 import shutil
 import subprocess
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,7 +26,15 @@ TIME_LIMIT_S = 1800   # a hung simulator, not a slow one
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
+# set on Ctrl-C; every running ngspice is then killed and no new one starts
+STOP = threading.Event()
+
+
 class SimulationError(RuntimeError):
+    pass
+
+
+class Interrupted(SimulationError):
     pass
 
 
@@ -66,11 +76,24 @@ def run(deck, folder, name="deck.sp"):
         raise SimulationError("a deck must set num_threads=1 in its control block")
     (folder / name).write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice did not finish {folder / name}") from None
+    if STOP.is_set():
+        raise Interrupted("interrupted")
+    # a session of its own keeps Ctrl-C from the terminal away from ngspice, which is stopped here instead
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, start_new_session=True)
+    started = time.monotonic()
+    while True:
+        try:
+            stdout, stderr = process.communicate(timeout=0.2)
+            break
+        except subprocess.TimeoutExpired:
+            if STOP.is_set() or time.monotonic() - started > TIME_LIMIT_S:
+                process.kill()
+                process.communicate()
+                if STOP.is_set():
+                    raise Interrupted("interrupted") from None
+                raise SimulationError(f"ngspice did not finish {folder / name}") from None
+    done = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     bad = [line for line in log.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]

@@ -3,12 +3,12 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cellbench, corners, gmid, spread
+from .design import T0
 from .layout.cells import PairSize, pair_cc
-from .transconductor import GmUnitSize, first_size, gm_unit_spice, snap_um
+from .output import generated, note
+from .transconductor import GmUnitSize, gm_unit_spice
 
 SATURATED = ("m3", "m5", "pair")
-MIN_TUNE_W = 0.42
-MAX_TUNE_W = 20.0
 
 
 class SizingError(RuntimeError):
@@ -40,31 +40,67 @@ def write_cells(size, folder, generator="vantage-notch size"):
     return folder
 
 
-def gm_at_middle(size, law, folder):
+def snap_um(value, grid=0.01):
+    """Round a width up to a grid in um."""
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+def first_size(design, nfet, pfet, tail_gm_id, load_gm_id, tune_w):
+    """Widths from the gm/ID tables at tt, 27 C, for one choice of current-source gm/ID."""
+    choices, common_mode = design.sizing, design.operating.core_cm
+    current = design.bias.tail_current
+    # the pair's source from a first guess of its V_DS and V_SB, then the pair at that source
+    source = common_mode - nfet.lookup(choices.pair_gm_id, choices.pair_l, 0.7, 0.5).vgs
+    pair = nfet.lookup(choices.pair_gm_id, choices.pair_l, common_mode - source, source)
+    tail = nfet.lookup(tail_gm_id, choices.tail_l, source, 0.0)
+    load = pfet.lookup(load_gm_id, choices.load_l, design.supply - common_mode, 0.0)
+    finger_grid = 0.01 * choices.pair_fingers
+    return GmUnitSize(
+        pair_w=snap_um(current / pair.id_per_w, finger_grid), pair_l=choices.pair_l,
+        pair_fingers=choices.pair_fingers,
+        tail_w=snap_um(current / tail.id_per_w), tail_l=choices.tail_l,
+        load_w=snap_um(current / load.id_per_w), load_l=choices.load_l,
+        tune_w=snap_um(tune_w), tune_l=choices.tune_l,
+        fixed_w=choices.fixed_w, fixed_l=choices.fixed_l,
+    )
+
+
+def gm_at_middle(size, design, folder):
     cells = write_cells(size, Path(folder) / "cells")
-    result = cellbench.run_gm_unit(size, law, corners.by_name("tt"), Path(folder) / "tt", cells)
+    common_mode = design.operating.core_cm
+    result = cellbench.run_gm_unit(size, design.bias, corners.by_name("tt"), Path(folder) / "tt", cells,
+                                   common_mode, common_mode)
+    note(f"    M9 and M10 at {size.tune_w:g} um: Gm {result.gm_middle * 1e6:.3f} uS at tt")
     return result.gm_middle
 
 
-def tune(size, law, target, folder, steps):
-    """Width of M9 and M10 that gives the target Gm at the middle code at tt, by secant steps in log-log."""
+def within_tolerance(value, target, tolerance):
+    return abs(value / target - 1) <= tolerance
+
+
+def tune(size, design, folder, measure=gm_at_middle):
+    """Width of M9 and M10 that gives the unit Gm at the middle code at tt, by secant steps in log-log."""
+    choices = design.sizing
+    target = design.targets.unit_gm_siemens
+    least, greatest = choices.tune_width
     widths = [size.tune_w, size.tune_w * 1.5]
-    values = [gm_at_middle(replace(size, tune_w=w), law, Path(folder) / f"step{i}") for i, w in enumerate(widths)]
-    for step in range(steps):
+    values = [measure(replace(size, tune_w=w), design, Path(folder) / f"step{i}") for i, w in enumerate(widths)]
+    for step in range(choices.tune_steps):
         (w0, w1), (g0, g1) = widths[-2:], values[-2:]
         if g1 == g0:
             raise SizingError(f"Gm does not move with the width of M9 ({w0} and {w1} um)")
         slope = math.log(g1 / g0) / math.log(w1 / w0)
         guess = w1 * math.exp(math.log(target / g1) / slope)
-        guess = snap_um(min(max(guess, MIN_TUNE_W), MAX_TUNE_W))
+        guess = snap_um(min(max(guess, least), greatest))
         if guess in widths[-2:]:
             break
         widths.append(guess)
-        values.append(gm_at_middle(replace(size, tune_w=guess), law, Path(folder) / f"step{step + 2}"))
+        values.append(measure(replace(size, tune_w=guess), design, Path(folder) / f"step{step + 2}"))
     best = min(range(len(widths)), key=lambda i: abs(values[i] / target - 1))
-    if abs(values[best] / target - 1) > 0.02:
+    if not within_tolerance(values[best], target, choices.tune_tolerance):
         raise SizingError(f"M9 widths from {min(widths)} to {max(widths)} um reach Gm "
-                          f"{values[best] * 1e6:.2f} uS at best, not {target * 1e6:.2f} uS")
+                          f"{values[best] * 1e6:.2f} uS at best, not {target * 1e6:.2f} uS "
+                          f"within {choices.tune_tolerance:.0%}")
     return replace(size, tune_w=widths[best]), values[best]
 
 
@@ -78,23 +114,29 @@ def worst_margin(results, minimum):
     return worst, where
 
 
-def size_gm_unit(choices, law, folder, jobs=2, tables="tables"):
+def size_gm_unit(design, folder, jobs=2, tables="tables"):
     """Size gm_unit for Gm2 by gm/ID, quietest current sources first, and simulate it at every corner.
 
     Returns the accepted attempt and every attempt made; each attempt's
     M9 width is tuned by simulation to the unit Gm at the middle code.
     """
+    choices = design.sizing
+    common_mode = design.operating.core_cm
     nfet = gmid.load("nfet_01v8", "tt", tables)
     pfet = gmid.load("pfet_01v8", "tt", tables)
     attempts = []
     for index, (tail_gm_id, load_gm_id) in enumerate(choices.source_gm_id):
+        note(f"attempt {index + 1} of {len(choices.source_gm_id)}: tails at gm/ID {tail_gm_id:g}, "
+             f"loads at {load_gm_id:g}")
         work = Path(folder) / f"attempt{index}"
-        size = first_size(choices, law, nfet, pfet, tail_gm_id, load_gm_id, tune_w=1.0)
-        size, _ = tune(size, law, choices.unit_gm, work / "tune", choices.tune_steps)
+        size = first_size(design, nfet, pfet, tail_gm_id, load_gm_id, tune_w=1.0)
+        size, _ = tune(size, design, work / "tune")
         cells = write_cells(size, work / "cells")
-        results = spread.run(size, law, cells, work / "corners", jobs)
+        results = spread.run(size, design.bias, cells, work / "corners", common_mode, common_mode, jobs)
         margin, where = worst_margin(results, choices.min_margin)
-        attempt = Attempt(tail_gm_id, load_gm_id, size, spread.summary_of(results), margin, where, results)
+        note(f"    worst margin {margin + choices.min_margin:+.3f} V ({where})")
+        attempt = Attempt(tail_gm_id, load_gm_id, size, spread.summary_of(results, design.study), margin, where,
+                          results)
         attempts.append(attempt)
         if attempt.accepted:
             return attempt, attempts
@@ -107,10 +149,11 @@ DEVICE_NAMES = {"pair": "M1, M2 (pair, one finger)", "m3": "M3, M4 (tails)", "m5
                 "m7": "M7, M8 (vgate)", "m9": "M9, M10 (vctrl)"}
 
 
-def report(attempt, attempts, choices, law, generator):
+def report(attempt, attempts, design, generator):
     """Plain-text sizing report: sizes, bias law, every device at every corner, and the attempts."""
     size = attempt.size
-    lines = [f"# generated by {generator}; edit the sizing, not this file", "",
+    choices, law = design.sizing, design.bias
+    lines = [generated(generator), "",
              "gm_unit, sized for Gm2 by gm/ID at tt, 27 C, then simulated at every corner", ""]
     lines.append("device                      W (um)   L (um)")
     for label, w, l in (("M1, M2 (pair_cc, each)", size.pair_w, size.pair_l),
@@ -121,16 +164,18 @@ def report(attempt, attempts, choices, law, generator):
         lines.append(f"{label:<26} {w:8.3f} {l:8.3f}")
     lines += ["", f"pair fingers {size.pair_fingers}; tails at gm/ID {attempt.tail_gm_id:g}/V, "
                   f"loads at gm/ID {attempt.load_gm_id:g}/V, pair at gm/ID {choices.pair_gm_id:g}/V", "",
-              f"bias law: tail {law.tail_current * 1e6:g} uA x (T/300.15 K)^{law.tail_exponent:g}, "
+              f"bias law: tail {law.tail_current * 1e6:g} uA x (T/{T0:g} K)^{law.tail_exponent:g}, "
               f"replica {law.replica_current * 1e6:g} uA PTAT, vgate {law.fixed_overdrive:g} V PTAT above the replica,",
               f"vctrl codes {', '.join(f'{c:g}' for c in law.codes)} V PTAT above the replica; "
               f"the fixed code is the middle one, {law.middle:g} V", ""]
     lines.append("corner    Gm (uS)  noise (pA/rtHz)  supply (uA)  THD (dBc)  gout (uS)")
     for name, result in attempt.results.items():
-        lines.append(f"{name:<9} {result.gm_middle * 1e6:7.2f}  {result.noise_at(spread.NOISE_FREQUENCY) * 1e12:15.3f}"
+        lines.append(f"{name:<9} {result.gm_middle * 1e6:7.2f}  {result.noise_at(design.study.noise_frequency) * 1e12:15.3f}"
                      f"  {result.supply * 1e6:11.2f}  {result.thd_dbc:9.1f}  {result.gout * 1e6:9.3f}")
-    lines += ["", "noise: (i_outp - i_outn) with both outputs shorted, at 100 kHz; supply includes the bench's",
-              "mirror reference and replica; THD of the output current for 100 mVpp differential at 100 kHz", ""]
+    lines += ["", f"noise: (i_outp - i_outn) with both outputs shorted, at {design.study.noise_frequency / 1e3:g} kHz; "
+                  "supply includes the bench's",
+              "mirror reference and replica; THD of the output current for "
+              f"{2 * cellbench.THD_AMPLITUDE * 1e3:g} mVpp differential at {cellbench.THD_FREQUENCY / 1e3:g} kHz", ""]
     lines.append("corner    device                      gm/ID    V_GS     V_DS   V_DSAT   margin")
     for name, result in attempt.results.items():
         for device, label in DEVICE_NAMES.items():

@@ -3,15 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cellbench, corners
-
-MIM_SPREAD = 1.30           # cap high with ss against cap low with ff, 10 um units
-TARGETS = {
-    "gm_spread": 1.27,
-    "notch_spread": 1.65,
-    "gm2_noise_pa": 2.0,    # (i_outp - i_outn) at 100 kHz, pA/rtHz
-    "supply_growth": 1.5,
-}
-NOISE_FREQUENCY = 100e3
+from .output import note
 
 
 class StudyError(ValueError):
@@ -30,6 +22,7 @@ class Summary:
     noise_worst: str
     supply_worst: str
     supply_growth: float
+    targets: dict
 
     def figures(self):
         return {
@@ -39,10 +32,10 @@ class Summary:
             "supply_growth": self.supply_growth,
         }
 
-    def misses(self, targets=TARGETS):
+    def misses(self):
         """Targets that a figure exceeds, with the figure."""
         figures = self.figures()
-        return {name: figures[name] for name, limit in targets.items() if not figures[name] <= limit}
+        return {name: figures[name] for name, limit in self.targets.items() if not figures[name] <= limit}
 
 
 def extreme(values, pick):
@@ -56,7 +49,7 @@ def extreme(values, pick):
     return ordered[-1] if pick is max else ordered[0]
 
 
-def summarize(gm, noise, supply, typical="tt", mim_spread=MIM_SPREAD):
+def summarize(gm, noise, supply, study, typical="tt"):
     """Spread of Gm at a fixed code, the notch spread it implies, the worst noise and the supply growth."""
     if set(gm) != set(noise) or set(gm) != set(supply):
         raise StudyError("Gm, noise and supply must cover the same corners")
@@ -66,12 +59,11 @@ def summarize(gm, noise, supply, typical="tt", mim_spread=MIM_SPREAD):
     worst_noise = extreme(noise, max)
     worst_supply = extreme(supply, max)
     gm_spread = gm[high] / gm[low]
-    return Summary(gm, noise, supply, gm_spread, gm_spread * mim_spread, low, high, worst_noise,
-                   worst_supply, supply[worst_supply] / supply[typical])
+    return Summary(gm, noise, supply, gm_spread, gm_spread * study.mim_spread, low, high, worst_noise,
+                   worst_supply, supply[worst_supply] / supply[typical], study.targets)
 
 
-def run(size, law, cells, folder, jobs=2, input_cm=1.25, output_cm=1.25, corner_list=None,
-        replica_sources=None):
+def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None, replica_sources=None):
     """The cell bench at every corner of the specification, jobs at a time.
 
     replica_sources maps a corner to a fixed source voltage for the
@@ -82,15 +74,17 @@ def run(size, law, cells, folder, jobs=2, input_cm=1.25, output_cm=1.25, corner_
 
     def one(corner):
         source = None if replica_sources is None else replica_sources[corner.name]
-        return cellbench.run_gm_unit(size, law, corner, folder / corner.name, cells, input_cm, output_cm,
-                                     replica_source=source)
+        result = cellbench.run_gm_unit(size, law, corner, folder / corner.name, cells, input_cm, output_cm,
+                                       replica_source=source)
+        note(f"    {corner.name}: Gm {result.gm_middle * 1e6:.2f} uS at the middle code")
+        return result
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, corner_list))
     return {result.corner: result for result in results}
 
 
-def summary_of(results):
+def summary_of(results, study):
     return summarize({name: r.gm_middle for name, r in results.items()},
-                     {name: r.noise_at(NOISE_FREQUENCY) for name, r in results.items()},
-                     {name: r.supply for name, r in results.items()})
+                     {name: r.noise_at(study.noise_frequency) for name, r in results.items()},
+                     {name: r.supply for name, r in results.items()}, study)

@@ -1,0 +1,284 @@
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+T0 = 300.15                # kelvin at which the bias law is stated
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+GAIN_DB = (-20.0, 20.0)    # Gm0 R_P
+UNIT_GM = (1e-6, 1e-3)
+REJECTION = (1.5, 100.0)   # multiples of the notch
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Targets:
+    name: str
+    notch_hz: float
+    cutoff_hz: float       # where abs(H)^2 is half its DC value
+    rejection: float       # abs(H) is reported at this multiple of the notch
+    unit_gm_siemens: float
+    passband: str
+    dc_gain_db: float
+    supply_v: float
+
+    @property
+    def rejection_hz(self):
+        return self.rejection * self.notch_hz
+
+
+@dataclass(frozen=True)
+class Operating:
+    core_cm: float         # X and Y, the inputs and outputs of Gm2 and Gm3
+    output_cm: float       # the section's output, which is Gm1's input
+
+
+@dataclass(frozen=True)
+class BiasLaw:
+    """Bias of a gm_unit as the bias cell must provide it, stated against temperature.
+
+    The tail current goes as (T/T0)^alpha and does not follow any resistor
+    corner. vctrl and vgate sit an overdrive above a replica of M9 whose
+    source is held at the degeneration midpoint; both overdrives and the
+    replica current are proportional to absolute temperature.
+    """
+    tail_current: float
+    tail_exponent: float
+    replica_current: float
+    fixed_overdrive: float     # vgate above the replica, at T0
+    codes: tuple               # vctrl overdrives at T0
+
+    @property
+    def middle(self):
+        return self.codes[len(self.codes) // 2]
+
+    def at(self, kelvin):
+        scale = kelvin / T0
+        return {
+            "tail_current": self.tail_current * scale ** self.tail_exponent,
+            "replica_current": self.replica_current * scale,
+            "fixed_overdrive": self.fixed_overdrive * scale,
+            "codes": [code * scale for code in self.codes],
+            "middle": self.middle * scale,
+        }
+
+
+@dataclass(frozen=True)
+class SizingChoices:
+    """What the gm/ID sizing of gm_unit starts from."""
+    pair_gm_id: float
+    pair_l: float
+    pair_fingers: int
+    tail_l: float
+    load_l: float
+    tune_l: float
+    fixed_w: float
+    fixed_l: float
+    source_gm_id: tuple        # (tail, load) gm/ID pairs, tried in order
+    min_margin: float          # V_DS - V_DSAT of every saturated device at every corner
+    tune_steps: int
+    tune_tolerance: float      # Gm at the middle code against the unit Gm, at tt
+    tune_width: tuple          # least and greatest width of M9 and M10, um
+
+
+@dataclass(frozen=True)
+class Study:
+    mim_spread: float          # cap high with ss against cap low with ff
+    noise_frequency: float
+    gm_spread: float
+    notch_spread: float
+    gm2_noise_pa: float        # (i_outp - i_outn), pA/rtHz
+    supply_growth: float
+
+    @property
+    def targets(self):
+        return {"gm_spread": self.gm_spread, "notch_spread": self.notch_spread,
+                "gm2_noise_pa": self.gm2_noise_pa, "supply_growth": self.supply_growth}
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    targets: Targets
+    operating: Operating
+    bias: BiasLaw
+    sizing: SizingChoices
+    study: Study
+
+    @property
+    def name(self):
+        return self.targets.name
+
+    @property
+    def supply(self):
+        return self.targets.supply_v
+
+    def outputs(self, cells="cells", docs="doc"):
+        """Paths that `vantage-notch size` writes for this section."""
+        return {
+            "ideal": Path(cells) / f"{self.name}_ideal.spice",
+            "sizes": Path(cells) / f"{self.name}_sizes.toml",
+            "report": Path(docs) / f"{self.name}_sizing.txt",
+        }
+
+
+# READING
+
+TABLES = {
+    "section": (Targets, {"notch_hz": "notch_hz", "cutoff_hz": "cutoff_hz", "rejection": "rejection",
+                          "unit_gm_siemens": "unit_gm_siemens", "passband": "passband",
+                          "dc_gain_db": "dc_gain_db", "supply_v": "supply_v", "name": "name"}),
+    "operating": (Operating, {"core_cm_v": "core_cm", "output_cm_v": "output_cm"}),
+    "bias": (BiasLaw, {"tail_current_a": "tail_current", "tail_exponent": "tail_exponent",
+                       "replica_current_a": "replica_current", "fixed_overdrive_v": "fixed_overdrive",
+                       "codes_v": "codes"}),
+    "sizing": (SizingChoices, {"pair_gm_id": "pair_gm_id", "pair_l_um": "pair_l", "pair_fingers": "pair_fingers",
+                               "tail_l_um": "tail_l", "load_l_um": "load_l", "tune_l_um": "tune_l",
+                               "fixed_w_um": "fixed_w", "fixed_l_um": "fixed_l",
+                               "source_gm_id": "source_gm_id", "min_margin_v": "min_margin",
+                               "tune_steps": "tune_steps", "tune_tolerance": "tune_tolerance",
+                               "tune_w_um": "tune_width"}),
+    "study": (Study, {"mim_spread": "mim_spread", "noise_frequency_hz": "noise_frequency",
+                      "gm_spread": "gm_spread", "notch_spread": "notch_spread",
+                      "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth"}),
+}
+TEXT = {"name", "passband"}
+WHOLE = {"pair_fingers", "tune_steps"}
+LISTS = {"codes", "source_gm_id", "tune_width"}
+
+
+def number(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where} must be a number, got {value!r}")
+    return float(value)
+
+
+def numbers(where, value):
+    if not isinstance(value, list) or not value:
+        raise SpecError(f"{where} must be a list of numbers, got {value!r}")
+    if all(isinstance(item, list) for item in value):
+        return tuple(tuple(number(where, x) for x in item) for item in value)
+    return tuple(number(where, item) for item in value)
+
+
+def table(path, data, title):
+    kind, keys = TABLES[title]
+    found = data.get(title)
+    if not isinstance(found, dict):
+        raise SpecError(f"{path} has no [{title}] table")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise SpecError(f"{path}: [{title}] lacks {', '.join(missing)}")
+    unknown = sorted(set(found) - set(keys))
+    if unknown:
+        raise SpecError(f"{path}: unknown key {', '.join(unknown)} in [{title}]")
+    values = {}
+    for key, field in keys.items():
+        value, where = found[key], f"{path}: {key}"
+        if field in TEXT:
+            if not isinstance(value, str):
+                raise SpecError(f"{where} must be text, got {value!r}")
+        elif field in WHOLE:
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise SpecError(f"{where} must be a whole number of at least 1, got {value!r}")
+        elif field in LISTS:
+            value = numbers(where, value)
+        else:
+            value = number(where, value)
+        values[field] = value
+    return kind(**values)
+
+
+def within(path, label, value, bounds, unit=""):
+    low, high = bounds
+    if not low <= value <= high:
+        raise SpecError(f"{path}: {label} of {value:g}{unit} is outside {low:g}{unit} to {high:g}{unit}")
+
+
+def check(design):
+    path, targets = design.path, design.targets
+    if not NAME.fullmatch(targets.name):
+        raise SpecError(f"{path}: name {targets.name!r} must be a plain identifier "
+                        "(a letter, then letters, digits or _), because files and subcircuits are named after it")
+    for key in ("notch_hz", "cutoff_hz"):
+        if not getattr(targets, key) > 0:
+            raise SpecError(f"{path}: {key} must be positive, got {getattr(targets, key)}")
+    if targets.cutoff_hz >= targets.notch_hz:
+        raise SpecError(f"{path}: the cutoff {targets.cutoff_hz} Hz must lie below the notch {targets.notch_hz} Hz")
+    if targets.passband != "maximally flat":
+        raise SpecError(f"{path}: passband {targets.passband!r} is not supported; only 'maximally flat' is")
+    if not targets.unit_gm_siemens > 0:
+        raise SpecError(f"{path}: unit_gm_siemens must be positive, got {targets.unit_gm_siemens}")
+    within(path, "unit_gm_siemens", targets.unit_gm_siemens, UNIT_GM, " S")
+    within(path, "dc_gain_db", targets.dc_gain_db, GAIN_DB, " dB")
+    within(path, "rejection", targets.rejection, REJECTION, " times the notch")
+    if not kit.CORE_SUPPLY[0] <= targets.supply_v <= kit.CORE_SUPPLY[1]:
+        raise SpecError(f"{path}: supply_v of {targets.supply_v:g} V is not one the core devices take "
+                        f"(nfet_01v8 and pfet_01v8, {kit.CORE_SUPPLY[0]:g} to {kit.CORE_SUPPLY[1]:g} V)")
+
+    operating = design.operating
+    for label, value in (("core_cm_v", operating.core_cm), ("output_cm_v", operating.output_cm)):
+        within(path, label, value, (0.0, targets.supply_v), " V")
+
+    bias = design.bias
+    for label, value in (("tail_current_a", bias.tail_current), ("replica_current_a", bias.replica_current),
+                         ("fixed_overdrive_v", bias.fixed_overdrive)):
+        if not value > 0:
+            raise SpecError(f"{path}: {label} must be positive, got {value:g}")
+    if any(isinstance(code, tuple) for code in bias.codes):
+        raise SpecError(f"{path}: codes_v must be a flat list of overdrives")
+    if len(bias.codes) % 2 == 0 or any(b <= a for a, b in zip(bias.codes, bias.codes[1:])) or bias.codes[0] <= 0:
+        raise SpecError(f"{path}: codes_v must be an odd number of rising positive overdrives, "
+                        "so that one code sits in the middle")
+
+    sizing = design.sizing
+    if sizing.pair_fingers % 4:
+        raise SpecError(f"{path}: pair_fingers must be a multiple of 4, got {sizing.pair_fingers}")
+    if any(not isinstance(item, tuple) or len(item) != 2 for item in sizing.source_gm_id):
+        raise SpecError(f"{path}: source_gm_id must be a list of [tail, load] pairs")
+    if len(sizing.tune_width) != 2 or not 0 < sizing.tune_width[0] < sizing.tune_width[1]:
+        raise SpecError(f"{path}: tune_w_um must be [least, greatest] with 0 < least < greatest")
+    if not 0 < sizing.tune_tolerance < 0.5:
+        raise SpecError(f"{path}: tune_tolerance must lie between 0 and 0.5, got {sizing.tune_tolerance:g}")
+
+    for label, value in design.study.targets.items():
+        if not value > 0:
+            raise SpecError(f"{path}: the study target {label} must be positive, got {value:g}")
+    return design
+
+
+def read(path):
+    """Targets and design choices of a section, checked."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"cannot read targets {path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path} is not valid TOML: {error}") from None
+    parts = {title: table(path, data, title) for title in TABLES}
+    unknown = sorted(set(data) - set(TABLES))
+    if unknown:
+        raise SpecError(f"{path}: unknown table {', '.join(unknown)}")
+    return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"]))
+
+
+def check_section(design, section):
+    """Refuse derived values that the kit cannot build."""
+    path = design.path
+    for label, value, (low, high), unit, device in (
+            ("R_P", section.r_p, kit.XHIGH_PO_OHM, "Ohm", "res_xhigh_po"),
+            ("C_F", section.c_f, kit.MIM_FARAD, "F", "MiM"),
+            ("C_L", section.c_l, kit.MIM_FARAD, "F", "MiM")):
+        if not low <= value <= high:
+            raise SpecError(f"{path}: the targets need {label} = {value:.4g} {unit}, outside what the kit's "
+                            f"{device} can build ({low:g} to {high:g} {unit})")
+    return section

@@ -9,7 +9,7 @@ make          # creates .venv, writes the schematics and layouts, runs signoff o
 make test     # the same build, pytest, then signoff once
 ```
 
-CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test`, fails if the build changed any committed file (a generated file that no longer matches its generator), and prints `signoff/pending`.
 
 ## What the project needs
 
@@ -22,19 +22,44 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/notch1m.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not built or not met yet.
 
-Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, lcapy, gdstk and spicelib, with pytest for the tests. All of them are served by the package index under those names.
+Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk and spicelib, with pytest and lcapy for the tests. All of them are served by the package index under those names. lcapy solves a netlist of the half circuit in the s-domain, and a test checks that its V(out)/V(in) equals the nodal analysis of equation (1) in `biquad.py` symbolically.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at tt, ss and ff and −40, 27 and 125 °C into `tables/` |
-| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values, writes the ideal netlist `cells/notch1m_ideal.spice`, sizes `gm_unit` into `cells/gm_unit.toml` and writes its report `doc/gm_unit_sizing.txt` |
-| `vantage-notch spread` | runs the `gm_unit` cell bench at the seven corners and prints Gm at the fixed code, its spread, the noise current, Γ, f_k and the supply |
+| `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at the seven corners of the specification into `tables/` |
+| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
+| `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners and prints Gm at the fixed code, its spread, the noise current, Γ, f_k and the supply |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
-| `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/gm_unit.toml` |
+| `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
 
-Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makefile does, so that a patched copy of the project runs its own code.
+Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makefile does, so that a patched copy of the project runs its own code. `--help` after a command lists its options with their defaults. Long commands print a progress line per corner or per attempt on stderr.
+
+A command writes nothing until every step has succeeded, and then writes all its files together, so a failure or Ctrl-C leaves every file as it was and ends with one line on stderr (exit 2, or 130 for Ctrl-C). Files are named after the section, whose name must be a plain identifier.
+
+## The specification file
+
+`specs/notch1m.toml` holds the targets of the section and every design choice that the sizing and the studies take. No other file repeats them.
+
+| table | holds |
+|---|---|
+| `[section]` | name, notch, cutoff (half power), the multiple of the notch at which the rejection is reported, unit Gm, passband, DC gain and supply |
+| `[operating]` | common modes of X and Y and of the output |
+| `[bias]` | the law that the bias cell must give a `gm_unit`: tail current and its temperature exponent, replica current, `vgate` overdrive and the `vctrl` codes |
+| `[sizing]` | gm/ID and lengths of `gm_unit`, the current-source choices in order, the saturation margin and the tune limit |
+| `[study]` | the MiM spread and the design targets of the spread study |
+
+Targets and derived values are refused, with a message naming the value and its range, when the kit cannot build them. The ranges live in `kit.py` and `design.py`.
+
+| quantity | range |
+|---|---|
+| supply | 1.62 to 1.98 V (nfet_01v8 and pfet_01v8) |
+| DC gain | −20 to 20 dB |
+| unit Gm | 1 uS to 1 mS |
+| R_P (res_xhigh_po) | 1 kOhm to 10 MOhm |
+| C_F and C_L (MiM) | 10 fF to 1 nF |
+| rejection | 1.5 to 100 times the notch |
 
 ## The section's values
 
@@ -49,7 +74,7 @@ Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makef
 | C_F | 2.6997 pF |
 | C_L | 5.8642 pF |
 | Gm0 | 5.7545 uS |
-| abs(H) at 3 MHz | −15.55 dB |
+| abs(H) at 3 f_z (3 MHz) | −15.55 dB |
 
 These come from `vantage-notch size specs/notch1m.toml`. The derived noise of Gm1 to Gm3 differs from the printed equation (2) in its last term, Gm3² Gm2/C_L² against Gm3² Gm1/C_L², and the two agree when Gm1 = Gm2, as here.
 
@@ -57,7 +82,7 @@ The ideal netlist maps the half circuit onto the differential section: a transco
 
 ## gm_unit
 
-`gm_unit` is the transconductor of Fig. 14(a): the pair `pair_cc`, a tail per side, M9 and M10 at `vctrl` in series between the sources with M7 and M8 at `vgate` in parallel, and PMOS loads whose gate comes from the common-mode loop. `vantage-notch size` sizes it for Gm2 first. The widths come from the gm/ID tables at tt, 27 °C, trying the current sources from the quietest up, and the width of M9 and M10 is then tuned by simulation to 25 uS at the middle code. A size is accepted when every saturated device keeps 0.1 V of V_DS − V_DSAT at all seven corners.
+`gm_unit` is the transconductor of Fig. 14(a): the pair `pair_cc`, a tail per side, M9 and M10 at `vctrl` in series between the sources with M7 and M8 at `vgate` in parallel, and PMOS loads whose gate comes from the common-mode loop. `vantage-notch size` sizes it for Gm2 first. The widths come from the gm/ID tables at tt, 27 °C, trying the current sources from the quietest up, and the width of M9 and M10 is then tuned by simulation to 25 uS at the middle code, within 2 %. A size is accepted when every saturated device keeps 0.1 V of V_DS − V_DSAT at all seven corners. `doc/notch1m_sizing.txt` is the report of that run.
 
 The benches bias the cell by the law that the bias cell must provide: a tail current proportional to absolute temperature, and `vctrl` and `vgate` an overdrive, also proportional to absolute temperature, above a replica of M9 whose source is held at the cell's own degeneration midpoint. `doc/gm_spread.rst` gives the spread, noise and supply over the corners.
 
@@ -72,7 +97,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
 | `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
 
-The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/gm_unit.toml`, and `pfet_pair` at W = 4 um and L = 1 um per device in four fingers.
+The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, and `pfet_pair` at W = 4 um and L = 1 um per device in four fingers.
 
 ## Layout
 
