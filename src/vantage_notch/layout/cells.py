@@ -17,6 +17,7 @@ GATE_BUS_Y = 0.25     # centre of the upper gate bus; the lower one is its mirro
 RING_MARGIN = 0.40
 CONTACT_SHIFT = 0.25  # gate contacts sit off centre so both rows' gate wires pass
 ROW_Y = 1.10          # bottom of the upper row's diffusion
+BUS_OFFSET = 0.45     # diffusion top to the inner bus centre, not a kit rule
 
 
 @dataclass
@@ -81,7 +82,7 @@ def matched_pair(name, kind, size=None):
 
     # BUSES ABOVE THE UPPER ROW, inner to outer
     bus_nets = ["db", "da", "sb", "sa"]
-    bus_y = {net: snap(diff_top + 0.45 + i * BUS_PITCH) for i, net in enumerate(bus_nets)}
+    bus_y = {net: snap(diff_top + BUS_OFFSET + i * BUS_PITCH) for i, net in enumerate(bus_nets)}
     strap_x = {"d": snap(edge + RING_MARGIN / 2 + STRAP / 2 + 0.2)}
     strap_x["s"] = snap(strap_x["d"] + STRAP_PITCH)
     for role, device in positions:

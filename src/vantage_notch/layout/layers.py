@@ -36,8 +36,6 @@ LAYERS = {
     "met4_pin": (71, 16, "met4.pin"),
 }
 
-METALS = ["li1", "met1", "met2", "met3", "met4"]
-
 
 def layer(name):
     """GDS layer and datatype of a project layer name."""

@@ -8,18 +8,15 @@ from .layers import gds, label_layer, layer
 GRID = 0.005
 
 # SKY130 PERIPHERY RULES USED BY THE GENERATORS (um)
-DIFF_SPACE = 0.27           # difftap.3
 DIFF_MIN_W = 0.42           # smallest nfet_01v8 and pfet_01v8 width with a model bin
 POLY_MIN_L = 0.15           # poly.1a
 POLY_ENDCAP = 0.13          # poly.8
-POLY_SPACE = 0.21           # poly.2
 CONT = 0.17                 # licon.1, ct.1
 LICON_SPACE = 0.17          # licon.2
 LICON_TO_GATE = 0.06        # licon.11 is 0.055
 DIFF_ENCL_LICON = 0.06      # licon.5c, both directions here
 TAP_ENCL_LICON = 0.12       # licon.7
 LI_ENCL = 0.08              # li.5
-LI_SPACE = 0.17             # li.3
 MCON_SPACE = 0.19           # ct.2
 M1_ENCL_MCON = 0.06         # m1.5, both directions here
 VIA1 = 0.15                 # via.1a
@@ -33,6 +30,10 @@ M3_ENCL_VIA2 = 0.065        # m3.4
 VIA3 = 0.20                 # via3.1
 M3_ENCL_VIA3 = 0.09         # via3.5
 M4_ENCL_VIA3 = 0.065        # m4.3
+M1_MIN_AREA = 0.083         # m1.6, um2
+M2_MIN_AREA = 0.0676        # m2.6, um2
+M3_MIN_AREA = 0.24          # m3.6, um2
+M4_MIN_AREA = 0.24          # m4.4a, um2
 METAL_WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 METAL_SPACE = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 IMPLANT_ENCL = 0.125        # nsd.5a, psd.5a
@@ -197,12 +198,14 @@ def via_stack(drawing, x, y, bottom, top):
             pad = Box(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
             pads[metal] = pad if metal not in pads else pads[metal].union(pad)
     for metal, pad in pads.items():
-        if metal == "met1" and pad.width * pad.height < 0.083:
-            pad = pad.grow(0.0, (0.083 / pad.width - pad.height) / 2 + GRID)
-        if metal == "met2" and pad.width * pad.height < 0.0676:
-            pad = pad.grow(0.0, (0.0676 / pad.width - pad.height) / 2 + GRID)
-        if metal in ("met3", "met4") and pad.width * pad.height < 0.24:
-            pad = pad.grow((0.24 ** 0.5 - pad.width) / 2 + GRID)
+        if metal == "met1" and pad.width * pad.height < M1_MIN_AREA:
+            pad = pad.grow(0.0, (M1_MIN_AREA / pad.width - pad.height) / 2 + GRID)
+        if metal == "met2" and pad.width * pad.height < M2_MIN_AREA:
+            pad = pad.grow(0.0, (M2_MIN_AREA / pad.width - pad.height) / 2 + GRID)
+        if metal == "met3" and pad.width * pad.height < M3_MIN_AREA:
+            pad = pad.grow((M3_MIN_AREA ** 0.5 - pad.width) / 2 + GRID)
+        if metal == "met4" and pad.width * pad.height < M4_MIN_AREA:
+            pad = pad.grow((M4_MIN_AREA ** 0.5 - pad.width) / 2 + GRID)
         drawing.box(metal, pad)
     return pads
 
@@ -228,6 +231,10 @@ class Mosfet:
         return "s" if column % 2 == 0 else "d"
 
 
+def device_length(l, fingers):
+    return fingers * l + (fingers + 1) * SD_LEN
+
+
 def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0, implant=True):
     """Draw a MOSFET of total width w over fingers with shared diffusion at (x0, y0).
 
@@ -250,7 +257,7 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
         raise ValueError(f"gate_side must be top or bottom, got {gate_side!r}")
 
     pitch = l + SD_LEN
-    length = fingers * l + (fingers + 1) * SD_LEN
+    length = device_length(l, fingers)
     diff = drawing.rect("diff", x0, y0, x0 + length, y0 + finger_w)
     if implant:
         drawing.box(KINDS[kind]["implant"], diff.grow(IMPLANT_ENCL))
@@ -292,10 +299,6 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
         device.sd_strips.append(drawing.rect("met1", sx - SD_STRIP / 2, y_low,
                                              sx + SD_STRIP / 2, y_high))
     return device
-
-
-def device_length(l, fingers):
-    return fingers * l + (fingers + 1) * SD_LEN
 
 
 def tap_ring(drawing, inner, kind, width=0.5):
