@@ -1,6 +1,9 @@
 import pytest
 
-from vantage_notch.layout.primitives import Drawing, mosfet, snap, tap_ring, Box, via_stack
+from vantage_notch.layout.primitives import (
+    M1_ENCL_VIA1, M2_ENCL_VIA1, M2_ENCL_VIA2, M3_ENCL_VIA2, VIA1_SPACE, VIA2_SPACE,
+    Box, Drawing, mosfet, snap, tap_ring, via_stack,
+)
 
 
 @pytest.mark.parametrize("kind, w, l, fingers", [
@@ -68,3 +71,44 @@ def test_via_stack_reaches_met4(helpers):
     assert not helpers.shapes(drawing.cell, "mcon")
     with pytest.raises(ValueError, match="no via stack"):
         via_stack(drawing, 0.0, 0.0, "met3", "met1")
+
+
+def cut_boxes(helpers, cell, name):
+    return sorted(tuple(v for point in shape.bounding_box() for v in point)
+                  for shape in helpers.shapes(cell, name))
+
+
+@pytest.mark.parametrize("cuts, axis", [(2, "x"), (3, "y"), (1, "x")])
+def test_via_row_is_spaced_and_enclosed(helpers, cuts, axis):
+    drawing = Drawing("row")
+    pads = via_stack(drawing, 1.0, -0.5, "met1", "met3", cuts=cuts, axis=axis)
+    along = 0 if axis == "x" else 1
+    for cut, space, enclosures in (
+        ("via", VIA1_SPACE, {"met1": M1_ENCL_VIA1, "met2": M2_ENCL_VIA1}),
+        ("via2", VIA2_SPACE, {"met2": M2_ENCL_VIA2, "met3": M3_ENCL_VIA2}),
+    ):
+        boxes = cut_boxes(helpers, drawing.cell, cut)
+        assert len(boxes) == cuts
+        for first, second in zip(boxes, boxes[1:]):
+            assert second[along] - first[along + 2] == pytest.approx(space)
+            assert second[1 - along] == pytest.approx(first[1 - along])
+        for x0, y0, x1, y1 in boxes:
+            for metal, encl in enclosures.items():
+                pad = pads[metal]
+                assert pad.x0 <= x0 - encl + 1e-9 and x1 + encl <= pad.x1 + 1e-9, (cut, metal)
+                assert pad.y0 <= y0 - encl + 1e-9 and y1 + encl <= pad.y1 + 1e-9, (cut, metal)
+                assert helpers.covered(drawing.cell, metal, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"cuts": 0}, "cuts must be at least 1"),
+    ({"cuts": -2}, "cuts must be at least 1"),
+    ({"cuts": 1.5}, "cuts must be a whole number"),
+    ({"cuts": True}, "cuts must be a whole number"),
+    ({"cuts": 2, "axis": "z"}, "axis must be x or y"),
+])
+def test_bad_via_rows_are_refused(arguments, message):
+    drawing = Drawing("bad")
+    with pytest.raises(ValueError, match=message):
+        via_stack(drawing, 0.0, 0.0, "met1", "met2", **arguments)
+    assert not drawing.cell.polygons

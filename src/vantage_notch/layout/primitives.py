@@ -28,6 +28,7 @@ VIA2_SPACE = 0.20           # via2.2
 M2_ENCL_VIA2 = 0.085        # via2.5
 M3_ENCL_VIA2 = 0.065        # m3.4
 VIA3 = 0.20                 # via3.1
+VIA3_SPACE = 0.20           # via3.2
 M3_ENCL_VIA3 = 0.09         # via3.5
 M4_ENCL_VIA3 = 0.065        # m4.3
 M1_MIN_AREA = 0.083         # m1.6, um2
@@ -174,28 +175,42 @@ def mcon_column(drawing, x, y0, y1):
 
 
 VIA_STEPS = [
-    # cut, size, lower metal, upper metal, lower enclosure, upper enclosure
-    ("mcon", CONT, "li1", "met1", 0.0, M1_ENCL_MCON),
-    ("via", VIA1, "met1", "met2", M1_ENCL_VIA1, M2_ENCL_VIA1),
-    ("via2", VIA2, "met2", "met3", M2_ENCL_VIA2, M3_ENCL_VIA2),
-    ("via3", VIA3, "met3", "met4", M3_ENCL_VIA3, M4_ENCL_VIA3),
+    # cut, size, space, lower metal, upper metal, lower enclosure, upper enclosure
+    ("mcon", CONT, MCON_SPACE, "li1", "met1", 0.0, M1_ENCL_MCON),
+    ("via", VIA1, VIA1_SPACE, "met1", "met2", M1_ENCL_VIA1, M2_ENCL_VIA1),
+    ("via2", VIA2, VIA2_SPACE, "met2", "met3", M2_ENCL_VIA2, M3_ENCL_VIA2),
+    ("via3", VIA3, VIA3_SPACE, "met3", "met4", M3_ENCL_VIA3, M4_ENCL_VIA3),
 ]
 
 
-def via_stack(drawing, x, y, bottom, top):
-    """One cut of each via from metal bottom up to metal top, centred on (x, y)."""
-    names = [step[2] for step in VIA_STEPS] + ["met4"]
+def cut_offsets(cuts, size, space):
+    """Centres of a row of cuts at their smallest pitch, from the middle of the row."""
+    check_count("cuts", cuts)
+    return [(index - (cuts - 1) / 2) * (size + space) for index in range(cuts)]
+
+
+def via_stack(drawing, x, y, bottom, top, cuts=1, axis="x"):
+    """Cuts of each via from metal bottom up to metal top, in a row along axis centred on (x, y)."""
+    check_count("cuts", cuts)
+    if axis not in ("x", "y"):
+        raise ValueError(f"axis must be x or y, got {axis!r}")
+    names = [step[3] for step in VIA_STEPS] + ["met4"]
     if bottom not in names or top not in names or names.index(bottom) >= names.index(top):
         raise ValueError(f"no via stack from {bottom} to {top}")
     pads = {}
-    for cut, size, lower, upper, lower_encl, upper_encl in VIA_STEPS:
+    for cut, size, space, lower, upper, lower_encl, upper_encl in VIA_STEPS:
         if names.index(lower) < names.index(bottom) or names.index(upper) > names.index(top):
             continue
         half = size / 2
-        drawing.rect(cut, x - half, y - half, x + half, y + half)
+        for offset in cut_offsets(cuts, size, space):
+            cx, cy = (x + offset, y) if axis == "x" else (x, y + offset)
+            drawing.rect(cut, cx - half, cy - half, cx + half, cy + half)
+        row = cuts * size + (cuts - 1) * space
         for metal, encl in ((lower, lower_encl), (upper, upper_encl)):
-            side = max(size + 2 * encl, METAL_WIDTH[metal])
-            pad = Box(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+            along = max(row + 2 * encl, METAL_WIDTH[metal])
+            across = max(size + 2 * encl, METAL_WIDTH[metal])
+            width, height = (along, across) if axis == "x" else (across, along)
+            pad = Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
             pads[metal] = pad if metal not in pads else pads[metal].union(pad)
     for metal, pad in pads.items():
         if metal == "met1" and pad.width * pad.height < M1_MIN_AREA:
