@@ -52,6 +52,30 @@ def test_every_port_is_labelled_on_metal_inside_the_cell(helpers, generator, por
     assert seen == ports
 
 
+def joint_cuts(helpers, cell, cut, lower, upper):
+    """Cuts in each overlap of two metals that holds any."""
+    centres = [tuple(sum(v) / 2 for v in zip(*shape.bounding_box())) for shape in helpers.shapes(cell, cut)]
+    counts = []
+    for overlap in gdstk.boolean(helpers.shapes(cell, lower), helpers.shapes(cell, upper), "and"):
+        inside = sum(overlap.contain(centre) for centre in centres)
+        if inside:
+            counts.append(inside)
+    assert sum(counts) == len(centres), f"{cut} cuts outside {lower} and {upper}"
+    return counts
+
+
+@pytest.mark.parametrize("name", ["pair_cc", "pfet_pair"])
+def test_every_via_joint_has_two_cuts(helpers, name):
+    cell = CELLS[name]()
+    fingers = len(cell.gates["a"])
+    # a strip per source and drain and a wire per gate contact of A and B, in both rows
+    expected = {"via": 2 * fingers + 16, "via2": 8}
+    for cut, lower, upper in (("via", "met1", "met2"), ("via2", "met2", "met3")):
+        counts = joint_cuts(helpers, cell.drawing.cell, cut, lower, upper)
+        assert len(counts) == expected[cut], f"{cut} joints: {counts}"
+        assert min(counts) >= 2, f"{cut} joints with a single cut: {counts.count(1)}"
+
+
 def test_one_substrate_tie_in_pair_cc(helpers):
     cell = pair_cc().drawing.cell
     # tap appears only in the ring: one piece, with a hole
@@ -65,6 +89,7 @@ def test_one_substrate_tie_in_pair_cc(helpers):
     (PairSize(w=4.0, l=-1.0, fingers=4), "l must be positive"),
     (PairSize(w=4.0, l=1.0, fingers=0), "fingers must be at least 1"),
     (PairSize(w=4.0, l=0.15, fingers=4), "no room for the gate wires"),
+    (PairSize(w=8.0, l=0.3, fingers=8), "no room for 2 via1 side by side"),
 ])
 def test_bad_pair_sizes_are_refused(size, message):
     with pytest.raises(ValueError, match=message):

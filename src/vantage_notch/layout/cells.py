@@ -1,9 +1,11 @@
+import math
 from dataclasses import dataclass
 
 from ..netlist import Device, subckt
 from .primitives import (
-    GATE_PAD, IMPLANT_ENCL, KINDS, METAL_SPACE, SD_STRIP, VIA1, M2_ENCL_VIA1, Box, Drawing,
-    check_count, check_positive, device_length, mosfet, snap, tap_ring, via_stack,
+    GATE_PAD, IMPLANT_ENCL, KINDS, M1_ENCL_VIA1, M2_ENCL_VIA1, METAL_SPACE, SD_LEN, SD_STRIP, VIA1,
+    VIA1_SPACE, Box, Drawing, check_count, check_positive, device_length, mosfet, snap, tap_ring,
+    via_stack,
 )
 
 GENERATOR = "vantage_notch.layout.cells"
@@ -12,12 +14,13 @@ BUS = 0.30            # met2 bus width
 BUS_PITCH = 0.50
 POSITION_GAP = 0.50   # diffusion to diffusion between positions of a row
 STRAP = 0.40          # met3 strap joining the buses above and below the rows
-STRAP_PITCH = 0.80
+STRAP_PITCH = 0.90    # met3 space from a strap to the next one's widened via2 landing
 GATE_BUS_Y = 0.25     # centre of the upper gate bus; the lower one is its mirror
 RING_MARGIN = 0.40
 CONTACT_SHIFT = 0.25  # gate contacts sit off centre so both rows' gate wires pass
 ROW_Y = 1.10          # bottom of the upper row's diffusion
 BUS_OFFSET = 0.45     # diffusion top to the inner bus centre, not a kit rule
+JOINT_CUTS = 2        # via1 and via2 cuts at every joint, so one open cut disconnects nothing
 
 
 @dataclass
@@ -65,6 +68,10 @@ def matched_pair(name, kind, size=None):
     shift = min(CONTACT_SHIFT, active_len / 2 - GATE_PAD / 2)
     if 2 * shift < SD_STRIP + METAL_SPACE["met1"]:
         raise ValueError(f"L = {size.l} um leaves no room for the gate wires of both rows")
+    landing = JOINT_CUTS * VIA1 + (JOINT_CUTS - 1) * VIA1_SPACE + 2 * M1_ENCL_VIA1
+    if size.l + SD_LEN < landing / 2 + METAL_SPACE["met1"] + SD_STRIP / 2:
+        raise ValueError(f"L = {size.l} um leaves no room for {JOINT_CUTS} via1 side by side "
+                         "on each source and drain strip")
 
     # UPPER ROW
     positions = []
@@ -85,28 +92,25 @@ def matched_pair(name, kind, size=None):
     bus_y = {net: snap(diff_top + BUS_OFFSET + i * BUS_PITCH) for i, net in enumerate(bus_nets)}
     strap_x = {"d": snap(edge + RING_MARGIN / 2 + STRAP / 2 + 0.2)}
     strap_x["s"] = snap(strap_x["d"] + STRAP_PITCH)
+    landings = {net: [] for net in bus_nets}
     for role, device in positions:
         if role == "dummy":
             continue
         for column, strip in enumerate(device.sd_strips):
             net = device.terminal(column) + role
-            y = bus_y[net]
-            xc = (strip.x0 + strip.x1) / 2
-            half.rect("met1", strip.x0, strip.y0, strip.x1, y + VIA1 / 2 + 0.085)
-            via_stack(half, xc, y, "met1", "met2")
+            pads = via_stack(half, strip.center[0], bus_y[net], "met1", "met2", cuts=JOINT_CUTS)
+            half.rect("met1", strip.x0, strip.y0, strip.x1, pads["met1"].y1)
+            landings[net].append(pads["met2"])
     for net, y in bus_y.items():
         terminal, role = net[0], net[1]
-        xs = [(strip.x0 + strip.x1) / 2 for r, device in positions if r == role
-              for column, strip in enumerate(device.sd_strips) if device.terminal(column) == terminal]
-        reach = VIA1 / 2 + M2_ENCL_VIA1
         sx = strap_x[terminal]
         if role == "a":
-            x0, x1 = -sx - STRAP / 2, max(xs) + reach
+            x0, x1 = -sx - STRAP / 2, max(pad.x1 for pad in landings[net])
         else:
-            x0, x1 = min(xs) - reach, sx + STRAP / 2
+            x0, x1 = min(pad.x0 for pad in landings[net]), sx + STRAP / 2
         half.rect("met2", x0, y - BUS / 2, x1, y + BUS / 2)
         strap_centre = -sx if role == "a" else sx
-        via_stack(half, strap_centre, y, "met2", "met3")
+        via_stack(half, strap_centre, y, "met2", "met3", cuts=JOINT_CUTS)
         half.rect("met3", strap_centre - STRAP / 2, 0.0, strap_centre + STRAP / 2, y + STRAP / 2)
 
     # GATE WIRES TO THE BUSES BETWEEN THE ROWS
@@ -119,8 +123,13 @@ def matched_pair(name, kind, size=None):
         pad = device.gate_pad
         xc = (pad.x0 + pad.x1) / 2
         y = GATE_BUS_Y if role == "a" else -GATE_BUS_Y
-        half.rect("met1", pad.x0, y - VIA1 / 2 - 0.085, pad.x1, pad.y1)
-        via_stack(half, xc, y, "met1", "met2")
+
+        # The cuts run along the wire from the bus centre away from the other gate bus,
+        # because the other row's gate wire passes too close for a row across it.
+        away = (JOINT_CUTS - 1) * (VIA1 + VIA1_SPACE) / 2
+        vias = via_stack(half, xc, y + math.copysign(away, y), "met1", "met2",
+                         cuts=JOINT_CUTS, axis="y")
+        half.rect("met1", pad.x0, min(vias["met1"].y0, pad.y0), pad.x1, max(vias["met1"].y1, pad.y1))
 
     # DUMMIES: gate, source and drain on one met1 plate
     plates = []
