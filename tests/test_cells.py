@@ -54,7 +54,8 @@ def test_every_port_is_labelled_on_metal_inside_the_cell(helpers, generator, por
 
 def joint_cuts(helpers, cell, cut, lower, upper):
     """Cuts in each overlap of two metals that holds any."""
-    centres = [tuple(sum(v) / 2 for v in zip(*shape.bounding_box())) for shape in helpers.shapes(cell, cut)]
+    centres = [tuple(sum(v) / 2 for v in zip(*shape.bounding_box()))
+               for shape in helpers.shapes(cell, cut)]
     counts = []
     for overlap in gdstk.boolean(helpers.shapes(cell, lower), helpers.shapes(cell, upper), "and"):
         inside = sum(overlap.contain(centre) for centre in centres)
@@ -74,6 +75,21 @@ def test_every_via_joint_has_two_cuts(helpers, name):
         counts = joint_cuts(helpers, cell.drawing.cell, cut, lower, upper)
         assert len(counts) == expected[cut], f"{cut} joints: {counts}"
         assert min(counts) >= 2, f"{cut} joints with a single cut: {counts.count(1)}"
+
+
+@pytest.mark.parametrize("name", ["pair_cc", "pfet_pair"])
+def test_every_gate_contact_has_two_cuts(helpers, name):
+    cell = CELLS[name]().drawing.cell
+    poly = gdstk.boolean(helpers.shapes(cell, "poly"), [], "or")
+    centres = {cut: [tuple(sum(v) / 2 for v in zip(*shape.bounding_box()))
+                     for shape in helpers.shapes(cell, cut)]
+               for cut in ("licon1", "mcon")}
+    on_poly = [c for c in centres["licon1"] if any(piece.contain(c) for piece in poly)]
+    contacts = [pad for pad in helpers.shapes(cell, "li1") if any(pad.contain(c) for c in on_poly)]
+    assert len(contacts) == 12
+    for cut in ("licon1", "mcon"):
+        counts = [sum(pad.contain(c) for c in centres[cut]) for pad in contacts]
+        assert min(counts) >= 2, f"{cut}: {counts}"
 
 
 def test_one_substrate_tie_in_pair_cc(helpers):

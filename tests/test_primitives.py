@@ -1,8 +1,9 @@
+import gdstk
 import pytest
 
 from vantage_notch.layout.primitives import (
-    M1_ENCL_VIA1, M2_ENCL_VIA1, M2_ENCL_VIA2, M3_ENCL_VIA2, VIA1_SPACE, VIA2_SPACE,
-    Box, Drawing, mosfet, snap, tap_ring, via_stack,
+    M1_ENCL_VIA1, M2_ENCL_VIA1, M2_ENCL_VIA2, M3_ENCL_VIA2, MCON_SPACE, SD_STRIP, VIA1_SPACE,
+    VIA2_SPACE, Box, Drawing, mosfet, snap, tap_ring, via_stack,
 )
 
 
@@ -50,6 +51,34 @@ def test_smallest_legal_sizes_are_drawn():
 def test_unknown_device_kind_is_refused():
     with pytest.raises(ValueError, match="unknown device kind"):
         mosfet(Drawing("bad"), "nmos", 1.0, 1.0, 1, 0.0, 0.0)
+
+
+def test_gate_contact_holds_its_cuts(helpers):
+    drawing = Drawing("device")
+    device = mosfet(drawing, "nfet", 2.0, 1.0, 2, 0.0, 0.0, contact_offset=-0.25, gate_cuts=2)
+    poly = gdstk.boolean(helpers.shapes(drawing.cell, "poly"), [], "or")
+    for name in ("licon1", "mcon"):
+        on_pad = [box for box in cut_boxes(helpers, drawing.cell, name) if box[3] < device.diff.y0]
+        assert len(on_pad) == 2, name
+        assert on_pad[1][0] - on_pad[0][2] >= MCON_SPACE - 1e-9
+        for x0, y0, x1, y1 in on_pad:
+            assert any(p.contain(((x0 + x1) / 2, (y0 + y1) / 2)) for p in poly)
+            assert device.gate_pad.x0 <= x0 and x1 <= device.gate_pad.x1
+    # a wire meets the cut nearer the centre, and the other cut lies away from the centre
+    centre = (device.diff.x0 + device.diff.x1) / 2
+    assert device.gate_x == pytest.approx(centre - 0.25)
+    assert device.gate_pad.x1 == pytest.approx(device.gate_x + SD_STRIP / 2)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"gate_cuts": 0}, "gate_cuts must be at least 1"),
+    ({"gate_cuts": 3}, "gate contact of 3 cuts at offset 0.0 um leaves the poly pad"),
+    ({"gate_cuts": 2, "contact_offset": 0.1}, "gate contact of 2 cuts at offset 0.1 um leaves the poly pad"),
+    ({"gate_cuts": 1, "contact_offset": -0.3}, "leaves the poly pad"),
+])
+def test_gate_contact_that_does_not_fit_is_refused(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        mosfet(Drawing("bad"), "nfet", 0.42, 0.15, 1, 0.0, 0.0, **arguments)
 
 
 def test_ring_encloses_its_box(helpers):

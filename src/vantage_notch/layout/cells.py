@@ -20,7 +20,7 @@ RING_MARGIN = 0.40
 CONTACT_SHIFT = 0.25  # gate contacts sit off centre so both rows' gate wires pass
 ROW_Y = 1.10          # bottom of the upper row's diffusion
 BUS_OFFSET = 0.45     # diffusion top to the inner bus centre, not a kit rule
-JOINT_CUTS = 2        # via1 and via2 cuts at every joint, so one open cut disconnects nothing
+JOINT_CUTS = 2        # cuts at every via1, via2 and gate contact, so one open cut disconnects nothing
 
 
 @dataclass
@@ -79,8 +79,11 @@ def matched_pair(name, kind, size=None):
     for role, length in zip(order, lengths):
         fingers = 1 if role == "dummy" else k
         offset = 0.0 if role == "dummy" else -shift
+
+        # The second gate cut steps away from the device centre, clear of the other row's wire.
         device = mosfet(half, kind, fw * fingers, size.l, fingers, x, ROW_Y,
-                        gate_side="bottom", contact_offset=offset, implant=False)
+                        gate_side="bottom", contact_offset=offset, gate_cuts=JOINT_CUTS,
+                        implant=False)
         positions.append((role, device))
         x = snap(x + length + POSITION_GAP)
     diff_top = ROW_Y + fw
@@ -114,14 +117,14 @@ def matched_pair(name, kind, size=None):
         half.rect("met3", strap_centre - STRAP / 2, 0.0, strap_centre + STRAP / 2, y + STRAP / 2)
 
     # GATE WIRES TO THE BUSES BETWEEN THE ROWS
-    gate_x = [(device.gate_pad.x0 + device.gate_pad.x1) / 2 for r, device in positions if r != "dummy"]
+    gate_x = [device.gate_x for r, device in positions if r != "dummy"]
     bus_reach = max(abs(x) for x in gate_x) + shift + VIA1 / 2 + M2_ENCL_VIA1
     half.rect("met2", -bus_reach, GATE_BUS_Y - BUS / 2, bus_reach, GATE_BUS_Y + BUS / 2)
     for role, device in positions:
         if role == "dummy":
             continue
         pad = device.gate_pad
-        xc = (pad.x0 + pad.x1) / 2
+        xc = device.gate_x
         y = GATE_BUS_Y if role == "a" else -GATE_BUS_Y
 
         # The cuts run along the wire from the bus centre away from the other gate bus,
@@ -129,7 +132,8 @@ def matched_pair(name, kind, size=None):
         away = (JOINT_CUTS - 1) * (VIA1 + VIA1_SPACE) / 2
         vias = via_stack(half, xc, y + math.copysign(away, y), "met1", "met2",
                          cuts=JOINT_CUTS, axis="y")
-        half.rect("met1", pad.x0, min(vias["met1"].y0, pad.y0), pad.x1, max(vias["met1"].y1, pad.y1))
+        half.rect("met1", xc - SD_STRIP / 2, min(vias["met1"].y0, pad.y0),
+                  xc + SD_STRIP / 2, max(vias["met1"].y1, pad.y1))
 
     # DUMMIES: gate, source and drain on one met1 plate
     plates = []

@@ -42,6 +42,7 @@ NPC_ENCL = 0.10             # licon.15
 NWELL_ENCL = 0.18           # difftap.8, difftap.10
 GATE_PAD = CONT + 2 * LI_ENCL   # poly, li1 and met1 pad of a gate contact
 GATE_PAD_GAP = 0.20         # diffusion edge to the poly pad of the gate contact
+GATE_CUT_PITCH = CONT + MCON_SPACE   # licon and mcon of a gate contact share the ct.2 pitch
 SD_LEN = LICON_TO_GATE + CONT + LICON_TO_GATE
 SD_STRIP = 0.29             # met1 strip over a source or drain, wide enough for via1
 
@@ -236,6 +237,7 @@ class Mosfet:
     gates: list = field(default_factory=list)        # channel of each finger
     sd_strips: list = field(default_factory=list)    # met1 over each source and drain, left to right
     gate_pad: Box = None                               # met1 over the gate contact
+    gate_x: float = 0.0                                # first gate cut, where a wire meets the pad
 
     @property
     def finger_width(self):
@@ -250,17 +252,21 @@ def device_length(l, fingers):
     return fingers * l + (fingers + 1) * SD_LEN
 
 
-def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0, implant=True):
+def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0,
+           gate_cuts=1, implant=True):
     """Draw a MOSFET of total width w over fingers with shared diffusion at (x0, y0).
 
     gate_side puts the poly pad that joins the gates above or below the
     diffusion; contact_offset moves its contact from the centre in x.
-    A row of devices leaves out the implant and draws one over the row.
+    A contact of gate_cuts cuts runs from there away from the centre, or
+    towards -x when centred. A row of devices leaves out the implant and
+    draws one over the row.
     """
     if kind not in KINDS:
         raise ValueError(f"unknown device kind {kind!r}, expected nfet or pfet")
     check_positive(w=w, l=l)
     check_count("fingers", fingers)
+    check_count("gate_cuts", gate_cuts)
     finger_w = w / fingers
     if snap(finger_w) != round(finger_w, 6):
         raise ValueError(f"finger width {finger_w} um is off the {GRID} um grid")
@@ -292,17 +298,22 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
         device.gates.append(Box(gate.x0, diff.y0, gate.x1, diff.y1))
     drawing.box("poly", pad)
     cx = (pad.x0 + pad.x1) / 2 + contact_offset
-    if abs(contact_offset) > pad.width / 2 - GATE_PAD / 2 + 1e-9:
-        raise ValueError(f"gate contact offset {contact_offset} um leaves the poly pad")
     cy = (pad.y0 + pad.y1) / 2
+    step = GATE_CUT_PITCH if contact_offset > 0 else -GATE_CUT_PITCH
+    xs = sorted(cx + index * step for index in range(gate_cuts))
+    if xs[0] - GATE_PAD / 2 < pad.x0 - 1e-9 or xs[-1] + GATE_PAD / 2 > pad.x1 + 1e-9:
+        raise ValueError(f"gate contact of {gate_cuts} cuts at offset {contact_offset} um "
+                         "leaves the poly pad")
     half = CONT / 2
-    drawing.rect("licon1", cx - half, cy - half, cx + half, cy + half)
-    drawing.rect("npc", cx - half - NPC_ENCL, cy - half - NPC_ENCL,
-                 cx + half + NPC_ENCL, cy + half + NPC_ENCL)
-    drawing.rect("li1", cx - GATE_PAD / 2, cy - GATE_PAD / 2, cx + GATE_PAD / 2, cy + GATE_PAD / 2)
-    drawing.rect("mcon", cx - half, cy - half, cx + half, cy + half)
-    device.gate_pad = drawing.rect("met1", cx - SD_STRIP / 2, cy - SD_STRIP / 2,
-                                   cx + SD_STRIP / 2, cy + SD_STRIP / 2)
+    for x in xs:
+        drawing.rect("licon1", x - half, cy - half, x + half, cy + half)
+        drawing.rect("mcon", x - half, cy - half, x + half, cy + half)
+    drawing.rect("npc", xs[0] - half - NPC_ENCL, cy - half - NPC_ENCL,
+                 xs[-1] + half + NPC_ENCL, cy + half + NPC_ENCL)
+    drawing.rect("li1", xs[0] - GATE_PAD / 2, cy - GATE_PAD / 2, xs[-1] + GATE_PAD / 2, cy + GATE_PAD / 2)
+    device.gate_pad = drawing.rect("met1", xs[0] - SD_STRIP / 2, cy - SD_STRIP / 2,
+                                   xs[-1] + SD_STRIP / 2, cy + SD_STRIP / 2)
+    device.gate_x = cx
 
     # sources and drains
     for column in range(fingers + 1):
