@@ -76,7 +76,7 @@ The sources of the pair stay separate because the degeneration of Fig. 14(a) sit
 
 ## Layout
 
-The layer map `src/vantage_notch/layout/layers.py` takes every GDS number from the kit's layer properties for KLayout, and a test compares each entry with that table. The lower row of a pair is the upper row turned by half a turn with A and B exchanged, so the two halves are drawn and routed alike and share a centroid. Sources and drains reach met2 buses above and below the rows, which met3 straps join; the gates reach two met2 buses between the rows.
+The layer map `src/vantage_notch/layout/layers.py` takes every GDS number from the kit's layer properties for KLayout, and a test compares each entry with that table. The lower row of a pair is the upper row turned by half a turn with A and B exchanged, so the two halves are drawn and routed alike and share a centroid. Sources and drains reach met2 buses above and below the rows, which met3 straps join; the gates reach two met2 buses between the rows. Every joint in a pair is drawn with two cuts, so one open cut cannot disconnect the fingers behind it. Source and drain strips meet their buses through two via1 side by side, the buses meet the straps through two via2 on a locally widened strap, and each gate contact and gate wire holds two licon, mcon and via1 cuts.
 
 GDS, waveforms and extraction output are built, never committed.
 
