@@ -1,9 +1,11 @@
+import math
 from dataclasses import dataclass
 
 from ..netlist import Device, subckt
 from .primitives import (
-    GATE_PAD, IMPLANT_ENCL, KINDS, METAL_SPACE, SD_STRIP, VIA1, M2_ENCL_VIA1, Box, Drawing,
-    check_count, check_positive, device_length, mosfet, snap, tap_ring, via_stack,
+    GATE_PAD, IMPLANT_ENCL, KINDS, M1_ENCL_VIA1, M2_ENCL_VIA1, METAL_SPACE, SD_LEN, SD_STRIP, VIA1,
+    VIA1_SPACE, Box, Drawing, check_count, check_positive, device_length, mosfet, snap, tap_ring,
+    via_stack,
 )
 
 GENERATOR = "vantage_notch.layout.cells"
@@ -12,11 +14,13 @@ BUS = 0.30            # met2 bus width
 BUS_PITCH = 0.50
 POSITION_GAP = 0.50   # diffusion to diffusion between positions of a row
 STRAP = 0.40          # met3 strap joining the buses above and below the rows
-STRAP_PITCH = 0.80
+STRAP_PITCH = 0.90    # met3 space from a strap to the next one's widened via2 landing
 GATE_BUS_Y = 0.25     # centre of the upper gate bus; the lower one is its mirror
 RING_MARGIN = 0.40
 CONTACT_SHIFT = 0.25  # gate contacts sit off centre so both rows' gate wires pass
 ROW_Y = 1.10          # bottom of the upper row's diffusion
+BUS_OFFSET = 0.45     # diffusion top to the inner bus centre, not a kit rule
+JOINT_CUTS = 2        # cuts at every via1, via2 and gate contact, so one open cut disconnects nothing
 
 
 @dataclass
@@ -64,6 +68,10 @@ def matched_pair(name, kind, size=None):
     shift = min(CONTACT_SHIFT, active_len / 2 - GATE_PAD / 2)
     if 2 * shift < SD_STRIP + METAL_SPACE["met1"]:
         raise ValueError(f"L = {size.l} um leaves no room for the gate wires of both rows")
+    landing = JOINT_CUTS * VIA1 + (JOINT_CUTS - 1) * VIA1_SPACE + 2 * M1_ENCL_VIA1
+    if size.l + SD_LEN < landing / 2 + METAL_SPACE["met1"] + SD_STRIP / 2:
+        raise ValueError(f"L = {size.l} um leaves no room for {JOINT_CUTS} via1 side by side "
+                         "on each source and drain strip")
 
     # UPPER ROW
     positions = []
@@ -71,8 +79,11 @@ def matched_pair(name, kind, size=None):
     for role, length in zip(order, lengths):
         fingers = 1 if role == "dummy" else k
         offset = 0.0 if role == "dummy" else -shift
+
+        # The second gate cut steps away from the device centre, clear of the other row's wire.
         device = mosfet(half, kind, fw * fingers, size.l, fingers, x, ROW_Y,
-                        gate_side="bottom", contact_offset=offset, implant=False)
+                        gate_side="bottom", contact_offset=offset, gate_cuts=JOINT_CUTS,
+                        implant=False)
         positions.append((role, device))
         x = snap(x + length + POSITION_GAP)
     diff_top = ROW_Y + fw
@@ -81,45 +92,48 @@ def matched_pair(name, kind, size=None):
 
     # BUSES ABOVE THE UPPER ROW, inner to outer
     bus_nets = ["db", "da", "sb", "sa"]
-    bus_y = {net: snap(diff_top + 0.45 + i * BUS_PITCH) for i, net in enumerate(bus_nets)}
+    bus_y = {net: snap(diff_top + BUS_OFFSET + i * BUS_PITCH) for i, net in enumerate(bus_nets)}
     strap_x = {"d": snap(edge + RING_MARGIN / 2 + STRAP / 2 + 0.2)}
     strap_x["s"] = snap(strap_x["d"] + STRAP_PITCH)
+    landings = {net: [] for net in bus_nets}
     for role, device in positions:
         if role == "dummy":
             continue
         for column, strip in enumerate(device.sd_strips):
             net = device.terminal(column) + role
-            y = bus_y[net]
-            xc = (strip.x0 + strip.x1) / 2
-            half.rect("met1", strip.x0, strip.y0, strip.x1, y + VIA1 / 2 + 0.085)
-            via_stack(half, xc, y, "met1", "met2")
+            pads = via_stack(half, strip.center[0], bus_y[net], "met1", "met2", cuts=JOINT_CUTS)
+            half.rect("met1", strip.x0, strip.y0, strip.x1, pads["met1"].y1)
+            landings[net].append(pads["met2"])
     for net, y in bus_y.items():
         terminal, role = net[0], net[1]
-        xs = [(strip.x0 + strip.x1) / 2 for r, device in positions if r == role
-              for column, strip in enumerate(device.sd_strips) if device.terminal(column) == terminal]
-        reach = VIA1 / 2 + M2_ENCL_VIA1
         sx = strap_x[terminal]
         if role == "a":
-            x0, x1 = -sx - STRAP / 2, max(xs) + reach
+            x0, x1 = -sx - STRAP / 2, max(pad.x1 for pad in landings[net])
         else:
-            x0, x1 = min(xs) - reach, sx + STRAP / 2
+            x0, x1 = min(pad.x0 for pad in landings[net]), sx + STRAP / 2
         half.rect("met2", x0, y - BUS / 2, x1, y + BUS / 2)
         strap_centre = -sx if role == "a" else sx
-        via_stack(half, strap_centre, y, "met2", "met3")
+        via_stack(half, strap_centre, y, "met2", "met3", cuts=JOINT_CUTS)
         half.rect("met3", strap_centre - STRAP / 2, 0.0, strap_centre + STRAP / 2, y + STRAP / 2)
 
     # GATE WIRES TO THE BUSES BETWEEN THE ROWS
-    gate_x = [(device.gate_pad.x0 + device.gate_pad.x1) / 2 for r, device in positions if r != "dummy"]
+    gate_x = [device.gate_x for r, device in positions if r != "dummy"]
     bus_reach = max(abs(x) for x in gate_x) + shift + VIA1 / 2 + M2_ENCL_VIA1
     half.rect("met2", -bus_reach, GATE_BUS_Y - BUS / 2, bus_reach, GATE_BUS_Y + BUS / 2)
     for role, device in positions:
         if role == "dummy":
             continue
         pad = device.gate_pad
-        xc = (pad.x0 + pad.x1) / 2
+        xc = device.gate_x
         y = GATE_BUS_Y if role == "a" else -GATE_BUS_Y
-        half.rect("met1", pad.x0, y - VIA1 / 2 - 0.085, pad.x1, pad.y1)
-        via_stack(half, xc, y, "met1", "met2")
+
+        # The cuts run along the wire from the bus centre away from the other gate bus,
+        # because the other row's gate wire passes too close for a row across it.
+        away = (JOINT_CUTS - 1) * (VIA1 + VIA1_SPACE) / 2
+        vias = via_stack(half, xc, y + math.copysign(away, y), "met1", "met2",
+                         cuts=JOINT_CUTS, axis="y")
+        half.rect("met1", xc - SD_STRIP / 2, min(vias["met1"].y0, pad.y0),
+                  xc + SD_STRIP / 2, max(vias["met1"].y1, pad.y1))
 
     # DUMMIES: gate, source and drain on one met1 plate
     plates = []

@@ -8,18 +8,15 @@ from .layers import gds, label_layer, layer
 GRID = 0.005
 
 # SKY130 PERIPHERY RULES USED BY THE GENERATORS (um)
-DIFF_SPACE = 0.27           # difftap.3
 DIFF_MIN_W = 0.42           # smallest nfet_01v8 and pfet_01v8 width with a model bin
 POLY_MIN_L = 0.15           # poly.1a
 POLY_ENDCAP = 0.13          # poly.8
-POLY_SPACE = 0.21           # poly.2
 CONT = 0.17                 # licon.1, ct.1
 LICON_SPACE = 0.17          # licon.2
 LICON_TO_GATE = 0.06        # licon.11 is 0.055
 DIFF_ENCL_LICON = 0.06      # licon.5c, both directions here
 TAP_ENCL_LICON = 0.12       # licon.7
 LI_ENCL = 0.08              # li.5
-LI_SPACE = 0.17             # li.3
 MCON_SPACE = 0.19           # ct.2
 M1_ENCL_MCON = 0.06         # m1.5, both directions here
 VIA1 = 0.15                 # via.1a
@@ -31,8 +28,13 @@ VIA2_SPACE = 0.20           # via2.2
 M2_ENCL_VIA2 = 0.085        # via2.5
 M3_ENCL_VIA2 = 0.065        # m3.4
 VIA3 = 0.20                 # via3.1
+VIA3_SPACE = 0.20           # via3.2
 M3_ENCL_VIA3 = 0.09         # via3.5
 M4_ENCL_VIA3 = 0.065        # m4.3
+M1_MIN_AREA = 0.083         # m1.6, um2
+M2_MIN_AREA = 0.0676        # m2.6, um2
+M3_MIN_AREA = 0.24          # m3.6, um2
+M4_MIN_AREA = 0.24          # m4.4a, um2
 METAL_WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 METAL_SPACE = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 IMPLANT_ENCL = 0.125        # nsd.5a, psd.5a
@@ -40,6 +42,7 @@ NPC_ENCL = 0.10             # licon.15
 NWELL_ENCL = 0.18           # difftap.8, difftap.10
 GATE_PAD = CONT + 2 * LI_ENCL   # poly, li1 and met1 pad of a gate contact
 GATE_PAD_GAP = 0.20         # diffusion edge to the poly pad of the gate contact
+GATE_CUT_PITCH = CONT + MCON_SPACE   # licon and mcon of a gate contact share the ct.2 pitch
 SD_LEN = LICON_TO_GATE + CONT + LICON_TO_GATE
 SD_STRIP = 0.29             # met1 strip over a source or drain, wide enough for via1
 
@@ -173,36 +176,52 @@ def mcon_column(drawing, x, y0, y1):
 
 
 VIA_STEPS = [
-    # cut, size, lower metal, upper metal, lower enclosure, upper enclosure
-    ("mcon", CONT, "li1", "met1", 0.0, M1_ENCL_MCON),
-    ("via", VIA1, "met1", "met2", M1_ENCL_VIA1, M2_ENCL_VIA1),
-    ("via2", VIA2, "met2", "met3", M2_ENCL_VIA2, M3_ENCL_VIA2),
-    ("via3", VIA3, "met3", "met4", M3_ENCL_VIA3, M4_ENCL_VIA3),
+    # cut, size, space, lower metal, upper metal, lower enclosure, upper enclosure
+    ("mcon", CONT, MCON_SPACE, "li1", "met1", 0.0, M1_ENCL_MCON),
+    ("via", VIA1, VIA1_SPACE, "met1", "met2", M1_ENCL_VIA1, M2_ENCL_VIA1),
+    ("via2", VIA2, VIA2_SPACE, "met2", "met3", M2_ENCL_VIA2, M3_ENCL_VIA2),
+    ("via3", VIA3, VIA3_SPACE, "met3", "met4", M3_ENCL_VIA3, M4_ENCL_VIA3),
 ]
 
 
-def via_stack(drawing, x, y, bottom, top):
-    """One cut of each via from metal bottom up to metal top, centred on (x, y)."""
-    names = [step[2] for step in VIA_STEPS] + ["met4"]
+def cut_offsets(cuts, size, space):
+    """Centres of a row of cuts at their smallest pitch, from the middle of the row."""
+    check_count("cuts", cuts)
+    return [(index - (cuts - 1) / 2) * (size + space) for index in range(cuts)]
+
+
+def via_stack(drawing, x, y, bottom, top, cuts=1, axis="x"):
+    """Cuts of each via from metal bottom up to metal top, in a row along axis centred on (x, y)."""
+    check_count("cuts", cuts)
+    if axis not in ("x", "y"):
+        raise ValueError(f"axis must be x or y, got {axis!r}")
+    names = [step[3] for step in VIA_STEPS] + ["met4"]
     if bottom not in names or top not in names or names.index(bottom) >= names.index(top):
         raise ValueError(f"no via stack from {bottom} to {top}")
     pads = {}
-    for cut, size, lower, upper, lower_encl, upper_encl in VIA_STEPS:
+    for cut, size, space, lower, upper, lower_encl, upper_encl in VIA_STEPS:
         if names.index(lower) < names.index(bottom) or names.index(upper) > names.index(top):
             continue
         half = size / 2
-        drawing.rect(cut, x - half, y - half, x + half, y + half)
+        for offset in cut_offsets(cuts, size, space):
+            cx, cy = (x + offset, y) if axis == "x" else (x, y + offset)
+            drawing.rect(cut, cx - half, cy - half, cx + half, cy + half)
+        row = cuts * size + (cuts - 1) * space
         for metal, encl in ((lower, lower_encl), (upper, upper_encl)):
-            side = max(size + 2 * encl, METAL_WIDTH[metal])
-            pad = Box(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+            along = max(row + 2 * encl, METAL_WIDTH[metal])
+            across = max(size + 2 * encl, METAL_WIDTH[metal])
+            width, height = (along, across) if axis == "x" else (across, along)
+            pad = Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
             pads[metal] = pad if metal not in pads else pads[metal].union(pad)
     for metal, pad in pads.items():
-        if metal == "met1" and pad.width * pad.height < 0.083:
-            pad = pad.grow(0.0, (0.083 / pad.width - pad.height) / 2 + GRID)
-        if metal == "met2" and pad.width * pad.height < 0.0676:
-            pad = pad.grow(0.0, (0.0676 / pad.width - pad.height) / 2 + GRID)
-        if metal in ("met3", "met4") and pad.width * pad.height < 0.24:
-            pad = pad.grow((0.24 ** 0.5 - pad.width) / 2 + GRID)
+        if metal == "met1" and pad.width * pad.height < M1_MIN_AREA:
+            pad = pad.grow(0.0, (M1_MIN_AREA / pad.width - pad.height) / 2 + GRID)
+        if metal == "met2" and pad.width * pad.height < M2_MIN_AREA:
+            pad = pad.grow(0.0, (M2_MIN_AREA / pad.width - pad.height) / 2 + GRID)
+        if metal == "met3" and pad.width * pad.height < M3_MIN_AREA:
+            pad = pad.grow((M3_MIN_AREA ** 0.5 - pad.width) / 2 + GRID)
+        if metal == "met4" and pad.width * pad.height < M4_MIN_AREA:
+            pad = pad.grow((M4_MIN_AREA ** 0.5 - pad.width) / 2 + GRID)
         drawing.box(metal, pad)
     return pads
 
@@ -218,6 +237,7 @@ class Mosfet:
     gates: list = field(default_factory=list)        # channel of each finger
     sd_strips: list = field(default_factory=list)    # met1 over each source and drain, left to right
     gate_pad: Box = None                               # met1 over the gate contact
+    gate_x: float = 0.0                                # first gate cut, where a wire meets the pad
 
     @property
     def finger_width(self):
@@ -228,17 +248,25 @@ class Mosfet:
         return "s" if column % 2 == 0 else "d"
 
 
-def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0, implant=True):
+def device_length(l, fingers):
+    return fingers * l + (fingers + 1) * SD_LEN
+
+
+def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0,
+           gate_cuts=1, implant=True):
     """Draw a MOSFET of total width w over fingers with shared diffusion at (x0, y0).
 
     gate_side puts the poly pad that joins the gates above or below the
     diffusion; contact_offset moves its contact from the centre in x.
-    A row of devices leaves out the implant and draws one over the row.
+    A contact of gate_cuts cuts runs from there away from the centre, or
+    towards -x when centred. A row of devices leaves out the implant and
+    draws one over the row.
     """
     if kind not in KINDS:
         raise ValueError(f"unknown device kind {kind!r}, expected nfet or pfet")
     check_positive(w=w, l=l)
     check_count("fingers", fingers)
+    check_count("gate_cuts", gate_cuts)
     finger_w = w / fingers
     if snap(finger_w) != round(finger_w, 6):
         raise ValueError(f"finger width {finger_w} um is off the {GRID} um grid")
@@ -250,7 +278,7 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
         raise ValueError(f"gate_side must be top or bottom, got {gate_side!r}")
 
     pitch = l + SD_LEN
-    length = fingers * l + (fingers + 1) * SD_LEN
+    length = device_length(l, fingers)
     diff = drawing.rect("diff", x0, y0, x0 + length, y0 + finger_w)
     if implant:
         drawing.box(KINDS[kind]["implant"], diff.grow(IMPLANT_ENCL))
@@ -270,17 +298,22 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
         device.gates.append(Box(gate.x0, diff.y0, gate.x1, diff.y1))
     drawing.box("poly", pad)
     cx = (pad.x0 + pad.x1) / 2 + contact_offset
-    if abs(contact_offset) > pad.width / 2 - GATE_PAD / 2 + 1e-9:
-        raise ValueError(f"gate contact offset {contact_offset} um leaves the poly pad")
     cy = (pad.y0 + pad.y1) / 2
+    step = GATE_CUT_PITCH if contact_offset > 0 else -GATE_CUT_PITCH
+    xs = sorted(cx + index * step for index in range(gate_cuts))
+    if xs[0] - GATE_PAD / 2 < pad.x0 - 1e-9 or xs[-1] + GATE_PAD / 2 > pad.x1 + 1e-9:
+        raise ValueError(f"gate contact of {gate_cuts} cuts at offset {contact_offset} um "
+                         "leaves the poly pad")
     half = CONT / 2
-    drawing.rect("licon1", cx - half, cy - half, cx + half, cy + half)
-    drawing.rect("npc", cx - half - NPC_ENCL, cy - half - NPC_ENCL,
-                 cx + half + NPC_ENCL, cy + half + NPC_ENCL)
-    drawing.rect("li1", cx - GATE_PAD / 2, cy - GATE_PAD / 2, cx + GATE_PAD / 2, cy + GATE_PAD / 2)
-    drawing.rect("mcon", cx - half, cy - half, cx + half, cy + half)
-    device.gate_pad = drawing.rect("met1", cx - SD_STRIP / 2, cy - SD_STRIP / 2,
-                                   cx + SD_STRIP / 2, cy + SD_STRIP / 2)
+    for x in xs:
+        drawing.rect("licon1", x - half, cy - half, x + half, cy + half)
+        drawing.rect("mcon", x - half, cy - half, x + half, cy + half)
+    drawing.rect("npc", xs[0] - half - NPC_ENCL, cy - half - NPC_ENCL,
+                 xs[-1] + half + NPC_ENCL, cy + half + NPC_ENCL)
+    drawing.rect("li1", xs[0] - GATE_PAD / 2, cy - GATE_PAD / 2, xs[-1] + GATE_PAD / 2, cy + GATE_PAD / 2)
+    device.gate_pad = drawing.rect("met1", xs[0] - SD_STRIP / 2, cy - SD_STRIP / 2,
+                                   xs[-1] + SD_STRIP / 2, cy + SD_STRIP / 2)
+    device.gate_x = cx
 
     # sources and drains
     for column in range(fingers + 1):
@@ -292,10 +325,6 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
         device.sd_strips.append(drawing.rect("met1", sx - SD_STRIP / 2, y_low,
                                              sx + SD_STRIP / 2, y_high))
     return device
-
-
-def device_length(l, fingers):
-    return fingers * l + (fingers + 1) * SD_LEN
 
 
 def tap_ring(drawing, inner, kind, width=0.5):
