@@ -9,9 +9,8 @@ Vcm cm 0 @ICM@
 Vin inp cm dc 0 ac 0.5 sin(0 @AMPLITUDE@ @FTHD@)
 Ein inn cm inp cm -1
 
-* BIAS: ideal tail current into a mirror device, replica of M9 at the degeneration midpoint
-It vdd vbn @ITAIL@
-XTm vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=@TAIL_W@ l=@TAIL_L@
+* BIAS: tail gate from an ideal current or from the bias cell, replica of M9 at the degeneration midpoint
+@TAIL@
 Ir vdd rg @IREP@
 Xr rg rg rs 0 sky130_fd_pr__nfet_01v8 w=@TUNE_W@ l=@TUNE_L@
 @REPLICA@
@@ -55,6 +54,7 @@ op
 print v(vmid) v(outp) v(outn) v(vbp) v(vbn) v(vctrl) v(vgate)
 let supply = -i(Vdd)
 print supply
+@BIAS_SUPPLY@
 save all @SAVES@
 op
 print @SAVES@

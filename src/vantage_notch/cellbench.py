@@ -15,6 +15,7 @@ THD_FREQUENCY = 100e3
 THD_AMPLITUDE = 0.05          # volts peak, differential: 100 mVpp
 THD_PERIODS = (4, 12)         # settle, then analyse the rest
 THD_HARMONICS = range(2, 10)
+BIAS_SHARE = 4
 
 
 class BenchError(RuntimeError):
@@ -27,7 +28,7 @@ class CellResult:
     codes: list
     gm: list
     idd: list
-    supply: float
+    cell_supply: float
     nodes: dict
     devices: dict
     gout: float
@@ -35,6 +36,12 @@ class CellResult:
     noise_current: np.ndarray      # (i_outp - i_outn) density, A^2/Hz
     thd_dbc: float
     harmonics_dbc: dict = field(default_factory=dict)
+    bias_supply: float = 0.0
+
+    @property
+    def supply(self):
+        """The cell's supply with its share of the bias cell, which serves the four transconductors."""
+        return self.cell_supply + self.bias_supply / BIAS_SHARE
 
     @property
     def gm_middle(self):
@@ -62,13 +69,28 @@ def fill(template, values):
     return text
 
 
-def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None):
+IDEAL_TAIL = """It vdd vbn {current}
+XTm vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}"""
+# the bias cell on a supply of its own, so that its current is read apart from the cell's
+BIAS_TAIL = """.include {cells}/bias.spice
+Vddb vddb 0 {vdd:g}
+Vstring istr 0 {string_top:g}
+Xbias vbn istr vcm vddb 0 bias"""
+STRING_TOP = 0.3   # the string reference's output held where a short string would put it
+
+
+def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None,
+                tail="ideal"):
     """One ngspice process at one corner: the Gm sweep over the codes, then noise, gout and THD at the middle code.
 
     The replica's source follows this cell's own degeneration midpoint,
     or sits at replica_source volts when given (a reference shared with
-    another cell).
+    another cell). With tail "bias" the tails take vbn from the bias cell
+    in the cells folder, whose res_xhigh_po must already be restored,
+    instead of the law's ideal current.
     """
+    if tail not in ("ideal", "bias"):
+        raise BenchError(f"tail must be ideal or bias, got {tail!r}")
     replica = ("Er rs 0 vmid 0 1" if replica_source is None else f"Vrs rs 0 {replica_source:.6g}")
     bias = law.at(corner.kelvin)
     saves = " ".join(f"@m.x1.x{name}.m{'sky130_fd_pr__' + kind}_01v8[{q}]"
@@ -76,8 +98,16 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
     pair = " ".join(f"@m.x1.xpair.xa1.msky130_fd_pr__nfet_01v8[{q}]" for q in QUANTITIES)
     period = 1 / THD_FREQUENCY
     template = (BENCHES / "gm_unit_cell.sp").read_text()
+    if tail == "ideal":
+        tail_lines = IDEAL_TAIL.format(current=f"{bias['tail_current']:.6g}", w=size.tail_w, l=size.tail_l)
+        bias_supply = "let bias_supply = 0\nprint bias_supply"
+    else:
+        tail_lines = BIAS_TAIL.format(cells=Path(cells).resolve(), vdd=corner.vdd, string_top=STRING_TOP)
+        bias_supply = "let bias_supply = -i(Vddb)\nprint bias_supply"
     deck = fill(template, {
         "HEADER": corners.header(corner, seed=seed).rstrip(),
+        "TAIL": tail_lines,
+        "BIAS_SUPPLY": bias_supply,
         "REPLICA": replica,
         "CELLS": str(Path(cells).resolve()),
         "VDD": f"{corner.vdd:g}",
@@ -87,9 +117,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
         "AMPLITUDE": f"{THD_AMPLITUDE / 2:g}",
         "FTHD": f"{THD_FREQUENCY:g}",
         "FGM": "100k",
-        "ITAIL": f"{bias['tail_current']:.6g}",
         "IREP": f"{bias['replica_current']:.6g}",
-        "TAIL_W": f"{size.tail_w:g}", "TAIL_L": f"{size.tail_l:g}",
         "TUNE_W": f"{size.tune_w:g}", "TUNE_L": f"{size.tune_l:g}",
         "OVG": f"{bias['fixed_overdrive']:.6g}",
         "OVLIST": " ".join(f"{code:.6g}" for code in bias["codes"]),
@@ -114,7 +142,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
     noise = np.real(ngspice.trace(raw, "onoise_spectrum")) ** 2
     thd, harmonics = thd_of(Path(folder) / "thd.txt", THD_FREQUENCY, THD_PERIODS)
     return CellResult(corner.name, bias["codes"], gm, idd, run.values("supply"), nodes, devices,
-                      run.values("gout"), frequency, noise, thd, harmonics)
+                      run.values("gout"), frequency, noise, thd, harmonics, run.values("bias_supply"))
 
 
 def thd_of(path, frequency, periods):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import biquad, cellbench, corners, design, gmid, ngspice, sizing, spread
+from . import biasbench, biquad, cellbench, corners, design, gmid, kit, ngspice, sizing, spread
+from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
 from .kit import UsageError, check_kit
 from .layout import cells
@@ -42,11 +43,16 @@ def gm_unit_schematic(sizes):
     return Schematic("gm_unit", gm_unit_spice(read_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
 
 
+def bias_schematic(sizes):
+    return Schematic("bias", bias_spice(read_bias_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
+
+
 # every cell and the generator that writes it, from the section's sizes
 CELLS = {
     "pair_cc": sized_pair,
     "pfet_pair": lambda sizes: cells.pfet_pair(),
     "gm_unit": gm_unit_schematic,
+    "bias": bias_schematic,
 }
 
 
@@ -131,9 +137,16 @@ def command_size(args):
     outputs = Outputs()
     outputs.add(paths["ideal"], ideal_section(section, name=f"{targets.name}_ideal", generator=generator))
     if not args.section_only:
-        attempt, attempts = sizing.size_gm_unit(chosen, Path(args.work) / targets.name, jobs=args.jobs)
-        outputs.add(paths["sizes"], size_text(attempt.size, generator))
-        outputs.add(paths["report"], sizing.report(attempt, attempts, chosen, generator))
+        work = Path(args.work) / targets.name
+        attempt, attempts = sizing.size_gm_unit(chosen, work, jobs=args.jobs)
+        bias = sizing.bias_size(chosen, attempt.size)
+        note("bias cell at every corner, and at tt at the ends of the supply range")
+        points = sizing.bias_points(bias, attempt.size, chosen, work / "bias", args.jobs, supplies=kit.CORE_SUPPLY)
+        text = size_text(attempt.size, generator) + "\n".join(bias_lines(bias) + sizing.operating_lines(points)) + "\n"
+        outputs.add(paths["sizes"], text)
+        note("stand-in string at every resistor corner and temperature")
+        strings = sizing.string_points(bias, chosen, work / "string", args.jobs)
+        outputs.add(paths["report"], sizing.report(attempt, attempts, chosen, generator, bias, points, strings))
     written = outputs.commit()
 
     if args.json:
@@ -152,28 +165,35 @@ def command_spread(args):
     chosen = design.read(args.spec)
     law, study = chosen.bias, chosen.study
     core, output = chosen.operating.core_cm, chosen.operating.output_cm
-    size = read_size(args.sizes or chosen.outputs()["sizes"])
-    work = Path(args.work) / chosen.name
-    cells_folder = sizing.write_cells(size, work / "cells")
+    sizes = args.sizes or chosen.outputs()["sizes"]
+    size = read_size(sizes)
+    work = Path(args.work) / chosen.name / args.tail
+    bias = read_bias_size(sizes) if args.tail == "bias" else None
+    cells_folder = sizing.write_cells(size, work / "cells", bias=bias)
     note("Gm2 and Gm3 at every corner")
-    gm2 = spread.run(size, law, cells_folder, work / "gm2", core, core, args.jobs)
+    gm2 = spread.run(size, law, cells_folder, work / "gm2", core, core, args.jobs, tail=args.tail)
     shared = None
     if args.gm1_reference == "shared":
         shared = {name: result.nodes["vmid"] for name, result in gm2.items()}
     note("Gm1 at every corner")
-    gm1 = spread.run(size, law, cells_folder, work / "gm1", output, core, args.jobs, replica_sources=shared)
+    gm1 = spread.run(size, law, cells_folder, work / "gm1", output, core, args.jobs, replica_sources=shared,
+                     tail=args.tail)
     summary = spread.summary_of(gm2, study)
     print(f"Gm at the fixed code (middle), Gm2 and Gm3 at input common mode {core:g} V, "
           f"Gm1 at {output:g} V with "
           + ("its own replica" if shared is None else "the replica of Gm2 and Gm3"))
-    print(f"corner    Gm2 (uS)  Gm1/Gm2  noise (pA/rtHz)  Gamma   f_k (kHz)  fit (dB)  supply (uA)")
+    if args.tail == "bias":
+        print(f"tails from the bias cell of {sizes}; supply with a quarter of the bias cell's current")
+    else:
+        print(f"tails from an ideal {law.tail_current * 1e6:g} uA x (T/T0)^{law.tail_exponent:g}")
+    print("corner    Gm2 (uS)  Gm1/Gm2  noise (pA/rtHz)  Gamma   f_k (kHz)  fit (dB)  supply (uA)  tail (uA)")
     for name, result in gm2.items():
         kelvin = corners.by_name(name).kelvin
         gamma, corner_frequency, worst = cellbench.fit_noise(result.noise_frequency, result.noise_current / 4,
                                                              result.gm_middle, kelvin)
         print(f"{name:<9} {result.gm_middle * 1e6:8.2f}  {gm1[name].gm_middle / result.gm_middle:7.3f}"
               f"  {summary.noise[name] * 1e12:15.3f}  {gamma:5.2f}  {corner_frequency / 1e3:9.1f}  {worst:8.2f}"
-              f"  {result.supply * 1e6:11.2f}")
+              f"  {result.supply * 1e6:11.2f}  {result.devices['m3']['id'] * 1e6:9.3f}")
     figures = summary.figures()
     print(f"Gm spread {figures['gm_spread']:.3f} ({summary.gm_high} over {summary.gm_low}), "
           f"notch spread {figures['notch_spread']:.3f} with MiM spread {study.mim_spread:g}")
@@ -186,6 +206,18 @@ def command_spread(args):
         print(f"MISS {name}: {value:.3f} against {study.targets[name]:g}")
     print("all targets met" if not misses else f"{len(misses)} target(s) missed")
     return 1 if misses else 0
+
+
+def command_powerup(args):
+    check_kit(args.kit)
+    if not args.ramp > 0:
+        raise UsageError(f"--ramp must be positive, got {args.ramp:g}")
+    chosen = design.read(args.spec)
+    sizes = sizes_path(args)
+    loads = biasbench.loads_of(read_size(sizes), chosen.bias_cell)
+    figures = biasbench.run(args.ramp, sizes, loads)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 # OPTIONS
@@ -243,6 +275,13 @@ def parser():
     study.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
+    study.add_argument("--tail", choices=("ideal", "bias"), default="ideal",
+                       help="tail current from the spec's ideal law, or from the bias cell in the sizes file")
+
+    powerup = command("powerup", "power-up bench of the bias cell, run by signoff at one corner or sample",
+                      command_powerup)
+    powerup.add_argument("--ramp", type=float, required=True, help="rise time of vdd from 0 V, in seconds")
+    section_options(powerup)
 
     tables = command("tables", "sweep nfet_01v8 and pfet_01v8 into gm/ID tables at every corner",
                      command_tables)

@@ -88,6 +88,32 @@ class SizingChoices:
 
 
 @dataclass(frozen=True)
+class BiasChoices:
+    """Devices of the bias cell that are chosen, not derived, W and L in um."""
+    mirror_w: float
+    mirror_l: float
+    mirror_stack: int
+    tail_branches: int
+    pair_w: float
+    pair_l: float
+    pair_ratio: int
+    composite_w: float
+    composite_l: float
+    composite_stack: int
+    diode_stack: int           # tail devices in series in the vbn diode
+    string_pair_w: float
+    string_pair_l: float
+    string_pair_ratio: int
+    string_mirror_w: float
+    string_mirror_l: float
+    resistor_w: float
+    string_resistor_l: float
+    vcm_divider_l: float       # both halves together
+    tail_drain: float          # V_DS of the tail copy in the bias benches
+    string_top: float          # the string reference's output in the bias benches
+
+
+@dataclass(frozen=True)
 class Study:
     mim_spread: float          # cap high with ss against cap low with ff
     noise_frequency: float
@@ -110,6 +136,7 @@ class Design:
     bias: BiasLaw
     sizing: SizingChoices
     study: Study
+    bias_cell: BiasChoices
 
     @property
     def name(self):
@@ -144,12 +171,23 @@ TABLES = {
                                "source_gm_id": "source_gm_id", "min_margin_v": "min_margin",
                                "tune_steps": "tune_steps", "tune_tolerance": "tune_tolerance",
                                "tune_w_um": "tune_width"}),
+    "bias_cell": (BiasChoices, {"mirror_w_um": "mirror_w", "mirror_l_um": "mirror_l", "mirror_stack": "mirror_stack",
+                                "tail_branches": "tail_branches", "pair_w_um": "pair_w", "pair_l_um": "pair_l",
+                                "pair_ratio": "pair_ratio", "composite_w_um": "composite_w",
+                                "composite_l_um": "composite_l", "composite_stack": "composite_stack",
+                                "diode_stack": "diode_stack", "string_pair_w_um": "string_pair_w",
+                                "string_pair_l_um": "string_pair_l", "string_pair_ratio": "string_pair_ratio",
+                                "string_mirror_w_um": "string_mirror_w", "string_mirror_l_um": "string_mirror_l",
+                                "resistor_w_um": "resistor_w", "string_resistor_l_um": "string_resistor_l",
+                                "vcm_divider_l_um": "vcm_divider_l", "tail_drain_v": "tail_drain",
+                                "string_top_v": "string_top"}),
     "study": (Study, {"mim_spread": "mim_spread", "noise_frequency_hz": "noise_frequency",
                       "gm_spread": "gm_spread", "notch_spread": "notch_spread",
                       "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth"}),
 }
 TEXT = {"name", "passband"}
-WHOLE = {"pair_fingers", "tune_steps"}
+WHOLE = {"pair_fingers", "tune_steps", "mirror_stack", "tail_branches", "pair_ratio", "composite_stack",
+         "diode_stack", "string_pair_ratio"}
 LISTS = {"codes", "source_gm_id", "tune_width"}
 
 
@@ -247,6 +285,10 @@ def check(design):
     if not 0 < sizing.tune_tolerance < 0.5:
         raise SpecError(f"{path}: tune_tolerance must lie between 0 and 0.5, got {sizing.tune_tolerance:g}")
 
+    cell = design.bias_cell
+    for label in ("tail_drain", "string_top"):
+        within(path, f"{label}_v", getattr(cell, label), (0.0, targets.supply_v), " V")
+
     for label, value in design.study.targets.items():
         if not value > 0:
             raise SpecError(f"{path}: the study target {label} must be positive, got {value:g}")
@@ -268,7 +310,8 @@ def read(path):
     unknown = sorted(set(data) - set(TABLES))
     if unknown:
         raise SpecError(f"{path}: unknown table {', '.join(unknown)}")
-    return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"]))
+    return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"],
+                        parts["bias_cell"]))
 
 
 def check_section(design, section):

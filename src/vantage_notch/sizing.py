@@ -1,8 +1,10 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import cellbench, corners, gmid, spread
+from . import biasbench, cellbench, corners, gmid, spread
+from .bias import BiasSize, bias_spice, worst
 from .design import T0
 from .layout.cells import PairSize, pair_cc
 from .output import generated, note
@@ -30,14 +32,72 @@ class Attempt:
         return self.worst_margin_at is not None and self.worst_margin >= 0
 
 
-def write_cells(size, folder, generator="vantage-notch size"):
-    """Schematics of gm_unit and its pair for a size, in a folder."""
+def write_cells(size, folder, generator="vantage-notch size", bias=None):
+    """Schematics of gm_unit and its pair for a size, in a folder, and of the bias cell if given.
+
+    The bias cell is written with its res_xhigh_po restored, as every bench needs it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "gm_unit.spice").write_text(gm_unit_spice(size, generator))
     pair = pair_cc(PairSize(size.pair_w, size.pair_l, size.pair_fingers))
     (folder / "pair_cc.spice").write_text(pair.spice)
+    if bias is not None:
+        (folder / "bias_schematic.spice").write_text(bias_spice(bias, generator))
+        biasbench.restored(folder / "bias_schematic.spice", folder, "bias.spice")
     return folder
+
+
+# BIAS CELL
+
+def bias_size(design, size):
+    """The bias cell's devices: the chosen ones, the vbn diode from the tail, the vcm divider from the common mode."""
+    cell = design.bias_cell
+    lower = round(cell.vcm_divider_l * design.operating.core_cm / design.supply, 2)
+    return BiasSize(
+        mirror_w=cell.mirror_w, mirror_l=cell.mirror_l, mirror_stack=cell.mirror_stack,
+        tail_branches=cell.tail_branches, pair_w=cell.pair_w, pair_l=cell.pair_l, pair_ratio=cell.pair_ratio,
+        composite_w=cell.composite_w, composite_l=cell.composite_l, composite_stack=cell.composite_stack,
+        diode_w=size.tail_w, diode_l=size.tail_l, diode_stack=cell.diode_stack,
+        string_pair_w=cell.string_pair_w, string_pair_l=cell.string_pair_l,
+        string_pair_ratio=cell.string_pair_ratio, string_mirror_w=cell.string_mirror_w,
+        string_mirror_l=cell.string_mirror_l, resistor_w=cell.resistor_w,
+        string_resistor_l=cell.string_resistor_l,
+        vcm_upper_l=round(cell.vcm_divider_l - lower, 2), vcm_lower_l=lower,
+    )
+
+
+@dataclass
+class BiasPoint:
+    corner: str
+    vdd: float
+    values: dict           # tail_a, string_a, vcm_v, supply_a
+    devices: dict          # current source -> vds, vdsat
+    margins: dict          # current source -> volts past its need
+
+
+def bias_points(bias, size, design, folder, jobs=2, supplies=None):
+    """The bias cell's operating point at every corner at the corner's supply, and at tt at other supplies."""
+    folder = Path(folder)
+    netlist = folder / "bias_schematic.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(bias_spice(bias, "vantage-notch size"))
+    loads = biasbench.loads_of(size, design.bias_cell)
+    cases = [(corner, corner.vdd) for corner in corners.read()]
+    typical = corners.by_name("tt")
+    cases += [(typical, vdd) for vdd in (supplies or ())]
+
+    def one(case):
+        corner, vdd = case
+        values, devices, margins = biasbench.operating(bias, loads, corner, netlist,
+                                                       folder / f"{corner.name}_{vdd:g}", vdd)
+        name, margin = worst(margins)
+        note(f"    bias at {corner.name}, {vdd:g} V: tail {values['tail_a'] * 1e6:.3f} uA, "
+             f"vcm {values['vcm_v']:.4f} V, least headroom {margin * 1e3:+.0f} mV ({name})")
+        return BiasPoint(corner.name, vdd, values, devices, margins)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, cases))
 
 
 def snap_um(value, grid=0.01):
@@ -145,12 +205,92 @@ def size_gm_unit(design, folder, jobs=2, tables="tables"):
                                   f"({a.worst_margin_at})" for a in attempts))
 
 
+@dataclass
+class StringPoint:
+    process: str
+    res: str
+    temp: float
+    top: float
+    tap: float
+
+    @property
+    def per_kelvin(self):
+        return self.top / (self.temp + 273.15)
+
+
+def string_points(bias, design, folder, jobs=2):
+    """The stand-in string's top and tap against temperature at every resistor corner."""
+    folder = Path(folder)
+    netlist = folder / "bias_schematic.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(bias_spice(bias, "vantage-notch size"))
+    cases = [(process, res, temp) for process, res in biasbench.STRING_CORNERS
+             for temp in biasbench.STRING_TEMPERATURES]
+
+    def one(case):
+        process, res, temp = case
+        top, tap = biasbench.string_point(bias, process, res, temp, netlist,
+                                          folder / f"{process}_{res}_{temp:g}", design.supply)
+        note(f"    stand-in string at {process}, res {res}, {temp:g} C: top {top * 1e3:.1f} mV")
+        return StringPoint(process, res, temp, top, tap)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, cases))
+
+
+def string_report(points):
+    lines = ["", "stand-in string: two res_xhigh_po segments, each twice the string reference's resistor,",
+             "on the string reference's output at 1.8 V", ""]
+    lines.append("process  res    temp (C)  top (mV)  top/T (uV/K)  tap/top")
+    for point in points:
+        lines.append(f"{point.process:<8} {point.res:<6} {point.temp:8.0f}  {point.top * 1e3:8.1f}  "
+                     f"{point.per_kelvin * 1e6:12.1f}  {point.tap / point.top:7.4f}")
+    ratios = [point.per_kelvin for point in points]
+    lines += ["", f"top/T spreads by {(max(ratios) / min(ratios) - 1) * 100:.2f} % over every temperature, "
+                  "process and resistor corner"]
+    return lines
+
+
+def operating_lines(points):
+    """The operating values of the bias cell at each corner at 1.8 V, as the sizes file holds them."""
+    lines = []
+    for point in points:
+        if point.vdd != corners.by_name(point.corner).vdd:
+            continue
+        lines += ["", f"[operating.{point.corner}]"]
+        lines += [f"{key} = {value!r}" for key, value in point.values.items()]
+    return lines
+
+
+def bias_report(bias, points):
+    """The bias cell's part of the sizing report."""
+    lines = ["", "bias cell: tail reference with no resistor, string reference over res_xhigh_po, vcm divider", ""]
+    lines.append("corner    vdd (V)  tail (uA)  string (uA)  vcm (V)  supply (uA)  least headroom (mV)")
+    for point in points:
+        name, margin = worst(point.margins)
+        values = point.values
+        lines.append(f"{point.corner:<9} {point.vdd:7.2f}  {values['tail_a'] * 1e6:9.3f}  "
+                     f"{values['string_a'] * 1e6:11.4f}  {values['vcm_v']:7.4f}  {values['supply_a'] * 1e6:11.3f}"
+                     f"  {margin * 1e3:+8.0f} ({name})")
+    lines += ["", "tail: a copy of the gm_unit tail with its drain held at the pair's source; string: the string",
+              "reference's output held at the stand-in string's top; headroom: V_DS less the larger of 4 V_T and",
+              "V_DSAT, for every current source of the cell", ""]
+    lines.append("corner    current source    V_DS (V)  V_DSAT (V)  headroom (mV)")
+    for point in points:
+        if point.vdd != corners.by_name(point.corner).vdd:
+            continue
+        for name, values in point.devices.items():
+            lines.append(f"{point.corner:<9} {name:<16} {abs(values['vds']):9.3f}  {abs(values['vdsat']):10.3f}"
+                         f"  {point.margins[name] * 1e3:+13.0f}")
+    return lines
+
+
 DEVICE_NAMES = {"pair": "M1, M2 (pair, one finger)", "m3": "M3, M4 (tails)", "m5": "M5, M6 (loads)",
                 "m7": "M7, M8 (vgate)", "m9": "M9, M10 (vctrl)"}
 
 
-def report(attempt, attempts, design, generator):
-    """Plain-text sizing report: sizes, bias law, every device at every corner, and the attempts."""
+def report(attempt, attempts, design, generator, bias=None, points=(), strings=()):
+    """Plain-text sizing report: sizes, bias law, every device at every corner, the attempts and the bias cell."""
     size = attempt.size
     choices, law = design.sizing, design.bias
     lines = [generated(generator), "",
@@ -192,4 +332,8 @@ def report(attempt, attempts, design, generator):
                      f"{item.worst_margin + choices.min_margin:+.3f} V ({item.worst_margin_at}), "
                      f"noise {figures['gm2_noise_pa']:.3f} pA/rtHz, "
                      f"{'accepted' if item is attempt else 'margin below ' + format(choices.min_margin, 'g') + ' V'}")
+    if bias is not None:
+        lines += bias_report(bias, points)
+    if strings:
+        lines += string_report(strings)
     return "\n".join(lines) + "\n"

@@ -63,7 +63,8 @@ def summarize(gm, noise, supply, study, typical="tt"):
                    worst_supply, supply[worst_supply] / supply[typical], study.targets)
 
 
-def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None, replica_sources=None):
+def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None, replica_sources=None,
+        tail="ideal"):
     """The cell bench at every corner of the specification, jobs at a time.
 
     replica_sources maps a corner to a fixed source voltage for the
@@ -75,7 +76,7 @@ def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None,
     def one(corner):
         source = None if replica_sources is None else replica_sources[corner.name]
         result = cellbench.run_gm_unit(size, law, corner, folder / corner.name, cells, input_cm, output_cm,
-                                       replica_source=source)
+                                       replica_source=source, tail=tail)
         note(f"    {corner.name}: Gm {result.gm_middle * 1e6:.2f} uS at the middle code")
         return result
 
