@@ -23,7 +23,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - The notch at a fixed code spread 2.04 over the corners with a beta multiplier on res_xhigh_po, against 1.96 that the trim can cover.
      - Gm spread target 1.27, a tail law that flattens Gm, DAC taps from a replica of the degeneration source.
-     - Cell part: ``vantage-notch spread`` gives a Gm spread of 1.109 at the fixed code over the seven corners (``doc/gm_spread.rst``), with the bias law still ideal. Step 6: rows notch_trimmed and notch_trimmed_mc, with the real bias.
+     - Cell part: ``vantage-notch spread`` gives a Gm spread of 1.109 at the fixed code over the seven corners with the ideal law (``doc/gm_spread.rst``) and 1.126 with the tail current of the ``bias`` cell (``vantage-notch spread --tail bias``, ``doc/bias.rst``). Step 6: rows notch_trimmed and notch_trimmed_mc, with the real bias.
    * - R3
      - serious
      - A string graded at tt reached 2.54% per code at ss_cold.
@@ -89,6 +89,31 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - Schematic noise vectors in an extracted deck void every figure of the run.
      - The stretch figure gets its own ``share`` bench, grouped by instance nets.
      - Step 6: the stretch row gm123_noise_share.
+   * - R16
+     - serious
+     - Gm1's inputs sit at the output common mode, so a string stacked on its M9 copy with the study's top overdrive reaches 1.83 to 1.92 V at the hot corners, above VDD.
+     - Every ``vctrl``, ``vgate`` and string top stays 0.15 V below VDD at every corner for every code used, with the code range cut to need, Gm1's own widths and string, and isolated p-wells if still short.
+     - Bias part 2: the sizing report at 1.8 V and 1.62 V and the spread study with the replica chains.
+   * - R17
+     - serious
+     - The current source above the Gm2 and Gm3 string keeps only 55 to 61 mV at the hot corners and gives half its current.
+     - Every current source of ``bias`` keeps 4 V_T of V_DS (0.14 V at 125 °C) at every corner at 1.8 V.
+     - ``bias.headroom`` in the sizing report for the references of part 1, where the least margin is +229 mV (``doc/bias.rst``), with ``tests/test_bias.py`` just inside and just past; the strings come with part 2.
+   * - R18
+     - moderate
+     - A tail reference over the zero-coefficient composite of res_xhigh_po and res_generic_nd still follows the resistor corner by about 12 %, which takes the supply growth to 1.47 and the Gm2 noise just past 2 pA/√Hz.
+     - The reference with no resistor is tried first.
+     - It met every target: Gm spread 1.126, Gm2 noise 1.886 pA/√Hz and supply growth 1.217 with ``vantage-notch spread --tail bias`` (``doc/bias.rst``).
+   * - R19
+     - moderate
+     - The M9 copies of the two replica chains sit 0.16 to 0.24 V apart, so one string cannot serve both.
+     - ``dac5`` holds two strings and two trees under one decoder, and the bias budget of 5 uA includes both strings.
+     - Bias part 2 and ``dac5``; the supply row.
+   * - R20
+     - moderate
+     - A power-up bench that compares with its own run's operating point passes in the zero-current state, and a 1 % supply rule on Gm1's ``vctrl`` fails by design because its M9 copy follows VDD.
+     - Power-up is judged against the committed operating values of each corner, and the supply rule is written on ``vctrl`` less its replica gate.
+     - Rows ``powerup_fast_*`` and ``powerup_slow_*`` against ``[operating]`` of ``cells/notch1m_sizes.toml``; the supply rule with bias part 2.
 
 Second review
 -------------
@@ -109,8 +134,8 @@ A second reading of the plan raised three cases. Each is kept here with what was
      - ``test_gm1_tracks_gm2_only_with_its_own_reference`` at tt and ss_cold; the rule stands in the pending row of ``bias``.
    * - C2
      - No bench powers the section up, so a bias that stays at zero current after power-up could pass every row.
-     - Not built yet: the bias cell does not exist.
-     - The pending row of ``bias`` requires a transient bench that ramps vdd from 0 V, fast and slow, at every corner and with mismatch.
+     - Held for the references and ``vcm``. The power-up benches ramp vdd from 0 V with every node discharged, in 1 us and 1 ms, and compare with the committed operating values (``doc/bias.rst``).
+     - Rows ``powerup_fast_*`` and ``powerup_slow_*`` of ``signoff/notch1m.toml`` at the seven corners and for 10 samples at tt and ss_cold; ``test_power_up_at_tt_stands_in_for_the_signoff_rows``. The common modes of X and Y come with ``cmfb``.
    * - C3
      - The share bench groups devices by instance nets, so the PMOS loads of Gm1 to Gm3, whose nets all belong to the section, count in the total but not in the share, which then reads low.
      - Not built yet: the ``share`` bench does not exist.

@@ -162,13 +162,52 @@ def test_bad_bias_sizes_are_refused(field, value, message):
         bias.bias_spice(bias.BiasSize(**{**size.__dict__, field: value}), "a test")
 
 
-def test_string_current_against_delta_vgs_over_r():
-    """The string reference's current is n V_T ln(K) / R with n a little above 1."""
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
     size = bias.read_bias_size(SIZES)
-    committed = biasbench.committed(SIZES, "tt")
-    resistance = 2000.0 * size.string_resistor_l / size.resistor_w      # 2 kOhm/sq, heads left out
-    hand = bias.thermal_voltage(300.15) * math.log(size.string_pair_ratio) / resistance
-    assert 1.0 < committed["string_a"] / hand < 1.4
+    loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
+    return biasbench.operating(size, loads, corners.by_name("tt"), ROOT / "cells" / "bias.spice",
+                               tmp_path_factory.mktemp("tt"))
+
+
+def test_tail_current_against_the_mirror_ratio(typical):
+    """Hand: a reference branch times the branches into the diode times the diode's stack."""
+    values, _, _ = typical
+    size = bias.read_bias_size(SIZES)
+    hand = values["branch_a"] * size.tail_branches * size.diode_stack
+    assert values["tail_a"] == pytest.approx(hand, rel=0.10)
+    assert values["tail_a"] == pytest.approx(biasbench.committed(SIZES, "tt")["tail_a"], rel=1e-4)
+
+
+def test_string_current_against_ohms_law(typical):
+    """Hand: the voltage on the reference resistor over its body at 2 kOhm/sq, heads left out."""
+    values, _, _ = typical
+    size = bias.read_bias_size(SIZES)
+    hand = values["resistor_v"] / (2000.0 * size.string_resistor_l / size.resistor_w)
+    assert values["string_a"] == pytest.approx(hand, rel=0.10)
+    # the resistor holds about V_T ln(K), a little more in this kit's models
+    delta = bias.thermal_voltage(300.15) * math.log(size.string_pair_ratio)
+    assert 1.0 < values["resistor_v"] / delta < 1.4
+
+
+def test_every_current_source_has_headroom_at_tt(typical):
+    _, devices, margins = typical
+    assert set(margins) == set(bias.current_sources(bias.read_bias_size(SIZES)))
+    assert bias.worst(margins)[1] > 0
+
+
+def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(".subckt bias vbn istr vcm vdd vss\nXM1 vbn vbn vss vss nomodel w=1 l=1\n.ends bias\n")
+    header = tmp_path / "header.spice"
+    header.write_text(corners.header(corners.by_name("tt")))
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_HEADER", str(header)),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path / "run"))):
+        monkeypatch.setenv(name, value)
+    loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
+    with pytest.raises(Exception) as failure:
+        biasbench.run(1e-6, SIZES, loads)
+    assert isinstance(failure.value, (biasbench.PowerUpError, sizing.cellbench.ngspice.SimulationError))
 
 
 def test_tail_current_in_the_cell_against_the_bias_bench(tmp_path):

@@ -31,7 +31,9 @@ let tail_a = -i(Vtail)
 let string_a = i(Vstring)
 let vcm_v = v(vcm)
 let supply_a = -i(Vdd)
-print tail_a string_a vcm_v supply_a
+let branch_a = {branch}
+let resistor_v = v(xbias.ssource)
+print tail_a string_a vcm_v supply_a branch_a resistor_v
 print {saves}"""
 RAMP = """\
 tran {step:g} {stop:g} 0 {step:g} uic
@@ -86,7 +88,9 @@ def vector(name, quantity):
 
 def operating_deck(header, netlist, vdd, loads, sources):
     saves = " ".join(vector(name, quantity) for name in sources for quantity in ("vds", "vdsat"))
-    return deck("operating point", header, netlist, f"Vdd vdd 0 {vdd:g}", OPERATING.format(saves=saves), loads)
+    saves += " " + vector(sources[0], "id")
+    analysis = OPERATING.format(saves=saves, branch=f"abs({vector(sources[0], 'id')})")
+    return deck("operating point", header, netlist, f"Vdd vdd 0 {vdd:g}", analysis, loads)
 
 
 def operating(size, loads, corner, netlist, folder, vdd=None):
@@ -95,7 +99,7 @@ def operating(size, loads, corner, netlist, folder, vdd=None):
     sources = current_sources(size)
     path = restored(netlist, folder)
     done = ngspice.run(operating_deck(corners.header(corner), path, vdd or corner.vdd, loads, sources), folder)
-    values = {name: done.values(name) for name in FIGURES + ("supply_a",)}
+    values = {name: done.values(name) for name in FIGURES + ("supply_a", "branch_a", "resistor_v")}
     devices = {name: {quantity: done.values(vector(name, quantity)) for quantity in ("vds", "vdsat")}
                for name in sources}
     return values, devices, headroom(devices, corner.kelvin)

@@ -1,6 +1,6 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 from . import biasbench, cellbench, corners, gmid, spread
@@ -54,17 +54,9 @@ def bias_size(design, size):
     """The bias cell's devices: the chosen ones, the vbn diode from the tail, the vcm divider from the common mode."""
     cell = design.bias_cell
     lower = round(cell.vcm_divider_l * design.operating.core_cm / design.supply, 2)
-    return BiasSize(
-        mirror_w=cell.mirror_w, mirror_l=cell.mirror_l, mirror_stack=cell.mirror_stack,
-        tail_branches=cell.tail_branches, pair_w=cell.pair_w, pair_l=cell.pair_l, pair_ratio=cell.pair_ratio,
-        composite_w=cell.composite_w, composite_l=cell.composite_l, composite_stack=cell.composite_stack,
-        diode_w=size.tail_w, diode_l=size.tail_l, diode_stack=cell.diode_stack,
-        string_pair_w=cell.string_pair_w, string_pair_l=cell.string_pair_l,
-        string_pair_ratio=cell.string_pair_ratio, string_mirror_w=cell.string_mirror_w,
-        string_mirror_l=cell.string_mirror_l, resistor_w=cell.resistor_w,
-        string_resistor_l=cell.string_resistor_l,
-        vcm_upper_l=round(cell.vcm_divider_l - lower, 2), vcm_lower_l=lower,
-    )
+    chosen = {item.name: getattr(cell, item.name) for item in fields(BiasSize) if hasattr(cell, item.name)}
+    return BiasSize(**chosen, diode_w=size.tail_w, diode_l=size.tail_l,
+                    vcm_upper_l=round(cell.vcm_divider_l - lower, 2), vcm_lower_l=lower)
 
 
 @dataclass
@@ -258,7 +250,7 @@ def operating_lines(points):
         if point.vdd != corners.by_name(point.corner).vdd:
             continue
         lines += ["", f"[operating.{point.corner}]"]
-        lines += [f"{key} = {value!r}" for key, value in point.values.items()]
+        lines += [f"{key} = {point.values[key]!r}" for key in biasbench.FIGURES + ("supply_a",)]
     return lines
 
 
