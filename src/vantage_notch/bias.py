@@ -13,8 +13,8 @@ THERMAL_MULTIPLE = 4                  # a current source keeps 4 V_T of V_DS
 
 
 @dataclass(frozen=True)
-class BiasSize:
-    """Devices of the bias cell, W and L in um."""
+class BiasDevices:
+    """Devices of the bias cell that are chosen, W and L in um."""
     # tail reference, no resistor
     mirror_w: float            # each PMOS of a mirror stack
     mirror_l: float
@@ -26,19 +26,23 @@ class BiasSize:
     composite_w: float         # self-cascode composite, each device
     composite_l: float
     composite_stack: int       # devices in series in each half
-    diode_w: float             # vbn diode, the tail's W and L in series
-    diode_l: float
-    diode_stack: int
+    diode_stack: int           # tail devices in series in the vbn diode
     # string reference over res_xhigh_po
     string_pair_w: float
     string_pair_l: float
     string_pair_ratio: int
     string_mirror_w: float
     string_mirror_l: float
-    resistor_w: float
+    resistor_w: float          # every res_xhigh_po of the cell and of the strings
     string_resistor_l: float
-    # vcm divider from vdd
-    vcm_upper_l: float
+
+
+@dataclass(frozen=True)
+class BiasSize(BiasDevices):
+    """Every device of the bias cell, with those that `vantage-notch size` derives."""
+    diode_w: float             # the tail's W and L
+    diode_l: float
+    vcm_upper_l: float         # vcm divider from vdd
     vcm_lower_l: float
 
     def check(self):

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
+from .bias import BiasDevices
 
 T0 = 300.15                # kelvin at which the bias law is stated
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -88,26 +89,8 @@ class SizingChoices:
 
 
 @dataclass(frozen=True)
-class BiasChoices:
-    """Devices of the bias cell that are chosen, not derived, W and L in um."""
-    mirror_w: float
-    mirror_l: float
-    mirror_stack: int
-    tail_branches: int
-    pair_w: float
-    pair_l: float
-    pair_ratio: int
-    composite_w: float
-    composite_l: float
-    composite_stack: int
-    diode_stack: int           # tail devices in series in the vbn diode
-    string_pair_w: float
-    string_pair_l: float
-    string_pair_ratio: int
-    string_mirror_w: float
-    string_mirror_l: float
-    resistor_w: float
-    string_resistor_l: float
+class BiasChoices(BiasDevices):
+    """The bias cell's chosen devices, and what its benches hold."""
     vcm_divider_l: float       # both halves together
     tail_drain: float          # V_DS of the tail copy in the bias benches
     string_top: float          # the string reference's output in the bias benches

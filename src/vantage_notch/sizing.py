@@ -4,7 +4,7 @@ from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 from . import biasbench, cellbench, corners, gmid, spread
-from .bias import BiasSize, bias_spice, worst
+from .bias import BiasDevices, BiasSize, bias_spice, worst
 from .design import T0
 from .layout.cells import PairSize, pair_cc
 from .output import generated, note
@@ -54,7 +54,7 @@ def bias_size(design, size):
     """The bias cell's devices: the chosen ones, the vbn diode from the tail, the vcm divider from the common mode."""
     cell = design.bias_cell
     lower = round(cell.vcm_divider_l * design.operating.core_cm / design.supply, 2)
-    chosen = {item.name: getattr(cell, item.name) for item in fields(BiasSize) if hasattr(cell, item.name)}
+    chosen = {item.name: getattr(cell, item.name) for item in fields(BiasDevices)}
     return BiasSize(**chosen, diode_w=size.tail_w, diode_l=size.tail_l,
                     vcm_upper_l=round(cell.vcm_divider_l - lower, 2), vcm_lower_l=lower)
 
