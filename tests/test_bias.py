@@ -216,7 +216,7 @@ def test_tail_current_in_the_cell_against_the_bias_bench(tmp_path):
     cells = sizing.write_cells(size, tmp_path / "cells", bias=bias.read_bias_size(SIZES))
     core = CHOSEN.operating.core_cm
     result = sizing.cellbench.run_gm_unit(size, CHOSEN.bias, corners.by_name("tt"), tmp_path / "tt", cells,
-                                          core, core, tail="bias")
+                                          core, core, tail="bias", string_top=CHOSEN.bias_cell.string_top)
     committed = biasbench.committed(SIZES, "tt")
     assert result.devices["m3"]["id"] == pytest.approx(committed["tail_a"], rel=0.02)
     assert result.bias_supply == pytest.approx(committed["supply_a"], rel=0.05)

@@ -106,6 +106,8 @@ def test_one_substrate_tie_in_pair_cc(helpers):
     (PairSize(w=4.0, l=-1.0, fingers=4), "l must be positive"),
     (PairSize(w=4.0, l=1.0, fingers=0), "fingers must be at least 1"),
     (PairSize(w=4.0, l=0.15, fingers=4), "no room for the gate wires"),
+    # the via1 landings of the two rows' gate wires, 0.32 um wide, would sit 0.13 um apart
+    (PairSize(w=4.0, l=0.2, fingers=4), "no room for the gate wires"),
     (PairSize(w=8.0, l=0.3, fingers=8), "no room for 2 via1 side by side"),
 ])
 def test_bad_pair_sizes_are_refused(size, message):

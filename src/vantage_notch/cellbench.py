@@ -76,21 +76,23 @@ BIAS_TAIL = """.include {cells}/bias.spice
 Vddb vddb 0 {vdd:g}
 Vstring istr 0 {string_top:g}
 Xbias vbn istr vcm vddb 0 bias"""
-STRING_TOP = 0.3   # the string reference's output held where a short string would put it
 
 
 def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None,
-                tail="ideal"):
+                tail="ideal", string_top=None):
     """One ngspice process at one corner: the Gm sweep over the codes, then noise, gout and THD at the middle code.
 
     The replica's source follows this cell's own degeneration midpoint,
     or sits at replica_source volts when given (a reference shared with
     another cell). With tail "bias" the tails take vbn from the bias cell
     in the cells folder, whose res_xhigh_po must already be restored,
-    instead of the law's ideal current.
+    instead of the law's ideal current, with its string output held at
+    string_top volts.
     """
     if tail not in ("ideal", "bias"):
         raise BenchError(f"tail must be ideal or bias, got {tail!r}")
+    if tail == "bias" and string_top is None:
+        raise BenchError("a bench on the bias cell needs the voltage of its string output")
     replica = ("Er rs 0 vmid 0 1" if replica_source is None else f"Vrs rs 0 {replica_source:.6g}")
     bias = law.at(corner.kelvin)
     saves = " ".join(f"@m.x1.x{name}.m{'sky130_fd_pr__' + kind}_01v8[{q}]"
@@ -102,7 +104,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
         tail_lines = IDEAL_TAIL.format(current=f"{bias['tail_current']:.6g}", w=size.tail_w, l=size.tail_l)
         bias_supply = "let bias_supply = 0\nprint bias_supply"
     else:
-        tail_lines = BIAS_TAIL.format(cells=Path(cells).resolve(), vdd=corner.vdd, string_top=STRING_TOP)
+        tail_lines = BIAS_TAIL.format(cells=Path(cells).resolve(), vdd=corner.vdd, string_top=string_top)
         bias_supply = "let bias_supply = -i(Vddb)\nprint bias_supply"
     deck = fill(template, {
         "HEADER": corners.header(corner, seed=seed).rstrip(),

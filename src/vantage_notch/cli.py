@@ -171,13 +171,15 @@ def command_spread(args):
     bias = read_bias_size(sizes) if args.tail == "bias" else None
     cells_folder = sizing.write_cells(size, work / "cells", bias=bias)
     note("Gm2 and Gm3 at every corner")
-    gm2 = spread.run(size, law, cells_folder, work / "gm2", core, core, args.jobs, tail=args.tail)
+    string_top = chosen.bias_cell.string_top
+    gm2 = spread.run(size, law, cells_folder, work / "gm2", core, core, args.jobs, tail=args.tail,
+                     string_top=string_top)
     shared = None
     if args.gm1_reference == "shared":
         shared = {name: result.nodes["vmid"] for name, result in gm2.items()}
     note("Gm1 at every corner")
     gm1 = spread.run(size, law, cells_folder, work / "gm1", output, core, args.jobs, replica_sources=shared,
-                     tail=args.tail)
+                     tail=args.tail, string_top=string_top)
     summary = spread.summary_of(gm2, study)
     print(f"Gm at the fixed code (middle), Gm2 and Gm3 at input common mode {core:g} V, "
           f"Gm1 at {output:g} V with "

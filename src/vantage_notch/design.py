@@ -1,7 +1,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 from . import kit
@@ -168,10 +168,6 @@ TABLES = {
                       "gm_spread": "gm_spread", "notch_spread": "notch_spread",
                       "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth"}),
 }
-TEXT = {"name", "passband"}
-WHOLE = {"pair_fingers", "tune_steps", "mirror_stack", "tail_branches", "pair_ratio", "composite_stack",
-         "diode_stack", "string_pair_ratio"}
-LISTS = {"codes", "source_gm_id", "tune_width"}
 
 
 def number(where, value):
@@ -199,16 +195,17 @@ def table(path, data, title):
     unknown = sorted(set(found) - set(keys))
     if unknown:
         raise SpecError(f"{path}: unknown key {', '.join(unknown)} in [{title}]")
+    types = {item.name: item.type for item in fields(kind)}
     values = {}
     for key, field in keys.items():
         value, where = found[key], f"{path}: {key}"
-        if field in TEXT:
+        if types[field] is str:
             if not isinstance(value, str):
                 raise SpecError(f"{where} must be text, got {value!r}")
-        elif field in WHOLE:
+        elif types[field] is int:
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise SpecError(f"{where} must be a whole number of at least 1, got {value!r}")
-        elif field in LISTS:
+        elif types[field] is tuple:
             value = numbers(where, value)
         else:
             value = number(where, value)

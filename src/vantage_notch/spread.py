@@ -64,7 +64,7 @@ def summarize(gm, noise, supply, study, typical="tt"):
 
 
 def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None, replica_sources=None,
-        tail="ideal"):
+        tail="ideal", string_top=None):
     """The cell bench at every corner of the specification, jobs at a time.
 
     replica_sources maps a corner to a fixed source voltage for the
@@ -76,7 +76,7 @@ def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None,
     def one(corner):
         source = None if replica_sources is None else replica_sources[corner.name]
         result = cellbench.run_gm_unit(size, law, corner, folder / corner.name, cells, input_cm, output_cm,
-                                       replica_source=source, tail=tail)
+                                       replica_source=source, tail=tail, string_top=string_top)
         note(f"    {corner.name}: Gm {result.gm_middle * 1e6:.2f} uS at the middle code")
         return result
 

@@ -66,7 +66,9 @@ def matched_pair(name, kind, size=None):
     lengths = [dummy_len if p == "dummy" else active_len for p in order]
     total = sum(lengths) + POSITION_GAP * (len(order) - 1)
     shift = min(CONTACT_SHIFT, active_len / 2 - GATE_PAD / 2)
-    if 2 * shift < SD_STRIP + METAL_SPACE["met1"]:
+    # the gate wires of the two rows pass each other with their via1 landings, which are wider than a wire
+    gate_landing = max(VIA1 + 2 * M1_ENCL_VIA1, SD_STRIP)
+    if 2 * shift < gate_landing + METAL_SPACE["met1"]:
         raise ValueError(f"L = {size.l} um leaves no room for the gate wires of both rows")
     landing = JOINT_CUTS * VIA1 + (JOINT_CUTS - 1) * VIA1_SPACE + 2 * M1_ENCL_VIA1
     if size.l + SD_LEN < landing / 2 + METAL_SPACE["met1"] + SD_STRIP / 2:
