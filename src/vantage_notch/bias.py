@@ -7,7 +7,7 @@ from .netlist import Device, subckt
 from .transconductor import NFET, PFET
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
-BIAS_PORTS = ("vbn", "istr", "vcm", "vdd", "vss")
+CHAINS = ("1", "2")                   # chain 1 serves Gm1, chain 2 serves Gm2 and Gm3
 BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
 THERMAL_MULTIPLE = 4                  # a current source keeps 4 V_T of V_DS
 
@@ -33,8 +33,13 @@ class BiasDevices:
     string_pair_ratio: int
     string_mirror_w: float
     string_mirror_l: float
+    string_mirror_stack: int   # PMOS in series per branch, and in each string's source
     resistor_w: float          # every res_xhigh_po of the cell and of the strings
     string_resistor_l: float
+    # replica of the output common mode for Gm1's chain
+    ocm_ratio: int             # its resistor is ocm_ratio R_P and carries I0/ocm_ratio
+    ocm_stack: int             # tail devices in series that set that current
+    gm1_well: str              # "isolated": chain 1's replica, like Gm1's triode devices, in a p-well on its source
 
 
 @dataclass(frozen=True)
@@ -44,18 +49,64 @@ class BiasSize(BiasDevices):
     diode_l: float
     vcm_upper_l: float         # vcm divider from vdd
     vcm_lower_l: float
+    follower_w: float          # one finger of the gm_unit pair
+    follower_l: float
+    follower_stack: int        # tail devices in series that carry one finger's current
+    replica_w: float           # M9 of gm_unit
+    replica_l: float
+    ocm_l: float               # the output common-mode replica's resistor
+    unit_l: float              # one unit segment of a stand-in string
+    code_units: tuple          # units from the replica's gate to each code tap, rising
+    vgate_units: int           # units from the replica's gate to the vgate tap
 
     def check(self):
         for item in fields(self):
             value = getattr(self, item.name)
-            if item.name.endswith(("_stack", "_ratio", "_branches")):
+            if item.name == "gm1_well":
+                if value not in ("isolated", "substrate"):
+                    raise ValueError(f"gm1_well must be isolated or substrate, got {value!r}")
+            elif item.name == "code_units":
+                if (not isinstance(value, (tuple, list)) or len(value) < 2
+                        or any(isinstance(n, bool) or not isinstance(n, int) or n < 1 for n in value)
+                        or any(b <= a for a, b in zip(value, value[1:]))):
+                    raise ValueError(f"code_units must be rising whole numbers of at least 1, got {value!r}")
+            elif item.name.endswith(("_stack", "_ratio", "_branches", "_units")):
                 if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                     raise ValueError(f"{item.name} must be a whole number of at least 1, got {value!r}")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise ValueError(f"{item.name} must be positive, got {value!r}")
         if min(self.mirror_w, self.pair_w, self.composite_w, self.diode_w, self.string_pair_w,
-               self.string_mirror_w) < 0.42:
+               self.string_mirror_w, self.follower_w, self.replica_w) < 0.42:
             raise ValueError("every MOS width must be at least 0.42 um")
+        if self.vgate_units in self.code_units:
+            raise ValueError("the vgate tap must not be a code tap")
+
+    @property
+    def top_units(self):
+        return max(max(self.code_units), self.vgate_units)
+
+
+def bias_ports(size):
+    """Ports of the bias cell: the tail bias, vcm, and for each chain vgate and the code taps of its string."""
+    ports = ["vbn", "vcm"]
+    for chain in CHAINS:
+        ports += [f"vgate{chain}"] + [code_port(chain, index) for index in range(len(size.code_units))]
+    return tuple(ports + ["vdd", "vss"])
+
+
+def code_port(chain, index):
+    return f"ctrl{chain}_{index}"
+
+
+def string_nodes(size, chain):
+    """Nodes of one chain inside the cell: the replica's gate and source, vgate, each code tap and the string top."""
+    nodes = {"rg": f"rg{chain}", "rs": f"rs{chain}", "vgate": f"vgate{chain}"}
+    taps = {units_: code_port(chain, index) for index, units_ in enumerate(size.code_units)}
+    taps[size.vgate_units] = f"vgate{chain}"
+    for index in range(len(size.code_units)):
+        nodes[f"code{index}"] = code_port(chain, index)
+    nodes["top"] = taps.get(size.top_units, f"top{chain}")
+    return nodes
 
 
 def stack(name, model, drain, gate, source, body, w, l, count):
@@ -104,16 +155,20 @@ def bias_devices(size):
     ]
 
     # STRING REFERENCE
-    smirror = (size.string_mirror_w, size.string_mirror_l, 1)
+    smirror = (size.string_mirror_w, size.string_mirror_l, size.string_mirror_stack)
     devices += stack("MPS", PFET, "sgate", "sgate", "vdd", "vdd", *smirror)
-    for name, drain in (("MPR", "spair"), ("MPO", "istr")):
-        devices += stack(name, PFET, drain, "sgate", "vdd", "vdd", *smirror)
-        current_sources.append(name)
+    branch = stack("MPR", PFET, "spair", "sgate", "vdd", "vdd", *smirror)
+    devices += branch
+    current_sources.append(drain_end(branch))
     devices += units("MNR", NFET, "spair", "spair", "vss", "vss", size.string_pair_w, size.string_pair_l, 1)
-    wide = units("MNS", NFET, "sgate", "spair", "ssource", "vss", size.string_pair_w, size.string_pair_l,
+    wide = units("MNS", NFET, "scas", "spair", "ssource", "vss", size.string_pair_w, size.string_pair_l,
                  size.string_pair_ratio)
     devices += wide
     current_sources.append(wide[0].name)
+    # a cascode on vbn holds the wide side's drain, so that the supply does not move its V_GS
+    devices.append(Device("MNC", NFET, ("sgate", "vbn", "scas", "vss"),
+                          {"w": size.string_pair_w, "l": size.string_pair_l}))
+    current_sources.append("MNC")
     devices.append(Device("RS", RESISTOR, ("ssource", "vss", "vss"),
                           {"w": size.resistor_w, "l": size.string_resistor_l}))
     # the kick node must power up low, so MSC only holds it there and has no DC path of its own
@@ -126,17 +181,87 @@ def bias_devices(size):
     # VCM DIVIDER
     devices.append(Device("RU", RESISTOR, ("vdd", "vcm", "vss"), {"w": size.resistor_w, "l": size.vcm_upper_l}))
     devices.append(Device("RL", RESISTOR, ("vcm", "vss", "vss"), {"w": size.resistor_w, "l": size.vcm_lower_l}))
+
+    # OUTPUT COMMON-MODE REPLICA: ocm_ratio R_P from vdd carrying I0/ocm_ratio, for Gm1's chain
+    devices.append(Device("RO", RESISTOR, ("vdd", "ocm", "vss"), {"w": size.resistor_w, "l": size.ocm_l}))
+    sink = stack("MO", NFET, "ocm", "vbn", "vss", "vss", size.diode_w, size.diode_l, size.ocm_stack)
+    devices += sink
+    current_sources.append(drain_end(sink))
+
+    # REPLICA CHAINS
+    for chain, gate in (("1", "ocm"), ("2", "vcm")):
+        chain_devices, chain_sources = replica_chain(size, chain, gate)
+        devices += chain_devices
+        current_sources += chain_sources
     return devices, current_sources
+
+
+def replica_chain(size, chain, gate):
+    """A copy of a gm_unit's degeneration midpoint, with its stand-in string stacked on a copy of M9.
+
+    The follower is one finger of the pair at the pair's current density, its
+    gate at the cell's input common mode. The diode copy of M9 takes one
+    tail-reference branch; the string takes the string reference's current,
+    which a copy of the string pair's diode returns at the diode's gate, so
+    that neither current changes the follower's density.
+    """
+    source, gate_node = f"rs{chain}", f"rg{chain}"
+    devices, sources = [], []
+    devices.append(Device(f"MF{chain}", NFET, ("vdd", gate, source, "vss"),
+                          {"w": size.follower_w, "l": size.follower_l}))
+    finger = stack(f"MK{chain}", NFET, source, "vbn", "vss", "vss", size.diode_w, size.diode_l,
+                   size.follower_stack)
+    devices += finger
+    sources.append(drain_end(finger))
+    # returns the replica branch's current at the follower's source
+    devices += units(f"MT{chain}", NFET, source, "tpair", "vss", "vss", size.pair_w, size.pair_l, 1)
+    sources.append(f"MT{chain}")
+    body = source if chain == "1" and size.gm1_well == "isolated" else "vss"
+    devices.append(Device(f"MC{chain}", NFET, (gate_node, gate_node, source, body),
+                          {"w": size.replica_w, "l": size.replica_l}))
+    branch = stack(f"MR{chain}", PFET, gate_node, "tgate", "vdd", "vdd", size.mirror_w, size.mirror_l,
+                   size.mirror_stack)
+    devices += branch
+    sources.append(drain_end(branch))
+    # returns the string's current at the diode's gate
+    devices += units(f"MQ{chain}", NFET, gate_node, "spair", "vss", "vss", size.string_pair_w,
+                     size.string_pair_l, 1)
+    sources.append(f"MQ{chain}")
+    # stand-in string: equal unit segments from the diode's gate, with taps at vgate and at each code
+    taps = {units_: code_port(chain, index) for index, units_ in enumerate(size.code_units)}
+    taps[size.vgate_units] = f"vgate{chain}"
+    node = gate_node
+    for unit in range(1, size.top_units + 1):
+        upper = taps.get(unit, f"top{chain}" if unit == size.top_units else f"s{chain}_{unit}")
+        devices.append(Device(f"RS{chain}_{unit}", RESISTOR, (upper, node, "vss"),
+                              {"w": size.resistor_w, "l": size.unit_l}))
+        node = upper
+    source_stack = stack(f"MP{chain}", PFET, node, "sgate", "vdd", "vdd", size.string_mirror_w,
+                         size.string_mirror_l, size.string_mirror_stack)
+    devices += source_stack
+    sources.append(drain_end(source_stack))
+    return devices, sources
 
 
 def bias_spice(size, generator):
     """Schematic of the bias cell: tail reference with no resistor, string reference, vcm divider."""
     devices, _ = bias_devices(size)
-    return subckt("bias", BIAS_PORTS, devices, generator)
+    return subckt("bias", bias_ports(size), devices, generator)
 
 
 def current_sources(size):
     return bias_devices(size)[1]
+
+
+def string_source(size, chain="2"):
+    """The device whose drain current is a chain's string current: the drain end of its source stack."""
+    return f"MP{chain}1" if size.string_mirror_stack > 1 else f"MP{chain}"
+
+
+def device_kinds(size):
+    """Each MOS device's name and whether it is an nfet or a pfet."""
+    return {device.name: "pfet" if device.model == PFET else "nfet"
+            for device in bias_devices(size)[0] if device.model in (NFET, PFET)}
 
 
 def thermal_voltage(kelvin):
@@ -188,5 +313,23 @@ def read_bias_size(path):
 
 def bias_lines(size):
     lines = ["", "[bias]"]
-    lines += [f"{key} = {value!r}" for key, value in asdict(size).items()]
+    for key, value in asdict(size).items():
+        if isinstance(value, (tuple, list)):
+            value = list(value)
+        lines.append(f"{key} = {value!r}" if not isinstance(value, str) else f'{key} = "{value}"')
     return lines
+
+
+def rail_margins(voltages, vdd, margin):
+    """How far each node sits below VDD less the margin, in volts; a negative value fails.
+
+    voltages maps a node to its voltage; a missing or unusable value fails.
+    """
+    if not voltages:
+        raise ValueError("no node voltages to check against the rail")
+    found = {}
+    for name, value in voltages.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name}: {value!r} is not a voltage")
+        found[name] = (vdd - margin) - value
+    return found

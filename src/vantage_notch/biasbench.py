@@ -4,20 +4,20 @@ import tomllib
 from pathlib import Path
 
 from . import corners, ngspice
-from .bias import current_sources, headroom
+from .bias import (CHAINS, bias_ports, current_sources, device_kinds, headroom, read_bias_size, string_nodes,
+                   string_source)
 from .restore import restore
 
 # the bias cell's loads as a section puts them: a tail copy at the pair's source voltage,
-# the string reference into a short string, vcm into gates only
+# vcm, vgate and the code taps into gates only
 DECK = """\
 * bias {title}
 {header}
 .include {netlist}
 {supply}
-Xbias vbn istr vcm vdd 0 bias
+Xbias {ports} bias
 Vtail tail 0 {tail_drain:g}
 Xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w={tail_w:g} l={tail_l:g}
-Vstring istr 0 {string_top:g}
 .control
 set num_threads=1
 {analysis}
@@ -28,23 +28,28 @@ OPERATING = """\
 save all {saves}
 op
 let tail_a = -i(Vtail)
-let string_a = i(Vstring)
+let string_a = {string}
 let vcm_v = v(vcm)
 let supply_a = -i(Vdd)
 let branch_a = {branch}
 let resistor_v = v(xbias.ssource)
-print tail_a string_a vcm_v supply_a branch_a resistor_v
+let ocm_a = {ocm}
+print tail_a string_a vcm_v supply_a branch_a resistor_v ocm_a
+{nodes}
 print {saves}"""
 RAMP = """\
+save all {string}
 tran {step:g} {stop:g} 0 {step:g} uic
+let string_i = {string}
 meas tran tail_i find i(Vtail) at={stop:g}
-meas tran string_i find i(Vstring) at={stop:g}
+meas tran string_end find string_i at={stop:g}
 meas tran vcm_end find v(vcm) at={stop:g}
 let tail_a = -tail_i
-let string_a = string_i
+let string_a = string_end
 let vcm_v = vcm_end
 print tail_a string_a vcm_v"""
 FIGURES = ("tail_a", "string_a", "vcm_v")
+OCM_SOURCE = "MO1"        # the output common-mode replica's current
 SETTLE_S = 100e-6
 STEPS = 4000          # largest time step: the whole run over this many
 CURRENT_LIMIT_PCT = 5.0
@@ -55,14 +60,14 @@ class PowerUpError(RuntimeError):
     pass
 
 
-def deck(title, header, netlist, supply, analysis, loads):
-    return DECK.format(title=title, header=header, netlist=netlist, supply=supply, analysis=analysis, **loads)
-
-
 def loads_of(size, choices):
     """Bench loads of the bias cell from the gm_unit size and the bias cell's choices."""
-    return {"tail_w": size.tail_w, "tail_l": size.tail_l, "tail_drain": choices.tail_drain,
-            "string_top": choices.string_top}
+    return {"tail_w": size.tail_w, "tail_l": size.tail_l, "tail_drain": choices.tail_drain}
+
+
+def deck(title, header, netlist, supply, analysis, loads, size):
+    return DECK.format(title=title, header=header, netlist=netlist, supply=supply, analysis=analysis,
+                       ports=" ".join("0" if port == "vss" else port for port in bias_ports(size)), **loads)
 
 
 def restored(netlist, folder, name="bias_restored.spice"):
@@ -73,79 +78,55 @@ def restored(netlist, folder, name="bias_restored.spice"):
     return path.resolve()
 
 
-def ramp_deck(header, netlist, vdd, ramp, loads):
-    stop = ramp + SETTLE_S
-    step = stop / STEPS
-    supply = f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"
-    return deck(f"power-up, vdd ramped in {ramp:g} s", header, netlist, supply,
-                RAMP.format(step=step, stop=stop), loads)
-
-
-def vector(name, quantity):
-    kind = "pfet" if name.startswith("MP") else "nfet"
+def vector(name, quantity, kind=None):
+    """A device quantity of the bias cell as ngspice names it; a name from MP on is a pfet unless told."""
+    kind = kind or ("pfet" if name.startswith("MP") else "nfet")
     return f"@m.xbias.x{name.lower()}.msky130_fd_pr__{kind}_01v8[{quantity}]"
 
 
-def operating_deck(header, netlist, vdd, loads, sources):
-    saves = " ".join(vector(name, quantity) for name in sources for quantity in ("vds", "vdsat"))
-    saves += " " + vector(sources[0], "id")
-    analysis = OPERATING.format(saves=saves, branch=f"abs({vector(sources[0], 'id')})")
-    return deck("operating point", header, netlist, f"Vdd vdd 0 {vdd:g}", analysis, loads)
+def ramp_deck(header, netlist, vdd, ramp, loads, size):
+    stop = ramp + SETTLE_S
+    step = stop / STEPS
+    supply = f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"
+    string = f"abs({vector(string_source(size), 'id')})"
+    return deck(f"power-up, vdd ramped in {ramp:g} s", header, netlist, supply,
+                RAMP.format(step=step, stop=stop, string=string), loads, size)
+
+
+def chain_vectors(size):
+    """Every chain node that the report needs, as (label, ngspice vector)."""
+    ports = set(bias_ports(size))
+    found = [("ocm", "v(xbias.ocm)")]
+    for chain in CHAINS:
+        for label, node in string_nodes(size, chain).items():
+            found.append((f"c{chain}_{label}", f"v({node})" if node in ports else f"v(xbias.{node})"))
+    return found
+
+
+def operating_deck(header, netlist, vdd, loads, size, sources):
+    kinds = device_kinds(size)
+    saves = " ".join(vector(name, quantity, kinds[name]) for name in sources for quantity in ("vds", "vdsat"))
+    saves += " " + " ".join(vector(name, "id", kinds[name]) for name in (sources[0], string_source(size), OCM_SOURCE))
+    nodes = "\n".join(f"let {label} = {vector_}\nprint {label}" for label, vector_ in chain_vectors(size))
+    analysis = OPERATING.format(saves=saves, branch=f"abs({vector(sources[0], 'id')})",
+                                string=f"abs({vector(string_source(size), 'id')})",
+                                ocm=f"abs({vector(OCM_SOURCE, 'id')})", nodes=nodes)
+    return deck("operating point", header, netlist, f"Vdd vdd 0 {vdd:g}", analysis, loads, size)
 
 
 def operating(size, loads, corner, netlist, folder, vdd=None):
-    """Currents, vcm, supply and the headroom of every current source at one corner, from an operating point."""
+    """Currents, vcm, supply, the chain voltages and the headroom of every current source at one corner."""
     folder = Path(folder)
     sources = current_sources(size)
     path = restored(netlist, folder)
-    done = ngspice.run(operating_deck(corners.header(corner), path, vdd or corner.vdd, loads, sources), folder)
-    values = {name: done.values(name) for name in FIGURES + ("supply_a", "branch_a", "resistor_v")}
-    devices = {name: {quantity: done.values(vector(name, quantity)) for quantity in ("vds", "vdsat")}
+    done = ngspice.run(operating_deck(corners.header(corner), path, vdd or corner.vdd, loads, size, sources),
+                       folder)
+    values = {name: done.values(name) for name in FIGURES + ("supply_a", "branch_a", "resistor_v", "ocm_a")}
+    values.update({label: done.values(label) for label, _ in chain_vectors(size)})
+    kinds = device_kinds(size)
+    devices = {name: {quantity: done.values(vector(name, quantity, kinds[name])) for quantity in ("vds", "vdsat")}
                for name in sources}
     return values, devices, headroom(devices, corner.kelvin)
-
-
-# STAND-IN STRING
-
-STANDIN = """\
-.subckt standin top tap vss
-XRA top tap vss sky130_fd_pr__res_xhigh_po w={w:g} l={l:g}
-XRB tap vss vss sky130_fd_pr__res_xhigh_po w={w:g} l={l:g}
-.ends standin
-"""
-STANDIN_SEGMENT = 2          # each segment is this many string-reference resistors long
-STRING_DECK = """\
-* bias with a stand-in string of two res_xhigh_po segments
-{header}
-.include {netlist}
-.include {standin}
-Vdd vdd 0 {vdd:g}
-Xbias vbn istr vcm vdd 0 bias
-Xstring istr tap 0 standin
-.control
-set num_threads=1
-op
-let top_v = v(istr)
-let tap_v = v(tap)
-print top_v tap_v
-.endc
-.end
-"""
-# process with the resistor corner that the specification pairs it with, and tt at both resistor ends
-STRING_CORNERS = (("tt", "typ"), ("tt", "low"), ("tt", "high"), ("ss", "high"), ("ff", "low"))
-STRING_TEMPERATURES = (-40.0, 27.0, 125.0)
-
-
-def string_point(size, process, res, temp, netlist, folder, vdd):
-    """Top and tap voltage of the stand-in string at one process, resistor corner and temperature."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    standin = folder / "standin.spice"
-    standin.write_text(restore(STANDIN.format(w=size.resistor_w, l=STANDIN_SEGMENT * size.string_resistor_l)))
-    corner = corners.Corner(f"{process}_{res}", process, vdd, temp, res, res)
-    done = ngspice.run(STRING_DECK.format(header=corners.header(corner), netlist=restored(netlist, folder),
-                                          standin=standin.resolve(), vdd=vdd), folder)
-    return done.values("top_v"), done.values("tap_v")
 
 
 def errors(measured, expected):
@@ -198,8 +179,9 @@ def environment():
 def run(ramp, sizes, loads):
     """One power-up run as signoff asks for it; returns the printed figures."""
     corner, vdd, header, netlist, folder = environment()
+    size = read_bias_size(sizes)
     expected = committed(sizes, corner)
     netlist = restored(netlist, folder / "ramp")
-    done = ngspice.run(ramp_deck(header.read_text(), netlist, vdd, ramp, loads), folder / "ramp")
+    done = ngspice.run(ramp_deck(header.read_text(), netlist, vdd, ramp, loads, size), folder / "ramp")
     measured = {name: done.values(name) for name in FIGURES}
     return {**measured, **errors(measured, expected)}

@@ -71,28 +71,16 @@ def fill(template, values):
 
 IDEAL_TAIL = """It vdd vbn {current}
 XTm vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}"""
-# the bias cell on a supply of its own, so that its current is read apart from the cell's
-BIAS_TAIL = """.include {cells}/bias.spice
-Vddb vddb 0 {vdd:g}
-Vstring istr 0 {string_top:g}
-Xbias vbn istr vcm vddb 0 bias"""
 
 
-def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None,
-                tail="ideal", string_top=None):
-    """One ngspice process at one corner: the Gm sweep over the codes, then noise, gout and THD at the middle code.
+def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None):
+    """One ngspice process at one corner, on the ideal bias law: the Gm sweep over the codes, then noise,
+    gout and THD at the middle code.
 
     The replica's source follows this cell's own degeneration midpoint,
     or sits at replica_source volts when given (a reference shared with
-    another cell). With tail "bias" the tails take vbn from the bias cell
-    in the cells folder, whose res_xhigh_po must already be restored,
-    instead of the law's ideal current, with its string output held at
-    string_top volts.
+    another cell).
     """
-    if tail not in ("ideal", "bias"):
-        raise BenchError(f"tail must be ideal or bias, got {tail!r}")
-    if tail == "bias" and string_top is None:
-        raise BenchError("a bench on the bias cell needs the voltage of its string output")
     replica = ("Er rs 0 vmid 0 1" if replica_source is None else f"Vrs rs 0 {replica_source:.6g}")
     bias = law.at(corner.kelvin)
     saves = " ".join(f"@m.x1.x{name}.m{'sky130_fd_pr__' + kind}_01v8[{q}]"
@@ -100,12 +88,8 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
     pair = " ".join(f"@m.x1.xpair.xa1.msky130_fd_pr__nfet_01v8[{q}]" for q in QUANTITIES)
     period = 1 / THD_FREQUENCY
     template = (BENCHES / "gm_unit_cell.sp").read_text()
-    if tail == "ideal":
-        tail_lines = IDEAL_TAIL.format(current=f"{bias['tail_current']:.6g}", w=size.tail_w, l=size.tail_l)
-        bias_supply = "let bias_supply = 0\nprint bias_supply"
-    else:
-        tail_lines = BIAS_TAIL.format(cells=Path(cells).resolve(), vdd=corner.vdd, string_top=string_top)
-        bias_supply = "let bias_supply = -i(Vddb)\nprint bias_supply"
+    tail_lines = IDEAL_TAIL.format(current=f"{bias['tail_current']:.6g}", w=size.tail_w, l=size.tail_l)
+    bias_supply = "let bias_supply = 0\nprint bias_supply"
     deck = fill(template, {
         "HEADER": corners.header(corner, seed=seed).rstrip(),
         "TAIL": tail_lines,
@@ -194,3 +178,119 @@ def fit_noise(frequency, density, gm, kelvin, band=(1e3, 10e6)):
     corner_frequency = flicker / white
     worst = float(np.max(np.abs(10 * np.log10((white + flicker / f) / s))))
     return gamma, corner_frequency, worst
+
+
+# THE THREE INSTANCES ON THE BIAS CELL
+
+@dataclass
+class UnitsResult:
+    """Gm1, Gm2 and Gm3 at every code tap on the bias cell, and Gm2's figures at the middle code."""
+    corner: str
+    gm1: list
+    gm2: list
+    gm3: list
+    cap: float                  # one 10 um MiM unit at this corner, F
+    bias_at_codes: list         # the bias cell's supply at each code, A
+    middle: CellResult = None   # Gm2 at the middle code; None for a run of codes only
+    nodes: dict = field(default_factory=dict)
+
+    @property
+    def gm_middle(self):
+        return self.gm2[len(self.gm2) // 2]
+
+
+def selector(ports):
+    """A behavioural voltage equal to the tap that v(sel) picks, 0 for the first port."""
+    terms = [f"v({port})*u({index}.5-v(sel))*u(v(sel)-{index - 1}.5)" for index, port in enumerate(ports)]
+    return " + ".join(terms)
+
+
+def output_cm_stand_in(size):
+    """gm_in's output node as the bias cell's replica models it, at full scale: R_P carrying I0.
+
+    R_P is the replica's resistor over ocm_ratio, and I0 flows in ocm_ratio
+    branches, each a stack of ocm_stack tail devices, as the replica's one.
+    """
+    lines = [f"XRP vddo ocm 0 sky130_fd_pr__res_xhigh_po w={size.resistor_w:g} l={size.ocm_l / size.ocm_ratio:.6g}"]
+    for branch in range(size.ocm_ratio):
+        nodes = ["ocm"] + [f"i0_{branch}_{k}" for k in range(1, size.ocm_stack)] + ["0"]
+        lines += [f"XI0_{branch}_{k} {nodes[k]} vbn {nodes[k + 1]} 0 sky130_fd_pr__nfet_01v8 "
+                  f"w={size.diode_w:g} l={size.diode_l:g}" for k in range(size.ocm_stack)]
+    return "\n".join(lines)
+
+
+def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatch=False, codes_only=False):
+    """One ngspice process at one corner: the three instances on the bias cell, every res_xhigh_po restored.
+
+    cells holds pair_cc, gm_unit, gm_unit_iso and the bias cell with its
+    res_xhigh_po already restored. With codes_only, only the sweep over
+    the code taps runs, which is what a mismatch sample needs.
+    """
+    from .bias import bias_ports, code_port
+    from .restore import restore
+    from .transconductor import gm_unit_name
+
+    folder = Path(folder)
+    count = len(bias.code_units)
+    middle = count // 2
+    isolated = bias.gm1_well == "isolated"
+    saves = " ".join(f"@m.x2.x{name}.m{'sky130_fd_pr__' + kind}_01v8[{q}]"
+                     for name, kind in DEVICES.items() for q in QUANTITIES)
+    pair = " ".join(f"@m.x2.xpair.xa1.msky130_fd_pr__nfet_01v8[{q}]" for q in QUANTITIES)
+    period = 1 / THD_FREQUENCY
+    nodes = ("vmid1", "vmid2", "ocm", "vcm", "vbn", "vctrl1", "vctrl2", "vgate1", "vgate2", "o2p", "o2n")
+    fields_ = {
+        "HEADER": corners.header(corner, mismatch=mismatch, seed=seed).rstrip(),
+        "CELLS": str(Path(cells).resolve()),
+        "GM1_CELL": gm_unit_name(isolated),
+        "BIAS_NODES": " ".join("vddb" if port == "vdd" else "0" if port == "vss" else port
+                               for port in bias_ports(bias)),
+        "NODESET": f"v(vbn)=0.75 v(xbias.rg1)={design.operating.output_cm - 0.1:g} "
+                   f"v(xbias.rg2)={design.operating.core_cm - 0.05:g}",
+        "OUTPUT_CM": restore(output_cm_stand_in(bias) + "\n").rstrip(),
+        "AMPLITUDE": f"{THD_AMPLITUDE:g}",
+        "FTHD": f"{THD_FREQUENCY:g}",
+        "VDD": f"{corner.vdd:g}",
+        "VBP0": f"{corner.vdd - 1.0:g}",
+        "SERVO": "1e8",
+        "SELECT1": selector([code_port("1", index) for index in range(count)]),
+        "SELECT2": selector([code_port("2", index) for index in range(count)]),
+        "CODES": " ".join(str(index) for index in range(count)),
+        "FGM": "100k",
+    }
+    if codes_only:
+        fields_["MIDDLE"] = ""
+    else:
+        fields_["MIDDLE"] = fill((BENCHES / "gm_units_bias_middle.sp").read_text(), {
+            "MIDDLE_INDEX": str(middle),
+            "NODES": "\n".join(f"print v({node})" for node in nodes),
+            "SAVES": f"{saves} {pair}",
+            "FGM": "100k",
+            "NOISE_POINTS": "10", "NOISE_START": "1k", "NOISE_STOP": "10Meg",
+            "TSTEP": f"{period / 500:.6g}",
+            "TSTOP": f"{THD_PERIODS[1] * period:.6g}",
+        })
+    run = ngspice.run(fill((BENCHES / "gm_units_bias.sp").read_text(), fields_), folder)
+    gm1, gm2, gm3 = (run.printed(f"code_gm{k}") for k in (1, 2, 3))
+    caps, bias_supply = run.printed("cap_f"), run.printed("code_bias")
+    if not all(len(values) == count for values in (gm1, gm2, gm3, caps, bias_supply)):
+        raise BenchError(f"{folder}: the bench printed {len(gm2)} Gm values for {count} code taps")
+    for name, values in (("Gm1", gm1), ("Gm2", gm2), ("Gm3", gm3)):
+        if not all(value > 0 for value in values):
+            raise BenchError(f"{folder}: {name} is not positive at every code: {values}")
+    result = UnitsResult(corner.name, gm1, gm2, gm3, caps[0], bias_supply)
+    if codes_only:
+        return result
+    devices = {}
+    for name, kind in list(DEVICES.items()) + [("pair", "nfet")]:
+        prefix = "xpair.xa1" if name == "pair" else f"x{name}"
+        devices[name] = {q: run.values(f"@m.x2.{prefix}.msky130_fd_pr__{kind}_01v8[{q}]") for q in QUANTITIES}
+    raw = run.raw("noise.raw")
+    frequency = np.real(ngspice.trace(raw, "frequency"))
+    noise = np.real(ngspice.trace(raw, "onoise_spectrum")) ** 2
+    thd, harmonics = thd_of(folder / "thd.txt", THD_FREQUENCY, THD_PERIODS)
+    result.nodes = {node: run.values(f"v({node})") for node in nodes}
+    result.middle = CellResult(corner.name, list(range(count)), gm2, run.printed("code_idd"), run.values("supply"),
+                               result.nodes, devices, run.values("gout"), frequency, noise, thd, harmonics,
+                               run.values("bias_supply"))
+    return result

@@ -14,7 +14,7 @@ from .layout import cells
 from .netlist import ideal_section
 from .ngspice import SimulationError
 from .output import Outputs, note
-from .transconductor import gm_unit_spice, read_size, size_text
+from .transconductor import gm_unit_name, gm_unit_spice, read_size, size_text
 
 SPEC = "specs/notch1m.toml"
 
@@ -39,8 +39,9 @@ def sized_pair(sizes):
     return cells.pair_cc(cells.PairSize(size.pair_w, size.pair_l, size.pair_fingers))
 
 
-def gm_unit_schematic(sizes):
-    return Schematic("gm_unit", gm_unit_spice(read_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
+def gm_unit_schematic(sizes, isolated=False):
+    generator = f"vantage-notch netlists from {Path(sizes).name}"
+    return Schematic(gm_unit_name(isolated), gm_unit_spice(read_size(sizes), generator, isolated))
 
 
 def bias_schematic(sizes):
@@ -52,6 +53,7 @@ CELLS = {
     "pair_cc": sized_pair,
     "pfet_pair": lambda sizes: cells.pfet_pair(),
     "gm_unit": gm_unit_schematic,
+    "gm_unit_iso": lambda sizes: gm_unit_schematic(sizes, isolated=True),
     "bias": bias_schematic,
 }
 
@@ -139,14 +141,16 @@ def command_size(args):
     if not args.section_only:
         work = Path(args.work) / targets.name
         attempt, attempts = sizing.size_gm_unit(chosen, work, jobs=args.jobs)
-        bias = sizing.bias_size(chosen, attempt.size)
-        note("bias cell at every corner, and at tt at the ends of the supply range")
-        points = sizing.bias_points(bias, attempt.size, chosen, work / "bias", args.jobs, supplies=kit.CORE_SUPPLY)
+        note("M9 and M10 tuned again on the bias cell")
+        attempt = sizing.retuned(attempt, chosen, work / "bias_tune", jobs=args.jobs)
+        note("bias cell: strings and output common-mode replica calibrated at tt")
+        bias = sizing.sized_bias(chosen, attempt.size, work / "bias")
+        note("bias cell at every corner at the nominal and the lowest supply, and at tt at the highest")
+        points = sizing.bias_points(bias, attempt.size, chosen, work / "bias", args.jobs,
+                                    supplies=kit.CORE_SUPPLY, every_corner=(kit.CORE_SUPPLY[0],))
         text = size_text(attempt.size, generator) + "\n".join(bias_lines(bias) + sizing.operating_lines(points)) + "\n"
         outputs.add(paths["sizes"], text)
-        note("stand-in string at every resistor corner and temperature")
-        strings = sizing.string_points(bias, chosen, work / "string", args.jobs)
-        outputs.add(paths["report"], sizing.report(attempt, attempts, chosen, generator, bias, points, strings))
+        outputs.add(paths["report"], sizing.report(attempt, attempts, chosen, generator, bias, points))
     written = outputs.commit()
 
     if args.json:
@@ -166,48 +170,99 @@ def command_spread(args):
     law, study = chosen.bias, chosen.study
     core, output = chosen.operating.core_cm, chosen.operating.output_cm
     sizes = args.sizes or chosen.outputs()["sizes"]
-    size = read_size(sizes)
-    work = Path(args.work) / chosen.name / args.tail
-    bias = read_bias_size(sizes) if args.tail == "bias" else None
+    size, bias = read_size(sizes), read_bias_size(sizes)
+    work = Path(args.work) / chosen.name
     cells_folder = sizing.write_cells(size, work / "cells", bias=bias)
-    note("Gm2 and Gm3 at every corner")
-    string_top = chosen.bias_cell.string_top
-    gm2 = spread.run(size, law, cells_folder, work / "gm2", core, core, args.jobs, tail=args.tail,
-                     string_top=string_top)
+
+    # THE IDEAL LAW
+    note("ideal law: Gm2 and Gm3 at every corner")
+    gm2 = spread.run(size, law, cells_folder, work / "ideal" / "gm2", core, core, args.jobs)
     shared = None
     if args.gm1_reference == "shared":
         shared = {name: result.nodes["vmid"] for name, result in gm2.items()}
-    note("Gm1 at every corner")
-    gm1 = spread.run(size, law, cells_folder, work / "gm1", output, core, args.jobs, replica_sources=shared,
-                     tail=args.tail, string_top=string_top)
-    summary = spread.summary_of(gm2, study)
-    print(f"Gm at the fixed code (middle), Gm2 and Gm3 at input common mode {core:g} V, "
-          f"Gm1 at {output:g} V with "
+    note("ideal law: Gm1 at every corner")
+    gm1 = spread.run(size, law, cells_folder, work / "ideal" / "gm1", output, core, args.jobs,
+                     replica_sources=shared)
+    ideal = spread.summary_of(gm2, study)
+    print(f"IDEAL LAW: tails {law.tail_current * 1e6:g} uA x (T/T0)^{law.tail_exponent:g}, vctrl and vgate from "
+          f"ideal sources above a replica of M9; Gm2 and Gm3 at {core:g} V, Gm1 at {output:g} V with "
           + ("its own replica" if shared is None else "the replica of Gm2 and Gm3"))
-    if args.tail == "bias":
-        print(f"tails from the bias cell of {sizes}; supply with a quarter of the bias cell's current")
-    else:
-        print(f"tails from an ideal {law.tail_current * 1e6:g} uA x (T/T0)^{law.tail_exponent:g}")
-    print("corner    Gm2 (uS)  Gm1/Gm2  noise (pA/rtHz)  Gamma   f_k (kHz)  fit (dB)  supply (uA)  tail (uA)")
-    for name, result in gm2.items():
-        kelvin = corners.by_name(name).kelvin
-        gamma, corner_frequency, worst = cellbench.fit_noise(result.noise_frequency, result.noise_current / 4,
-                                                             result.gm_middle, kelvin)
-        print(f"{name:<9} {result.gm_middle * 1e6:8.2f}  {gm1[name].gm_middle / result.gm_middle:7.3f}"
-              f"  {summary.noise[name] * 1e12:15.3f}  {gamma:5.2f}  {corner_frequency / 1e3:9.1f}  {worst:8.2f}"
+    print_corners(gm2, {name: [a / b for a, b in zip(gm1[name].gm, gm2[name].gm)] for name in gm2}, ideal)
+    low, high = spread.ratio_range({n: r.gm for n, r in gm1.items()}, {n: r.gm for n, r in gm2.items()})
+    print(f"Gm1/Gm2 over every code and corner: {low:.3f} to {high:.3f}")
+    print_summary(ideal, study)
+
+    # THE BIAS CELL
+    note("bias cell: Gm1, Gm2 and Gm3 at every corner")
+    real = spread.run_on_bias(size, bias, cells_folder, work / "bias", chosen, args.jobs)
+    note(f"bias cell: {spread.MISMATCH_SAMPLES} mismatch samples at tt")
+    samples = spread.run_mismatch(size, bias, cells_folder, work / "mismatch", chosen, args.jobs)
+    middles = {name: result.middle for name, result in real.items()}
+    summary = spread.summary_of(middles, study)
+    print()
+    print(f"BIAS CELL of {sizes}: both replica chains and their stand-in strings, every res_xhigh_po restored; "
+          f"Gm1 ({bias.gm1_well} triode devices) at the output common mode of a stand-in of gm_in, "
+          f"Gm2 and Gm3 at vcm")
+    ratios = {name: [a / b for a, b in zip(result.gm1, result.gm2)] for name, result in real.items()}
+    print_corners(middles, ratios, summary)
+    codes = ", ".join(f"{code:g}" for code in law.codes)
+    print(f"Gm2 (uS) at the code taps {codes} V (at T0) over the replica's gate:")
+    for name, result in real.items():
+        print(f"  {name:<9} " + " ".join(f"{value * 1e6:6.2f}" for value in result.gm2))
+    low, high = spread.ratio_range({n: r.gm1 for n, r in real.items()}, {n: r.gm2 for n, r in real.items()})
+    print(f"Gm1/Gm2 over every code and corner: {low:.3f} to {high:.3f} "
+          f"(target {1 - study.gm1_tolerance:g} to {1 + study.gm1_tolerance:g})")
+    factors = spread.notch_factors([(s.gm2[len(s.gm2) // 2], s.gm3[len(s.gm3) // 2]) for s in samples])
+    sample_ratios = spread.ratio_range({i: s.gm1 for i, s in enumerate(samples)},
+                                       {i: s.gm2 for i, s in enumerate(samples)})
+    print(f"mismatch, {len(samples)} samples at tt: sqrt(Gm2 Gm3) at the middle code from {min(factors):.4f} "
+          f"to {max(factors):.4f} of its mean; Gm1/Gm2 {sample_ratios[0]:.3f} to {sample_ratios[1]:.3f}")
+    window, step_limit = spread.trim_limits()
+    cover = spread.coverage({n: r.gm2 for n, r in real.items()}, {n: r.cap for n, r in real.items()},
+                            chosen.targets.unit_gm_siemens, (min(factors), max(factors)), window, step_limit)
+    print(f"coverage of the code range, window +-{window:.0%}, {cover.steps} steps graded at best:")
+    print("corner    MiM unit (fF)  needs (uS)       reaches (uS)     low margin  high margin")
+    for name in real:
+        least, greatest = cover.need[name]
+        first, last = cover.reach[name]
+        print(f"{name:<9} {real[name].cap * 1e15:13.2f}  {least * 1e6:6.2f} to {greatest * 1e6:6.2f}  "
+              f"{first * 1e6:6.2f} to {last * 1e6:6.2f}  {cover.low_margin[name]:+10.1%}  {cover.high_margin[name]:+11.1%}")
+    print(f"largest step {cover.largest_step:.2%} (limit {step_limit:.0%}); "
+          + ("the range covers every corner" if cover.covered else "MISS coverage: a corner is not reached"))
+    bias_tt = real["tt"].middle.bias_supply
+    print(f"bias cell supply at tt {bias_tt * 1e6:.2f} uA (target {study.bias_current * 1e6:g} uA)")
+    real_misses = summary.misses()
+    for name, value in real_misses.items():
+        print(f"MISS {name}: {value:.3f} against {study.targets[name]:g}")
+    failed = list(real_misses)
+    if not 1 - study.gm1_tolerance <= low <= high <= 1 + study.gm1_tolerance:
+        failed.append("gm1_ratio")
+    if not cover.passes:
+        failed.append("coverage")
+    if not bias_tt <= study.bias_current:
+        failed.append("bias_current")
+    print("all targets met on the bias cell" if not failed else f"missed on the bias cell: {', '.join(failed)}")
+    return 1 if failed else 0
+
+
+def print_corners(results, ratios, summary):
+    print("corner    Gm2 (uS)  Gm1/Gm2 (middle)  noise (pA/rtHz)  supply (uA)  tail (uA)")
+    for name, result in results.items():
+        middle = ratios[name][len(ratios[name]) // 2]
+        print(f"{name:<9} {result.gm_middle * 1e6:8.2f}  {middle:16.3f}  {summary.noise[name] * 1e12:15.3f}"
               f"  {result.supply * 1e6:11.2f}  {result.devices['m3']['id'] * 1e6:9.3f}")
     figures = summary.figures()
     print(f"Gm spread {figures['gm_spread']:.3f} ({summary.gm_high} over {summary.gm_low}), "
-          f"notch spread {figures['notch_spread']:.3f} with MiM spread {study.mim_spread:g}")
-    print(f"worst noise {figures['gm2_noise_pa']:.3f} pA/rtHz at {summary.noise_worst}, "
+          f"notch spread {figures['notch_spread']:.3f} with the MiM spread; "
+          f"worst noise {figures['gm2_noise_pa']:.3f} pA/rtHz at {summary.noise_worst}, "
           f"supply growth {figures['supply_growth']:.3f} at {summary.supply_worst}")
-    ratios = [g1 / g2 for name in gm2 for g1, g2 in zip(gm1[name].gm, gm2[name].gm)]
-    print(f"Gm1/Gm2 over every code and corner: {min(ratios):.3f} to {max(ratios):.3f}")
+
+
+def print_summary(summary, study):
     misses = summary.misses()
     for name, value in misses.items():
         print(f"MISS {name}: {value:.3f} against {study.targets[name]:g}")
-    print("all targets met" if not misses else f"{len(misses)} target(s) missed")
-    return 1 if misses else 0
+    print("all targets met on the ideal law" if not misses else f"{len(misses)} target(s) missed on the ideal law")
 
 
 def command_powerup(args):
@@ -270,15 +325,14 @@ def parser():
     size.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     size.add_argument("--section-only", action="store_true", help="solve the section only, size no cell")
 
-    study = command("spread", "Gm spread, noise and supply of gm_unit over the corners", command_spread)
+    study = command("spread", "Gm spread, noise and supply of gm_unit over the corners, on the ideal bias law "
+                              "and on the bias cell, with the code range's coverage", command_spread)
     study.add_argument("spec", nargs="?", default=SPEC, help="targets and design choices")
     study.add_argument("--sizes", default=None, help="sizes to simulate (default: cells/NAME_sizes.toml)")
     study.add_argument("--work", default="build/spread", help="folder of the simulation runs")
     study.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
-    study.add_argument("--tail", choices=("ideal", "bias"), default="ideal",
-                       help="tail current from the spec's ideal law, or from the bias cell in the sizes file")
 
     powerup = command("powerup", "power-up bench of the bias cell, run by signoff at one corner or sample",
                       command_powerup)

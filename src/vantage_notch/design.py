@@ -12,6 +12,7 @@ NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 GAIN_DB = (-20.0, 20.0)    # Gm0 R_P
 UNIT_GM = (1e-6, 1e-3)
 REJECTION = (1.5, 100.0)   # multiples of the notch
+WELLS = ("isolated", "substrate")   # where Gm1's triode devices and its replica sit
 
 
 class SpecError(ValueError):
@@ -93,7 +94,8 @@ class BiasChoices(BiasDevices):
     """The bias cell's chosen devices, and what its benches hold."""
     vcm_divider_l: float       # both halves together
     tail_drain: float          # V_DS of the tail copy in the bias benches
-    string_top: float          # the string reference's output in the bias benches
+    string_unit: float         # volts across one unit segment of a string at T0; every tap is a whole number of them
+    rail_margin: float         # every vctrl, vgate and string top at least this far below VDD
 
 
 @dataclass(frozen=True)
@@ -104,6 +106,8 @@ class Study:
     notch_spread: float
     gm2_noise_pa: float        # (i_outp - i_outn), pA/rtHz
     supply_growth: float
+    gm1_tolerance: float       # Gm1/Gm2 within 1 plus or minus this at every code and corner
+    bias_current: float        # the bias cell's supply at tt, A
 
     @property
     def targets(self):
@@ -161,12 +165,15 @@ TABLES = {
                                 "diode_stack": "diode_stack", "string_pair_w_um": "string_pair_w",
                                 "string_pair_l_um": "string_pair_l", "string_pair_ratio": "string_pair_ratio",
                                 "string_mirror_w_um": "string_mirror_w", "string_mirror_l_um": "string_mirror_l",
+                                "string_mirror_stack": "string_mirror_stack",
                                 "resistor_w_um": "resistor_w", "string_resistor_l_um": "string_resistor_l",
+                                "ocm_ratio": "ocm_ratio", "ocm_stack": "ocm_stack", "gm1_well": "gm1_well",
                                 "vcm_divider_l_um": "vcm_divider_l", "tail_drain_v": "tail_drain",
-                                "string_top_v": "string_top"}),
+                                "string_unit_v": "string_unit", "rail_margin_v": "rail_margin"}),
     "study": (Study, {"mim_spread": "mim_spread", "noise_frequency_hz": "noise_frequency",
                       "gm_spread": "gm_spread", "notch_spread": "notch_spread",
-                      "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth"}),
+                      "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth",
+                      "gm1_tolerance": "gm1_tolerance", "bias_current_a": "bias_current"}),
 }
 
 
@@ -211,6 +218,18 @@ def table(path, data, title):
             value = number(where, value)
         values[field] = value
     return kind(**values)
+
+
+def string_units(voltages, unit, path="", label="a tap"):
+    """Each tap voltage as a whole number of string units; a voltage between units fails."""
+    found = []
+    for voltage in voltages:
+        count = round(voltage / unit)
+        if count < 1 or abs(count * unit - voltage) > 1e-3 * unit:
+            raise SpecError(f"{path}: {label} holds {voltage:g} V, which is not a whole number of "
+                            f"string units of {unit:g} V")
+        found.append(count)
+    return tuple(found)
 
 
 def within(path, label, value, bounds, unit=""):
@@ -266,8 +285,16 @@ def check(design):
         raise SpecError(f"{path}: tune_tolerance must lie between 0 and 0.5, got {sizing.tune_tolerance:g}")
 
     cell = design.bias_cell
-    for label in ("tail_drain", "string_top"):
-        within(path, f"{label}_v", getattr(cell, label), (0.0, targets.supply_v), " V")
+    within(path, "tail_drain_v", cell.tail_drain, (0.0, targets.supply_v), " V")
+    within(path, "rail_margin_v", cell.rail_margin, (0.0, targets.supply_v / 2), " V")
+    if cell.gm1_well not in WELLS:
+        raise SpecError(f"{path}: gm1_well must be one of {', '.join(WELLS)}, got {cell.gm1_well!r}")
+    if not cell.string_unit > 0:
+        raise SpecError(f"{path}: string_unit_v must be positive, got {cell.string_unit:g}")
+    units = string_units(bias.codes, cell.string_unit, path, "codes_v")
+    fixed = string_units((bias.fixed_overdrive,), cell.string_unit, path, "fixed_overdrive_v")[0]
+    if fixed in units:
+        raise SpecError(f"{path}: fixed_overdrive_v lands on a code tap; vgate needs a tap of its own")
 
     for label, value in design.study.targets.items():
         if not value > 0:

@@ -4,8 +4,8 @@ from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 from . import biasbench, cellbench, corners, gmid, spread
-from .bias import BiasDevices, BiasSize, bias_spice, worst
-from .design import T0
+from .bias import CHAINS, BiasDevices, BiasSize, bias_spice, rail_margins, worst
+from .design import T0, string_units
 from .layout.cells import PairSize, pair_cc
 from .output import generated, note
 from .transconductor import GmUnitSize, gm_unit_spice
@@ -26,6 +26,7 @@ class Attempt:
     worst_margin: float
     worst_margin_at: str
     results: dict
+    ideal_tune_w: float = None     # M9's width tuned on the ideal law, before the bias cell's tune
 
     @property
     def accepted(self):
@@ -40,6 +41,7 @@ def write_cells(size, folder, generator="vantage-notch size", bias=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "gm_unit.spice").write_text(gm_unit_spice(size, generator))
+    (folder / "gm_unit_iso.spice").write_text(gm_unit_spice(size, generator, isolated=True))
     pair = pair_cc(PairSize(size.pair_w, size.pair_l, size.pair_fingers))
     (folder / "pair_cc.spice").write_text(pair.spice)
     if bias is not None:
@@ -50,46 +52,148 @@ def write_cells(size, folder, generator="vantage-notch size", bias=None):
 
 # BIAS CELL
 
-def bias_size(design, size):
-    """The bias cell's devices: the chosen ones, the vbn diode from the tail, the vcm divider from the common mode."""
-    cell = design.bias_cell
+PLACEHOLDER_L = 20.0      # um, resistor lengths before the calibration at tt
+
+
+def bias_size(design, size, unit_l=PLACEHOLDER_L, ocm_l=PLACEHOLDER_L):
+    """The bias cell's devices: the chosen ones, those copied from gm_unit, the vcm divider and the strings."""
+    cell, law = design.bias_cell, design.bias
     lower = round(cell.vcm_divider_l * design.operating.core_cm / design.supply, 2)
     chosen = {item.name: getattr(cell, item.name) for item in fields(BiasDevices)}
     return BiasSize(**chosen, diode_w=size.tail_w, diode_l=size.tail_l,
-                    vcm_upper_l=round(cell.vcm_divider_l - lower, 2), vcm_lower_l=lower)
+                    vcm_upper_l=round(cell.vcm_divider_l - lower, 2), vcm_lower_l=lower,
+                    follower_w=round(size.pair_w / size.pair_fingers, 4), follower_l=size.pair_l,
+                    follower_stack=size.pair_fingers, replica_w=size.tune_w, replica_l=size.tune_l,
+                    ocm_l=ocm_l, unit_l=unit_l,
+                    code_units=string_units(law.codes, cell.string_unit),
+                    vgate_units=string_units((law.fixed_overdrive,), cell.string_unit)[0])
+
+
+def calibrated_lengths(design, values, first):
+    """Unit segment and output common-mode replica lengths from one operating point at tt.
+
+    The first cell has resistors of a placeholder length; a resistor's
+    drop scales with its length at a fixed current, so each length is the
+    placeholder times the drop it needs over the drop it shows. The unit
+    needs string_unit volts, the replica supply - output_cm.
+    """
+    unit = (values["c2_top"] - values["c2_rg"]) / first.top_units
+    drop = design.supply - values["ocm"]
+    for label, value in (("a unit segment's drop", unit), ("the output common-mode replica's drop", drop)):
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"the calibration at tt gave {label} of {value!r} V, not a positive voltage")
+    unit_l = first.unit_l * design.bias_cell.string_unit / unit
+    ocm_l = first.ocm_l * (design.supply - design.operating.output_cm) / drop
+    return round(unit_l, 2), round(ocm_l, 2)
+
+
+def gm_on_bias(size, design, folder):
+    """Gm2 at the middle code at tt with the bias cell in place of the ideal law, the cell calibrated anew."""
+    bias = sized_bias(design, size, Path(folder) / "bias")
+    cells = write_cells(size, Path(folder) / "cells", bias=bias)
+    result = cellbench.run_units_on_bias(size, bias, corners.by_name("tt"), Path(folder) / "tt", cells, design,
+                                         codes_only=True)
+    note(f"    M9 and M10 at {size.tune_w:g} um: Gm2 {result.gm_middle * 1e6:.3f} uS at tt on the bias cell")
+    return result.gm_middle
+
+
+def tune_on_bias(size, design, folder):
+    """M9 and M10 tuned again, so that Gm2 on the bias cell meets the unit Gm at the middle code at tt.
+
+    The bias cell's replica of M9 follows the width, so each step
+    calibrates the cell again.
+    """
+    return tune(size, design, folder, measure=gm_on_bias, second=1.05)
+
+
+def retuned(attempt, design, folder, jobs=2):
+    """The accepted attempt with M9 and M10 tuned on the bias cell, simulated again at every corner on the ideal law."""
+    size, _ = tune_on_bias(attempt.size, design, Path(folder) / "tune")
+    common_mode = design.operating.core_cm
+    cells = write_cells(size, Path(folder) / "cells")
+    results = spread.run(size, design.bias, cells, Path(folder) / "corners", common_mode, common_mode, jobs)
+    margin, where = worst_margin(results, design.sizing.min_margin)
+    return replace(attempt, size=size, summary=spread.summary_of(results, design.study), worst_margin=margin,
+                   worst_margin_at=where, results=results, ideal_tune_w=attempt.size.tune_w)
+
+
+def sized_bias(design, size, folder):
+    """The bias cell with its strings and output common-mode replica calibrated at tt, 27 C."""
+    first = bias_size(design, size)
+    netlist = Path(folder) / "calibration" / "bias_schematic.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(bias_spice(first, "vantage-notch size"))
+    loads = biasbench.loads_of(size, design.bias_cell)
+    values, _, _ = biasbench.operating(first, loads, corners.by_name("tt"), netlist, netlist.parent / "tt")
+    unit_l, ocm_l = calibrated_lengths(design, values, first)
+    note(f"    string unit {unit_l:g} um, output common-mode replica {ocm_l:g} um")
+    return bias_size(design, size, unit_l, ocm_l)
 
 
 @dataclass
 class BiasPoint:
     corner: str
     vdd: float
-    values: dict           # tail_a, string_a, vcm_v, supply_a
+    values: dict           # tail_a, string_a, vcm_v, supply_a and every chain node
     devices: dict          # current source -> vds, vdsat
     margins: dict          # current source -> volts past its need
+    rails: dict            # vgate, code tap and string top of each chain -> volts below VDD less the margin
+
+    @property
+    def nominal(self):
+        return self.vdd == corners.by_name(self.corner).vdd
 
 
-def bias_points(bias, size, design, folder, jobs=2, supplies=None):
-    """The bias cell's operating point at every corner at the corner's supply, and at tt at other supplies."""
+def rail_nodes(size):
+    """Labels of the nodes that the rail rule covers: vgate, every code tap and the top of each chain."""
+    found = []
+    for chain in CHAINS:
+        found += [f"c{chain}_vgate", f"c{chain}_top"]
+        found += [f"c{chain}_code{index}" for index in range(len(size.code_units))]
+    return found
+
+
+def bias_points(bias, size, design, folder, jobs=2, supplies=None, every_corner=()):
+    """The bias cell's operating point at every corner at the corner's supply, at every corner at each
+    supply of every_corner, and at tt at each supply of supplies."""
     folder = Path(folder)
     netlist = folder / "bias_schematic.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(bias_spice(bias, "vantage-notch size"))
     loads = biasbench.loads_of(size, design.bias_cell)
     cases = [(corner, corner.vdd) for corner in corners.read()]
+    cases += [(corner, vdd) for vdd in every_corner for corner in corners.read()]
     typical = corners.by_name("tt")
-    cases += [(typical, vdd) for vdd in (supplies or ())]
+    cases += [(typical, vdd) for vdd in (supplies or ()) if vdd not in every_corner]
 
     def one(case):
         corner, vdd = case
         values, devices, margins = biasbench.operating(bias, loads, corner, netlist,
                                                        folder / f"{corner.name}_{vdd:g}", vdd)
+        rails = rail_margins({label: values[label] for label in rail_nodes(bias)}, vdd,
+                             design.bias_cell.rail_margin)
         name, margin = worst(margins)
+        node, rail = worst(rails)
         note(f"    bias at {corner.name}, {vdd:g} V: tail {values['tail_a'] * 1e6:.3f} uA, "
-             f"vcm {values['vcm_v']:.4f} V, least headroom {margin * 1e3:+.0f} mV ({name})")
-        return BiasPoint(corner.name, vdd, values, devices, margins)
+             f"least headroom {margin * 1e3:+.0f} mV ({name}), {rail * 1e3:+.0f} mV to the rail rule ({node})")
+        return BiasPoint(corner.name, vdd, values, devices, margins, rails)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, cases))
+
+
+def overdrive(point, chain, index):
+    """A code's overdrive above its replica's gate, in volts."""
+    return point.values[f"c{chain}_code{index}"] - point.values[f"c{chain}_rg"]
+
+
+def supply_movement(points, chain, index, low, high):
+    """How much a code's overdrive moves between two supplies at tt, as a fraction of the lower one."""
+    found = {point.vdd: overdrive(point, chain, index) for point in points if point.corner == "tt"}
+    for vdd in (low, high):
+        if vdd not in found:
+            raise SizingError(f"no operating point at tt and {vdd:g} V")
+    return found[high] / found[low] - 1
 
 
 def snap_um(value, grid=0.01):
@@ -130,12 +234,15 @@ def within_tolerance(value, target, tolerance):
     return abs(value / target - 1) <= tolerance
 
 
-def tune(size, design, folder, measure=gm_at_middle):
-    """Width of M9 and M10 that gives the unit Gm at the middle code at tt, by secant steps in log-log."""
+def tune(size, design, folder, measure=gm_at_middle, second=1.5):
+    """Width of M9 and M10 that gives the unit Gm at the middle code at tt, by secant steps in log-log.
+
+    The secant starts from the size's width and second times it.
+    """
     choices = design.sizing
     target = design.targets.unit_gm_siemens
     least, greatest = choices.tune_width
-    widths = [size.tune_w, size.tune_w * 1.5]
+    widths = [size.tune_w, snap_um(size.tune_w * second)]
     values = [measure(replace(size, tune_w=w), design, Path(folder) / f"step{i}") for i, w in enumerate(widths)]
     for step in range(choices.tune_steps):
         (w0, w1), (g0, g1) = widths[-2:], values[-2:]
@@ -197,83 +304,66 @@ def size_gm_unit(design, folder, jobs=2, tables="tables"):
                                   f"({a.worst_margin_at})" for a in attempts))
 
 
-@dataclass
-class StringPoint:
-    process: str
-    res: str
-    temp: float
-    top: float
-    tap: float
-
-    @property
-    def per_kelvin(self):
-        return self.top / (self.temp + 273.15)
-
-
-def string_points(bias, design, folder, jobs=2):
-    """The stand-in string's top and tap against temperature at every resistor corner."""
-    folder = Path(folder)
-    netlist = folder / "bias_schematic.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(bias_spice(bias, "vantage-notch size"))
-    cases = [(process, res, temp) for process, res in biasbench.STRING_CORNERS
-             for temp in biasbench.STRING_TEMPERATURES]
-
-    def one(case):
-        process, res, temp = case
-        top, tap = biasbench.string_point(bias, process, res, temp, netlist,
-                                          folder / f"{process}_{res}_{temp:g}", design.supply)
-        note(f"    stand-in string at {process}, res {res}, {temp:g} C: top {top * 1e3:.1f} mV")
-        return StringPoint(process, res, temp, top, tap)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, cases))
-
-
-def string_report(points):
-    lines = ["", "stand-in string: two res_xhigh_po segments, each twice the string reference's resistor,",
-             "on the string reference's output at 1.8 V", ""]
-    lines.append("process  res    temp (C)  top (mV)  top/T (uV/K)  tap/top")
-    for point in points:
-        lines.append(f"{point.process:<8} {point.res:<6} {point.temp:8.0f}  {point.top * 1e3:8.1f}  "
-                     f"{point.per_kelvin * 1e6:12.1f}  {point.tap / point.top:7.4f}")
-    ratios = [point.per_kelvin for point in points]
-    lines += ["", f"top/T spreads by {(max(ratios) / min(ratios) - 1) * 100:.2f} % over every temperature, "
-                  "process and resistor corner"]
-    return lines
-
-
 def operating_lines(points):
     """The operating values of the bias cell at each corner at 1.8 V, as the sizes file holds them."""
     lines = []
     for point in points:
-        if point.vdd != corners.by_name(point.corner).vdd:
+        if not point.nominal:
             continue
         lines += ["", f"[operating.{point.corner}]"]
         lines += [f"{key} = {point.values[key]!r}" for key in biasbench.FIGURES + ("supply_a",)]
     return lines
 
 
-def bias_report(bias, points):
+def bias_report(bias, points, law, rail_margin):
     """The bias cell's part of the sizing report."""
-    lines = ["", "bias cell: tail reference with no resistor, string reference over res_xhigh_po, vcm divider", ""]
-    lines.append("corner    vdd (V)  tail (uA)  string (uA)  vcm (V)  supply (uA)  least headroom (mV)")
+    lines = ["", "bias cell: tail reference with no resistor, string reference over res_xhigh_po, vcm divider,",
+             "output common-mode replica, and two replica chains with their stand-in strings", ""]
+    lines.append("corner    vdd (V)  tail (uA)  string (uA)  vcm (V)  supply (uA)  least headroom (mV)"
+                 "   least rail margin (mV)")
     for point in points:
         name, margin = worst(point.margins)
+        node, rail = worst(point.rails)
         values = point.values
         lines.append(f"{point.corner:<9} {point.vdd:7.2f}  {values['tail_a'] * 1e6:9.3f}  "
                      f"{values['string_a'] * 1e6:11.4f}  {values['vcm_v']:7.4f}  {values['supply_a'] * 1e6:11.3f}"
-                     f"  {margin * 1e3:+8.0f} ({name})")
-    lines += ["", "tail: a copy of the gm_unit tail with its drain held at the pair's source; string: the string",
-              "reference's output held at the stand-in string's top; headroom: V_DS less the larger of 4 V_T and",
-              "V_DSAT, for every current source of the cell", ""]
-    lines.append("corner    current source    V_DS (V)  V_DSAT (V)  headroom (mV)")
+                     f"  {margin * 1e3:+8.0f} ({name}){'':<{max(0, 9 - len(name))}}  {rail * 1e3:+8.0f} ({node})")
+    lines += ["", "tail: a copy of the gm_unit tail with its drain held at the pair's source; string: the current of",
+              "the string of Gm2 and Gm3; headroom: V_DS less the larger of 4 V_T and V_DSAT, for every current",
+              f"source of the cell; rail margin: how far vgate, every code tap and the string top of each chain sit",
+              f"below VDD less {rail_margin:g} V", ""]
+    codes = len(bias.code_units)
+    middle = codes // 2
+    for chain, label in (("1", "chain 1 (Gm1), gate at the output common-mode replica"),
+                         ("2", "chain 2 (Gm2 and Gm3), gate at vcm")):
+        lines += [f"{label}: node voltages (V)", ""]
+        header = "corner    vdd (V)  gate    rs      rg      vgate   " + "  ".join(
+            f"code{index}" for index in range(codes)) + "   top     code overdrives (mV), middle/T (uV/K)"
+        lines.append(header)
+        for point in points:
+            values = point.values
+            gate = values["ocm"] if chain == "1" else values["vcm_v"]
+            taps = "  ".join(f"{values[f'c{chain}_code{index}']:.3f}" for index in range(codes))
+            drives = " ".join(f"{overdrive(point, chain, index) * 1e3:.0f}" for index in range(codes))
+            kelvin = corners.by_name(point.corner).kelvin
+            lines.append(f"{point.corner:<9} {point.vdd:7.2f}  {gate:.3f}  {values[f'c{chain}_rs']:.3f}  "
+                         f"{values[f'c{chain}_rg']:.3f}  {values[f'c{chain}_vgate']:.3f}  {taps}  "
+                         f"{values[f'c{chain}_top']:.3f}   {drives}, "
+                         f"{overdrive(point, chain, middle) / kelvin * 1e6:.1f}")
+        lines.append("")
+    for chain in CHAINS:
+        try:
+            moved = supply_movement(points, chain, middle, 1.62, 1.98)
+        except SizingError:
+            continue
+        lines.append(f"chain {chain}: the middle code's overdrive moves by {moved * 100:+.2f} % from 1.62 V to 1.98 V at tt")
+    lines += ["", "corner    vdd (V)  current source    V_DS (V)  V_DSAT (V)  headroom (mV)"]
     for point in points:
-        if point.vdd != corners.by_name(point.corner).vdd:
+        if point.corner == "tt" and point.vdd not in (1.62, 1.8) and not point.nominal:
             continue
         for name, values in point.devices.items():
-            lines.append(f"{point.corner:<9} {name:<16} {abs(values['vds']):9.3f}  {abs(values['vdsat']):10.3f}"
-                         f"  {point.margins[name] * 1e3:+13.0f}")
+            lines.append(f"{point.corner:<9} {point.vdd:7.2f}  {name:<16} {abs(values['vds']):9.3f}  "
+                         f"{abs(values['vdsat']):10.3f}  {point.margins[name] * 1e3:+13.0f}")
     return lines
 
 
@@ -281,7 +371,7 @@ DEVICE_NAMES = {"pair": "M1, M2 (pair, one finger)", "m3": "M3, M4 (tails)", "m5
                 "m7": "M7, M8 (vgate)", "m9": "M9, M10 (vctrl)"}
 
 
-def report(attempt, attempts, design, generator, bias=None, points=(), strings=()):
+def report(attempt, attempts, design, generator, bias=None, points=()):
     """Plain-text sizing report: sizes, bias law, every device at every corner, the attempts and the bias cell."""
     size = attempt.size
     choices, law = design.sizing, design.bias
@@ -294,6 +384,9 @@ def report(attempt, attempts, design, generator, bias=None, points=(), strings=(
                         ("M7, M8 (vgate)", size.fixed_w, size.fixed_l),
                         ("M9, M10 (vctrl)", size.tune_w, size.tune_l)):
         lines.append(f"{label:<26} {w:8.3f} {l:8.3f}")
+    if attempt.ideal_tune_w is not None:
+        lines += ["", f"M9 and M10 tuned to {attempt.ideal_tune_w:g} um on the ideal bias law, then to "
+                      f"{size.tune_w:g} um on the bias cell; every table below is at {size.tune_w:g} um"]
     lines += ["", f"pair fingers {size.pair_fingers}; tails at gm/ID {attempt.tail_gm_id:g}/V, "
                   f"loads at gm/ID {attempt.load_gm_id:g}/V, pair at gm/ID {choices.pair_gm_id:g}/V", "",
               f"bias law: tail {law.tail_current * 1e6:g} uA x (T/{T0:g} K)^{law.tail_exponent:g}, "
@@ -325,7 +418,5 @@ def report(attempt, attempts, design, generator, bias=None, points=(), strings=(
                      f"noise {figures['gm2_noise_pa']:.3f} pA/rtHz, "
                      f"{'accepted' if item is attempt else 'margin below ' + format(choices.min_margin, 'g') + ' V'}")
     if bias is not None:
-        lines += bias_report(bias, points)
-    if strings:
-        lines += string_report(strings)
+        lines += bias_report(bias, points, law, design.bias_cell.rail_margin)
     return "\n".join(lines) + "\n"

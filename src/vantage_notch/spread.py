@@ -1,3 +1,5 @@
+import math
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,8 +65,7 @@ def summarize(gm, noise, supply, study, typical="tt"):
                    worst_supply, supply[worst_supply] / supply[typical], study.targets)
 
 
-def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None, replica_sources=None,
-        tail="ideal", string_top=None):
+def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None, replica_sources=None):
     """The cell bench at every corner of the specification, jobs at a time.
 
     replica_sources maps a corner to a fixed source voltage for the
@@ -76,7 +77,7 @@ def run(size, law, cells, folder, input_cm, output_cm, jobs=2, corner_list=None,
     def one(corner):
         source = None if replica_sources is None else replica_sources[corner.name]
         result = cellbench.run_gm_unit(size, law, corner, folder / corner.name, cells, input_cm, output_cm,
-                                       replica_source=source, tail=tail, string_top=string_top)
+                                       replica_source=source)
         note(f"    {corner.name}: Gm {result.gm_middle * 1e6:.2f} uS at the middle code")
         return result
 
@@ -89,3 +90,143 @@ def summary_of(results, study):
     return summarize({name: r.gm_middle for name, r in results.items()},
                      {name: r.noise_at(study.noise_frequency) for name, r in results.items()},
                      {name: r.supply for name, r in results.items()}, study)
+
+
+# THE STUDY ON THE BIAS CELL
+
+TRIM_BITS = 5              # the trim DAC's codes are 2^TRIM_BITS, so it has 2^TRIM_BITS - 1 steps
+MISMATCH_SAMPLES = 30      # fixed seeds 1 to 30
+
+
+def trim_limits(path=corners.LIMITS):
+    """The notch window after trim (a fraction either side) and the largest step, from the specification."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read the trim limits from {path}: {error}") from None
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+    try:
+        window = rows["notch_trimmed"]
+        step = rows["trim_step"]
+        low, high, largest = float(window["min"]), float(window["max"]), float(step["max"])
+    except (KeyError, TypeError, ValueError):
+        raise StudyError(f"{path} lacks the notch_trimmed window or the trim_step limit") from None
+    centre = (low + high) / 2
+    if not 0 < low < high or not largest > 0:
+        raise StudyError(f"{path}: the notch window {low:g} to {high:g} or the step {largest:g} makes no sense")
+    return (high - low) / 2 / centre, largest / 100
+
+
+@dataclass
+class Coverage:
+    need: dict             # corner -> (least, greatest) Gm that the notch needs there, S
+    reach: dict            # corner -> (Gm at the lowest code, Gm at the highest code), S
+    low_margin: dict       # corner -> how far the lowest code's Gm lies below what it must reach, as a fraction
+    high_margin: dict      # corner -> how far the highest code's Gm lies above what it must reach
+    largest_step: float    # with the string graded at its best, the largest Gm step over every corner
+    steps: int
+    step_limit: float
+
+    @property
+    def covered(self):
+        return all(value >= 0 for value in self.low_margin.values()) and \
+            all(value >= 0 for value in self.high_margin.values())
+
+    @property
+    def passes(self):
+        return self.covered and self.largest_step <= self.step_limit
+
+
+def coverage(gm, cap, unit_gm, mismatch, window, step_limit, typical="tt", bits=TRIM_BITS):
+    """Whether the code range reaches, at every corner, the Gm that puts the notch on target.
+
+    gm maps a corner to Gm at each code tap, lowest code first; cap maps a
+    corner to the MiM unit's capacitance there. The notch goes as Gm/C, so a
+    corner needs unit_gm times its capacitance over the typical one, times
+    each end of the mismatch spread (least, greatest). A part is trimmed
+    when the notch lies within the window, so the lowest code's Gm may lie
+    up to the window above the least need, and the highest code's up to
+    the window below the greatest. The string may be graded freely, so the
+    least possible largest step puts steps in each tap interval in
+    proportion to the greatest log ratio of Gm over the corners there.
+    """
+    if not gm or set(gm) != set(cap):
+        raise StudyError("Gm and the MiM capacitance must cover the same corners")
+    if typical not in cap:
+        raise StudyError(f"no {typical} corner to refer the capacitance to")
+    low_factor, high_factor = mismatch
+    if not 0 < low_factor <= 1 <= high_factor:
+        raise StudyError(f"the mismatch spread must bracket 1, got {low_factor:g} to {high_factor:g}")
+    counts = {len(values) for values in gm.values()}
+    if len(counts) != 1 or counts.pop() < 2:
+        raise StudyError("every corner needs Gm at the same two or more code taps")
+    for name, values in gm.items():
+        if any(not isinstance(v, (int, float)) or not v > 0 for v in values) or not cap[name] > 0:
+            raise StudyError(f"{name}: Gm and capacitance must be positive numbers")
+        if any(b <= a for a, b in zip(values, values[1:])):
+            raise StudyError(f"{name}: Gm does not rise with the code ({', '.join(f'{v:.4g}' for v in values)})")
+    need, reach, low_margin, high_margin = {}, {}, {}, {}
+    for name, values in gm.items():
+        required = unit_gm * cap[name] / cap[typical]
+        least, greatest = required * low_factor, required * high_factor
+        need[name] = (least, greatest)
+        reach[name] = (values[0], values[-1])
+        low_margin[name] = least * (1 + window) / values[0] - 1
+        high_margin[name] = values[-1] / (greatest * (1 - window)) - 1
+    steps = 2 ** bits - 1
+    intervals = range(len(next(iter(gm.values()))) - 1)
+    spans = [max(math.log(values[k + 1] / values[k]) for values in gm.values()) for k in intervals]
+    largest = math.exp(sum(spans) / steps) - 1
+    return Coverage(need, reach, low_margin, high_margin, largest, steps, step_limit)
+
+
+def notch_factors(samples):
+    """Each sample's notch against the samples' mean, from (Gm2, Gm3) pairs: the notch goes as sqrt(Gm2 Gm3)."""
+    if len(samples) < 2:
+        raise StudyError("at least two samples are needed for a mismatch spread")
+    values = []
+    for gm2, gm3 in samples:
+        if not (isinstance(gm2, (int, float)) and isinstance(gm3, (int, float)) and gm2 > 0 and gm3 > 0):
+            raise StudyError(f"a sample has Gm2 {gm2!r} and Gm3 {gm3!r}, not two positive values")
+        values.append(math.sqrt(gm2 * gm3))
+    mean = sum(values) / len(values)
+    return [value / mean for value in values]
+
+
+def ratio_range(gm1, gm2):
+    """Least and greatest Gm1/Gm2 over every corner and code: the maps hold one list per corner."""
+    if not gm1 or set(gm1) != set(gm2):
+        raise StudyError("Gm1 and Gm2 must cover the same corners")
+    ratios = []
+    for name in gm1:
+        if len(gm1[name]) != len(gm2[name]):
+            raise StudyError(f"{name}: Gm1 and Gm2 hold different numbers of codes")
+        ratios += [a / b for a, b in zip(gm1[name], gm2[name])]
+    return min(ratios), max(ratios)
+
+
+def run_on_bias(size, bias, cells, folder, design, jobs=2):
+    """The three instances on the bias cell at every corner of the specification, jobs at a time."""
+    folder = Path(folder)
+
+    def one(corner):
+        result = cellbench.run_units_on_bias(size, bias, corner, folder / corner.name, cells, design)
+        note(f"    {corner.name}: Gm2 {result.gm_middle * 1e6:.2f} uS at the middle code")
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, corners.read()))
+    return {result.corner: result for result in results}
+
+
+def run_mismatch(size, bias, cells, folder, design, jobs=2, corner="tt", samples=MISMATCH_SAMPLES):
+    """The code sweep of the three instances for mismatch samples of fixed seeds 1 to samples, at one corner."""
+    folder = Path(folder)
+    at = corners.by_name(corner)
+
+    def one(seed):
+        return cellbench.run_units_on_bias(size, bias, at, folder / f"seed{seed}", cells, design, seed=seed,
+                                           mismatch=True, codes_only=True)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, range(1, samples + 1)))

@@ -36,21 +36,31 @@ class GmUnitSize:
                 raise ValueError(f"{item.name} must be positive, got {value!r}")
 
 
-def gm_unit_spice(size, generator):
-    """Schematic of gm_unit. outp takes +Gm*v_id/2, so the pair's A device (gate inp) drives outn."""
+def gm_unit_name(isolated):
+    return "gm_unit_iso" if isolated else "gm_unit"
+
+
+def gm_unit_spice(size, generator, isolated=False):
+    """Schematic of gm_unit. outp takes +Gm*v_id/2, so the pair's A device (gate inp) drives outn.
+
+    With isolated, M7 to M10 sit in a p-well tied to the degeneration
+    midpoint, which takes the body effect out of their threshold; this is
+    the instance for Gm1, whose sources sit higher than those of Gm2 and Gm3.
+    """
     size.check()
+    body = "vmid" if isolated else "vss"
     devices = [
         Device("PAIR", "pair_cc", ("outn", "outp", "inp", "inn", "sa", "sb", "vss"), {}),
         Device("M3", NFET, ("sa", "vbn", "vss", "vss"), {"w": size.tail_w, "l": size.tail_l}),
         Device("M4", NFET, ("sb", "vbn", "vss", "vss"), {"w": size.tail_w, "l": size.tail_l}),
         Device("M5", PFET, ("outn", "vbp", "vdd", "vdd"), {"w": size.load_w, "l": size.load_l}),
         Device("M6", PFET, ("outp", "vbp", "vdd", "vdd"), {"w": size.load_w, "l": size.load_l}),
-        Device("M7", NFET, ("sa", "vgate", "vmid", "vss"), {"w": size.fixed_w, "l": size.fixed_l}),
-        Device("M8", NFET, ("sb", "vgate", "vmid", "vss"), {"w": size.fixed_w, "l": size.fixed_l}),
-        Device("M9", NFET, ("sa", "vctrl", "vmid", "vss"), {"w": size.tune_w, "l": size.tune_l}),
-        Device("M10", NFET, ("sb", "vctrl", "vmid", "vss"), {"w": size.tune_w, "l": size.tune_l}),
+        Device("M7", NFET, ("sa", "vgate", "vmid", body), {"w": size.fixed_w, "l": size.fixed_l}),
+        Device("M8", NFET, ("sb", "vgate", "vmid", body), {"w": size.fixed_w, "l": size.fixed_l}),
+        Device("M9", NFET, ("sa", "vctrl", "vmid", body), {"w": size.tune_w, "l": size.tune_l}),
+        Device("M10", NFET, ("sb", "vctrl", "vmid", body), {"w": size.tune_w, "l": size.tune_l}),
     ]
-    return subckt("gm_unit", GM_UNIT_PORTS, devices, generator)
+    return subckt(gm_unit_name(isolated), GM_UNIT_PORTS, devices, generator)
 
 
 def read_size(path):

@@ -30,7 +30,7 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 |---|---|
 | `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at the seven corners of the specification into `tables/` |
 | `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
-| `vantage-notch spread [SPEC] [--tail bias]` | runs the `gm_unit` cell bench at the seven corners and prints Gm at the fixed code, its spread, the noise current, Γ, f_k, the supply and the tail current; `--tail bias` takes the tails from the `bias` cell instead of the ideal law |
+| `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias`, run by `signoff` at one corner or mismatch sample |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
@@ -89,7 +89,7 @@ The benches bias the cell by the law that the bias cell must provide: a tail cur
 
 ## res_xhigh_po
 
-The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the stand-in string, the power-up bench (on the netlist that `signoff` hands it) and the `gm_unit` bench on `bias`.
+The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the power-up bench (on the netlist that `signoff` hands it) and the bench of the three `gm_unit` instances on `bias`.
 
 ## Cells
 
@@ -98,7 +98,8 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
 | `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
 | `gm_unit` | the transconductor of Fig. 14(a), a schematic | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
-| `bias` | tail reference, string reference and `vcm`, a schematic | see below |
+| `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well tied to `vmid`, a schematic | as `gm_unit` |
+| `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, a schematic | see below |
 
 The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, and `pfet_pair` at W = 4 um and L = 1 um per device in four fingers.
 
@@ -110,18 +111,23 @@ GDS, waveforms and extraction output are built, never committed.
 
 ## bias
 
-`bias` holds the references of the section. Its replica chains and its layout are not built yet, and `doc/bias.rst` gives its figures.
+`bias` holds the references of the section and the two replica chains that set `vctrl` and `vgate` of Gm1 (chain 1) and of Gm2 and Gm3 (chain 2). Its layout is not built yet, and `doc/bias.rst` gives its figures.
 
 | port | direction | function |
 |---|---|---|
 | `vbn` | out | gate of every tail (the three `gm_unit` and Gm0), from a diode of tail devices in series |
-| `istr` | out | PTAT current of the string reference, for the DAC strings and `vgate` ladders |
 | `vcm` | out | reference of the common-mode loops of X and Y, 1.25 V at 1.8 V from a res_xhigh_po divider, so it follows `vdd` by 0.69 V/V |
+| `vgate1`, `vgate2` | out | gate of M7 and M8 of each chain's cells, a tap of the chain's string |
+| `ctrl1_0` … `ctrl1_6`, `ctrl2_0` … `ctrl2_6` | out | the code taps of each chain's stand-in string, at the overdrives of `codes_v`, for the spread study until `dac5` exists |
 | `vdd`, `vss` | supply | 1.8 V and ground |
 
-The tail reference has no resistor. A weak-inversion pair with a ratio of 16 puts V_T ln 16 across the lower half of a self-cascode composite, so the current goes as μC_ox V_T² (about (T/T0)^0.54) and follows no resistor corner. The string reference is a ΔV_GS reference over res_xhigh_po of the strings' width, so every voltage on a string is V_PTAT times a ratio of like resistors. Each reference has a start-up branch that carries no current once the reference runs. The device choices are in `[bias_cell]` of the specification file, and `vantage-notch size` derives the `vbn` diode from the tail and the divider from the common mode, then writes the operating values of every corner into `cells/notch1m_sizes.toml`.
+The tail reference has no resistor. A weak-inversion pair with a ratio of 16 puts V_T ln 16 across the lower half of a self-cascode composite, so the current goes as μC_ox V_T² (about (T/T0)^0.54) and follows no resistor corner. The string reference is a ΔV_GS reference over res_xhigh_po of the strings' width, so every voltage on a string is V_PTAT times a ratio of like resistors. Each reference has a start-up branch that carries no current once the reference runs.
 
-The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the string reference current and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own. Until `bias` has a layout, each row's `/schematic` item gates the schematic, and the row itself stands on `signoff/pending` with a `tool:` reason, because the lock admits no other pending row for a row of the project's own. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
+Each replica chain copies a cell's degeneration midpoint. A follower drawn like one finger of the pair, at one finger's current and with its gate at the cell's input common mode, holds the source of a diode copy of M9. The diode takes one branch of the tail reference, which a copy of that reference's diode returns at the follower's source. The string hangs on the diode's gate, fed from a copy of the string reference's mirror, and a copy of the string reference's diode takes its current back at the bottom, so neither current changes the follower's density. Chain 2's follower takes `vcm`. Chain 1's takes a replica of the output common mode, res_xhigh_po of 8 R_P carrying I0/8 from ten tail devices in series, and its diode sits in a p-well tied to its source, as Gm1's triode devices do in `gm_unit_iso`.
+
+The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the unit segment of the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V.
+
+The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the string current of chain 2 and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own. Until `bias` has a layout, each row's `/schematic` item gates the schematic, and the row itself stands on `signoff/pending` with a `tool:` reason, because the lock admits no other pending row for a row of the project's own. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
 
 ## Faults
 
