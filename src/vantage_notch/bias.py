@@ -10,6 +10,7 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po"
 CHAINS = ("1", "2")                   # chain 1 serves Gm1, chain 2 serves Gm2 and Gm3
 BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
 THERMAL_MULTIPLE = 4                  # a current source keeps 4 V_T of V_DS
+START_COPIES = 4                      # copies of the string pair's diode against one tail branch in the start-up
 
 
 @dataclass(frozen=True)
@@ -171,12 +172,14 @@ def bias_devices(size):
     current_sources.append("MNC")
     devices.append(Device("RS", RESISTOR, ("ssource", "vss", "vss"),
                           {"w": size.resistor_w, "l": size.string_resistor_l}))
-    # the kick node must power up low, so MSC only holds it there and has no DC path of its own
-    devices += [
-        Device("MSS", PFET, ("spair", "skick", "vdd", "vdd"), {"w": 0.42, "l": 4}),
-        Device("MSK", PFET, ("skick", "sgate", "vdd", "vdd"), {"w": 0.42, "l": 10}),
-        Device("MSC", NFET, ("vss", "skick", "vss", "vss"), {"w": 4, "l": 4}),
-    ]
+    # start-up: a branch of the tail reference pulls sdown high, which pulls the mirror's gate down,
+    # until four copies of the pair's diode carry more than that branch; a kick through the pair alone
+    # took 300 us to charge the mirror's gates
+    start = stack("MSU", PFET, "sdown", "tgate", "vdd", "vdd", *mirror)
+    devices += start
+    devices += units("MSN", NFET, "sdown", "spair", "vss", "vss", size.string_pair_w, size.string_pair_l,
+                     START_COPIES)
+    devices.append(Device("MSD", NFET, ("sgate", "sdown", "vss", "vss"), {"w": 0.42, "l": 1}))
 
     # VCM DIVIDER
     devices.append(Device("RU", RESISTOR, ("vdd", "vcm", "vss"), {"w": size.resistor_w, "l": size.vcm_upper_l}))
@@ -302,7 +305,10 @@ def read_bias_size(path):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
-        size = BiasSize(**data["bias"])
+        values = dict(data["bias"])
+        if isinstance(values.get("code_units"), list):
+            values["code_units"] = tuple(values["code_units"])
+        size = BiasSize(**values)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"cannot read bias sizes from {path}: {error}") from None
     except (KeyError, TypeError) as error:

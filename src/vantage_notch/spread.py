@@ -104,7 +104,10 @@ def trim_limits(path=corners.LIMITS):
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"cannot read the trim limits from {path}: {error}") from None
-    rows = {row.get("name"): row for row in data.get("spec", [])}
+    found = data.get("spec", [])
+    if not isinstance(found, list) or not all(isinstance(row, dict) for row in found):
+        raise StudyError(f"{path}: spec must be a list of tables")
+    rows = {row.get("name"): row for row in found}
     try:
         window = rows["notch_trimmed"]
         step = rows["trim_step"]
@@ -115,6 +118,11 @@ def trim_limits(path=corners.LIMITS):
     if not 0 < low < high or not largest > 0:
         raise StudyError(f"{path}: the notch window {low:g} to {high:g} or the step {largest:g} makes no sense")
     return (high - low) / 2 / centre, largest / 100
+
+
+def positive(value):
+    """A finite positive number, not a flag."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
 @dataclass
@@ -161,7 +169,7 @@ def coverage(gm, cap, unit_gm, mismatch, window, step_limit, typical="tt", bits=
     if len(counts) != 1 or counts.pop() < 2:
         raise StudyError("every corner needs Gm at the same two or more code taps")
     for name, values in gm.items():
-        if any(not isinstance(v, (int, float)) or not v > 0 for v in values) or not cap[name] > 0:
+        if not all(positive(value) for value in list(values) + [cap[name]]):
             raise StudyError(f"{name}: Gm and capacitance must be positive numbers")
         if any(b <= a for a, b in zip(values, values[1:])):
             raise StudyError(f"{name}: Gm does not rise with the code ({', '.join(f'{v:.4g}' for v in values)})")
@@ -185,10 +193,10 @@ def notch_factors(samples):
     if len(samples) < 2:
         raise StudyError("at least two samples are needed for a mismatch spread")
     values = []
-    for gm2, gm3 in samples:
-        if not (isinstance(gm2, (int, float)) and isinstance(gm3, (int, float)) and gm2 > 0 and gm3 > 0):
-            raise StudyError(f"a sample has Gm2 {gm2!r} and Gm3 {gm3!r}, not two positive values")
-        values.append(math.sqrt(gm2 * gm3))
+    for sample in samples:
+        if not isinstance(sample, (tuple, list)) or len(sample) != 2 or not all(map(positive, sample)):
+            raise StudyError(f"a sample is {sample!r}, not a pair of positive Gm values")
+        values.append(math.sqrt(sample[0] * sample[1]))
     mean = sum(values) / len(values)
     return [value / mean for value in values]
 
@@ -201,7 +209,11 @@ def ratio_range(gm1, gm2):
     for name in gm1:
         if len(gm1[name]) != len(gm2[name]):
             raise StudyError(f"{name}: Gm1 and Gm2 hold different numbers of codes")
+        if not all(map(positive, list(gm1[name]) + list(gm2[name]))):
+            raise StudyError(f"{name}: every Gm must be a positive number")
         ratios += [a / b for a, b in zip(gm1[name], gm2[name])]
+    if not ratios:
+        raise StudyError("no codes to compare")
     return min(ratios), max(ratios)
 
 
