@@ -1,9 +1,9 @@
-Bias cell, part 1: references, vcm and start-up
-===============================================
+Bias cell
+=========
 
-The bias cell gives every tail of the section its gate voltage ``vbn``, a PTAT current ``istr`` for the DAC strings and ``vgate`` ladders, and ``vcm`` for the common-mode loops of X and Y. This note covers the two references, ``vcm``, the start-up and the power-up bench. The replica chains come with part 2.
+The bias cell gives every tail of the section its gate voltage ``vbn``, ``vcm`` for the common-mode loops of X and Y, and for each of the two replica chains ``vgate`` and the code taps of a stand-in string. Chain 1 serves Gm1 and chain 2 serves Gm2 and Gm3. The layout is not drawn yet.
 
-Every figure below comes from commit ``eb01c81``. The operating points are from ``vantage-notch size specs/notch1m.toml`` (``doc/notch1m_sizing.txt``), the spread figures from ``vantage-notch spread --tail ideal`` and ``--tail bias``, and the power-up figures from ``signoff run signoff/notch1m.toml --only spec``. Every res_xhigh_po is restored in every one of these runs.
+Every figure below comes from commit ``2c77480``. The operating points are from ``vantage-notch size specs/notch1m.toml`` (``doc/notch1m_sizing.txt``), the spread figures from ``vantage-notch spread`` (``doc/gm_spread.rst``), and the power-up figures from ``signoff run signoff/notch1m.toml --only spec``. Every res_xhigh_po is restored in every one of these runs.
 
 Tail reference
 --------------
@@ -11,15 +11,27 @@ Tail reference
 We tried the reference with no resistor first, and it met every target, so the composite of res_xhigh_po and res_generic_nd was not needed.
 
 - A weak-inversion pair (one nfet_01v8 of 32/4 um against 16 in parallel) puts about V_T ln 16 on the junction of a self-cascode composite. The composite is two stacks of four nfet_01v8 of 7.9/20 um on one gate, the upper one saturated and the lower one in triode. Its current goes as μC_ox V_T², which is about (T/T0)^0.54 here, and follows no resistor corner.
-- PMOS mirrors of three pfet_01v8 of 3/20 um in series hold the three branches at about 0.2 uA. Three more mirror branches feed the ``vbn`` diode, four tail devices (1.66/8 um) in series, so a tail copy carries 2.5 uA at tt. A single narrow diode of the same ratio moved by 36 % between ss_cold and ff_hot because of the narrow-width effect.
+- PMOS mirrors of three pfet_01v8 of 3/20 um in series hold the branches at about 0.2 uA. Three mirror branches feed the ``vbn`` diode, four tail devices (1.66/8 um) in series, so a tail copy carries 2.5 uA at tt. A single narrow diode of the same ratio moved by 36 % between ss_cold and ff_hot because of the narrow-width effect.
 - The start-up pulls the mirror's gate down while the pair's gate is low, and is cut off once the reference runs.
 
 String reference and vcm
 ------------------------
 
-The string reference is a ΔV_GS reference: a weak-inversion pair of 20/2 um units in the ratio 1 to 24, over res_xhigh_po of 0.69 × 133 um, with pfet_01v8 mirrors of 8/20 um. Its width is that of the strings, so a string fed by ``istr`` carries V_PTAT times a ratio of like resistors. The width 0.69 um has about half the mismatch of 0.35 um for the same value. The start-up node is held low by a MOS capacitor at power-up and is taken to ``vdd`` once the mirror runs.
+The string reference is a ΔV_GS reference: a weak-inversion pair of 20/2 um units in the ratio 1 to 24, over res_xhigh_po of 0.69 × 133 um. Its width is that of the strings, so a string fed from its mirror carries V_PTAT times a ratio of like resistors. The width 0.69 um has about half the mismatch of 0.35 um for the same value. The mirror is two pfet_01v8 of 32/20 um in series in every branch and in each string's source, and the wide side of the pair has a cascode whose gate is on ``vbn``. Both keep the supply away from the string current (see Attempts). The start-up node is held low by a MOS capacitor at power-up and is taken to ``vdd`` once the mirror runs.
 
 ``vcm`` comes from a res_xhigh_po divider of 1901.9 um in all, split in the ratio of the common mode to the supply. It follows ``vdd`` by 0.69 V/V, which shares the loss at 1.62 V between the loads and the tails of ``gm_unit``. Its Thevenin resistance is about 1.3 MOhm, and it drives only gates.
+
+Replica chains
+--------------
+
+Each chain copies a ``gm_unit``'s degeneration midpoint and stacks a string on it.
+
+- A follower drawn like one finger of the pair (1.96/2 um) has its gate at the cell's input common mode and its source held at one finger's current by eight tail devices in series, so its source sits where the cell's sources sit.
+- A diode copy of M9 (2.52/1 um) sits on that source and takes one branch of the tail reference. A copy of the tail reference's diode (32/4 um) returns that branch at the follower's source.
+- The string, equal unit segments of res_xhigh_po 0.69 um wide, hangs on the diode's gate. It is fed from a copy of the string mirror, and a copy of the string reference's diode takes its current back at the diode's gate, so neither current changes the follower's density. One unit is 10 mV at tt, 27 °C, and the taps sit at 10 units (``vgate``) and at 13, 14, 15, 16, 18, 21 and 24 units (the codes).
+- Chain 2's follower takes ``vcm``. Chain 1's follower takes a replica of the output common mode, VDD − I0 R_P, built as res_xhigh_po of 8 R_P (487.84 um) carrying I0/8 from ten tail devices in series, so it follows the corner and temperature coefficient of R_P. Chain 1's diode sits in a p-well tied to its source, as Gm1's triode devices do in ``gm_unit_iso``.
+
+``vantage-notch size`` calibrates the unit segment and the output common-mode replica at tt from one operating point of the cell with placeholder lengths. At tt the code taps read 130 to 241 mV above the diode's gate for 130 to 240 mV asked, and the replica reads 1.451 V for 1.45 V.
 
 Operating point
 ---------------
@@ -29,89 +41,71 @@ Operating point
 
    * - corner
      - tail copy (uA)
-     - istr (uA)
+     - chain 2 string (uA)
      - vcm (V)
      - bias supply (uA)
      - least headroom (mV)
+     - least rail margin (mV)
    * - tt
      - 2.501
-     - 0.242
+     - 0.229
      - 1.2502
-     - 2.19
-     - +243
+     - 3.87
+     - +131
+     - +165
    * - tt_cold
      - 2.179
-     - 0.160
+     - 0.149
      - 1.2503
-     - 1.77
-     - +239
+     - 3.19
+     - +115
+     - +221
    * - tt_hot
      - 2.912
-     - 0.411
+     - 0.394
      - 1.2502
-     - 2.95
-     - +257
+     - 5.02
+     - +44
+     - +76
    * - ss_cold
      - 2.146
-     - 0.138
+     - 0.128
      - 1.2503
-     - 1.65
-     - +229
+     - 3.03
+     - +123
+     - +262
    * - ss_hot
      - 2.872
-     - 0.364
+     - 0.348
      - 1.2502
-     - 2.75
-     - +246
+     - 4.74
+     - +70
+     - +101
    * - ff_cold
      - 2.212
-     - 0.191
+     - 0.178
      - 1.2503
-     - 1.92
-     - +249
+     - 3.41
+     - +107
+     - +180
    * - ff_hot
      - 2.951
-     - 0.477
+     - 0.457
      - 1.2502
-     - 3.22
-     - +268
+     - 5.38
+     - +18
+     - +52
 
-- The headroom is V_DS less the larger of 4 V_T and V_DSAT, over every current source of the cell at 1.8 V. The least is always the wide side of the tail reference's pair. At tt and 1.62 V it is +69 mV.
-- The cell draws 2.19 uA at tt, against 3.5 uA for this part.
-- At tt the tail copy moves by −2.5 % at 1.62 V and +2.1 % at 1.98 V, because the mirrors have no cascode.
-
-The stand-in string, two segments each twice the reference's resistor, shows the ratio property. Its top reads 401.5 to 405.0 mV at 27 °C over tt, ss and ff with their resistor corners and tt at both resistor ends, while ``istr`` moves by ±15 %. Top/T spreads by 1.5 % over −40, 27 and 125 °C and every resistor corner, and the tap sits at 0.5000 of the top. The full table is in the sizing report.
-
-Spread with the real tail current
----------------------------------
-
-The ``gm_unit`` bench takes its tails from ``bias``, while ``vctrl`` and ``vgate`` still come from ideal sources on a replica of M9. The supply is that of one ``gm_unit`` with a quarter of the bias cell's current.
-
-.. list-table::
-   :header-rows: 1
-
-   * - tail
-     - Gm spread
-     - notch spread
-     - Gm2 noise (pA/√Hz)
-     - supply growth
-   * - ideal, 2.5 uA × T/T0
-     - 1.109
-     - 1.442
-     - 1.955
-     - 1.327
-   * - ``bias``
-     - 1.126
-     - 1.464
-     - 1.886
-     - 1.217
-
-Every target is met: Gm spread at most 1.27, noise at most 2 pA/√Hz, supply growth at most 1.5. Gm1/Gm2 stays between 1.005 and 1.011 over every code and corner.
+- The headroom is V_DS less the larger of 4 V_T and V_DSAT, over every current source of the cell at 1.8 V, and for a stack it is taken on the stack's first device. The least is the first device of chain 1's string source at the hot corners and the cascoded wide side of the string reference at the others. At 1.62 V and ff_hot chain 1's string source is 10 mV short, a case for the crossings study.
+- The rail margin is how far ``vgate``, every code tap and the top of each string sit below VDD less 0.15 V. The least is always chain 1's top tap.
+- The cell draws 3.87 uA at tt with both chains and strings, against 5 uA, and 5.38 uA at ff_hot.
+- The middle code's overdrive moves by +0.72 % (chain 1) and +0.85 % (chain 2) from 1.62 V to 1.98 V at tt. The tail copy moves by −2.5 % at 1.62 V and +2.1 % at 1.98 V, because the tail mirrors have no cascode.
+- The middle code's overdrive over absolute temperature stays within 4.1 % over the seven corners (525 to 547 uV/K for chain 2), and within 3 % over temperature at tt.
 
 Power-up
 --------
 
-The benches ramp ``vdd`` from 0 V with every node discharged (``uic``) and compare each value 100 us after the ramp with the committed operating value of its corner.
+The benches ramp ``vdd`` from 0 V with every node discharged (``uic``) and compare each value 100 us after the ramp with the committed operating value of its corner. The string current is that of chain 2's string.
 
 .. list-table::
    :header-rows: 1
@@ -119,23 +113,31 @@ The benches ramp ``vdd`` from 0 V with every node discharged (``uic``) and compa
    * - ramp
      - tail, corners
      - tail, mismatch
-     - istr, mismatch
+     - string, corners
+     - string, mismatch
      - vcm, mismatch
    * - 1 us
-     - 0.70 %
-     - 2.57 %
-     - 2.68 %
-     - 2.0 mV
+     - 0.86 %
+     - 4.41 %
+     - 0.05 %
+     - 1.60 %
+     - 1.96 mV
    * - 1 ms
-     - 0.77 %
-     - 2.30 %
-     - 2.67 %
-     - 2.0 mV
+     - 2.51 %
+     - 4.09 %
+     - 0.03 %
+     - 1.56 %
+     - 1.96 mV
 
-Each figure is the worst over the seven corners, or over the 10 samples at tt and at ss_cold. At the corners ``istr`` and ``vcm`` settle to within 0.01 % and 0.01 mV. In a scratch run with the start-up branch taken out, the tail reference stayed at zero current for 200 us at every corner, so the bench does measure the start-up.
+Each figure is the worst over the seven corners, or over the 10 samples at tt and at ss_cold, against 5 % and 10 mV. At the corners ``vcm`` settles to within 0.001 mV. The tail settles more slowly than in part 1, because the tail reference's mirror now also feeds both chains and the string reference's start-up: at ss_hot the 1 ms ramp leaves it 2.5 % low 100 us after the ramp, and it reaches its operating value about 400 us later. In a scratch run of part 1 with the start-up branch taken out, the tail reference stayed at zero current for 200 us at every corner, so the bench does measure the start-up.
+
+The string reference's first start-up pulled the pair's diode up through a small pfet_01v8 until the mirror ran. With the wider, stacked mirror of part 2 its gates hold about 44 pF, and the string current reached its operating value only about 300 us after a 1 us ramp (34 nA of 128 nA after 100 us at ss_cold). The start-up now pulls the mirror's gates down directly, through an nfet_01v8 whose gate a branch of the tail reference holds high until four copies of the pair's diode carry more than that branch. It costs 0.19 uA at tt.
 
 Attempts
 --------
+
+These were scratch runs made before commit ``eb01c81``, with the same benches. The tail reference took three attempts before it met its targets.
+
 
 These were scratch runs made before commit ``eb01c81``, with the same benches. The tail reference took three attempts before it met its targets.
 
@@ -144,3 +146,5 @@ These were scratch runs made before commit ``eb01c81``, with the same benches. T
 - Stacked PMOS mirrors and a pair of 32/4 um brought the mismatch to 4.0 % at ss_cold. The first start-up, which sensed ``vbn``, then stayed at 5 nA after the 1 ms ramp, and the final start-up senses the pair's gate.
 
 The string reference started from the ratio 8, whose mismatch reached 5.0 % at ss_cold. The ratio 24 with 0.69 um resistors holds it to 2.7 %.
+
+The middle code's overdrive first moved by 3.3 % (chain 1) and 3.5 % (chain 2) from 1.62 V to 1.98 V, because the supply moved the drain of the string reference's wide side and the drain of each string's source. A cascode on ``vbn`` over the wide side brought that to 1.3 % and 1.5 %, and a second pfet_01v8 in series in every branch of the string mirror and each string source brought it to 0.72 % and 0.85 %. These runs were made with ``vantage-notch size`` before commit ``93c9373``.

@@ -93,27 +93,27 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - Gm1's inputs sit at the output common mode, so a string stacked on its M9 copy with the study's top overdrive reaches 1.83 to 1.92 V at the hot corners, above VDD.
      - Every ``vctrl``, ``vgate`` and string top stays 0.15 V below VDD at every corner for every code used, with the code range cut to need, Gm1's own widths and string, and isolated p-wells if still short.
-     - Bias part 2: the sizing report at 1.8 V and 1.62 V and the spread study with the replica chains.
+     - ``vantage-notch size specs/notch1m.toml`` at commit ``2c77480``: the sizing report gives every tap at every corner at 1.8 V and 1.62 V, and the least margin at 1.8 V is +52 mV (chain 1's top at ff_hot). The code range is 0.13 to 0.24 V, and Gm1's triode devices sit in an isolated p-well, the third lever, after the first two missed (``doc/gm_spread.rst``). ``vantage-notch spread`` at the same commit covers every corner with the bias cell in place, and ``tests/test_chains.py`` holds the rail check just inside and just past 0.15 V.
    * - R17
      - serious
      - The current source above the Gm2 and Gm3 string keeps only 55 to 61 mV at the hot corners and gives half its current.
      - Every current source of ``bias`` keeps 4 V_T of V_DS (0.14 V at 125 °C) at every corner at 1.8 V.
-     - ``bias.headroom`` in the sizing report for the references of part 1, where the least margin is +229 mV (``doc/bias.rst``), with ``tests/test_bias.py`` just inside and just past; the strings come with part 2.
+     - ``bias.headroom`` over every current source of the cell, strings included, in the sizing report at commit ``2c77480``: the least margin at 1.8 V is +18 mV, at the first device of chain 1's string source at ff_hot, and ``tests/test_bias.py`` holds the check just inside and just past. At 1.62 V that device is 10 mV short at ff_hot, which the crossings study takes up.
    * - R18
      - moderate
      - A tail reference over the zero-coefficient composite of res_xhigh_po and res_generic_nd still follows the resistor corner by about 12 %, which takes the supply growth to 1.47 and the Gm2 noise just past 2 pA/√Hz.
      - The reference with no resistor is tried first.
-     - It met every target: Gm spread 1.126, Gm2 noise 1.886 pA/√Hz and supply growth 1.217 with ``vantage-notch spread --tail bias`` (``doc/bias.rst``).
+     - It met every target at commit ``eb01c81``: Gm spread 1.126, Gm2 noise 1.886 pA/√Hz and supply growth 1.217 with the bias cell's tail and ideal control voltages. With both replica chains at commit ``2c77480`` the spread study gives 1.070, 1.863 pA/√Hz and 1.218 (``doc/gm_spread.rst``).
    * - R19
      - moderate
      - The M9 copies of the two replica chains sit 0.16 to 0.24 V apart, so one string cannot serve both.
      - ``dac5`` holds two strings and two trees under one decoder, and the bias budget of 5 uA includes both strings.
-     - Bias part 2 and ``dac5``; the supply row.
+     - Bias part 2 at commit ``2c77480``: each chain has its own stand-in string, the M9 copies sit 0.006 to 0.099 V apart at 1.8 V with Gm1's in an isolated p-well, and the cell draws 3.87 uA at tt with both strings (sizing report and ``vantage-notch spread``). The two trees come with ``dac5``.
    * - R20
      - moderate
      - A power-up bench that compares with its own run's operating point passes in the zero-current state, and a 1 % supply rule on Gm1's ``vctrl`` fails by design because its M9 copy follows VDD.
      - Power-up is judged against the committed operating values of each corner, and the supply rule is written on ``vctrl`` less its replica gate.
-     - Rows ``powerup_fast_*`` and ``powerup_slow_*`` against ``[operating]`` of ``cells/notch1m_sizes.toml``; the supply rule with bias part 2.
+     - Rows ``powerup_fast_*`` and ``powerup_slow_*`` against ``[operating]`` of ``cells/notch1m_sizes.toml``. The supply rule on ``vctrl`` less its replica gate: +0.72 % and +0.85 % from 1.62 V to 1.98 V at tt, in the sizing report at commit ``2c77480``.
 
 Second review
 -------------
@@ -130,8 +130,8 @@ A second reading of the plan raised three cases. Each is kept here with what was
      - Covered by
    * - C1
      - Gm1's sources sit about 0.2 V above those of Gm2 and Gm3, so on one shared reference its triode devices get 0.2 V less overdrive and Gm1 collapses, while the notch rows still pass.
-     - Held. The cell bench gives Gm1/Gm2 of 0.03 to 0.72 on the shared reference and 1.003 to 1.011 with a replica of Gm1's own. The bias law of the benches now refers each cell to its own midpoint.
-     - ``test_gm1_tracks_gm2_only_with_its_own_reference`` at tt and ss_cold; the rule stands in the pending row of ``bias``.
+     - Held. The cell bench gave Gm1/Gm2 of 0.03 to 0.72 on the shared reference and 1.003 to 1.011 with a replica of Gm1's own. The bias cell now gives Gm1 a chain of its own, on a replica of the output common mode.
+     - ``test_gm1_tracks_gm2_only_with_its_own_reference`` at tt and ss_cold on the ideal law; on the bias cell, ``vantage-notch spread`` at commit ``2c77480`` gives Gm1/Gm2 of 0.974 to 1.017 over every code and corner (``doc/gm_spread.rst``).
    * - C2
      - No bench powers the section up, so a bias that stays at zero current after power-up could pass every row.
      - Held for the references and ``vcm``. The power-up benches ramp vdd from 0 V with every node discharged, in 1 us and 1 ms, and compare with the committed operating values (``doc/bias.rst``).

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import tomllib
 from pathlib import Path
@@ -11,6 +12,7 @@ from vantage_notch.transconductor import read_size
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "cells" / "notch1m_sizes.toml"
 CHOSEN = design.read(ROOT / "specs" / "notch1m.toml")
+MIDDLE = len(CHOSEN.bias.codes) // 2
 HOT = 398.15
 FLOOR = 4 * bias.thermal_voltage(HOT)     # 0.137 V
 
@@ -107,10 +109,14 @@ def test_power_up_outside_signoff_fails(monkeypatch):
 
 
 def test_ramp_deck_discharges_every_node():
+    size = bias.read_bias_size(SIZES)
     loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
-    text = biasbench.ramp_deck("* header", "/x/bias.spice", 1.8, 1e-6, loads)
+    text = biasbench.ramp_deck("* header", "/x/bias.spice", 1.8, 1e-6, loads, size)
     assert "uic" in text and "pwl(0 0 1e-06 1.8)" in text
     assert "\nop\n" not in text
+    ports = " ".join("0" if port == "vss" else port for port in bias.bias_ports(size))
+    assert f"\nXbias {ports} bias\n" in text
+    assert f"ctrl2_{len(size.code_units) - 1}" in ports and "istr" not in text
 
 
 # THE CELL
@@ -131,23 +137,46 @@ def test_vcm_divider_against_the_hand_ratio():
 
 
 def test_bias_budget_of_this_part():
-    for corner in ("tt",):
-        assert biasbench.committed(SIZES, corner)["supply_a"] <= 3.5e-6
+    assert biasbench.committed(SIZES, "tt")["supply_a"] <= CHOSEN.study.bias_current
 
 
 def test_every_res_xhigh_po_of_the_cell_is_restored():
-    text = (ROOT / "cells" / "bias.spice").read_text()
+    size = bias.read_bias_size(SIZES)
+    text = bias.bias_spice(size, "a test")
     bodies = sum(1 for line in text.splitlines() if "sky130_fd_pr__res_xhigh_po" in line)
-    assert bodies == 3
-    assert restore(text) != text
+    # RS, RU, RL and RO, then one string per chain
+    assert bodies == 4 + 2 * size.top_units
+    restored = restore(text)
+    assert restored.count("\nRrestore_body_") == bodies
 
 
 def test_bias_size_follows_the_tail_and_the_common_mode():
     size = read_size(SIZES)
-    found = sizing.bias_size(CHOSEN, size)
+    committed = bias.read_bias_size(SIZES)
+    found = sizing.bias_size(CHOSEN, size, committed.unit_l, committed.ocm_l)
     assert (found.diode_w, found.diode_l) == (size.tail_w, size.tail_l)
     assert found.vcm_upper_l + found.vcm_lower_l == pytest.approx(CHOSEN.bias_cell.vcm_divider_l, abs=0.02)
-    assert found == bias.read_bias_size(SIZES)
+    assert found == dataclasses.replace(committed, code_units=tuple(committed.code_units))
+
+
+def test_bias_size_copies_gm_unit_and_the_law():
+    size = read_size(SIZES)
+    found = sizing.bias_size(CHOSEN, size)
+    assert (found.unit_l, found.ocm_l) == (sizing.PLACEHOLDER_L, sizing.PLACEHOLDER_L)
+    assert found.follower_w * found.follower_stack == pytest.approx(size.pair_w, abs=1e-3)
+    assert (found.follower_l, found.follower_stack) == (size.pair_l, size.pair_fingers)
+    assert (found.replica_w, found.replica_l) == (size.tune_w, size.tune_l)
+    unit = CHOSEN.bias_cell.string_unit
+    assert [count * unit for count in found.code_units] == pytest.approx(CHOSEN.bias.codes)
+    assert found.vgate_units * unit == pytest.approx(CHOSEN.bias.fixed_overdrive)
+    assert found.top_units == max(found.code_units + (found.vgate_units,))
+
+
+def test_sizes_file_gives_back_the_bias_size():
+    committed = bias.read_bias_size(SIZES)
+    assert isinstance(committed.code_units, tuple)
+    assert committed == sizing.bias_size(CHOSEN, read_size(SIZES), committed.unit_l, committed.ocm_l)
+    hash(committed)
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -155,6 +184,12 @@ def test_bias_size_follows_the_tail_and_the_common_mode():
     ("mirror_stack", 1.5, "mirror_stack must be a whole number"),
     ("pair_w", -1.0, "pair_w must be positive"),
     ("string_mirror_w", 0.3, "at least 0.42"),
+    ("follower_w", 0.3, "at least 0.42"),
+    ("gm1_well", "nokit", "gm1_well must be isolated or substrate"),
+    ("code_units", (12,), "code_units must be rising"),
+    ("code_units", (12, 12, 15), "code_units must be rising"),
+    ("code_units", (0, 12), "code_units must be rising"),
+    ("vgate_units", 0, "vgate_units must be a whole number"),
 ])
 def test_bad_bias_sizes_are_refused(field, value, message):
     size = bias.read_bias_size(SIZES)
@@ -162,12 +197,31 @@ def test_bad_bias_sizes_are_refused(field, value, message):
         bias.bias_spice(bias.BiasSize(**{**size.__dict__, field: value}), "a test")
 
 
-@pytest.fixture(scope="module")
-def typical(tmp_path_factory):
+def test_vgate_on_a_code_tap_is_refused():
     size = bias.read_bias_size(SIZES)
+    with pytest.raises(ValueError, match="vgate tap must not be a code tap"):
+        bias.bias_spice(dataclasses.replace(size, vgate_units=size.code_units[0]), "a test")
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("cell") / "bias_schematic.spice"
+    path.write_text(bias.bias_spice(bias.read_bias_size(SIZES), "a test"))
+    return path
+
+
+def operating(netlist, folder, corner, vdd=None):
     loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
-    return biasbench.operating(size, loads, corners.by_name("tt"), ROOT / "cells" / "bias.spice",
-                               tmp_path_factory.mktemp("tt"))
+    return biasbench.operating(bias.read_bias_size(SIZES), loads, corner, netlist, folder, vdd)
+
+
+def overdrive(values, chain, index=MIDDLE):
+    return values[f"c{chain}_code{index}"] - values[f"c{chain}_rg"]
+
+
+@pytest.fixture(scope="module")
+def typical(netlist, tmp_path_factory):
+    return operating(netlist, tmp_path_factory.mktemp("tt"), corners.by_name("tt"))
 
 
 def test_tail_current_against_the_mirror_ratio(typical):
@@ -185,6 +239,7 @@ def test_string_current_against_ohms_law(typical):
     size = bias.read_bias_size(SIZES)
     hand = values["resistor_v"] / (2000.0 * size.string_resistor_l / size.resistor_w)
     assert values["string_a"] == pytest.approx(hand, rel=0.10)
+    assert values["string_a"] == pytest.approx(biasbench.committed(SIZES, "tt")["string_a"], rel=1e-4)
     # the resistor holds about V_T ln(K), a little more in this kit's models
     delta = bias.thermal_voltage(300.15) * math.log(size.string_pair_ratio)
     assert 1.0 < values["resistor_v"] / delta < 1.4
@@ -198,7 +253,8 @@ def test_every_current_source_has_headroom_at_tt(typical):
 
 def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
     netlist = tmp_path / "bias.spice"
-    netlist.write_text(".subckt bias vbn istr vcm vdd vss\nXM1 vbn vbn vss vss nomodel w=1 l=1\n.ends bias\n")
+    ports = " ".join(bias.bias_ports(bias.read_bias_size(SIZES)))
+    netlist.write_text(f".subckt bias {ports}\nXM1 vbn vbn vss vss nomodel w=1 l=1\n.ends bias\n")
     header = tmp_path / "header.spice"
     header.write_text(corners.header(corners.by_name("tt")))
     for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_HEADER", str(header)),
@@ -210,37 +266,93 @@ def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
     assert isinstance(failure.value, (biasbench.PowerUpError, sizing.cellbench.ngspice.SimulationError))
 
 
-def test_tail_current_in_the_cell_against_the_bias_bench(tmp_path):
-    """Second simulation: the gm_unit bench on the bias cell carries the committed tail current."""
-    size = read_size(SIZES)
-    cells = sizing.write_cells(size, tmp_path / "cells", bias=bias.read_bias_size(SIZES))
-    core = CHOSEN.operating.core_cm
-    result = sizing.cellbench.run_gm_unit(size, CHOSEN.bias, corners.by_name("tt"), tmp_path / "tt", cells,
-                                          core, core, tail="bias", string_top=CHOSEN.bias_cell.string_top)
-    committed = biasbench.committed(SIZES, "tt")
-    assert result.devices["m3"]["id"] == pytest.approx(committed["tail_a"], rel=0.02)
-    assert result.bias_supply == pytest.approx(committed["supply_a"], rel=0.05)
-    assert result.supply == pytest.approx(result.cell_supply + result.bias_supply / 4)
+def test_three_instances_on_the_bias_cell_at_tt(tmp_path):
+    """Second simulation: Gm1, Gm2 and Gm3 on the bias cell at every code tap."""
+    size, cell = read_size(SIZES), bias.read_bias_size(SIZES)
+    cells = sizing.write_cells(size, tmp_path / "cells", bias=cell)
+    result = sizing.cellbench.run_units_on_bias(size, cell, corners.by_name("tt"), tmp_path / "tt", cells, CHOSEN,
+                                                codes_only=True)
+    assert all(b > a for a, b in zip(result.gm2, result.gm2[1:]))
+    # M9 and M10 are tuned on the bias cell, so Gm2 meets the unit Gm there
+    assert result.gm_middle == pytest.approx(CHOSEN.targets.unit_gm_siemens, rel=CHOSEN.sizing.tune_tolerance)
+    low, high = sizing.spread.ratio_range({"tt": result.gm1}, {"tt": result.gm2})
+    tolerance = CHOSEN.study.gm1_tolerance
+    assert 1 - tolerance <= low <= high <= 1 + tolerance
+    committed = biasbench.committed(SIZES, "tt")["supply_a"]
+    for supply in result.bias_at_codes:
+        assert supply == pytest.approx(committed, rel=0.02)
+        assert supply <= CHOSEN.study.bias_current
 
 
-def test_string_top_is_free_of_the_resistor_corner(tmp_path):
+def test_taps_give_the_law_at_tt(typical):
+    """At T0 every tap sits its code's overdrive above the replica's gate, and vgate the fixed one."""
+    values, _, _ = typical
+    for chain in bias.CHAINS:
+        for index, code in enumerate(CHOSEN.bias.codes):
+            assert overdrive(values, chain, index) == pytest.approx(code, rel=0.01)
+        assert values[f"c{chain}_vgate"] - values[f"c{chain}_rg"] == pytest.approx(
+            CHOSEN.bias.fixed_overdrive, rel=0.01)
+    assert values["ocm"] == pytest.approx(CHOSEN.operating.output_cm, abs=2e-3)
+
+
+def test_committed_lengths_come_from_the_calibration(tmp_path):
+    found = sizing.sized_bias(CHOSEN, read_size(SIZES), tmp_path)
+    committed = bias.read_bias_size(SIZES)
+    assert (found.unit_l, found.ocm_l) == (committed.unit_l, committed.ocm_l)
+
+
+def test_every_chain_node_clears_the_rail_at_tt(typical):
+    values, _, _ = typical
     size = bias.read_bias_size(SIZES)
-    netlist = ROOT / "cells" / "bias.spice"
-    low, _ = biasbench.string_point(size, "tt", "low", 27.0, netlist, tmp_path / "low", 1.8)
-    high, _ = biasbench.string_point(size, "tt", "high", 27.0, netlist, tmp_path / "high", 1.8)
-    hot, tap = biasbench.string_point(size, "tt", "typ", 125.0, netlist, tmp_path / "hot", 1.8)
-    assert low == pytest.approx(high, rel=0.01)
-    # proportional to absolute temperature: 398.15 K against 300.15 K
-    assert hot / low == pytest.approx(398.15 / 300.15, rel=0.02)
-    assert tap / hot == pytest.approx(0.5, abs=1e-3)
+    labels = sizing.rail_nodes(size)
+    assert len(labels) == len(bias.CHAINS) * (2 + len(size.code_units))
+    rails = bias.rail_margins({label: values[label] for label in labels}, 1.8, CHOSEN.bias_cell.rail_margin)
+    assert bias.worst(rails)[1] > 0
 
 
-def test_power_up_at_tt_stands_in_for_the_signoff_rows(tmp_path, monkeypatch):
+def test_middle_overdrive_is_ptat(netlist, typical, tmp_path):
+    values = {27.0: typical[0]}
+    for temp in (-40.0, 125.0):
+        corner = corners.Corner(f"tt_{temp:g}", "tt", 1.8, temp)
+        values[temp] = operating(netlist, tmp_path / f"{temp:g}", corner)[0]
+    for chain in bias.CHAINS:
+        per_kelvin = [overdrive(values[temp], chain) / (temp + 273.15) for temp in values]
+        assert max(per_kelvin) / min(per_kelvin) - 1 < 0.03
+
+
+def test_middle_overdrive_is_free_of_the_resistor_corner(netlist, tmp_path):
+    low, high = (operating(netlist, tmp_path / res, corners.Corner(f"tt_{res}", "tt", 1.8, 27.0, res, res))[0]
+                 for res in ("low", "high"))
+    for chain in bias.CHAINS:
+        assert overdrive(low, chain) == pytest.approx(overdrive(high, chain), rel=0.02)
+
+
+@pytest.fixture(scope="module")
+def hot_and_low(netlist, tmp_path_factory):
+    """ff_hot at the lowest core supply, where the string sources have the least room."""
+    return operating(netlist, tmp_path_factory.mktemp("ff_hot"), corners.by_name("ff_hot"), 1.62)
+
+
+def test_chain_nodes_clear_the_rail_at_ff_hot_and_1v62(hot_and_low):
+    values, _, _ = hot_and_low
+    labels = sizing.rail_nodes(bias.read_bias_size(SIZES))
+    rails = bias.rail_margins({label: values[label] for label in labels}, 1.62, CHOSEN.bias_cell.rail_margin)
+    assert bias.worst(rails)[1] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="design: MP11, chain 1's string source, has -10 mV of headroom at ff_hot, "
+                                       "1.62 V (doc/notch1m_sizing.txt, least headroom column)")
+def test_every_current_source_has_headroom_at_ff_hot_and_1v62(hot_and_low):
+    _, _, margins = hot_and_low
+    assert bias.worst(margins)[1] > 0
+
+
+def test_power_up_at_tt_stands_in_for_the_signoff_rows(netlist, tmp_path, monkeypatch):
     """Our own power-up check: a 1 us ramp at tt reaches the committed values."""
     header = tmp_path / "header.spice"
     header.write_text(corners.header(corners.by_name("tt")))
     for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_HEADER", str(header)),
-                        ("SIGNOFF_NETLIST", str(ROOT / "cells" / "bias.spice")), ("SIGNOFF_DIR", str(tmp_path))):
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(name, value)
     loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
     figures = biasbench.run(1e-6, SIZES, loads)

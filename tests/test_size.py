@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,11 @@ from vantage_notch.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = (ROOT / "specs" / "notch1m.toml").read_text()
+FIRST_CODE = design.read(ROOT / "specs" / "notch1m.toml").bias.codes[0]
+
+
+def codes(values):
+    return re.sub(r"^codes_v = \[[^\]]*\]", f"codes_v = [{values}]", GOOD, flags=re.M)
 
 
 def run(tmp_path, capsys, text=None, path=None, extra=()):
@@ -69,8 +75,13 @@ def test_rejection_follows_the_notch(tmp_path, capsys):
     (GOOD.replace("supply_v = 1.8", "supply_v = 1.8\nripple_db = 1"), "unknown key ripple_db"),
     (GOOD.replace("pair_fingers = 8", "pair_fingers = 6"), "multiple of 4"),
     (GOOD.replace("pair_fingers = 8", "pair_fingers = 8.0"), "pair_fingers must be a whole number"),
-    (GOOD.replace("codes_v = [0.10, 0.13,", "codes_v = [0.13, 0.10,"), "rising positive overdrives"),
-    (GOOD.replace("codes_v = [0.10, 0.13,", "codes_v = [0.13,"), "odd number"),
+    (codes("0.13, 0.12, 0.15"), "rising positive overdrives"),
+    (codes("0.12, 0.13"), "odd number"),
+    (codes("0.125, 0.13, 0.15"), "codes_v holds 0.125 V, which is not a whole number"),
+    (re.sub(r"^fixed_overdrive_v = [0-9.]+", f"fixed_overdrive_v = {FIRST_CODE:g}", GOOD, flags=re.M),
+     "fixed_overdrive_v lands on a code tap"),
+    (GOOD.replace('gm1_well = "isolated"', 'gm1_well = "nokit"'), "gm1_well must be one of isolated, substrate"),
+    (GOOD.replace("rail_margin_v = 0.15", "rail_margin_v = 0.91"), "rail_margin_v of 0.91 V is outside 0 V to 0.9 V"),
     (GOOD.replace("tune_w_um = [0.42, 20.0]", "tune_w_um = [20.0, 0.42]"), "least < greatest"),
     # half power this close below the notch needs k = 1 to the last bit, so Q is not finite
     (GOOD.replace("cutoff_hz = 400.0e3", "cutoff_hz = 999999.99999999"), "no maximally flat"),
@@ -108,6 +119,8 @@ def test_bad_targets_fail_cleanly(tmp_path, capsys, text, message):
     ("dc_gain_db = 0.0", "dc_gain_db = -20.0"),
     ("supply_v = 1.8", "supply_v = 1.98"),
     ("supply_v = 1.8", "supply_v = 1.62"),
+    ("rail_margin_v = 0.15", "rail_margin_v = 0.9"),
+    ('gm1_well = "isolated"', 'gm1_well = "substrate"'),
 ])
 def test_targets_at_the_bounds_are_taken(tmp_path, capsys, replace, value):
     code, captured, written = run(tmp_path, capsys, GOOD.replace(replace, value))
