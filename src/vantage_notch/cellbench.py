@@ -73,13 +73,14 @@ IDEAL_TAIL = """It vdd vbn {current}
 XTm vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}"""
 
 
-def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None):
+def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None, header=None):
     """One ngspice process at one corner, on the ideal bias law: the Gm sweep over the codes, then noise,
     gout and THD at the middle code.
 
     The replica's source follows this cell's own degeneration midpoint,
     or sits at replica_source volts when given (a reference shared with
-    another cell).
+    another cell). header replaces the corner's model lines when given,
+    as signoff hands them to a bench.
     """
     replica = ("Er rs 0 vmid 0 1" if replica_source is None else f"Vrs rs 0 {replica_source:.6g}")
     bias = law.at(corner.kelvin)
@@ -91,7 +92,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
     tail_lines = IDEAL_TAIL.format(current=f"{bias['tail_current']:.6g}", w=size.tail_w, l=size.tail_l)
     bias_supply = "let bias_supply = 0\nprint bias_supply"
     deck = fill(template, {
-        "HEADER": corners.header(corner, seed=seed).rstrip(),
+        "HEADER": (header or corners.header(corner, seed=seed)).rstrip(),
         "TAIL": tail_lines,
         "BIAS_SUPPLY": bias_supply,
         "REPLICA": replica,
@@ -294,3 +295,22 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
                                result.nodes, devices, run.values("gout"), frequency, noise, thd, harmonics,
                                run.values("bias_supply"))
     return result
+
+
+# GM_UNIT ON ITS EXTRACTION
+
+def compare(measured, reference, frequency):
+    """The figures of one gm_unit run and how far they lie from the schematic's run at the same corner."""
+    for name, result in (("measured", measured), ("reference", reference)):
+        if not (result.gm_middle > 0 and result.supply > 0):
+            raise BenchError(f"the {name} run has Gm {result.gm_middle!r} and supply {result.supply!r}")
+    noise, noise_reference = measured.noise_at(frequency), reference.noise_at(frequency)
+    return {
+        "gm_us": measured.gm_middle * 1e6,
+        "noise_pa": noise * 1e12,
+        "thd_dbc": measured.thd_dbc,
+        "supply_ua": measured.supply * 1e6,
+        "gm_error_pct": abs(measured.gm_middle / reference.gm_middle - 1) * 100,
+        "noise_error_db": abs(20 * math.log10(noise / noise_reference)),
+        "thd_error_db": abs(measured.thd_dbc - reference.thd_dbc),
+    }

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import biasbench, biquad, cellbench, corners, design, gmid, kit, ngspice, sizing, spread
+from . import biasbench, biquad, cellbench, corners, design, gmid, kit, mirror, ngspice, sizing, spread
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
 from .kit import UsageError, check_kit
@@ -265,6 +265,38 @@ def print_summary(summary, study):
     print("all targets met on the ideal law" if not misses else f"{len(misses)} target(s) missed on the ideal law")
 
 
+def command_unitbench(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    sizes = sizes_path(args)
+    size = read_size(sizes)
+    name, vdd, header, netlist, folder = biasbench.environment()
+    corner = corners.by_name(name)
+    if abs(vdd - corner.vdd) > 1e-9:
+        raise UsageError(f"signoff asks for {vdd:g} V, but corner {name} is at {corner.vdd:g} V")
+    common_mode = chosen.operating.core_cm
+    runs = {}
+    for label, cell in (("reference", Path("cells") / "gm_unit.spice"), ("measured", netlist)):
+        cells_folder = Path(folder) / label / "cells"
+        cells_folder.mkdir(parents=True, exist_ok=True)
+        (cells_folder / "pair_cc.spice").write_text(Path("cells/pair_cc.spice").read_text())
+        (cells_folder / "gm_unit.spice").write_text(Path(cell).read_text())
+        runs[label] = cellbench.run_gm_unit(size, chosen.bias, corner, Path(folder) / label, cells_folder,
+                                            common_mode, common_mode, header=header.read_text())
+    figures = cellbench.compare(runs["measured"], runs["reference"], chosen.study.noise_frequency)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+def command_mirror(args):
+    rows, passed = mirror.check(Path(args.extracted) / f"{args.cell}.spice", args.tolerance)
+    print(f"{args.cell}: capacitance of each net against its mirror, at most {args.tolerance:.0%} apart")
+    for net, partner, first, second, difference in rows:
+        print(f"  {net:<10} {first * 1e15:9.3f} fF  {partner:<10} {second * 1e15:9.3f} fF  {difference:7.2%}"
+              + ("" if difference <= args.tolerance else "  MISS"))
+    return 0 if passed else 1
+
+
 def command_powerup(args):
     check_kit(args.kit)
     if not args.ramp > 0:
@@ -333,6 +365,15 @@ def parser():
     study.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
+
+    unitbench = command("unitbench", "gm_unit's bench on the netlist that signoff hands it, against the "
+                                      "schematic at the same corner", command_unitbench)
+    section_options(unitbench)
+
+    check = command("mirror", "capacitance of each net against its mirror in a cell's extraction", command_mirror)
+    check.add_argument("cell", help="cell whose extraction signoff extract wrote")
+    check.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
+    check.add_argument("--tolerance", type=float, default=mirror.TOLERANCE, help="largest relative difference")
 
     powerup = command("powerup", "power-up bench of the bias cell, run by signoff at one corner or sample",
                       command_powerup)

@@ -1,0 +1,63 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vantage_notch import mirror
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def mismatches(path):
+    rows, passed = mirror.check(path)
+    return {(net, partner): value for net, partner, _, _, value in rows}, passed
+
+
+def test_pair_just_inside_passes():
+    found, passed = mismatches(CASES / "mirror_inside.spice")
+    assert found[("sa", "sb")] == pytest.approx(0.019, rel=1e-6)
+    assert passed
+
+
+@pytest.mark.parametrize("name", ["mirror_past.spice", "mirror_past_swapped.spice"])
+def test_pair_just_past_fails_in_either_order(name):
+    found, passed = mismatches(CASES / name)
+    assert found[("sa", "sb")] == pytest.approx(0.021, rel=1e-6)
+    assert not passed
+
+
+def test_bias_nets_are_no_mirrors():
+    found, _ = mismatches(CASES / "mirror_inside.spice")
+    assert set(found) == {("da", "db"), ("sa", "sb")}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt half sa sb vss\nC0 sa vss ten\n.ends half\n", "is not 'Cname net net value'"),
+    (".subckt half sa sb vss\nC0 sa vss\n.ends half\n", "is not 'Cname net net value'"),
+    (".subckt half sa sb vss\nX1 sa sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends half\n", "no capacitance"),
+    ("C0 sa vss 1e-15\nC1 sb vss 1e-15\n", "no .subckt"),
+    (".subckt half sa sb vss\nC0 sa vss 1e-15\n.ends half\n", "port sb has no capacitance"),
+    (".subckt half x y vss\nC0 x vss 1e-15\nC1 y vss 1e-15\n.ends half\n", "no net has a mirror"),
+])
+def test_garbled_extraction_fails(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(mirror.MirrorError, match=message):
+        mirror.check(path)
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(mirror.MirrorError, match="cannot read"):
+        mirror.check(tmp_path / "none.spice")
+
+
+def test_pair_cc_halves_match_on_its_extraction():
+    assert (ROOT / "build" / "gds" / "pair_cc.gds").exists(), "run make layout first"
+    done = subprocess.run([shutil.which("signoff") or "signoff", "extract", "signoff/notch1m.toml", "pair_cc"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows, passed = mirror.check(ROOT / "build" / "extracted" / "pair_cc.spice")
+    assert {(net, partner) for net, partner, *_ in rows} == {("da", "db"), ("ga", "gb"), ("sa", "sb")}
+    assert passed
