@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from vantage_notch.cli import CELLS
-from vantage_notch.layout.cells import PairSize, centroid, pair_cc, pfet_pair
+from vantage_notch.layout.cells import PairSize, centroid, pair_cc, pfet_pair, res_pair
 from vantage_notch.layout.layers import LAYERS
 from vantage_notch.layout.primitives import GRID
 
@@ -39,6 +39,7 @@ def test_centroid_sees_an_offset():
 @pytest.mark.parametrize("generator, ports", [
     (pair_cc, {"da", "db", "ga", "gb", "sa", "sb", "vss"}),
     (pfet_pair, {"da", "db", "ga", "gb", "sa", "sb", "vdd"}),
+    (res_pair, {"a", "mid", "b", "vss"}),
 ])
 def test_every_port_is_labelled_on_metal_inside_the_cell(helpers, generator, ports):
     cell = generator().drawing.cell
@@ -93,8 +94,9 @@ def test_every_gate_contact_has_two_cuts(helpers, name):
         assert min(counts) >= 2, f"{cut}: {counts}"
 
 
-def test_one_substrate_tie_in_pair_cc(helpers):
-    cell = pair_cc().drawing.cell
+@pytest.mark.parametrize("generator", [pair_cc, res_pair])
+def test_one_substrate_tie(helpers, generator):
+    cell = generator().drawing.cell
     # tap appears only in the ring: one piece, with a hole
     taps = gdstk.boolean(helpers.shapes(cell, "tap"), [], "or")
     assert len(taps) == 1

@@ -1,5 +1,8 @@
+import gdstk
 import pytest
 
+from vantage_notch.cli import CELLS
+from vantage_notch.layout.cells import res_pair
 from vantage_notch.layout.primitives import Drawing, snap
 from vantage_notch.layout.resistor import (
     MIN_L, MIN_W, POLY_ENCL_SLOT, SLOT_L, SLOT_W, head_length, res_xhigh_po,
@@ -101,3 +104,22 @@ def test_bad_sizes_are_refused(w, l, message):
 
 def test_narrowest_resistor_is_drawn():
     res_xhigh_po(Drawing("edge"), MIN_W, MIN_L, 0.0, 0.0)
+
+
+def test_res_pair_schematic_names_w_and_l():
+    lines = CELLS["res_pair"](None).spice.splitlines()
+    assert ".subckt res_pair a mid b vss" in lines
+    assert "XR1 a mid vss sky130_fd_pr__res_xhigh_po w=0.69 l=14" in lines
+    assert "XR2 mid b vss sky130_fd_pr__res_xhigh_po w=0.69 l=14" in lines
+    assert "XR1 a mid vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.5" in res_pair(1.41, 3.5).spice
+
+
+def test_res_pair_draws_two_bodies_of_its_size(helpers):
+    cell = res_pair().drawing.cell
+    bodies = helpers.overlap(cell, "poly", "poly_res")
+    assert len(bodies) == 2
+    for body in bodies:
+        (x0, y0), (x1, y1) = body.bounding_box()
+        assert snap(x1 - x0) == 0.69 and snap(y1 - y0) == 14.0
+    poly = gdstk.boolean(helpers.shapes(cell, "poly"), [], "or")
+    assert len(poly) == 2

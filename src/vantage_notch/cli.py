@@ -52,6 +52,7 @@ def bias_schematic(sizes):
 CELLS = {
     "pair_cc": sized_pair,
     "pfet_pair": lambda sizes: cells.pfet_pair(),
+    "res_pair": lambda sizes: cells.res_pair(),
     "gm_unit": gm_unit_schematic,
     "gm_unit_iso": lambda sizes: gm_unit_schematic(sizes, isolated=True),
     "bias": bias_schematic,

@@ -1,12 +1,14 @@
 import math
 from dataclasses import dataclass
 
+from ..bias import RESISTOR
 from ..netlist import Device, subckt
 from .primitives import (
     GATE_PAD, IMPLANT_ENCL, KINDS, M1_ENCL_VIA1, M2_ENCL_VIA1, METAL_SPACE, SD_LEN, SD_STRIP, VIA1,
     VIA1_SPACE, Box, Drawing, check_count, check_positive, device_length, mosfet, snap, tap_ring,
     via_stack,
 )
+from .resistor import draw_implants, res_xhigh_po
 
 GENERATOR = "vantage_notch.layout.cells"
 
@@ -21,6 +23,10 @@ CONTACT_SHIFT = 0.25  # gate contacts sit off centre so both rows' gate wires pa
 ROW_Y = 1.10          # bottom of the upper row's diffusion
 BUS_OFFSET = 0.45     # diffusion top to the inner bus centre, not a kit rule
 JOINT_CUTS = 2        # cuts at every via1, via2 and gate contact, so one open cut disconnects nothing
+RES_GAP = 0.50        # between the bodies of res_pair, where poly.2 asks 0.21
+# Resistor poly to the tap of the ring. poly.9 asks 0.48, and psdm.1 between the
+# resistors' implant and the ring's asks more.
+RES_RING_MARGIN = 0.70
 
 
 @dataclass
@@ -218,3 +224,31 @@ def pair_cc(size=None):
 def pfet_pair(size=None):
     """Test cell of the PMOS primitive: two pfet_01v8 in an n-well with its n+ ring."""
     return matched_pair("pfet_pair", "pfet", size)
+
+
+def res_pair(w=0.69, l=14.0):
+    """Test cell of the res_xhigh_po primitive: two bodies in series, side by side, in a p+ ring."""
+    top = Drawing("res_pair")
+    y0 = snap(-l / 2)
+    first = res_xhigh_po(top, w, l, -RES_GAP / 2 - w, y0, implants=False)
+    second = res_xhigh_po(top, w, l, RES_GAP / 2, y0, implants=False)
+    poly = first.outline.union(second.outline)
+    draw_implants(top, poly)
+
+    # mid joins the upper heads
+    upper = first.pads[1].union(second.pads[1])
+    top.box("met1", upper)
+    _, sides = tap_ring(top, poly.grow(RES_RING_MARGIN), "p")
+
+    # PORTS
+    for name, pad in (("a", first.pads[0]), ("mid", upper), ("b", second.pads[0])):
+        x, y = pad.center
+        top.label("met1", name, Box(snap(x - 0.1), snap(y - 0.1), snap(x + 0.1), snap(y + 0.1)))
+    ring_top = sides[1]
+    top.label("met1", "vss", Box(-0.1, snap(ring_top.center[1] - 0.1), 0.1, snap(ring_top.center[1] + 0.1)))
+
+    # SCHEMATIC
+    devices = [Device("R1", RESISTOR, ("a", "mid", "vss"), {"w": w, "l": l}),
+               Device("R2", RESISTOR, ("mid", "b", "vss"), {"w": w, "l": l})]
+    spice = subckt("res_pair", ["a", "mid", "b", "vss"], devices, f"{GENERATOR}.res_pair(w={w}, l={l})")
+    return Cell(top, spice, {})

@@ -97,15 +97,31 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 |---|---|---|
 | `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
 | `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
+| `res_pair` | test cell of the res_xhigh_po primitive, two bodies in series side by side, inside a p+ ring that is its only substrate tie | `a mid b vss` |
 | `gm_unit` | the transconductor of Fig. 14(a), a schematic | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well tied to `vmid`, a schematic | as `gm_unit` |
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, a schematic | see below |
 
-The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, and `pfet_pair` at W = 4 um and L = 1 um per device in four fingers.
+The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, about one unit segment of the bias cell's strings.
 
 ## Layout
 
 The layer map `src/vantage_notch/layout/layers.py` takes every GDS number from the kit's layer properties for KLayout, and a test compares each entry with that table. The lower row of a pair is the upper row turned by half a turn with A and B exchanged, so the two halves are drawn and routed alike and share a centroid. Sources and drains reach met2 buses above and below the rows, which met3 straps join; the gates reach two met2 buses between the rows. Every joint in a pair is drawn with two cuts, so one open cut cannot disconnect the fingers behind it. Source and drain strips meet their buses through two via1 side by side, the buses meet the straps through two via2 on a locally widened strap, and each gate contact and gate wire holds two licon, mcon and via1 cuts.
+
+A res_xhigh_po (`src/vantage_notch/layout/resistor.py`) is a poly body of width w and length l under the poly.res marker, with a head at each end. urpm, psdm and npc cover the body and both heads. Magic recognises the body as poly under urpm, poly.res and npc, and each head as poly under urpm outside poly.res. Every head holds licon slots of 0.19 um by 2 um whose inner edge lies on the marker's edge, so l is also the distance between the two heads' slots. A head narrower than 1.06 um has room for one slot across, so it takes two slots in line and is 4.43 um long. A wider head takes its slots side by side and is 2.08 um long. li1 and met1 cover each head, with a column of mcon over each column of slots. A group of resistors draws its urpm, psdm and npc once over the whole group, because separate urpm shapes would need 0.84 um between them.
+
+| rule | value | use |
+|---|---|---|
+| P+ poly.1a | 0.35 um | smallest w |
+| licon.1b, licon.1c | 0.19 um by at least 2.0 um | slot size |
+| licon.2b | 0.35 um | slots in line |
+| licon.8a | 0.08 um | poly around a slot |
+| licon.1c + li.5 | 2.16 um | head beyond the body as Magic reads it |
+| rpm.3, urpm.1a | 0.2 um, 1.27 um | urpm around the poly, and its smallest width |
+| poly.2, poly.9 | 0.21 um, 0.48 um | body to body, and resistor to the ring's tap in `res_pair` |
+| psdm.1 | 0.38 um | psdm of the resistors to that of the ring |
+
+Slots side by side are 0.52 um apart and psdm encloses the poly by 0.11 um, as Magic writes them. Magic takes 0.08 um of the body into each head and adds 0.16 um back to l, so it extracts the drawn l. It checks the smallest width on the shortened body, however, and l must therefore be at least 0.51 um. At w = 0.35, 0.69, 1.41, 2.85 and 5.73 um Magic names the device after its width (`sky130_fd_pr__res_xhigh_po_0p69` with l only), and `signoff` reads w from that name. Any other w on the 5 nm grid extracts as `sky130_fd_pr__res_xhigh_po` with w and l. At w = 0.69 um and l = 14 um each body of `res_pair` is 44.16 kOhm at tt and 27 °C, in the schematic and in the extracted netlist alike.
 
 GDS, waveforms and extraction output are built, never committed.
 
