@@ -144,8 +144,10 @@ def test_every_res_xhigh_po_of_the_cell_is_restored():
     size = bias.read_bias_size(SIZES)
     text = bias.bias_spice(size, "a test")
     bodies = sum(1 for line in text.splitlines() if "sky130_fd_pr__res_xhigh_po" in line)
-    # RS, RU, RL and RO, then one string per chain
-    assert bodies == 4 + 2 * size.top_units
+    # RS, RU, RL and RO in bodies of at most SEGMENT_L, then one string per chain
+    folded = sum(math.ceil(length / bias.SEGMENT_L - 1e-9) for length in
+                 (size.string_resistor_l, size.vcm_upper_l, size.vcm_lower_l, size.ocm_l))
+    assert bodies == folded + 2 * size.top_units
     restored = restore(text)
     assert restored.count("\nRrestore_body_") == bodies
 

@@ -474,3 +474,15 @@ def test_output_cm_stand_in_is_the_replica_at_full_scale():
         assert series[0][1] == "ocm" and series[-1][3] == "0"
         assert all(upper[3] == lower[1] for upper, lower in zip(series, series[1:]))
         assert all(words[2] == "vbn" for words in series)
+
+
+# FOLDED RESISTORS
+
+@pytest.mark.parametrize("length, count", [(60.0, 1), (60.01, 2), (133.0, 3), (1320.76, 23)])
+def test_segments_split_a_body_into_equal_pieces_no_longer_than_the_limit(length, count):
+    pieces = bias.segments("RX", "top", "bottom", 0.69, length)
+    assert len(pieces) == count
+    assert all(piece.params["l"] <= bias.SEGMENT_L for piece in pieces)
+    assert sum(piece.params["l"] for piece in pieces) == pytest.approx(length, abs=1e-3)
+    assert pieces[0].nodes[0] == "top" and pieces[-1].nodes[1] == "bottom"
+    assert all(a.nodes[1] == b.nodes[0] for a, b in zip(pieces, pieces[1:]))

@@ -10,6 +10,7 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po"
 CHAINS = ("1", "2")                   # chain 1 serves Gm1, chain 2 serves Gm2 and Gm3
 BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
 THERMAL_MULTIPLE = 4                  # a current source keeps 4 V_T of V_DS
+SEGMENT_L = 60.0                      # um, the longest res_xhigh_po body of the cell
 START_COPIES = 4                      # copies of the string pair's diode against one tail branch in the start-up
 
 
@@ -123,6 +124,14 @@ def units(name, model, drain, gate, source, body, w, l, count):
                    {"w": w, "l": l}) for index in range(count)]
 
 
+def segments(name, upper, lower, w, l, longest=SEGMENT_L):
+    """A res_xhigh_po of length l as equal bodies in series, none longer than longest, so that a layout can fold it."""
+    count = max(1, math.ceil(l / longest - 1e-9))
+    nodes = [upper] + [f"{name.lower()}_{index}" for index in range(1, count)] + [lower]
+    return [Device(f"{name}{index + 1}" if count > 1 else name, RESISTOR, (nodes[index], nodes[index + 1], "vss"),
+                   {"w": w, "l": round(l / count, 4)}) for index in range(count)]
+
+
 def drain_end(devices):
     """Name of the first device of a stack, the one whose V_DS the stack's saturation hangs on."""
     return devices[0].name
@@ -170,8 +179,7 @@ def bias_devices(size):
     devices.append(Device("MNC", NFET, ("sgate", "vbn", "scas", "vss"),
                           {"w": size.string_pair_w, "l": size.string_pair_l}))
     current_sources.append("MNC")
-    devices.append(Device("RS", RESISTOR, ("ssource", "vss", "vss"),
-                          {"w": size.resistor_w, "l": size.string_resistor_l}))
+    devices += segments("RS", "ssource", "vss", size.resistor_w, size.string_resistor_l)
     # start-up: a branch of the tail reference pulls sdown high, which pulls the mirror's gate down,
     # until four copies of the pair's diode carry more than that branch; a kick through the pair alone
     # took 300 us to charge the mirror's gates
@@ -182,11 +190,11 @@ def bias_devices(size):
     devices.append(Device("MSD", NFET, ("sgate", "sdown", "vss", "vss"), {"w": 0.42, "l": 1}))
 
     # VCM DIVIDER
-    devices.append(Device("RU", RESISTOR, ("vdd", "vcm", "vss"), {"w": size.resistor_w, "l": size.vcm_upper_l}))
-    devices.append(Device("RL", RESISTOR, ("vcm", "vss", "vss"), {"w": size.resistor_w, "l": size.vcm_lower_l}))
+    devices += segments("RU", "vdd", "vcm", size.resistor_w, size.vcm_upper_l)
+    devices += segments("RL", "vcm", "vss", size.resistor_w, size.vcm_lower_l)
 
     # OUTPUT COMMON-MODE REPLICA: ocm_ratio R_P from vdd carrying I0/ocm_ratio, for Gm1's chain
-    devices.append(Device("RO", RESISTOR, ("vdd", "ocm", "vss"), {"w": size.resistor_w, "l": size.ocm_l}))
+    devices += segments("RO", "vdd", "ocm", size.resistor_w, size.ocm_l)
     sink = stack("MO", NFET, "ocm", "vbn", "vss", "vss", size.diode_w, size.diode_l, size.ocm_stack)
     devices += sink
     current_sources.append(drain_end(sink))
