@@ -483,6 +483,6 @@ def test_segments_split_a_body_into_equal_pieces_no_longer_than_the_limit(length
     pieces = bias.segments("RX", "top", "bottom", 0.69, length)
     assert len(pieces) == count
     assert all(piece.params["l"] <= bias.SEGMENT_L for piece in pieces)
-    assert sum(piece.params["l"] for piece in pieces) == pytest.approx(length, abs=1e-3)
+    assert sum(piece.params["l"] for piece in pieces) == pytest.approx(length, abs=1e-4 * count)
     assert pieces[0].nodes[0] == "top" and pieces[-1].nodes[1] == "bottom"
     assert all(a.nodes[1] == b.nodes[0] for a, b in zip(pieces, pieces[1:]))
