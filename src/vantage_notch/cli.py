@@ -11,6 +11,7 @@ from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
 from .kit import UsageError, check_kit
 from .layout import cells
+from .layout.gm_unit import gm_unit
 from .netlist import ideal_section
 from .ngspice import SimulationError
 from .output import Outputs, note
@@ -39,6 +40,10 @@ def sized_pair(sizes):
     return cells.pair_cc(cells.PairSize(size.pair_w, size.pair_l, size.pair_fingers))
 
 
+def drawn_gm_unit(sizes):
+    return gm_unit(read_size(sizes), f"vantage-notch netlists from {Path(sizes).name}")
+
+
 def gm_unit_schematic(sizes, isolated=False):
     generator = f"vantage-notch netlists from {Path(sizes).name}"
     return Schematic(gm_unit_name(isolated), gm_unit_spice(read_size(sizes), generator, isolated))
@@ -52,7 +57,7 @@ def bias_schematic(sizes):
 CELLS = {
     "pair_cc": sized_pair,
     "pfet_pair": lambda sizes: cells.pfet_pair(),
-    "gm_unit": gm_unit_schematic,
+    "gm_unit": drawn_gm_unit,
     "gm_unit_iso": lambda sizes: gm_unit_schematic(sizes, isolated=True),
     "bias": bias_schematic,
 }
@@ -68,7 +73,7 @@ def pick_cells(names, sizes):
 
 def gds_bytes(cell, folder):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell.drawing.cell)
+    library.add(cell.drawing.cell, *cell.drawing.cell.dependencies(True))
     scratch = Path(folder) / f".{cell.name}.gds.new"
     scratch.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(scratch))

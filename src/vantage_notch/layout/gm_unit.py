@@ -1,0 +1,212 @@
+from dataclasses import dataclass
+
+import gdstk
+
+from ..transconductor import gm_unit_spice
+from .cells import (
+    BUS, BUS_OFFSET, BUS_PITCH, GATE_BUS_Y, JOINT_CUTS, POSITION_GAP, RING_MARGIN, STRAP, Cell, PairSize,
+    pair_cc,
+)
+from .primitives import (
+    GATE_CUT_PITCH, GATE_PAD, GATE_PAD_GAP, IMPLANT_ENCL, KINDS, NWELL_ENCL, SD_LEN, Box, Drawing, Mosfet,
+    device_length, mosfet, snap, tap_ring, via_stack,
+)
+
+GATE_DROP = GATE_PAD_GAP + GATE_PAD / 2   # diffusion edge to the centre of its gate contact
+PAIR_GAP = 0.60         # the pair's ring to the gate bus of the row below it
+WELL_CLEARANCE = 1.00   # n-well edge to every p+ tap and n+ diffusion outside it
+TIE = 0.50              # met1 bar from a dummy or the pair's ring to the outer ring
+RING_WIDTH = 0.50
+
+
+@dataclass
+class Row:
+    """Devices A and B of one half each, and the dummies at the row ends."""
+    left: Mosfet
+    right: Mosfet
+    dummies: list
+
+    @property
+    def drains(self):
+        return self.left.sd_strips[0], self.right.sd_strips[1]
+
+    @property
+    def source(self):
+        return self.left.sd_strips[1]
+
+    @property
+    def top(self):
+        return self.left.diff.y1
+
+    @property
+    def gate_y(self):
+        return self.left.gate_pad.center[1]
+
+
+def mirrored_row(drawing, kind, w, l, y0, gate_side):
+    """A on the left and B on the right of x = 0, one finger each, on one diffusion whose middle
+    column is their common source, with a dummy of the same size at each end of the row."""
+    length = device_length(l, 1)
+    x_left = snap(SD_LEN / 2 - length)
+    x_dummy = snap(x_left - POSITION_GAP - length)
+    offset = GATE_CUT_PITCH / 2
+
+    # The gate contacts step outwards from each device, so the row is its own mirror image.
+    def draw(x, sign):
+        return mosfet(drawing, kind, w, l, 1, x, y0, gate_side=gate_side, contact_offset=sign * offset,
+                      gate_cuts=JOINT_CUTS, implant=False)
+
+    left = draw(x_left, -1)
+    right = draw(-SD_LEN / 2, 1)
+    dummies = [draw(x_dummy, -1), draw(-x_dummy - length, 1)]
+    drawing.box(KINDS[kind]["implant"], Box(x_dummy, y0, -x_dummy, y0 + w).grow(IMPLANT_ENCL))
+
+    # GATE BUS
+    pads = [via_stack(drawing, *device.gate_pad.center, "met1", "met2", cuts=JOINT_CUTS)["met2"]
+            for device in (left, right)]
+    y = left.gate_pad.center[1]
+    drawing.rect("met2", pads[0].x0, y - BUS / 2, pads[1].x1, y + BUS / 2)
+    return Row(left, right, dummies)
+
+
+def strip_to_bus(drawing, strip, y):
+    """Two via1 from a source or drain strip to a met2 bus at y, with the strip drawn out to them."""
+    pads = via_stack(drawing, strip.center[0], y, "met1", "met2", cuts=JOINT_CUTS)
+    drawing.rect("met1", strip.x0, min(strip.y0, pads["met1"].y0), strip.x1, max(strip.y1, pads["met1"].y1))
+    return pads["met2"]
+
+
+def bus_to_strap(drawing, pads, x, y):
+    """A met2 bus at y from the via1 landings to a met3 strap at x, joined by two via2."""
+    via_stack(drawing, x, y, "met2", "met3", cuts=JOINT_CUTS)
+    x0 = min([x] + [pad.x0 for pad in pads])
+    x1 = max([x] + [pad.x1 for pad in pads])
+    drawing.rect("met2", x0, y - BUS / 2, x1, y + BUS / 2)
+
+
+def dummy_plate(drawing, device):
+    """Gate, source and drain of a dummy on one met1 plate."""
+    strips = device.sd_strips
+    plate = Box(strips[0].x0, min(strips[0].y0, device.gate_pad.y0),
+                strips[-1].x1, max(strips[0].y1, device.gate_pad.y1))
+    return drawing.box("met1", plate)
+
+
+def loads(drawing, size, y0):
+    """M5 and M6 with their dummies, the vbp bus and the output landings, all inside the n+ ring."""
+    row = mirrored_row(drawing, "pfet", size.load_w, size.load_l, y0, "top")
+    output_y = snap(y0 - BUS_OFFSET)
+    landings = [strip_to_bus(drawing, strip, output_y) for strip in row.drains]
+    plates = [dummy_plate(drawing, device) for device in row.dummies]
+    return row, output_y, landings, plates
+
+
+def gm_unit(size, generator):
+    """The transconductor of Fig. 14(a): pair_cc as an instance, the tails below the degeneration
+    below the pair, and the loads above it in their own n-well, all inside one p+ ring."""
+    size.check()
+    pair = pair_cc(PairSize(size.pair_w, size.pair_l, size.pair_fingers))
+    top = Drawing("gm_unit")
+    strap = {net: pair.drawing.ports[net][1].center[0] for net in ("sa", "sb", "da", "db")}
+
+    # The pair is its own image under a half turn, so a strap that reaches y on one side reaches -y
+    # on the other. The straps drawn here cover both spans, so that sa and sb, and outn and outp,
+    # end up with straps that are mirror images.
+    reach = {terminal: max(pair.drawing.ports[terminal + role][1].center[1] for role in "ab") + STRAP / 2
+             for terminal in "sd"}
+
+    # TAILS
+    tails = mirrored_row(top, "nfet", size.tail_w, size.tail_l, 0.0, "bottom")
+    tail_y = snap(tails.top + BUS_OFFSET)
+    tail_landings = [strip_to_bus(top, strip, tail_y) for strip in tails.drains]
+
+    # DEGENERATION: M9 and M10 under the vmid and source buses, M7 and M8 over them
+    tune_y = snap(tail_y + BUS_PITCH + GATE_DROP)
+    tune = mirrored_row(top, "nfet", size.tune_w, size.tune_l, tune_y, "bottom")
+    vmid_y = snap(tune.top + BUS_OFFSET)
+    source_y = snap(vmid_y + BUS_PITCH)
+    fixed = mirrored_row(top, "nfet", size.fixed_w, size.fixed_l, snap(source_y + BUS_OFFSET), "top")
+    for row in (tune, fixed):
+        strip_to_bus(top, row.source, vmid_y)
+    degeneration_landings = [[strip_to_bus(top, row.drains[side], source_y) for row in (tune, fixed)]
+                             for side in (0, 1)]
+
+    # PAIR
+    pair_box = pair.drawing.bbox()
+    pair_y = snap(fixed.gate_y + BUS / 2 + PAIR_GAP - pair_box.y0)
+    top.cell.add(gdstk.Reference(pair.drawing.cell, (0, pair_y)))
+    pair_box = Box(pair_box.x0, pair_box.y0 + pair_y, pair_box.x1, pair_box.y1 + pair_y)
+
+    # Met2 over the top and bottom of the pair's ring, tied to it, to avoid coupling from the pair's
+    # outermost buses (sa above, sb below) to the unlike rows above and below the pair.
+    pair_ring = pair_box.grow(-IMPLANT_ENCL - RING_WIDTH / 2)   # centre line of the pair's ring
+    for y in (pair_ring.y0, pair_ring.y1):
+        top.rect("met2", pair_ring.x0, y - RING_WIDTH / 2, pair_ring.x1, y + RING_WIDTH / 2)
+        for x in (pair_ring.x0, pair_ring.x1):
+            via_stack(top, x, y, "met1", "met2", cuts=JOINT_CUTS)
+
+    # SOURCES: met3 straps from the pair's own down to the tails
+    for side, net in enumerate(("sa", "sb")):
+        x = strap[net]
+        bus_to_strap(top, tail_landings[side:side + 1], x, tail_y)
+        bus_to_strap(top, degeneration_landings[side], x, source_y)
+        top.rect("met3", x - STRAP / 2, tail_y - STRAP / 2, x + STRAP / 2, pair_y + reach["s"])
+
+    # LOADS, measured first so that their n-well keeps its clearance from the pair's ring
+    trial = Drawing("loads")
+    loads(trial, size, 0.0)
+    trial_box = trial.bbox()
+    well_bottom = trial_box.y0 - RING_MARGIN - RING_WIDTH - NWELL_ENCL
+    load_y = snap(pair_box.y1 + WELL_CLEARANCE - well_bottom)
+    load, output_y, landings, plates = loads(top, size, load_y)
+    inner = Box(trial_box.x0, trial_box.y0 + load_y, trial_box.x1, trial_box.y1 + load_y).grow(RING_MARGIN)
+    well_ring, well_sides = tap_ring(top, inner, "n", RING_WIDTH)
+    for box in plates + [load.source]:
+        top.rect("met1", box.x0, inner.y0 - 0.01, box.x1, box.y1)
+
+    # OUTPUTS: met3 straps from the pair's own up to the loads
+    for landing, net in zip(landings, ("da", "db")):
+        x = strap[net]
+        bus_to_strap(top, [landing], x, output_y)
+        top.rect("met3", x - STRAP / 2, pair_y - reach["d"], x + STRAP / 2, output_y + STRAP / 2)
+
+    # OUTER RING AND ITS TIES
+    well = well_ring.grow(NWELL_ENCL)
+    outer_inner = top.bbox().union(pair_box).grow(RING_MARGIN).union(well.grow(WELL_CLEARANCE))
+    outer, sides = tap_ring(top, outer_inner, "p", RING_WIDTH)
+    for box in [tails.source] + [dummy_plate(top, device) for device in tails.dummies]:
+        top.rect("met1", box.x0, outer_inner.y0 - 0.01, box.x1, box.y1)
+
+    def bar(x0, x1, y):
+        top.rect("met1", x0, y - TIE / 2, x1, y + TIE / 2)
+
+    for each in (tune, fixed):
+        left, right = (dummy_plate(top, device) for device in each.dummies)
+        y = each.left.diff.center[1]
+        bar(outer_inner.x0 - 0.01, left.x0 + 0.01, y)
+        bar(right.x1 - 0.01, outer_inner.x1 + 0.01, y)
+    bar(outer_inner.x0 - 0.01, pair_ring.x0, pair_y)
+    bar(pair_ring.x1, outer_inner.x1 + 0.01, pair_y)
+
+    # PORTS
+    def pin(metal, net, x, y):
+        top.label(metal, net, Box(snap(x - 0.1), snap(y - 0.1), snap(x + 0.1), snap(y + 0.1)))
+
+    pin("met2", "inp", 0.0, pair_y + GATE_BUS_Y)
+    pin("met2", "inn", 0.0, pair_y - GATE_BUS_Y)
+    middle = (pair_box.y1 + well.y0) / 2
+    pin("met3", "outn", strap["da"], middle)
+    pin("met3", "outp", strap["db"], middle)
+    pin("met2", "vctrl", 0.0, tune.gate_y)
+    pin("met2", "vgate", 0.0, fixed.gate_y)
+    pin("met2", "vbn", 0.0, tails.gate_y)
+    pin("met2", "vbp", 0.0, load.gate_y)
+    pin("met2", "vmid", 0.0, vmid_y)
+    pin("met1", "vdd", 0.0, well_sides[1].center[1])
+    pin("met1", "vss", 0.0, sides[0].center[1])
+
+    gates = {"M3": tails.left.gates, "M4": tails.right.gates, "M5": load.left.gates, "M6": load.right.gates,
+             "M7": fixed.left.gates, "M8": fixed.right.gates, "M9": tune.left.gates, "M10": tune.right.gates,
+             "dummy": [gate for each in (tails, load, fixed, tune) for device in each.dummies
+                       for gate in device.gates]}
+    return Cell(top, gm_unit_spice(size, generator), gates)
