@@ -1,0 +1,130 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from vantage_notch.cli import CELLS, main
+from vantage_notch.layout.layers import LAYERS, layer
+from vantage_notch.layout.primitives import GRID
+from vantage_notch.transconductor import GM_UNIT_PORTS
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "cells" / "notch1m_sizes.toml"
+LABEL_TO_METAL = {(LAYERS[f"{m}_label"][0], LAYERS[f"{m}_label"][1]): m
+                  for m in ("li1", "met1", "met2", "met3", "met4")}
+MIRRORED = [("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")]
+AREA_BUDGET = 1500.0    # um2 for one transconductor in the section's area plan
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return CELLS["gm_unit"](SIZES)
+
+
+def flat(cell):
+    return cell.drawing.cell.copy("flat").flatten()
+
+
+def rounded(box):
+    return tuple(round(value, 3) for value in (box.x0, box.y0, box.x1, box.y1))
+
+
+def reflected(box):
+    return rounded(type(box)(-box.x1, box.y0, -box.x0, box.y1))
+
+
+# HIERARCHY AND SIZE
+
+def test_pair_is_the_signed_off_pair_cc(cell):
+    references = cell.drawing.cell.references
+    assert len(references) == 1
+    reference = references[0]
+    assert reference.cell.name == "pair_cc"
+    assert reference.origin[0] == 0 and reference.rotation == 0 and not reference.x_reflection
+    drawn = sorted((p.layer, p.datatype, p.points.round(3).tobytes()) for p in reference.cell.polygons)
+    alone = sorted((p.layer, p.datatype, p.points.round(3).tobytes())
+                   for p in CELLS["pair_cc"](SIZES).drawing.cell.polygons)
+    assert drawn == alone
+
+
+def test_bounding_box(cell):
+    (x0, y0), (x1, y1) = cell.drawing.cell.bounding_box()
+    assert x0 == pytest.approx(-x1)
+    (px0, py0), (px1, py1) = cell.drawing.cell.references[0].bounding_box()
+    assert x0 < px0 and px1 < x1 and y0 < py0 and py1 < y1
+    # the outer ring's implant is the outermost shape
+    psdm = [p.bounding_box() for p in cell.drawing.cell.polygons if (p.layer, p.datatype) == layer("psdm")]
+    assert min(b[0][0] for b in psdm) == pytest.approx(x0)
+    assert max(b[1][1] for b in psdm) == pytest.approx(y1)
+    assert (x1 - x0) * (y1 - y0) < AREA_BUDGET
+
+
+def test_gds_holds_gm_unit_over_pair_cc(tmp_path):
+    assert main(["layout", "gm_unit", "--out", str(tmp_path)]) == 0
+    library = gdstk.read_gds(str(tmp_path / "gm_unit.gds"))
+    assert sorted(c.name for c in library.cells) == ["gm_unit", "pair_cc"]
+    assert [c.name for c in library.top_level()] == ["gm_unit"]
+
+
+# SYMMETRY
+
+def test_own_shapes_are_their_mirror_image(cell):
+    by_layer = {}
+    for polygon in cell.drawing.cell.polygons:
+        by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    for key, shapes in by_layer.items():
+        mirrored = [p.copy().mirror((0, 0), (0, 1)) for p in shapes]
+        difference = gdstk.boolean(shapes, mirrored, "xor", precision=1e-4)
+        assert sum(p.area() for p in difference) < GRID ** 2, f"layer {key} is not symmetric about x = 0"
+
+
+@pytest.mark.parametrize("left, right", MIRRORED)
+def test_devices_of_the_halves_are_mirror_images(cell, left, right):
+    assert sorted(reflected(gate) for gate in cell.gates[left]) == sorted(rounded(g) for g in cell.gates[right])
+    assert all(gate.x1 <= 0 for gate in cell.gates[left])
+
+
+def test_recorded_gates_are_the_drawn_ones(helpers, cell):
+    drawn = sorted(tuple(round(v, 3) for point in gate.bounding_box() for v in point)
+                   for gate in helpers.overlap(cell.drawing.cell, "poly", "diff"))
+    recorded = sorted(rounded(gate) for gates in cell.gates.values() for gate in gates)
+    assert drawn == recorded
+    assert len(cell.gates["dummy"]) == 8
+
+
+def test_drawn_sizes_are_the_schematic_ones(cell):
+    for line in cell.spice.splitlines():
+        if line.startswith("XM"):
+            name, *_, w, l = line.split()
+            gates = cell.gates[name[1:]]
+            assert sum(g.height for g in gates) == pytest.approx(float(w.split("=")[1]))
+            assert all(g.width == pytest.approx(float(l.split("=")[1])) for g in gates)
+
+
+# CUTS AND PORTS
+
+@pytest.mark.parametrize("cut, lower, upper", [("via", "met1", "met2"), ("via2", "met2", "met3")])
+def test_every_via_comes_in_a_group_of_two(helpers, cell, cut, lower, upper):
+    whole = flat(cell)
+    centres = [tuple(sum(v) / 2 for v in zip(*shape.bounding_box())) for shape in helpers.shapes(whole, cut)]
+    counts = []
+    for joint in gdstk.boolean(helpers.shapes(whole, lower), helpers.shapes(whole, upper), "and"):
+        inside = sum(joint.contain(centre) for centre in centres)
+        if inside:
+            counts.append(inside)
+    assert sum(counts) == len(centres), f"{cut} cuts outside {lower} and {upper}"
+    assert min(counts) >= 2, f"{cut} joints with a single cut: {counts.count(1)}"
+
+
+def test_every_port_is_labelled_on_metal_in_the_top_cell(helpers, cell):
+    top = cell.drawing.cell
+    whole = flat(cell)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    seen = set()
+    for label in top.labels:
+        metal = LABEL_TO_METAL[(label.layer, label.texttype)]
+        x, y = label.origin
+        assert x0 <= x <= x1 and y0 <= y <= y1, label.text
+        assert helpers.covered(whole, metal, x, y), f"{label.text} is not on {metal}"
+        seen.add(label.text)
+    assert seen == set(GM_UNIT_PORTS)
