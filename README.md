@@ -97,7 +97,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 |---|---|---|
 | `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
 | `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
-| `gm_unit` | the transconductor of Fig. 14(a), a schematic | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
+| `gm_unit` | the transconductor of Fig. 14(a), drawn around an instance of `pair_cc` | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well tied to `vmid`, a schematic | as `gm_unit` |
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, a schematic | see below |
 
@@ -106,6 +106,20 @@ The sources of the pair stay separate because the degeneration of Fig. 14(a) sit
 ## Layout
 
 The layer map `src/vantage_notch/layout/layers.py` takes every GDS number from the kit's layer properties for KLayout, and a test compares each entry with that table. The lower row of a pair is the upper row turned by half a turn with A and B exchanged, so the two halves are drawn and routed alike and share a centroid. Sources and drains reach met2 buses above and below the rows, which met3 straps join; the gates reach two met2 buses between the rows. Every joint in a pair is drawn with two cuts, so one open cut cannot disconnect the fingers behind it. Source and drain strips meet their buses through two via1 side by side, the buses meet the straps through two via2 on a locally widened strap, and each gate contact and gate wire holds two licon, mcon and via1 cuts.
+
+### gm_unit
+
+`gm_unit` holds `pair_cc` as an instance, so the layout has the same hierarchy as the schematic. The other devices are drawn in rows of two. M3 and M4, M9 and M10, and M7 and M8 are placed below the pair in that order from the bottom, and M5 and M6 above it in an n-well with an n+ ring tied to `vdd`.
+
+In every row the device of side A is placed to the left of the cell's axis and that of side B to the right, one finger each on one diffusion whose middle column is their common source. A dummy of the same size stands at each end of the row, with all its terminals on the row's supply. The rows are not interleaved, because fingers in ABAB order cannot be routed as their own mirror image. Every shape that the cell draws itself is its own mirror image about the axis, so each net of one half has its image in the other. The drain buses reach met3 straps that continue the pair's own, sa and sb downwards and the outputs upwards, and each strap is drawn over the pair's full span on both sides. One p+ ring around the cell is its substrate tie, and met1 bars join the pair's ring and the dummies of the degeneration rows to it. M7 and M8 are 0.5 um wide, so each of their source and drain columns holds a single licon and mcon. Every via1 and via2 is doubled.
+
+The pair is symmetric under a half turn, not about the axis, so its outermost bus is sa at the top and sb at the bottom. Met2 tied to the pair's ring covers its top and bottom sides. Without it the rows above and below load sa and sb unequally, and their extracted capacitances differ by 1.2 %. The cell is 37.33 um by 30.52 um (1139.3 um²). The total capacitance of each net in `signoff extract` is as follows.
+
+| net | capacitance | mirror | capacitance | difference |
+|---|---|---|---|---|
+| sa | 20.823 fF | sb | 20.816 fF | 0.03 % |
+| outn | 13.673 fF | outp | 13.672 fF | 0.01 % |
+| inp | 10.693 fF | inn | 10.691 fF | 0.02 % |
 
 GDS, waveforms and extraction output are built, never committed.
 
