@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from vantage_notch.cli import CELLS
-from vantage_notch.layout.cells import PairSize, centroid, pair_cc, pfet_pair
+from vantage_notch.layout.cells import PairSize, centroid, iso_nfet, pair_cc, pfet_pair
 from vantage_notch.layout.layers import LAYERS
 from vantage_notch.layout.primitives import GRID
 
@@ -39,6 +39,7 @@ def test_centroid_sees_an_offset():
 @pytest.mark.parametrize("generator, ports", [
     (pair_cc, {"da", "db", "ga", "gb", "sa", "sb", "vss"}),
     (pfet_pair, {"da", "db", "ga", "gb", "sa", "sb", "vdd"}),
+    (iso_nfet, {"d", "g", "s", "vdd", "vss"}),
 ])
 def test_every_port_is_labelled_on_metal_inside_the_cell(helpers, generator, ports):
     cell = generator().drawing.cell
@@ -98,6 +99,32 @@ def test_one_substrate_tie_in_pair_cc(helpers):
     # tap appears only in the ring: one piece, with a hole
     taps = gdstk.boolean(helpers.shapes(cell, "tap"), [], "or")
     assert len(taps) == 1
+
+
+def test_iso_nfet_sits_in_its_isolated_well(helpers):
+    cell = iso_nfet()
+    drawing = cell.drawing.cell
+    dnwell = gdstk.boolean(helpers.shapes(drawing, "dnwell"), [], "or")
+    nwell = gdstk.boolean(helpers.shapes(drawing, "nwell"), [], "or")
+    assert len(dnwell) == 1 and len(nwell) == 1
+    for gate in cell.gates["m"]:
+        x, y = gate.center
+        assert dnwell[0].contain((x, y)) and not nwell[0].contain((x, y))
+    # two p+ rings, the body inside the deep n-well and the substrate tie outside it
+    p_taps = gdstk.boolean(helpers.shapes(drawing, "tap"), helpers.shapes(drawing, "nsdm"), "not")
+    inside = [tap for tap in p_taps if not gdstk.boolean(tap, dnwell, "not")]
+    outside = [tap for tap in p_taps if not gdstk.boolean(tap, dnwell, "and")]
+    assert len(inside) == 1 and len(outside) == 1
+    assert "XM1 d g s s sky130_fd_pr__nfet_01v8" in cell.spice
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"fingers": 3}, "fingers must be even"),
+    ({"w": 0.0}, "w must be positive"),
+])
+def test_bad_iso_nfet_sizes_are_refused(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        iso_nfet(**arguments)
 
 
 @pytest.mark.parametrize("size, message", [

@@ -2,8 +2,9 @@ import gdstk
 import pytest
 
 from vantage_notch.layout.primitives import (
-    M1_ENCL_VIA1, M2_ENCL_VIA1, M2_ENCL_VIA2, M3_ENCL_VIA2, MCON_SPACE, SD_STRIP, VIA1_SPACE,
-    VIA2_SPACE, Box, Drawing, mosfet, snap, tap_ring, via_stack,
+    DNWELL_OVER_HOLE, M1_ENCL_VIA1, M2_ENCL_VIA1, M2_ENCL_VIA2, M3_ENCL_VIA2, MCON_SPACE, NWELL_ENCL,
+    NWELL_OVER_DNWELL, SD_STRIP, VIA1_SPACE, VIA2_SPACE, Box, Drawing, deep_nwell, mosfet, snap, tap_ring,
+    via_stack,
 )
 
 
@@ -90,6 +91,48 @@ def test_ring_encloses_its_box(helpers):
     assert helpers.covered(drawing.cell, "nwell", 0.0, 0.0)
     with pytest.raises(ValueError, match="ring kind"):
         tap_ring(Drawing("bad"), inner, "x")
+
+
+def test_ring_can_leave_out_its_well(helpers):
+    drawing = Drawing("ring")
+    tap_ring(drawing, Box(-2.0, -1.0, 2.0, 1.0), "n", well=False)
+    assert helpers.covered(drawing.cell, "tap", -2.25, 0.0)
+    assert not helpers.shapes(drawing.cell, "nwell")
+
+
+def test_deep_nwell_leaves_an_isolated_hole(helpers):
+    drawing = Drawing("isolation")
+    hole = Box(-2.0, -1.0, 2.0, 1.0)
+    outer, sides = deep_nwell(drawing, hole)
+    cell = drawing.cell
+    (x0, y0), (x1, y1) = gdstk.boolean(helpers.shapes(cell, "dnwell"), [], "or")[0].bounding_box()
+    assert (x0, y0, x1, y1) == pytest.approx((-3.03, -2.03, 3.03, 2.03))
+    assert (outer.x0, outer.y1) == pytest.approx((x0 - NWELL_OVER_DNWELL, y1 + NWELL_OVER_DNWELL))
+
+    # the n-well covers the deep n-well's edge from 1.03 um inside to 0.4 um outside, and no more
+    assert hole.x0 - x0 == pytest.approx(DNWELL_OVER_HOLE)
+    assert helpers.covered(cell, "nwell", hole.x0 - 0.01, 0.0)
+    assert helpers.covered(cell, "nwell", x0 - NWELL_OVER_DNWELL + 0.01, 0.0)
+    assert not helpers.covered(cell, "nwell", x0 - NWELL_OVER_DNWELL - 0.01, 0.0)
+    assert not helpers.covered(cell, "nwell", 0.0, 0.0)
+
+    # the n+ tap and its contacts sit inside the n-well ring with their enclosure
+    nwell = gdstk.boolean(helpers.shapes(cell, "nwell"), [], "or")
+    taps = gdstk.boolean(helpers.shapes(cell, "tap"), [], "or")
+    assert len(taps) == 1
+    grown = gdstk.offset(taps, NWELL_ENCL - 1e-3)
+    assert not gdstk.boolean(grown, nwell, "not")
+    assert helpers.shapes(cell, "licon1") and helpers.shapes(cell, "mcon")
+    assert sides[1].center[1] > hole.y1
+
+
+@pytest.mark.parametrize("hole, width, message", [
+    (Box(-0.4, -0.4, 0.4, 0.4), 0.5, "below 3.0 um"),
+    (Box(-2.0, -2.0, 2.0, 2.0), 1.2, "does not fit"),
+])
+def test_deep_nwell_that_breaks_a_rule_is_refused(hole, width, message):
+    with pytest.raises(ValueError, match=message):
+        deep_nwell(Drawing("bad"), hole, width)
 
 
 def test_via_stack_reaches_met4(helpers):

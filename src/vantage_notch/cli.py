@@ -57,6 +57,7 @@ def bias_schematic(sizes):
 CELLS = {
     "pair_cc": sized_pair,
     "pfet_pair": lambda sizes: cells.pfet_pair(),
+    "iso_nfet": lambda sizes: cells.iso_nfet(),
     "gm_unit": drawn_gm_unit,
     "gm_unit_iso": lambda sizes: gm_unit_schematic(sizes, isolated=True),
     "bias": bias_schematic,

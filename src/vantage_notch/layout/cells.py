@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from ..netlist import Device, subckt
 from .primitives import (
     GATE_PAD, IMPLANT_ENCL, KINDS, M1_ENCL_VIA1, M2_ENCL_VIA1, METAL_SPACE, SD_LEN, SD_STRIP, VIA1,
-    VIA1_SPACE, Box, Drawing, check_count, check_positive, device_length, mosfet, snap, tap_ring,
-    via_stack,
+    VIA1_SPACE, Box, Drawing, check_count, check_positive, deep_nwell, device_length, mosfet, snap,
+    tap_ring, via_stack,
 )
 
 GENERATOR = "vantage_notch.layout.cells"
@@ -218,3 +218,48 @@ def pair_cc(size=None):
 def pfet_pair(size=None):
     """Test cell of the PMOS primitive: two pfet_01v8 in an n-well with its n+ ring."""
     return matched_pair("pfet_pair", "pfet", size)
+
+
+HOLE_MARGIN = 0.40    # implant of the body ring to the inner edge of the n-well ring
+
+
+def iso_nfet(w=2.0, l=1.0, fingers=2):
+    """Test cell of the deep n-well primitive: one nfet_01v8 in an isolated p-well whose p+ ring
+    ties the body to the source, the deep n-well's n+ ring (port vdd) and a p+ substrate ring (port vss)."""
+    check_positive(w=w, l=l)
+    check_count("fingers", fingers)
+    if fingers % 2:
+        raise ValueError(f"fingers must be even so that both outer columns are sources, got {fingers}")
+    top = Drawing("iso_nfet")
+    length = device_length(l, fingers)
+    device = mosfet(top, "nfet", w, l, fingers, snap(-length / 2), 0.0, gate_side="bottom",
+                    gate_cuts=JOINT_CUTS)
+
+    # BODY RING, joined to every source strip
+    inner = top.bbox().grow(RING_MARGIN)
+    body, body_sides = tap_ring(top, inner, "p")
+    for column, strip in enumerate(device.sd_strips):
+        if device.terminal(column) == "s":
+            top.rect("met1", strip.x0, strip.y0, strip.x1, inner.y1 + 0.01)
+
+    # DEEP N-WELL AND SUBSTRATE RING
+    well, well_sides = deep_nwell(top, body.grow(IMPLANT_ENCL + HOLE_MARGIN))
+    outer, sides = tap_ring(top, well.grow(1.0), "p")
+
+    # PORTS
+    drains = [strip for column, strip in enumerate(device.sd_strips) if device.terminal(column) == "d"]
+    top.label("met1", "d", Box(drains[0].center[0] - 0.1, drains[0].center[1] - 0.1,
+                               drains[0].center[0] + 0.1, drains[0].center[1] + 0.1))
+    gate = device.gate_pad.center
+    top.label("met1", "g", Box(gate[0] - 0.1, gate[1] - 0.1, gate[0] + 0.1, gate[1] + 0.1))
+    for net, side in (("s", body_sides[1]), ("vdd", well_sides[1]), ("vss", sides[1])):
+        y = side.center[1]
+        top.label("met1", net, Box(-0.1, snap(y - 0.1), 0.1, snap(y + 0.1)))
+
+    # SCHEMATIC
+    model = KINDS["nfet"]["model"]
+    devices = [Device(f"M{index + 1}", model, ("d", "g", "s", "s"), {"w": w / fingers, "l": l})
+               for index in range(fingers)]
+    spice = subckt("iso_nfet", ["d", "g", "s", "vdd", "vss"], devices,
+                   f"{GENERATOR}.iso_nfet(w={w}, l={l}, fingers={fingers})")
+    return Cell(top, spice, {"m": device.gates})

@@ -40,6 +40,9 @@ METAL_SPACE = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.
 IMPLANT_ENCL = 0.125        # nsd.5a, psd.5a
 NPC_ENCL = 0.10             # licon.15
 NWELL_ENCL = 0.18           # difftap.8, difftap.10
+DNWELL_MIN_W = 3.0          # dnwell.2
+NWELL_OVER_DNWELL = 0.40    # nwell.5, outside the deep n-well's edge
+DNWELL_OVER_HOLE = 1.03     # nwell.6, inside it
 GATE_PAD = CONT + 2 * LI_ENCL   # poly, li1 and met1 pad of a gate contact
 GATE_PAD_GAP = 0.20         # diffusion edge to the poly pad of the gate contact
 GATE_CUT_PITCH = CONT + MCON_SPACE   # licon and mcon of a gate contact share the ct.2 pitch
@@ -327,24 +330,52 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
     return device
 
 
-def tap_ring(drawing, inner, kind, width=0.5):
-    """A tap ring around a box, with contacts, li1 and met1 all round.
-
-    kind 'p' draws a p+ substrate ring; kind 'n' draws an n+ ring and the
-    n-well that encloses it and everything inside.
-    """
-    if kind not in ("p", "n"):
-        raise ValueError(f"ring kind must be p or n, got {kind!r}")
-    check_positive(width=width)
-    outer = inner.grow(width)
-    sides = [
+def ring_sides(outer, inner):
+    """Bottom, top, left and right sides of the ring between two boxes."""
+    return [
         Box(outer.x0, outer.y0, outer.x1, inner.y0),
         Box(outer.x0, inner.y1, outer.x1, outer.y1),
         Box(outer.x0, inner.y0, inner.x0, inner.y1),
         Box(inner.x1, inner.y0, outer.x1, inner.y1),
     ]
-    ring_tap(drawing, outer, sides, kind, width)
+
+
+def tap_ring(drawing, inner, kind, width=0.5, well=True):
+    """A tap ring around a box, with contacts, li1 and met1 all round.
+
+    kind 'p' draws a p+ substrate ring; kind 'n' draws an n+ ring and the
+    n-well that encloses it and everything inside, unless well is false.
+    """
+    if kind not in ("p", "n"):
+        raise ValueError(f"ring kind must be p or n, got {kind!r}")
+    check_positive(width=width)
+    outer = inner.grow(width)
+    sides = ring_sides(outer, inner)
+    ring_tap(drawing, outer, sides, kind, width, well)
     ring_metal(drawing, outer, sides, width)
+    return outer, sides
+
+
+def deep_nwell(drawing, hole, width=0.5):
+    """A deep n-well under a box, the n-well ring over its edge and an n+ tap ring in that n-well.
+
+    The box is left as a p-well isolated from the substrate. The n-well
+    covers the deep n-well's edge from 1.03 um inside to 0.4 um outside,
+    and the tap ring runs along the middle of it.
+    """
+    check_positive(width=width)
+    band = DNWELL_OVER_HOLE + NWELL_OVER_DNWELL
+    if width > band - 2 * NWELL_ENCL + 1e-9:
+        raise ValueError(f"a tap ring of {width} um does not fit in the {band} um n-well ring")
+    dnwell = hole.grow(DNWELL_OVER_HOLE)
+    if min(dnwell.width, dnwell.height) < DNWELL_MIN_W - 1e-9:
+        raise ValueError(f"deep n-well of {dnwell.width:.3f} by {dnwell.height:.3f} um is below "
+                         f"{DNWELL_MIN_W} um")
+    drawing.box("dnwell", dnwell)
+    outer = dnwell.grow(NWELL_OVER_DNWELL)
+    for side in ring_sides(outer, hole):
+        drawing.box("nwell", side)
+    tap_outer, sides = tap_ring(drawing, hole.grow((band - width) / 2), "n", width, well=False)
     return outer, sides
 
 
@@ -362,12 +393,12 @@ def ring_cuts(outer, width, space):
     return centres
 
 
-def ring_tap(drawing, outer, sides, kind, width):
+def ring_tap(drawing, outer, sides, kind, width, well=True):
     implant = "psdm" if kind == "p" else "nsdm"
     for side in sides:
         drawing.box("tap", side)
         drawing.box(implant, side.grow(IMPLANT_ENCL))
-    if kind == "n":
+    if kind == "n" and well:
         drawing.box("nwell", outer.grow(NWELL_ENCL))
     for x, y in ring_cuts(outer, width, LICON_SPACE):
         drawing.rect("licon1", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)

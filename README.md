@@ -97,6 +97,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 |---|---|---|
 | `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
 | `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
+| `iso_nfet` | test cell of the deep n-well primitive, one nfet_01v8 (W = 2 um, L = 1 um, two fingers) in an isolated p-well whose p+ ring ties the body to the source, the n-well ring of the deep n-well with its n+ tap, and a p+ substrate ring | `d g s vdd vss` |
 | `gm_unit` | the transconductor of Fig. 14(a), drawn around an instance of `pair_cc` | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well tied to `vmid`, a schematic | as `gm_unit` |
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, a schematic | see below |
@@ -120,6 +121,10 @@ The pair is symmetric under a half turn, not about the axis, so its outermost bu
 | sa | 20.823 fF | sb | 20.816 fF | 0.03 % |
 | outn | 13.673 fF | outp | 13.672 fF | 0.01 % |
 | inp | 10.693 fF | inn | 10.691 fF | 0.02 % |
+
+### Deep n-well
+
+`deep_nwell` in `primitives.py` draws the deep n-well under an isolated p-well, the n-well ring over its edge and an n+ tap ring along the middle of that n-well. The n-well covers the deep n-well's edge from 1.03 um inside (nwell.6) to 0.4 um outside (nwell.5), so the ring is 1.43 um wide. `iso_nfet` is its test cell. `gm_unit_iso` needs it for M7 to M10, and its layout is not drawn yet. LVS fails on `iso_nfet` when the deep n-well is left out, because the body ring then ties `s` to the substrate.
 
 GDS, waveforms and extraction output are built, never committed.
 
