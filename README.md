@@ -98,7 +98,8 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `pair_cc` | NMOS input pair, ABBA over two rows, a dummy at each row end, inside a p+ ring that is its only substrate tie | `da db ga gb sa sb vss` |
 | `pfet_pair` | test cell of the PMOS primitive, the same arrangement in an n-well with an n+ ring | `da db ga gb sa sb vdd` |
 | `res_pair` | test cell of the res_xhigh_po primitive, two bodies in series side by side, inside a p+ ring that is its only substrate tie | `a mid b vss` |
-| `gm_unit` | the transconductor of Fig. 14(a), a schematic | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
+| `iso_nfet` | test cell of the deep n-well primitive, one nfet_01v8 (W = 2 um, L = 1 um, two fingers) in an isolated p-well whose p+ ring ties the body to the source, the n-well ring of the deep n-well with its n+ tap, and a p+ substrate ring | `d g s vdd vss` |
+| `gm_unit` | the transconductor of Fig. 14(a), drawn around an instance of `pair_cc` | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well tied to `vmid`, a schematic | as `gm_unit` |
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, a schematic | see below |
 
@@ -122,6 +123,24 @@ A res_xhigh_po (`src/vantage_notch/layout/resistor.py`) is a poly body of width 
 | psdm.1 | 0.38 um | psdm of the resistors to that of the ring |
 
 Slots side by side are 0.52 um apart and psdm encloses the poly by 0.11 um, as Magic writes them. Magic takes 0.08 um of the body into each head and adds 0.16 um back to l, so it extracts the drawn l. It checks the smallest width on the shortened body, however, and l must therefore be at least 0.51 um. At w = 0.35, 0.69, 1.41, 2.85 and 5.73 um Magic names the device after its width (`sky130_fd_pr__res_xhigh_po_0p69` with l only), and `signoff` reads w from that name. Any other w on the 5 nm grid extracts as `sky130_fd_pr__res_xhigh_po` with w and l. At w = 0.69 um and l = 14 um each body of `res_pair` is 44.16 kOhm at tt and 27 °C, in the schematic and in the extracted netlist alike.
+
+### gm_unit
+
+`gm_unit` holds `pair_cc` as an instance, so the layout has the same hierarchy as the schematic. The other devices are drawn in rows of two. M3 and M4, M9 and M10, and M7 and M8 are placed below the pair in that order from the bottom, and M5 and M6 above it in an n-well with an n+ ring tied to `vdd`.
+
+In every row the device of side A is placed to the left of the cell's axis and that of side B to the right, one finger each on one diffusion whose middle column is their common source. A dummy of the same size stands at each end of the row, with all its terminals on the row's supply. The rows are not interleaved, because fingers in ABAB order cannot be routed as their own mirror image. Every shape that the cell draws itself is its own mirror image about the axis, so each net of one half has its image in the other. The drain buses reach met3 straps that continue the pair's own, sa and sb downwards and the outputs upwards, and each strap is drawn over the pair's full span on both sides. One p+ ring around the cell is its substrate tie, and met1 bars join the pair's ring and the dummies of the degeneration rows to it. M7 and M8 are 0.5 um wide, so each of their source and drain columns holds a single licon and mcon. Every via1 and via2 is doubled.
+
+The pair is symmetric under a half turn, not about the axis, so its outermost bus is sa at the top and sb at the bottom. Met2 tied to the pair's ring covers its top and bottom sides. Without it the rows above and below load sa and sb unequally, and their extracted capacitances differ by 1.2 %. The cell is 37.33 um by 30.52 um (1139.3 um²). The total capacitance of each net in `signoff extract` is as follows.
+
+| net | capacitance | mirror | capacitance | difference |
+|---|---|---|---|---|
+| sa | 20.823 fF | sb | 20.816 fF | 0.03 % |
+| outn | 13.673 fF | outp | 13.672 fF | 0.01 % |
+| inp | 10.693 fF | inn | 10.691 fF | 0.02 % |
+
+### Deep n-well
+
+`deep_nwell` in `primitives.py` draws the deep n-well under an isolated p-well, the n-well ring over its edge and an n+ tap ring along the middle of that n-well. The n-well covers the deep n-well's edge from 1.03 um inside (nwell.6) to 0.4 um outside (nwell.5), so the ring is 1.43 um wide. `iso_nfet` is its test cell. `gm_unit_iso` needs it for M7 to M10, and its layout is not drawn yet. LVS fails on `iso_nfet` when the deep n-well is left out, because the body ring then ties `s` to the substrate.
 
 GDS, waveforms and extraction output are built, never committed.
 
