@@ -141,3 +141,16 @@ def test_bad_via_rows_are_refused(arguments, message):
     with pytest.raises(ValueError, match=message):
         via_stack(drawing, 0.0, 0.0, "met1", "met2", **arguments)
     assert not drawing.cell.polygons
+
+
+def test_gate_cuts_can_be_centred_on_a_finger(helpers):
+    drawing = Drawing("device")
+    device = mosfet(drawing, "nfet", 2.52, 1.0, 1, 0.0, 0.0, gate_cuts=2, centre_cuts=True)
+    centre = (device.diff.x0 + device.diff.x1) / 2
+    pad = device.gate_pad
+    assert (pad.x0 + pad.x1) / 2 == pytest.approx(centre)
+    on_pad = [box for box in cut_boxes(helpers, drawing.cell, "licon1") if box[3] < device.diff.y0]
+    assert len(on_pad) == 2
+    # both source and drain strips keep the met1 space to the centred pad
+    strips = device.sd_strips
+    assert pad.x0 - strips[0].x1 >= 0.14 - 1e-9 and strips[1].x0 - pad.x1 >= 0.14 - 1e-9

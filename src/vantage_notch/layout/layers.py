@@ -3,6 +3,7 @@
 # a test compares every row with the table installed under $PDK_ROOT.
 LAYERS = {
     "nwell": (64, 20, "nwell.drawing"),
+    "dnwell": (64, 18, "dnwell.drawing"),
     "diff": (65, 20, "diff.drawing"),
     "tap": (65, 44, "tap.drawing"),
     "psdm": (94, 20, "psdm.drawing"),

@@ -253,14 +253,15 @@ def device_length(l, fingers):
 
 
 def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_offset=0.0,
-           gate_cuts=1, implant=True):
+           gate_cuts=1, implant=True, centre_cuts=False):
     """Draw a MOSFET of total width w over fingers with shared diffusion at (x0, y0).
 
     gate_side puts the poly pad that joins the gates above or below the
     diffusion; contact_offset moves its contact from the centre in x.
     A contact of gate_cuts cuts runs from there away from the centre, or
-    towards -x when centred. A row of devices leaves out the implant and
-    draws one over the row.
+    towards -x when centred, unless centre_cuts centres the row of cuts
+    on that point. A row of devices leaves out the implant and draws one
+    over the row.
     """
     if kind not in KINDS:
         raise ValueError(f"unknown device kind {kind!r}, expected nfet or pfet")
@@ -301,6 +302,8 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
     cy = (pad.y0 + pad.y1) / 2
     step = GATE_CUT_PITCH if contact_offset > 0 else -GATE_CUT_PITCH
     xs = sorted(cx + index * step for index in range(gate_cuts))
+    if centre_cuts:
+        xs = [cx + offset for offset in cut_offsets(gate_cuts, CONT, GATE_CUT_PITCH - CONT)]
     if xs[0] - GATE_PAD / 2 < pad.x0 - 1e-9 or xs[-1] + GATE_PAD / 2 > pad.x1 + 1e-9:
         raise ValueError(f"gate contact of {gate_cuts} cuts at offset {contact_offset} um "
                          "leaves the poly pad")
