@@ -11,6 +11,7 @@ from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
 from .kit import UsageError, check_kit
 from .layout import cells
+from .layout.bias import draw_bias
 from .netlist import ideal_section
 from .ngspice import SimulationError
 from .output import Outputs, note
@@ -44,8 +45,11 @@ def gm_unit_schematic(sizes, isolated=False):
     return Schematic(gm_unit_name(isolated), gm_unit_spice(read_size(sizes), generator, isolated))
 
 
-def bias_schematic(sizes):
-    return Schematic("bias", bias_spice(read_bias_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
+def bias_cell(sizes):
+    size = read_bias_size(sizes)
+    drawn = draw_bias(size)
+    spice = bias_spice(size, f"vantage-notch netlists from {Path(sizes).name}")
+    return cells.Cell(drawn.drawing, spice, drawn.gates)
 
 
 # every cell and the generator that writes it, from the section's sizes
@@ -55,7 +59,7 @@ CELLS = {
     "res_pair": lambda sizes: cells.res_pair(),
     "gm_unit": gm_unit_schematic,
     "gm_unit_iso": lambda sizes: gm_unit_schematic(sizes, isolated=True),
-    "bias": bias_schematic,
+    "bias": bias_cell,
 }
 
 
