@@ -139,9 +139,17 @@ def test_reference_pairs_share_a_centroid(drawn, reference, matched):
     assert abs(ax - bx) <= GRID and abs(ay - by) <= GRID
 
 
-def test_tail_mirror_branches_share_one_row(drawn):
-    branches = ["MPT", "MPN", "MPC", "MSU", "MR1", "MR2"] + [f"MPV{chr(ord('A') + i)}"
-                                                            for i in range(SIZE.tail_branches)]
-    rows = {(box.y0, box.y1) for name, boxes in drawn.gates.items()
-            if any(name.startswith(b) for b in branches) for box in boxes}
+def test_tail_mirror_branches_are_interdigitated_in_one_row(drawn):
+    vbn = [f"MPV{chr(ord('A') + i)}" for i in range(SIZE.tail_branches)]
+    branches = ["MPT", "MPN", "MPC", "MSU", "MR1", "MR2"] + vbn
+    levels = range(1, SIZE.mirror_stack + 1)
+    owner = {box.x0: branch for branch in branches for index in levels for box in drawn.gates[f"{branch}{index}"]}
+    rows = {(box.y0, box.y1) for branch in branches for index in levels for box in drawn.gates[f"{branch}{index}"]}
     assert len(rows) == 1
+    sequence = [owner[x] for x in sorted(owner)]
+    passes = [sequence[start:start + len(branches)] for start in range(0, len(sequence), len(branches))]
+    assert len(passes) == SIZE.mirror_stack
+    assert all(sorted(one) == sorted(branches) for one in passes)
+    every = centroid([box for b in branches for i in levels for box in drawn.gates[f"{b}{i}"]])
+    tail = centroid([box for b in vbn for i in levels for box in drawn.gates[f"{b}{i}"]])
+    assert abs(every[0] - tail[0]) <= GRID

@@ -324,12 +324,17 @@ def plan(size, devices):
     named = {device.name: device for device in devices}
     letters = [chr(ord("A") + index) for index in range(26)]
 
-    # tail reference mirror, 3/20 stacks of three on tgate
+    # Tail reference mirror, 3/20 stacks of three on tgate. Each pass along the row
+    # holds one device of every branch, the middle pass in reverse order, so the
+    # vbn branches share the row's centroid.
     vbn = [f"MPV{letters[index]}" for index in range(size.tail_branches)]
     replicas = [f"MR{chain}" for chain in CHAINS]
     order = [replicas[0], "MPC", vbn[0], "MPT", *vbn[1:-1], "MPN", vbn[-1], "MSU", replicas[-1]]
+    branches = [series(named, name) for name in order]
     mirror = [dummy("pfet", size.mirror_w, size.mirror_l, "vdd")]
-    mirror += [series_stack("pfet", series(named, name)) for name in order]
+    for level in range(size.mirror_stack):
+        sequence = branches if level % 2 == 0 else branches[::-1]
+        mirror += [series_stack("pfet", [branch[level]]) for branch in sequence]
     mirror += [dummy("pfet", size.mirror_w, size.mirror_l, "vdd")]
 
     # string reference mirror and the string sources, 32/20 stacks of two
