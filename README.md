@@ -100,7 +100,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `res_pair` | test cell of the res_xhigh_po primitive, two bodies in series side by side, inside a p+ ring that is its only substrate tie | `a mid b vss` |
 | `gm_unit` | the transconductor of Fig. 14(a), a schematic | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well tied to `vmid`, a schematic | as `gm_unit` |
-| `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, a schematic | see below |
+| `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, in four rows inside a p+ guard ring | see below |
 
 The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, about one unit segment of the bias cell's strings.
 
@@ -123,11 +123,37 @@ A res_xhigh_po (`src/vantage_notch/layout/resistor.py`) is a poly body of width 
 
 Slots side by side are 0.52 um apart and psdm encloses the poly by 0.11 um, as Magic writes them. Magic takes 0.08 um of the body into each head and adds 0.16 um back to l, so it extracts the drawn l. It checks the smallest width on the shortened body, however, and l must therefore be at least 0.51 um. At w = 0.35, 0.69, 1.41, 2.85 and 5.73 um Magic names the device after its width (`sky130_fd_pr__res_xhigh_po_0p69` with l only), and `signoff` reads w from that name. Any other w on the 5 nm grid extracts as `sky130_fd_pr__res_xhigh_po` with w and l. At w = 0.69 um and l = 14 um each body of `res_pair` is 44.16 kOhm at tt and 27 °C, in the schematic and in the extracted netlist alike.
 
+`bias` (`src/vantage_notch/layout/bias.py`) is drawn in four rows of device groups, each with a routing channel below it. Source, drain and gate contacts run down in met1 to one met2 track per net, which they meet through two via1. A net with tracks in more than one channel joins them on a met3 trunk through two via2 at each track. The resistor row has a second channel above it for the upper heads. The two pfet rows share one n-well with an n+ ring, and everything sits inside one p+ guard ring, which is the cell's only substrate tie.
+
+| row | groups, left to right |
+|---|---|
+| 1, n-well | tail mirror: MR1, MPC, MPVA, MPT, MPVB, MPN, MPVC, MSU and MR2, 3/20 stacks of three |
+| 2, n-well | MP1, MPS, MPR and MP2, each 32/20 stack of two folded into four fingers of 16 um, then MS1 |
+| 3 | tail pair (MN2 amid the MN1 units, between MT1 and MT2), string pair (MNR amid the MNS units, with MSN, MQ1, MQ2 and MNC), and the composite MCT and MCB as one diffusion |
+| 4 | folded resistor bodies (RS, then RU and RL, then RO), string 1, string 2, the tail stacks MD, MO, MK1 and MK2, the start-up devices and followers, and MC1 in its own well |
+
+- Each pass along the tail mirror row holds one device of every branch, in the order of the table, with the middle pass reversed. The three vbn branches then share the row's centroid.
+- The reference pairs are common-centroid, with MN2 and MNR in the middle of their groups.
+- The mirror and pair groups end in a dummy on each side tied to the rail, and each resistor group ends in a dummy body on each side tied to vss. signoff drops shorted dummies, so the schematic does not list them.
+- Neighbouring bodies of a resistor chain meet at alternate ends on a met1 jumper over both heads. A body is drawn at its length rounded to the 5 nm grid (44.335 um for RS1 to RS3), well within the 1 % of LVS.
+- Gate contacts hold two licon and two mcon, centred on a finger. A diffusion 0.42 um wide (MS2 and MSD) takes a second licon column beyond each terminal, so every terminal has two cuts.
+- MC1 sits in a p-well over deep n-well, tied to rs1 by a p+ tap beside it. An n-well ring over the edge of the deep n-well closes the well. Its n+ tap on vdd runs along the left side only, so the wires leaving the well cross bare n-well.
+- Magic's latch-up rules want every diffusion within 15 um of a tap contact. The guard ring and the n+ ring therefore carry tap bars across the cell inside the channels, one piece with the ring. A bar has licon and li1 but no metal, so the channel's met1 wires cross it.
+
+| rule | value | use |
+|---|---|---|
+| LU.2, LU.3 | 15 um | diffusion to the nearest tap contact, met by the tap bars |
+| nwell.6 | 1.03 um | deep n-well around the hole of MC1's n-well ring, drawn 1.1 um |
+| Magic's nwell.5a | 0.4 um | n-well beyond the deep n-well, drawn 0.45 um |
+| difftap.9 | 0.34 um | n+ diffusion to n-well, drawn 0.6 um in MC1's well |
+
+The cell is about 617 um by 160 um (98,900 um²). Its width is that of the tail mirror row, 27 fingers of L = 20 um, and most of its height is the resistor row, whose longest bodies are 67 um long with their heads.
+
 GDS, waveforms and extraction output are built, never committed.
 
 ## bias
 
-`bias` holds the references of the section and the two replica chains that set `vctrl` and `vgate` of Gm1 (chain 1) and of Gm2 and Gm3 (chain 2). Its layout is not built yet, and `doc/bias.rst` gives its figures.
+`bias` holds the references of the section and the two replica chains that set `vctrl` and `vgate` of Gm1 (chain 1) and of Gm2 and Gm3 (chain 2). Its layout is described under Layout, and `doc/bias.rst` gives its figures.
 
 | port | direction | function |
 |---|---|---|
@@ -143,7 +169,7 @@ Each replica chain copies a cell's degeneration midpoint. A follower drawn like 
 
 The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the unit segment of the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V.
 
-The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the string current of chain 2 and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own. Until `bias` has a layout, each row's `/schematic` item gates the schematic, and the row itself stands on `signoff/pending` with a `tool:` reason, because the lock admits no other pending row for a row of the project's own. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
+The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the string current of chain 2 and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. Magic names every 0.69 um body of that extraction `sky130_fd_pr__res_xhigh_po_0p69`, which `vantage_notch.restore` does not restore yet, so the benches stop before they simulate and the rows stay on `signoff/pending`. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
 
 ## Faults
 
