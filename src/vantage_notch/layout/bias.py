@@ -3,9 +3,9 @@ from dataclasses import dataclass, field
 
 from ..bias import CHAINS, RESISTOR, bias_devices, bias_ports
 from .primitives import (
-    CONT, DIFF_ENCL_LICON, IMPLANT_ENCL, KINDS, LI_ENCL, M1_ENCL_MCON, M1_ENCL_VIA1, M3_ENCL_VIA2, MCON_SPACE,
-    METAL_SPACE, NWELL_ENCL, SD_LEN, SD_STRIP, TAP_ENCL_LICON, VIA1, VIA1_SPACE, VIA2, VIA2_SPACE, Box, Drawing,
-    device_length, licon_column, mcon_column, mosfet, snap, tap_ring, via_stack,
+    CONT, DIFF_ENCL_LICON, IMPLANT_ENCL, KINDS, LI_ENCL, LICON_SPACE, M1_ENCL_MCON, M1_ENCL_VIA1, M3_ENCL_VIA2,
+    MCON_SPACE, METAL_SPACE, NWELL_ENCL, SD_LEN, SD_STRIP, TAP_ENCL_LICON, VIA1, VIA1_SPACE, VIA2, VIA2_SPACE, Box,
+    Drawing, device_length, licon_column, mcon_column, mosfet, snap, tap_ring, via_stack,
 )
 from .resistor import draw_implants, res_xhigh_po
 
@@ -13,7 +13,7 @@ JOINT_CUTS = 2
 POSITION_GAP = 0.50     # diffusion to diffusion within a group
 BLOCK_GAP = 2.00        # between the groups of a row
 RES_GAP = 0.50          # body to body, where poly.2 asks 0.21
-TWO_CUT_W = 0.63        # narrowest diffusion with two licon in a column
+TWO_CUT_W = 2 * CONT + LICON_SPACE + 2 * DIFF_ENCL_LICON   # narrowest diffusion with two licon in a column
 JOIN_RISE = 0.40        # diffusion top to the bar that joins the inner nodes of a folded stack
 
 # ROUTING
@@ -32,7 +32,7 @@ BAR_GAP = 1.00          # n-well to the tap bar below it, and that bar to the nf
 REGION_GAP = 2 * BAR_GAP + RING
 BAR_CUT_PITCH = 1.00
 GUARD_MARGIN = 1.00
-ISO_TAP_GAP = 0.90      # keeps the implants 0.38 apart; the p-wells under them still merge
+ISO_TAP_GAP = 0.90      # keeps the implants 0.38 um apart while the p-wells under them still merge
 ISO_HOLE_MARGIN = 0.60  # n+ diffusion to the n-well of the ring, where difftap.9 asks 0.34
 DNWELL_INSIDE = 1.10    # nwell.6 asks 1.03 of deep n-well round the ring's hole
 DNWELL_OUTSIDE = 0.45   # n-well beyond the deep n-well, where Magic asks 0.4
@@ -53,9 +53,9 @@ class Stack:
     kind: str
     w: float                # each finger
     l: float
-    columns: list           # net of each source and drain column; None for an inner node
+    columns: list           # net of each source and drain column, None at an inner node
     gate: str
-    devices: list           # device of each finger; None for a dummy
+    devices: list           # device of each finger, None for a dummy
     joined: tuple = ()      # columns joined by a bar above the diffusion
 
     @property
@@ -65,7 +65,7 @@ class Stack:
 
 @dataclass
 class Block:
-    """A group of devices drawn at its own origin, with the pins that its channel joins."""
+    """Devices drawn together, with the pins that a channel joins and where each device lies."""
     drawing: Drawing
     pins: list = field(default_factory=list)
     gates: dict = field(default_factory=dict)       # device name to its channels
@@ -74,20 +74,13 @@ class Block:
     dummies: dict = field(default_factory=dict)     # resistor group to its dummy bodies
     dummy_gates: list = field(default_factory=list)
 
-
-@dataclass
-class BiasLayout:
-    drawing: Drawing
-    gates: dict
-    bodies: dict
-    groups: dict
-    dummies: dict
-    dummy_gates: list
-
-    @property
-    def area(self):
-        box = self.drawing.bbox()
-        return box.width * box.height
+    def add(self, other):
+        self.pins += other.pins
+        self.gates.update(other.gates)
+        self.bodies.update(other.bodies)
+        self.groups.update(other.groups)
+        self.dummies.update(other.dummies)
+        self.dummy_gates += other.dummy_gates
 
 
 # DEVICE GROUPS
@@ -96,10 +89,10 @@ def dummy(kind, w, l, supply):
     return Stack(kind, w, l, [supply, supply], supply, [None])
 
 
-def parallel(kind, w, l, fingers, drain, gate, source, name):
-    """fingers of one device, source on the outer columns."""
-    columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return Stack(kind, w / fingers, l, columns, gate, [name] * fingers)
+def two_fingers(kind, device):
+    """One device as two fingers on a shared drain."""
+    drain, gate, source, _ = device.nodes
+    return Stack(kind, device.params["w"] / 2, device.params["l"], [source, drain, source], gate, [device.name] * 2)
 
 
 def series(named, base):
@@ -136,7 +129,7 @@ def folded_pair_stack(kind, devices):
 
 
 def draw_stack(block, stack, x):
-    """Draw a stack with its left diffusion edge at x; returns the diffusion."""
+    """Draw a stack with its left diffusion edge at x, and return the outline of its diffusion."""
     drawing = block.drawing
     fingers = stack.fingers
     narrow = stack.w < TWO_CUT_W
@@ -346,15 +339,11 @@ def plan(size, devices):
     kick = series_stack("pfet", [named["MS1"]])
 
     # weak-inversion pair of the tail reference, MN2 amid MN1, with the chains' copies beside it
-    def two_fingers(device):
-        drain, gate, source, _ = device.nodes
-        return parallel("nfet", device.params["w"], device.params["l"], 2, drain, gate, source, device.name)
-
     wide = [f"MN1{letters[index]}" for index in range(size.pair_ratio)]
     copies = [f"MT{chain}" for chain in CHAINS]
     centre = [copies[0], "MN2", *copies[1:]]
     pair = [dummy("nfet", size.pair_w / 2, size.pair_l, "vss")]
-    pair += [two_fingers(named[name]) for name in symmetric(centre, wide)]
+    pair += [two_fingers("nfet", named[name]) for name in symmetric(centre, wide)]
     pair += [dummy("nfet", size.pair_w / 2, size.pair_l, "vss")]
 
     # string reference pair, MNR amid MNS, with its copies
@@ -364,20 +353,23 @@ def plan(size, devices):
     inner = symmetric(["MNR"], start)
     inner = [returns[0], *inner, *returns[1:]]
     string_pair = [dummy("nfet", size.string_pair_w / 2, size.string_pair_l, "vss")]
-    string_pair += [two_fingers(named[name]) for name in symmetric(inner, string_wide)]
-    string_pair += [two_fingers(named["MNC"])]
+    string_pair += [two_fingers("nfet", named[name]) for name in symmetric(inner, string_wide)]
+    string_pair += [two_fingers("nfet", named["MNC"])]
     string_pair += [dummy("nfet", size.string_pair_w / 2, size.string_pair_l, "vss")]
 
     # self-cascode composite as one diffusion from tcas through tmid to vss
-    composite = [series_stack("nfet", series(named, "MCT") + series(named, "MCB"))]
-    composite[0].columns[len(series(named, "MCT"))] = "tmid"
+    upper = series(named, "MCT")
+    composite = series_stack("nfet", upper + series(named, "MCB"))
+    composite.columns[len(upper)] = upper[-1].nodes[2]
 
     # tail devices in series on vbn
     tails = [series_stack("nfet", series(named, name)) for name in ["MD", "MO"] + [f"MK{c}" for c in CHAINS]]
 
-    # start-up, followers and the replica of chain 2
-    small = [series_stack("nfet", [named[name]]) for name in
-             ["MS2", "MS3", "MSD"] + [f"MF{c}" for c in CHAINS] + [f"MC{c}" for c in CHAINS[1:]]]
+    # start-up, followers and the diode copies of M9, those on their own p-well apart
+    diodes = [named[f"MC{chain}"] for chain in CHAINS]
+    isolated = [device for device in diodes if device.nodes[3] != "vss"]
+    small = [series_stack("nfet", [named[name]]) for name in ["MS2", "MS3", "MSD"] + [f"MF{c}" for c in CHAINS]]
+    small += [series_stack("nfet", [device]) for device in diodes if device not in isolated]
 
     # resistors: the folded bodies in one group, each string in its own
     resistors = [device for device in devices if device.model == RESISTOR]
@@ -390,11 +382,11 @@ def plan(size, devices):
         ([mos_block("mirror", "pfet", mirror)], True),
         ([mos_block("string_mirror", "pfet", string_mirror), mos_block("kick", "pfet", [kick])], True),
         ([mos_block("pair", "nfet", pair), mos_block("string_pair", "nfet", string_pair),
-          mos_block("composite", "nfet", composite)], False),
+          mos_block("composite", "nfet", [composite])], False),
         ([resistor_group("folded", folded, outer, "vss")]
          + [resistor_group(f"string{chain}", strings[chain], outer, "vss") for chain in CHAINS]
-         + [mos_block("tails", "nfet", tails), mos_block("small", "nfet", small),
-            isolated_block(named[f"MC{CHAINS[0]}"], "vdd")], False),
+         + [mos_block("tails", "nfet", tails), mos_block("small", "nfet", small)]
+         + [isolated_block(device, "vdd") for device in isolated], False),
     ]
 
 
@@ -402,7 +394,8 @@ def resistor_chains(resistors):
     """Resistors in series, in the order of the schematic."""
     chains = []
     for device in resistors:
-        if chains and set(device.nodes[:2]) & set(chains[-1][-1].nodes[:2]) - {"vss"}:
+        shared = set(device.nodes[:2]) & set(chains[-1][-1].nodes[:2]) if chains else set()
+        if shared - {"vss"}:
             chains[-1].append(device)
         else:
             chains.append([device])
@@ -427,6 +420,7 @@ class Channel:
     pins: list
     top: float
     bottom: float
+    ties: dict = field(default_factory=dict)    # net to the x of the ring side that its track reaches
 
 
 def make_channel(pins, top):
@@ -443,16 +437,14 @@ def channel_height(pins):
 
 def draw_pins(drawing, channel):
     """Wires from each pin to its track, with two via1 at the track."""
-    landings = {}
-    for pin in sorted(channel.pins, key=lambda p: p.x):
+    placed = sorted(channel.pins, key=lambda p: p.x)
+    for pin in placed:
         y = channel.tracks[pin.net]
         low, high = sorted((pin.y, y))
         drawing.rect("met1", pin.x - SD_STRIP / 2, low, pin.x + SD_STRIP / 2, high)
-        pads = via_stack(drawing, pin.x, y, "met1", "met2", cuts=JOINT_CUTS)
-        landings.setdefault(pin.net, []).append(pads["met1"])
+        via_stack(drawing, pin.x, y, "met1", "met2", cuts=JOINT_CUTS)
 
     # pins closer than a via landing and a space must be of one net, whose landings are then joined
-    placed = sorted(channel.pins, key=lambda p: p.x)
     for left, right in zip(placed, placed[1:]):
         gap = right.x - left.x
         if left.net != right.net and gap < PIN_SPACE - 1e-9:
@@ -481,7 +473,7 @@ def choose_trunks(channels, low, high):
     return trunks
 
 
-def draw_tracks(drawing, channels, trunks, ties):
+def draw_tracks(drawing, channels, trunks):
     """Each net's met2 track across its pins, its trunk and its ring tie, and the met3 trunks."""
     half = LANDING / 2
     spans = {}
@@ -491,7 +483,7 @@ def draw_tracks(drawing, channels, trunks, ties):
             if net in trunks:
                 xs.append(trunks[net])
                 spans.setdefault(net, []).append(y)
-            tie = ties.get((id(channel), net))
+            tie = channel.ties.get(net)
             if tie is not None:
                 xs.append(tie)
                 via_stack(drawing, tie, y, "met1", "met2", cuts=JOINT_CUTS)
@@ -532,7 +524,7 @@ def tap_bar(drawing, sides, y, kind):
 # THE CELL
 
 def place(top, block, dx, dy):
-    """Copy a block's shapes into the cell, moved by (dx, dy), and move its records with them."""
+    """Copy a block's shapes into the cell, moved by (dx, dy), and return its records moved with them."""
     dx, dy = snap(dx), snap(dy)
     for polygon in block.drawing.cell.polygons:
         copy = polygon.copy()
@@ -542,19 +534,19 @@ def place(top, block, dx, dy):
     def moved(box):
         return Box(snap(box.x0 + dx), snap(box.y0 + dy), snap(box.x1 + dx), snap(box.y1 + dy))
 
-    pins = [Pin(pin.net, snap(pin.x + dx), pin.y + dy, pin.up) for pin in block.pins]
-    gates = {name: [moved(box) for box in boxes] for name, boxes in block.gates.items()}
-    bodies = {name: moved(box) for name, box in block.bodies.items()}
-    dummies = {name: [moved(box) for box in boxes] for name, boxes in block.dummies.items()}
-    return pins, gates, bodies, dummies, [moved(box) for box in block.dummy_gates]
+    return Block(top, [Pin(pin.net, snap(pin.x + dx), pin.y + dy, pin.up) for pin in block.pins],
+                 {name: [moved(box) for box in boxes] for name, boxes in block.gates.items()},
+                 {name: moved(box) for name, box in block.bodies.items()}, dict(block.groups),
+                 {name: [moved(box) for box in boxes] for name, boxes in block.dummies.items()},
+                 [moved(box) for box in block.dummy_gates])
 
 
 def draw_bias(size):
     """The layout of the bias cell at a size, with every device of bias_devices(size) drawn."""
     devices, _ = bias_devices(size)
     ports = bias_ports(size)
-    top = Drawing("bias")
-    gates, bodies, groups, dummies, dummy_gates = {}, {}, {}, {}, []
+    cell = Block(Drawing("bias"))
+    top = cell.drawing
     channels, well_channels, nfet_channels = [], [], []
     well_box = None
     width = 0.0
@@ -574,14 +566,9 @@ def draw_bias(size):
         x = 0.0
         placed = []
         for block, box in zip(blocks, boxes):
-            moved_pins, moved_gates, moved_bodies, moved_dummies, moved_spares = place(
-                top, block, x - box.x0, row_bottom - box.y0)
-            placed += moved_pins
-            dummy_gates += moved_spares
-            gates.update(moved_gates)
-            bodies.update(moved_bodies)
-            dummies.update(moved_dummies)
-            groups.update(block.groups)
+            moved = place(top, block, x - box.x0, row_bottom - box.y0)
+            placed += moved.pins
+            cell.add(moved)
             x = snap(x + box.width + BLOCK_GAP)
         width = max(width, x - BLOCK_GAP)
         if up_pins:
@@ -603,7 +590,7 @@ def draw_bias(size):
     well_outer, well_sides = tap_ring(top, even(well_box.grow(WELL_MARGIN)), "n")
     well = well_outer.grow(NWELL_ENCL)
     content = Box(min(0.0, well.x0), y, max(width, well.x1), well.y1)
-    guard_outer, guard_sides = tap_ring(top, even(content.grow(GUARD_MARGIN)), "p")
+    _, guard_sides = tap_ring(top, even(content.grow(GUARD_MARGIN)), "p")
 
     # Tap bars inside the channels keep every diffusion within the 15 um of LU.2 and LU.3.
     for channel in well_channels:
@@ -613,16 +600,14 @@ def draw_bias(size):
     tap_bar(top, guard_sides, snap(well.y0 - BAR_GAP - RING / 2), "p")
 
     # tracks, ring ties and trunks
-    ties = {}
     for channel in channels:
         if "vdd" in channel.tracks and channel in well_channels:
-            ties[(id(channel), "vdd")] = snap(well_sides[2].center[0])
+            channel.ties["vdd"] = snap(well_sides[2].center[0])
         if "vss" in channel.tracks:
-            ties[(id(channel), "vss")] = snap(guard_sides[2].center[0])
-    for channel in channels:
+            channel.ties["vss"] = snap(guard_sides[2].center[0])
         draw_pins(top, channel)
     trunks = choose_trunks(channels, 1.0, width - 1.0)
-    draw_tracks(top, channels, trunks, ties)
+    draw_tracks(top, channels, trunks)
 
     # PORTS
     for port in ports:
@@ -632,8 +617,8 @@ def draw_bias(size):
         x = min(xs)
         top.label("met2", port, Box(snap(x - 0.1), snap(y - 0.1), snap(x + 0.1), snap(y + 0.1)))
 
-    drawn = set(gates) | set(bodies)
+    drawn = set(cell.gates) | set(cell.bodies)
     missing = sorted(device.name for device in devices if device.name not in drawn)
     if missing:
         raise ValueError(f"devices not drawn: {', '.join(missing)}")
-    return BiasLayout(top, gates, bodies, groups, dummies, dummy_gates)
+    return cell
