@@ -121,6 +121,21 @@ def test_every_via_joint_has_two_cuts(helpers, drawn, cut, lower, upper):
     assert counts and min(counts) >= 2, f"{cut} joints with a single cut: {counts.count(1)}"
 
 
+def test_every_source_and_drain_contact_has_two_cuts(helpers, drawn):
+    cell = drawn.drawing.cell
+    diffusion = gdstk.boolean(helpers.shapes(cell, "diff"), [], "or")
+    centres = {cut: [tuple(sum(v) / 2 for v in zip(*shape.bounding_box())) for shape in helpers.shapes(cell, cut)]
+               for cut in ("licon1", "mcon")}
+    on_diffusion = [c for c in centres["licon1"] if any(piece.contain(c) for piece in diffusion)]
+    counts = []
+    for strip in gdstk.boolean(helpers.shapes(cell, "li1"), [], "or"):
+        licon = sum(strip.contain(c) for c in on_diffusion)
+        if licon:
+            counts.append((licon, sum(strip.contain(c) for c in centres["mcon"])))
+    assert len(counts) > 300
+    assert min(min(pair) for pair in counts) >= 2
+
+
 def test_one_substrate_tie(helpers, drawn):
     cell = drawn.drawing.cell
     wells = helpers.shapes(cell, "nwell") + helpers.shapes(cell, "dnwell")
