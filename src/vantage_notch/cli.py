@@ -11,6 +11,7 @@ from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
 from .kit import UsageError, check_kit
 from .layout import cells
+from .layout.bias import draw_bias
 from .layout.gm_unit import gm_unit
 from .netlist import ideal_section
 from .ngspice import SimulationError
@@ -49,8 +50,11 @@ def gm_unit_schematic(sizes, isolated=False):
     return Schematic(gm_unit_name(isolated), gm_unit_spice(read_size(sizes), generator, isolated))
 
 
-def bias_schematic(sizes):
-    return Schematic("bias", bias_spice(read_bias_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
+def bias_cell(sizes):
+    size = read_bias_size(sizes)
+    drawn = draw_bias(size)
+    spice = bias_spice(size, f"vantage-notch netlists from {Path(sizes).name}")
+    return cells.Cell(drawn.drawing, spice, drawn.gates)
 
 
 # every cell and the generator that writes it, from the section's sizes
@@ -61,7 +65,7 @@ CELLS = {
     "iso_nfet": lambda sizes: cells.iso_nfet(),
     "gm_unit": drawn_gm_unit,
     "gm_unit_iso": lambda sizes: gm_unit_schematic(sizes, isolated=True),
-    "bias": bias_schematic,
+    "bias": bias_cell,
 }
 
 
