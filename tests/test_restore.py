@@ -190,7 +190,7 @@ def test_multiplier_scales_the_correction():
     ("X5 a b vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 nf=2", "does not take: nf"),
     ("X5 a b vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.05", "gives leff = -0.0092"),
     ("X5 a sky130_fd_pr__res_xhigh_po b vss w=0.35 l=10", "names sky130_fd_pr__res_xhigh_po out of place"),
-    ("X5 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=10", "uses sky130_fd_pr__res_xhigh_po_0p35"),
+    ("X5 a b vss sky130_fd_pr__res_xhigh_po_0p50 l=10", "uses sky130_fd_pr__res_xhigh_po_0p50"),
 ])
 def test_bad_instances_fail_clearly(line, message):
     with pytest.raises(restore.RestoreError, match=message):
@@ -250,3 +250,55 @@ def test_restoring_twice_changes_nothing():
                          "X3 both 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=30")
     with pytest.raises(restore.RestoreError, match="X3 carries a restoration that does not match"):
         restore.restore(stale)
+
+
+# WIDTH VARIANTS OF AN EXTRACTION
+
+VARIANT = ".subckt cell a b vss\nX0 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=14\n.ends cell\n"
+PLAIN = ".subckt cell a b vss\nX0 a b vss sky130_fd_pr__res_xhigh_po w=0.69 l=14\n.ends cell\n"
+
+
+def test_kit_width_variants_are_read():
+    variants = restore.read_variants()
+    assert variants["sky130_fd_pr__res_xhigh_po_0p69"] == pytest.approx(0.69)
+    assert variants["sky130_fd_pr__res_xhigh_po_0p35"] == pytest.approx(0.35)
+
+
+def test_a_variant_is_restored_at_its_width():
+    blocks = [line for line in restore.restore(VARIANT).splitlines() if line.startswith("R")]
+    assert blocks == [line for line in restore.restore(PLAIN).splitlines() if line.startswith("R")]
+    assert len(blocks) == 4
+
+
+def test_a_restored_variant_comes_back_unchanged():
+    once = restore.restore(VARIANT)
+    assert restore.restore(once) == once
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X0 a b vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=14", "whose width is fixed"),
+    ("X0 a b vss sky130_fd_pr__res_xhigh_po_0p50 l=14", "cannot be restored"),
+])
+def test_bad_variant_instances_fail(line, message):
+    with pytest.raises(restore.RestoreError, match=message):
+        restore.restore(f".subckt cell a b vss\n{line}\n.ends cell\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt sky130_fd_pr__res_xhigh_po_0p69 r0 r1 sub l=1\nx0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=0.69\n"
+     "x1 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=0.69\n.ends\n", "holds 2 elements"),
+    (".subckt sky130_fd_pr__res_xhigh_po_0p69 r0 r1 sub l=1\nx0 r1 r0 sub sky130_fd_pr__res_xhigh_po l=l w=0.69\n"
+     ".ends\n", "is not res_xhigh_po with l=l"),
+    (".subckt sky130_fd_pr__res_xhigh_po_0p69 r0 r1 sub l=1\nx0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=2 w=0.69\n"
+     ".ends\n", "is not res_xhigh_po with l=l"),
+])
+def test_garbled_variant_file_fails(tmp_path, text, message):
+    path = tmp_path / "variants.spice"
+    path.write_text(text)
+    with pytest.raises(restore.ModelFileError, match=message):
+        restore.read_variants(path)
+
+
+def test_missing_variant_file_fails(tmp_path):
+    with pytest.raises(restore.ModelFileError, match="cannot read"):
+        restore.restore(VARIANT, variant_file=tmp_path / "none.spice")

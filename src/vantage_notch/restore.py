@@ -8,6 +8,7 @@ from sympy.parsing.sympy_parser import parse_expr
 
 DEVICE = "sky130_fd_pr__res_xhigh_po"
 MODEL_FILE = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
+VARIANT_FILE = "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
 BODY_MODEL = "xhigh_restore_body"
 HEAD_MODEL = "xhigh_restore_head"
 MODEL_KEYS = ("tc1", "tc2", "tnom")
@@ -26,6 +27,55 @@ class RestoreError(ValueError):
 
 class ModelFileError(RestoreError):
     pass
+
+
+# WIDTH VARIANTS
+
+def read_variants(variant_file=None):
+    """The kit's fixed-width names of res_xhigh_po, which Magic extracts, and the width each one passes on.
+
+    Each is a subcircuit whose only element is res_xhigh_po on the same
+    three ports with l=l and a fixed w; any other body is refused.
+    """
+    if variant_file is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise ModelFileError("PDK_ROOT is not set, so the width variants of res_xhigh_po cannot be read")
+        variant_file = Path(root) / VARIANT_FILE
+    path = Path(variant_file)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelFileError(f"cannot read the width variants from {path}: {error.strerror}") from None
+    variants, current, body = {}, None, []
+    for first, _, text in _statements(lines):
+        words = _words(text)
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower().startswith(DEVICE + "_"):
+            current, body = (words[1].lower(), [word.lower() for word in words[2:5]]), []
+        elif current and keyword == ".ends":
+            name, ports = current
+            if len(body) != 1:
+                raise ModelFileError(f"{path}: {name} holds {len(body)} elements, not one res_xhigh_po")
+            device, nodes, settings = _device(body[0])
+            given = dict(filter(None, map(_split_assignment, settings)))
+            width = _number(given.get("w", ""))
+            if device != DEVICE or [node.lower() for node in nodes] != ports or given.get("l") != "l" \
+                    or width is None:
+                raise ModelFileError(f"{path}: {name} is not res_xhigh_po with l=l and a fixed w")
+            variants[name] = width
+            current = None
+        elif current:
+            body.append(words)
+    return variants
+
+
+def _as_device(words, variant, width, line):
+    """An instance of a width variant written as res_xhigh_po with that width."""
+    device, nodes, settings = _device(words)
+    if any((_split_assignment(word) or ("",))[0] == "w" for word in settings):
+        raise RestoreError(f"line {line}: {words[0]} gives w to {variant}, whose width is fixed")
+    return [words[0], *nodes, DEVICE, *settings, f"w={_format(width)}"]
 
 
 # SPICE TEXT
@@ -493,7 +543,7 @@ def _close(scope, index, before, kit):
                                "differs from the kit's card; remove it and restore again")
 
 
-def restore(netlist, model_file=None):
+def restore(netlist, model_file=None, variant_file=None):
     """The netlist with every res_xhigh_po given back its thermal noise and temperature coefficients.
 
     Each instance gets two chains across its terminals, placed right after
@@ -501,9 +551,11 @@ def restore(netlist, model_file=None):
     coefficients, which carry the thermal noise, and the same values negated
     and noiseless, which cancel the kit's branch at small signal. The model
     cards go at the end of every scope that uses them. A netlist that was
-    restored before comes back unchanged.
+    restored before comes back unchanged. The kit's fixed-width names, such
+    as res_xhigh_po_0p69 in an extraction, are restored at their width.
     """
     lines = netlist.splitlines()
+    variants = None
     before = {}           # line index to lines placed ahead of it
     scopes = [_Scope("the top level")]
     kit = None
@@ -530,6 +582,11 @@ def restore(netlist, model_file=None):
             scopes[-1].models[words[1].lower()] = (first + 1, _plain(text))
         elif keyword.startswith("x"):
             device, nodes, settings = _device(words)
+            if device.startswith(DEVICE + "_"):
+                variants = variants if variants is not None else read_variants(variant_file)
+                if device in variants:
+                    words = _as_device(words, device, variants[device], first + 1)
+                    device = DEVICE
             if device != DEVICE:
                 if device.startswith(DEVICE):
                     raise RestoreError(f"line {first + 1}: {words[0]} uses {device}, which cannot be restored; "
