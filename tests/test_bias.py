@@ -62,28 +62,28 @@ def test_no_margin_to_compare_fails():
 
 # POWER-UP FIGURES
 
-COMMITTED = {"tail_a": 2.5e-6, "string_a": 0.25e-6, "vcm_v": 1.25}
+COMMITTED = {"tail_a": 2.5e-6, "string_v": 0.14, "vcm_v": 1.25}
 
 
 # the rows of signoff/notch1m.toml hold these figures to 5 % and 10 mV
 
 def test_power_up_figures_just_inside_and_just_past():
-    inside = biasbench.errors({"tail_a": 2.5e-6 * 1.0499, "string_a": 0.25e-6 * 0.9501, "vcm_v": 1.2599}, COMMITTED)
+    inside = biasbench.errors({"tail_a": 2.5e-6 * 1.0499, "string_v": 0.14 * 0.9501, "vcm_v": 1.2599}, COMMITTED)
     assert inside["tail_error_pct"] < 5 and inside["string_error_pct"] < 5 and inside["vcm_error_mv"] < 10
-    past = biasbench.errors({"tail_a": 2.5e-6 * 0.9499, "string_a": 0.25e-6 * 1.0501, "vcm_v": 1.2399}, COMMITTED)
+    past = biasbench.errors({"tail_a": 2.5e-6 * 0.9499, "string_v": 0.14 * 1.0501, "vcm_v": 1.2399}, COMMITTED)
     assert past["tail_error_pct"] > 5 and past["string_error_pct"] > 5 and past["vcm_error_mv"] > 10
 
 
 def test_the_zero_current_state_is_far_off():
-    found = biasbench.errors({"tail_a": 0.0, "string_a": 1e-15, "vcm_v": 1.25}, COMMITTED)
+    found = biasbench.errors({"tail_a": 0.0, "string_v": 1e-12, "vcm_v": 1.25}, COMMITTED)
     assert found["tail_error_pct"] == pytest.approx(100) and found["string_error_pct"] == pytest.approx(100)
 
 
 @pytest.mark.parametrize("measured, expected", [
-    ({"tail_a": 2.5e-6, "string_a": 0.25e-6}, COMMITTED),
-    ({"tail_a": float("nan"), "string_a": 0.25e-6, "vcm_v": 1.25}, COMMITTED),
-    ({"tail_a": 2.5e-6, "string_a": 0.25e-6, "vcm_v": 1.25}, {**COMMITTED, "tail_a": 0.0}),
-    ({"tail_a": 2.5e-6, "string_a": 0.25e-6, "vcm_v": 1.25}, {**COMMITTED, "vcm_v": "x"}),
+    ({"tail_a": 2.5e-6, "string_v": 0.14}, COMMITTED),
+    ({"tail_a": float("nan"), "string_v": 0.14, "vcm_v": 1.25}, COMMITTED),
+    ({"tail_a": 2.5e-6, "string_v": 0.14, "vcm_v": 1.25}, {**COMMITTED, "tail_a": 0.0}),
+    ({"tail_a": 2.5e-6, "string_v": 0.14, "vcm_v": 1.25}, {**COMMITTED, "vcm_v": "x"}),
 ])
 def test_garbled_power_up_values_fail(measured, expected):
     with pytest.raises(biasbench.PowerUpError):
@@ -241,7 +241,10 @@ def test_string_current_against_ohms_law(typical):
     size = bias.read_bias_size(SIZES)
     hand = values["resistor_v"] / (2000.0 * size.string_resistor_l / size.resistor_w)
     assert values["string_a"] == pytest.approx(hand, rel=0.10)
-    assert values["string_a"] == pytest.approx(biasbench.committed(SIZES, "tt")["string_a"], rel=1e-4)
+    assert values["string_v"] == pytest.approx(biasbench.committed(SIZES, "tt")["string_v"], rel=1e-4)
+    # the span holds string_a across its units of like resistors
+    units = size.code_units[-1] - size.vgate_units
+    assert values["string_v"] == pytest.approx(units * CHOSEN.bias_cell.string_unit, rel=0.02)
     # the resistor holds about V_T ln(K), a little more in this kit's models
     delta = bias.thermal_voltage(300.15) * math.log(size.string_pair_ratio)
     assert 1.0 < values["resistor_v"] / delta < 1.4

@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from . import corners, ngspice
-from .bias import (CHAINS, bias_ports, current_sources, device_kinds, headroom, read_bias_size, string_nodes,
+from .bias import (CHAINS, bias_ports, code_port, current_sources, device_kinds, headroom, read_bias_size, string_nodes,
                    string_source)
 from .restore import restore
 
@@ -29,29 +29,31 @@ save all {saves}
 op
 let tail_a = -i(Vtail)
 let string_a = {string}
+let string_v = {span}
 let vcm_v = v(vcm)
 let supply_a = -i(Vdd)
 let branch_a = {branch}
 let resistor_v = v(xbias.ssource)
 let ocm_a = {ocm}
-print tail_a string_a vcm_v supply_a branch_a resistor_v ocm_a
+print tail_a string_a string_v vcm_v supply_a branch_a resistor_v ocm_a
 {nodes}
 print {saves}"""
 RAMP = """\
-save all {string}
 tran {step:g} {stop:g} 0 {step:g} uic
-let string_i = {string}
+let string_span = {span}
 meas tran tail_i find i(Vtail) at={stop:g}
-meas tran string_end find string_i at={stop:g}
+meas tran string_end find string_span at={stop:g}
 meas tran vcm_end find v(vcm) at={stop:g}
 let tail_a = -tail_i
-let string_a = string_end
+let string_v = string_end
 let vcm_v = vcm_end
-print tail_a string_a vcm_v"""
-FIGURES = ("tail_a", "string_a", "vcm_v")
+print tail_a string_v vcm_v"""
+# the string's figure is a voltage across chain 2's string, between ports, because an extraction renumbers
+# the devices whose current the operating point reads
+FIGURES = ("tail_a", "string_v", "vcm_v")
 OCM_SOURCE = "MO1"        # the output common-mode replica's current
 SETTLE_S = 100e-6
-STEPS = 4000          # largest time step: the whole run over this many
+STEPS = 1000          # largest time step: the whole run over this many
 CURRENT_LIMIT_PCT = 5.0
 VCM_LIMIT_MV = 10.0
 
@@ -78,6 +80,11 @@ def restored(netlist, folder, name="bias_restored.spice"):
     return path.resolve()
 
 
+def string_span(size):
+    """Chain 2's string from its vgate tap to its highest code tap, as an ngspice expression."""
+    return f"v({code_port('2', len(size.code_units) - 1)}) - v(vgate2)"
+
+
 def vector(name, quantity, kind=None):
     """A device quantity of the bias cell as ngspice names it; a name from MP on is a pfet unless told."""
     kind = kind or ("pfet" if name.startswith("MP") else "nfet")
@@ -88,9 +95,8 @@ def ramp_deck(header, netlist, vdd, ramp, loads, size):
     stop = ramp + SETTLE_S
     step = stop / STEPS
     supply = f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"
-    string = f"abs({vector(string_source(size), 'id')})"
     return deck(f"power-up, vdd ramped in {ramp:g} s", header, netlist, supply,
-                RAMP.format(step=step, stop=stop, string=string), loads, size)
+                RAMP.format(step=step, stop=stop, span=string_span(size)), loads, size)
 
 
 def chain_vectors(size):
@@ -109,7 +115,7 @@ def operating_deck(header, netlist, vdd, loads, size, sources):
     saves += " " + " ".join(vector(name, "id", kinds[name]) for name in (sources[0], string_source(size), OCM_SOURCE))
     nodes = "\n".join(f"let {label} = {vector_}\nprint {label}" for label, vector_ in chain_vectors(size))
     analysis = OPERATING.format(saves=saves, branch=f"abs({vector(sources[0], 'id')})",
-                                string=f"abs({vector(string_source(size), 'id')})",
+                                string=f"abs({vector(string_source(size), 'id')})", span=string_span(size),
                                 ocm=f"abs({vector(OCM_SOURCE, 'id')})", nodes=nodes)
     return deck("operating point", header, netlist, f"Vdd vdd 0 {vdd:g}", analysis, loads, size)
 
@@ -121,7 +127,7 @@ def operating(size, loads, corner, netlist, folder, vdd=None):
     path = restored(netlist, folder)
     done = ngspice.run(operating_deck(corners.header(corner), path, vdd or corner.vdd, loads, size, sources),
                        folder)
-    values = {name: done.values(name) for name in FIGURES + ("supply_a", "branch_a", "resistor_v", "ocm_a")}
+    values = {name: done.values(name) for name in FIGURES + ("string_a", "supply_a", "branch_a", "resistor_v", "ocm_a")}
     values.update({label: done.values(label) for label, _ in chain_vectors(size)})
     kinds = device_kinds(size)
     devices = {name: {quantity: done.values(vector(name, quantity, kinds[name])) for quantity in ("vds", "vdsat")}
@@ -140,7 +146,7 @@ def errors(measured, expected):
             raise PowerUpError(f"the committed {name} is {expected[name]!r}, not a positive current")
     return {
         "tail_error_pct": abs(measured["tail_a"] / expected["tail_a"] - 1) * 100,
-        "string_error_pct": abs(measured["string_a"] / expected["string_a"] - 1) * 100,
+        "string_error_pct": abs(measured["string_v"] / expected["string_v"] - 1) * 100,
         "vcm_error_mv": abs(measured["vcm_v"] - expected["vcm_v"]) * 1e3,
     }
 

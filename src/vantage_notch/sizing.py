@@ -134,7 +134,7 @@ def sized_bias(design, size, folder):
 class BiasPoint:
     corner: str
     vdd: float
-    values: dict           # tail_a, string_a, vcm_v, supply_a and every chain node
+    values: dict           # tail_a, string_a, string_v, vcm_v, supply_a and every chain node
     devices: dict          # current source -> vds, vdsat
     margins: dict          # current source -> volts past its need
     rails: dict            # vgate, code tap and string top of each chain -> volts below VDD less the margin
