@@ -53,11 +53,15 @@ def test_missing_extraction_fails(tmp_path):
         mirror.check(tmp_path / "none.spice")
 
 
-def test_pair_cc_halves_match_on_its_extraction():
-    assert (ROOT / "build" / "gds" / "pair_cc.gds").exists(), "run make layout first"
-    done = subprocess.run([shutil.which("signoff") or "signoff", "extract", "signoff/notch1m.toml", "pair_cc"],
+@pytest.mark.parametrize("cell, expected", [
+    ("pair_cc", {("da", "db"), ("ga", "gb"), ("sa", "sb")}),
+    ("gm_unit", {("inp", "inn"), ("outp", "outn"), ("sa", "sb")}),
+])
+def test_halves_match_on_the_extraction(cell, expected):
+    assert (ROOT / "build" / "gds" / f"{cell}.gds").exists(), "run make layout first"
+    done = subprocess.run([shutil.which("signoff") or "signoff", "extract", "signoff/notch1m.toml", cell],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
-    rows, passed = mirror.check(ROOT / "build" / "extracted" / "pair_cc.spice")
-    assert {(net, partner) for net, partner, *_ in rows} == {("da", "db"), ("ga", "gb"), ("sa", "sb")}
+    rows, passed = mirror.check(ROOT / "build" / "extracted" / f"{cell}.spice")
+    assert {(net, partner) for net, partner, *_ in rows} == expected
     assert passed
