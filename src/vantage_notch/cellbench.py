@@ -73,14 +73,16 @@ IDEAL_TAIL = """It vdd vbn {current}
 XTm vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}"""
 
 
-def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None, header=None):
+def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None, header=None,
+                probe_devices=True):
     """One ngspice process at one corner, on the ideal bias law: the Gm sweep over the codes, then noise,
     gout and THD at the middle code.
 
     The replica's source follows this cell's own degeneration midpoint,
     or sits at replica_source volts when given (a reference shared with
     another cell). header replaces the corner's model lines when given,
-    as signoff hands them to a bench.
+    as signoff hands them to a bench. An extraction renumbers the devices,
+    so a run on one sets probe_devices false and records no device.
     """
     replica = ("Er rs 0 vmid 0 1" if replica_source is None else f"Vrs rs 0 {replica_source:.6g}")
     bias = law.at(corner.kelvin)
@@ -109,7 +111,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
         "OVG": f"{bias['fixed_overdrive']:.6g}",
         "OVLIST": " ".join(f"{code:.6g}" for code in bias["codes"]),
         "OV": f"{bias['middle']:.6g}",
-        "SAVES": f"{saves} {pair}",
+        "SAVES": f"{saves} {pair}" if probe_devices else "v(cm)",
         "NOISE_POINTS": "10", "NOISE_START": "1k", "NOISE_STOP": "10Meg",
         "TSTEP": f"{period / 500:.6g}",
         "TSTOP": f"{THD_PERIODS[1] * period:.6g}",
@@ -121,7 +123,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
         raise BenchError(f"{folder}: {len(gm)} Gm values for {len(bias['codes'])} codes")
     nodes = {name: run.values(f"v({name})") for name in ("vmid", "outp", "outn", "vbp", "vbn", "vctrl", "vgate")}
     devices = {}
-    for name, kind in list(DEVICES.items()) + [("pair", "nfet")]:
+    for name, kind in (list(DEVICES.items()) + [("pair", "nfet")]) if probe_devices else ():
         prefix = "xpair.xa1" if name == "pair" else f"x{name}"
         devices[name] = {q: run.values(f"@m.x1.{prefix}.msky130_fd_pr__{kind}_01v8[{q}]") for q in QUANTITIES}
     raw = run.raw("noise.raw")
@@ -310,6 +312,10 @@ def compare(measured, reference, frequency):
         "noise_pa": noise * 1e12,
         "thd_dbc": measured.thd_dbc,
         "supply_ua": measured.supply * 1e6,
+        "schematic_gm_us": reference.gm_middle * 1e6,
+        "schematic_noise_pa": noise_reference * 1e12,
+        "schematic_thd_dbc": reference.thd_dbc,
+        "schematic_supply_ua": reference.supply * 1e6,
         "gm_error_pct": abs(measured.gm_middle / reference.gm_middle - 1) * 100,
         "noise_error_db": abs(20 * math.log10(noise / noise_reference)),
         "thd_error_db": abs(measured.thd_dbc - reference.thd_dbc),

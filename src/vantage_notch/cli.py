@@ -293,7 +293,8 @@ def command_unitbench(args):
         (cells_folder / "pair_cc.spice").write_text(Path("cells/pair_cc.spice").read_text())
         (cells_folder / "gm_unit.spice").write_text(Path(cell).read_text())
         runs[label] = cellbench.run_gm_unit(size, chosen.bias, corner, Path(folder) / label, cells_folder,
-                                            common_mode, common_mode, header=header.read_text())
+                                            common_mode, common_mode, header=header.read_text(),
+                                            probe_devices=label == "reference")
     figures = cellbench.compare(runs["measured"], runs["reference"], chosen.study.noise_frequency)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
