@@ -30,6 +30,8 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 |---|---|
 | `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at the seven corners of the specification into `tables/` |
 | `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
+| `vantage-notch unitbench` | run by `signoff` at one corner: `gm_unit`'s bench on the netlist it hands over and on the schematic, with their differences |
+| `vantage-notch mirror CELL` | the capacitance of each net of `build/extracted/CELL.spice` against its mirror by name (a/b, p/n), failing past 2 % |
 | `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias`, run by `signoff` at one corner or mismatch sample |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
@@ -190,7 +192,7 @@ Each replica chain copies a cell's degeneration midpoint. A follower drawn like 
 
 The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the unit segment of the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V.
 
-The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the string current of chain 2 and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. Magic names every 0.69 um body of that extraction `sky130_fd_pr__res_xhigh_po_0p69`, which `vantage_notch.restore` does not restore yet, so the benches stop before they simulate and the rows stay on `signoff/pending`. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
+The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the voltage across chain 2's string from `vgate2` to its highest code tap, and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. Magic names its 0.69 um bodies `sky130_fd_pr__res_xhigh_po_0p69`, and `vantage_notch.restore` reads the kit's fixed-width names and restores them at their width. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
 
 ## Faults
 
