@@ -2,14 +2,14 @@ from dataclasses import dataclass
 
 import gdstk
 
-from ..transconductor import gm_unit_spice
+from ..transconductor import gm_unit_name, gm_unit_spice
 from .cells import (
-    BUS, BUS_OFFSET, BUS_PITCH, GATE_BUS_Y, JOINT_CUTS, POSITION_GAP, RING_MARGIN, STRAP, Cell, PairSize,
-    pair_cc,
+    BUS, BUS_OFFSET, BUS_PITCH, GATE_BUS_Y, HOLE_MARGIN, JOINT_CUTS, POSITION_GAP, RING_MARGIN, STRAP, Cell,
+    PairSize, pair_cc,
 )
 from .primitives import (
-    GATE_CUT_PITCH, GATE_PAD, GATE_PAD_GAP, IMPLANT_ENCL, KINDS, NWELL_ENCL, SD_LEN, Box, Drawing, Mosfet,
-    device_length, mosfet, snap, tap_ring, via_stack,
+    DNWELL_OVER_HOLE, GATE_CUT_PITCH, GATE_PAD, GATE_PAD_GAP, IMPLANT_ENCL, KINDS, NWELL_ENCL, NWELL_OVER_DNWELL,
+    SD_LEN, Box, Drawing, Mosfet, deep_nwell, device_length, mosfet, snap, tap_ring, via_stack,
 )
 
 GATE_DROP = GATE_PAD_GAP + GATE_PAD / 2   # diffusion edge to the centre of its gate contact
@@ -101,12 +101,28 @@ def loads(drawing, size, y0):
     return row, output_y, landings, plates
 
 
-def gm_unit(size, generator):
+def degeneration(drawing, size, y0):
+    """M9 and M10 under the vmid and source buses, M7 and M8 over them."""
+    tune = mirrored_row(drawing, "nfet", size.tune_w, size.tune_l, y0, "bottom")
+    vmid_y = snap(tune.top + BUS_OFFSET)
+    source_y = snap(vmid_y + BUS_PITCH)
+    fixed = mirrored_row(drawing, "nfet", size.fixed_w, size.fixed_l, snap(source_y + BUS_OFFSET), "top")
+    for row in (tune, fixed):
+        strip_to_bus(drawing, row.source, vmid_y)
+    landings = [[strip_to_bus(drawing, row.drains[side], source_y) for row in (tune, fixed)] for side in (0, 1)]
+    return tune, fixed, vmid_y, source_y, landings
+
+
+def gm_unit(size, generator, isolated=False):
     """The transconductor of Fig. 14(a): pair_cc as an instance, the tails below the degeneration
-    below the pair, and the loads above it in their own n-well, all inside one p+ ring."""
+    below the pair, and the loads above it in their own n-well, all inside one p+ ring.
+
+    With isolated, M7 to M10 sit in one p-well over a deep n-well, with the
+    p-well's ring on vmid and the n-well ring of the deep n-well on vdd.
+    """
     size.check()
     pair = pair_cc(PairSize(size.pair_w, size.pair_l, size.pair_fingers))
-    top = Drawing("gm_unit")
+    top = Drawing(gm_unit_name(isolated))
     strap = {net: pair.drawing.ports[net][1].center[0] for net in ("sa", "sb", "da", "db")}
 
     # The pair is its own image under a half turn, so a strap that reaches y on one side reaches -y
@@ -120,20 +136,33 @@ def gm_unit(size, generator):
     tail_y = snap(tails.top + BUS_OFFSET)
     tail_landings = [strip_to_bus(top, strip, tail_y) for strip in tails.drains]
 
-    # DEGENERATION: M9 and M10 under the vmid and source buses, M7 and M8 over them
-    tune_y = snap(tail_y + BUS_PITCH + GATE_DROP)
-    tune = mirrored_row(top, "nfet", size.tune_w, size.tune_l, tune_y, "bottom")
-    vmid_y = snap(tune.top + BUS_OFFSET)
-    source_y = snap(vmid_y + BUS_PITCH)
-    fixed = mirrored_row(top, "nfet", size.fixed_w, size.fixed_l, snap(source_y + BUS_OFFSET), "top")
-    for row in (tune, fixed):
-        strip_to_bus(top, row.source, vmid_y)
-    degeneration_landings = [[strip_to_bus(top, row.drains[side], source_y) for row in (tune, fixed)]
-                             for side in (0, 1)]
+    # DEGENERATION, measured first when isolated so that its wells keep their clearance from the tails
+    if isolated:
+        measure = Drawing("degeneration")
+        degeneration(measure, size, 0.0)
+        rows = measure.bbox()
+        well_reach = RING_MARGIN + RING_WIDTH + IMPLANT_ENCL + HOLE_MARGIN + DNWELL_OVER_HOLE + NWELL_OVER_DNWELL
+        tune_y = snap(tails.top + WELL_CLEARANCE + well_reach - rows.y0)
+    else:
+        tune_y = snap(tail_y + BUS_PITCH + GATE_DROP)
+    tune, fixed, vmid_y, source_y, degeneration_landings = degeneration(top, size, tune_y)
+    if isolated:
+        body_inner = Box(rows.x0, rows.y0 + tune_y, rows.x1, rows.y1 + tune_y).grow(RING_MARGIN)
+        body, body_sides = tap_ring(top, body_inner, "p", RING_WIDTH)
+        iso_well, iso_sides = deep_nwell(top, body.grow(IMPLANT_ENCL + HOLE_MARGIN), RING_WIDTH)
+
+        # vmid bus out to the body ring on both sides
+        x = body_sides[3].center[0]
+        top.rect("met2", -x, vmid_y - BUS / 2, x, vmid_y + BUS / 2)
+        for side in (-1, 1):
+            via_stack(top, side * x, vmid_y, "met1", "met2", cuts=JOINT_CUTS)
 
     # PAIR
     pair_box = pair.drawing.bbox()
-    pair_y = snap(fixed.gate_y + BUS / 2 + PAIR_GAP - pair_box.y0)
+    if isolated:
+        pair_y = snap(iso_well.y1 + WELL_CLEARANCE - pair_box.y0)
+    else:
+        pair_y = snap(fixed.gate_y + BUS / 2 + PAIR_GAP - pair_box.y0)
     top.cell.add(gdstk.Reference(pair.drawing.cell, (0, pair_y)))
     pair_box = Box(pair_box.x0, pair_box.y0 + pair_y, pair_box.x1, pair_box.y1 + pair_y)
 
@@ -173,6 +202,8 @@ def gm_unit(size, generator):
     # OUTER RING AND ITS TIES
     well = well_ring.grow(NWELL_ENCL)
     outer_inner = top.bbox().union(pair_box).grow(RING_MARGIN).union(well.grow(WELL_CLEARANCE))
+    if isolated:
+        outer_inner = outer_inner.union(iso_well.grow(WELL_CLEARANCE))
     outer, sides = tap_ring(top, outer_inner, "p", RING_WIDTH)
     for box in [tails.source] + [dummy_plate(top, device) for device in tails.dummies]:
         top.rect("met1", box.x0, outer_inner.y0 - 0.01, box.x1, box.y1)
@@ -180,13 +211,28 @@ def gm_unit(size, generator):
     def bar(x0, x1, y):
         top.rect("met1", x0, y - TIE / 2, x1, y + TIE / 2)
 
+    # The degeneration dummies tie to the ring around them, which is vmid's body ring when isolated.
+    tie = body_inner if isolated else outer_inner
     for each in (tune, fixed):
         left, right = (dummy_plate(top, device) for device in each.dummies)
         y = each.left.diff.center[1]
-        bar(outer_inner.x0 - 0.01, left.x0 + 0.01, y)
-        bar(right.x1 - 0.01, outer_inner.x1 + 0.01, y)
+        bar(tie.x0 - 0.01, left.x0 + 0.01, y)
+        bar(right.x1 - 0.01, tie.x1 + 0.01, y)
     bar(outer_inner.x0 - 0.01, pair_ring.x0, pair_y)
     bar(pair_ring.x1, outer_inner.x1 + 0.01, pair_y)
+
+    # VDD OF THE DEEP N-WELL: a met2 strap on each side of the pair up to the loads' ring
+    if isolated:
+        x = snap((pair_box.x1 + outer_inner.x1) / 2)
+        lower = iso_sides[0]
+        upper = well_sides[1]
+        for side in (-1, 1):
+            top.rect("met2", side * (x - BUS / 2), lower.center[1], side * (x + BUS / 2), upper.center[1])
+            for ring_side in (lower, upper):
+                y = ring_side.center[1]
+                corner = side * (ring_side.x1 - RING_WIDTH)
+                via_stack(top, corner, y, "met1", "met2", cuts=JOINT_CUTS)
+                top.rect("met2", corner, y - BUS / 2, side * (x + BUS / 2), y + BUS / 2)
 
     # PORTS
     def pin(metal, net, x, y):
@@ -209,4 +255,4 @@ def gm_unit(size, generator):
              "M7": fixed.left.gates, "M8": fixed.right.gates, "M9": tune.left.gates, "M10": tune.right.gates,
              "dummy": [gate for each in (tails, load, fixed, tune) for device in each.dummies
                        for gate in device.gates]}
-    return Cell(top, gm_unit_spice(size, generator), gates)
+    return Cell(top, gm_unit_spice(size, generator, isolated), gates)
