@@ -16,18 +16,9 @@ from .layout.gm_unit import gm_unit
 from .netlist import ideal_section
 from .ngspice import SimulationError
 from .output import Outputs, note
-from .transconductor import gm_unit_name, gm_unit_spice, read_size, size_text
+from .transconductor import read_size, size_text
 
 SPEC = "specs/notch1m.toml"
-
-
-class Schematic:
-    """A cell with a schematic and no layout yet."""
-
-    def __init__(self, name, spice):
-        self.name = name
-        self.spice = spice
-        self.drawing = None
 
 
 def sizes_path(args):
@@ -41,13 +32,8 @@ def sized_pair(sizes):
     return cells.pair_cc(cells.PairSize(size.pair_w, size.pair_l, size.pair_fingers))
 
 
-def drawn_gm_unit(sizes):
-    return gm_unit(read_size(sizes), f"vantage-notch netlists from {Path(sizes).name}")
-
-
-def gm_unit_schematic(sizes, isolated=False):
-    generator = f"vantage-notch netlists from {Path(sizes).name}"
-    return Schematic(gm_unit_name(isolated), gm_unit_spice(read_size(sizes), generator, isolated))
+def drawn_gm_unit(sizes, isolated=False):
+    return gm_unit(read_size(sizes), f"vantage-notch netlists from {Path(sizes).name}", isolated)
 
 
 def bias_cell(sizes):
@@ -64,7 +50,7 @@ CELLS = {
     "res_pair": lambda sizes: cells.res_pair(),
     "iso_nfet": lambda sizes: cells.iso_nfet(),
     "gm_unit": drawn_gm_unit,
-    "gm_unit_iso": lambda sizes: gm_unit_schematic(sizes, isolated=True),
+    "gm_unit_iso": lambda sizes: drawn_gm_unit(sizes, isolated=True),
     "bias": bias_cell,
 }
 
@@ -92,10 +78,9 @@ def gds_bytes(cell, folder):
 
 def command_layout(args):
     check_kit(args.kit)
-    drawn = [cell for cell in pick_cells(args.cells, sizes_path(args)) if cell.drawing is not None]
     out = Path(args.out)
     outputs = Outputs()
-    for cell in drawn:
+    for cell in pick_cells(args.cells, sizes_path(args)):
         outputs.add(out / f"{cell.name}.gds", gds_bytes(cell, out))
     for path in outputs.commit():
         print(f"wrote {path}")
