@@ -13,12 +13,13 @@ SIZES = ROOT / "cells" / "notch1m_sizes.toml"
 LABEL_TO_METAL = {(LAYERS[f"{m}_label"][0], LAYERS[f"{m}_label"][1]): m
                   for m in ("li1", "met1", "met2", "met3", "met4")}
 MIRRORED = [("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")]
+ISOLATED = {"M7", "M8", "M9", "M10"}
 AREA_BUDGET = 1500.0    # um2 for one transconductor in the section's area plan
 
 
-@pytest.fixture(scope="module")
-def cell():
-    return CELLS["gm_unit"](SIZES)
+@pytest.fixture(scope="module", params=["gm_unit", "gm_unit_iso"])
+def cell(request):
+    return CELLS[request.param](SIZES)
 
 
 def flat(cell):
@@ -59,11 +60,40 @@ def test_bounding_box(cell):
     assert (x1 - x0) * (y1 - y0) < AREA_BUDGET
 
 
-def test_gds_holds_gm_unit_over_pair_cc(tmp_path):
-    assert main(["layout", "gm_unit", "--out", str(tmp_path)]) == 0
-    library = gdstk.read_gds(str(tmp_path / "gm_unit.gds"))
-    assert sorted(c.name for c in library.cells) == ["gm_unit", "pair_cc"]
-    assert [c.name for c in library.top_level()] == ["gm_unit"]
+@pytest.mark.parametrize("name", ["gm_unit", "gm_unit_iso"])
+def test_gds_holds_the_cell_over_pair_cc(tmp_path, name):
+    assert main(["layout", name, "--out", str(tmp_path)]) == 0
+    library = gdstk.read_gds(str(tmp_path / f"{name}.gds"))
+    assert sorted(c.name for c in library.cells) == [name, "pair_cc"]
+    assert [c.name for c in library.top_level()] == [name]
+
+
+# WELLS
+
+def test_only_gm_unit_iso_has_a_deep_nwell(helpers, cell):
+    assert bool(helpers.shapes(cell.drawing.cell, "dnwell")) == (cell.name == "gm_unit_iso")
+
+
+def test_degeneration_sits_alone_in_the_isolated_well(helpers):
+    cell = CELLS["gm_unit_iso"](SIZES)
+    top = cell.drawing.cell
+    dnwell = gdstk.boolean(helpers.shapes(top, "dnwell"), [], "or")
+    nwell = gdstk.boolean(helpers.shapes(top, "nwell"), [], "or")
+    assert len(dnwell) == 1
+
+    def isolated(gate):
+        return dnwell[0].contain(gate.center) and not any(well.contain(gate.center) for well in nwell)
+
+    for left, right in MIRRORED:
+        for name in (left, right):
+            assert all(isolated(gate) for gate in cell.gates[name]) == (name in ISOLATED), name
+    assert sum(isolated(gate) for gate in cell.gates["dummy"]) == 4
+
+    # one p+ ring on the body inside the deep n-well, and the substrate ring outside it
+    p_taps = gdstk.boolean(helpers.shapes(top, "tap"), helpers.shapes(top, "nsdm"), "not")
+    inside = [tap for tap in p_taps if not gdstk.boolean(tap, dnwell, "not")]
+    outside = [tap for tap in p_taps if not gdstk.boolean(tap, dnwell, "and")]
+    assert len(inside) == 1 and len(outside) == 1
 
 
 # SYMMETRY
