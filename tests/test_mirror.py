@@ -56,6 +56,7 @@ def test_missing_extraction_fails(tmp_path):
 @pytest.mark.parametrize("cell, expected", [
     ("pair_cc", {("da", "db"), ("ga", "gb"), ("sa", "sb")}),
     ("gm_unit", {("inp", "inn"), ("outp", "outn"), ("sa", "sb")}),
+    ("gm_unit_iso", {("inp", "inn"), ("outp", "outn"), ("sa", "sb")}),
 ])
 def test_halves_match_on_the_extraction(cell, expected):
     assert (ROOT / "build" / "gds" / f"{cell}.gds").exists(), "run make layout first"
