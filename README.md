@@ -100,7 +100,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `res_pair` | test cell of the res_xhigh_po primitive, two bodies in series side by side, inside a p+ ring that is its only substrate tie | `a mid b vss` |
 | `iso_nfet` | test cell of the deep n-well primitive, one nfet_01v8 (W = 2 um, L = 1 um, two fingers) in an isolated p-well whose p+ ring ties the body to the source, the n-well ring of the deep n-well with its n+ tap, and a p+ substrate ring | `d g s vdd vss` |
 | `gm_unit` | the transconductor of Fig. 14(a), drawn around an instance of `pair_cc` | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
-| `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well tied to `vmid`, a schematic | as `gm_unit` |
+| `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well over a deep n-well, tied to `vmid` | as `gm_unit` |
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, in four rows inside a p+ guard ring | see below |
 
 The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, about one unit segment of the bias cell's strings.
@@ -138,9 +138,17 @@ The pair is symmetric under a half turn, not about the axis, so its outermost bu
 | outn | 13.673 fF | outp | 13.672 fF | 0.01 % |
 | inp | 10.693 fF | inn | 10.691 fF | 0.02 % |
 
+`gm_unit_iso` is drawn by the same generator, with M7 to M10 in one isolated p-well. Both degeneration rows sit inside a p+ ring on `vmid`, which the vmid bus meets through two via1 at each side, and their dummies are tied to that ring instead of the outer one. The deep n-well under the ring is closed by its own n-well ring (see Deep n-well), whose n+ tap reaches the loads' ring on `vdd` through a met2 strap on each side of the pair. That n-well keeps 1 um from the tails and from the pair's ring, as the loads' well does, so the cell is 6.38 um taller than `gm_unit`, 37.33 um by 36.90 um (1377.5 um²). LVS fails on it when the deep n-well is left out, because `vmid` is then shorted to `vss` through the substrate. The total capacitance of its nets in `signoff extract` is as follows.
+
+| net | capacitance | mirror | capacitance | difference |
+|---|---|---|---|---|
+| sa | 22.444 fF | sb | 22.435 fF | 0.04 % |
+| outn | 13.662 fF | outp | 13.658 fF | 0.03 % |
+| inp | 10.701 fF | inn | 10.698 fF | 0.03 % |
+
 ### Deep n-well
 
-`deep_nwell` in `primitives.py` draws the deep n-well under an isolated p-well, the n-well ring over its edge and an n+ tap ring along the middle of that n-well. The n-well covers the deep n-well's edge from 1.03 um inside (nwell.6) to 0.4 um outside (nwell.5), so the ring is 1.43 um wide. `iso_nfet` is its test cell. `gm_unit_iso` needs it for M7 to M10, and its layout is not drawn yet. LVS fails on `iso_nfet` when the deep n-well is left out, because the body ring then ties `s` to the substrate.
+`deep_nwell` in `primitives.py` draws the deep n-well under an isolated p-well, the n-well ring over its edge and an n+ tap ring along the middle of that n-well. The n-well covers the deep n-well's edge from 1.03 um inside (nwell.6) to 0.4 um outside (nwell.5), so the ring is 1.43 um wide. `iso_nfet` is its test cell, and `gm_unit_iso` uses it for M7 to M10. LVS fails on `iso_nfet` when the deep n-well is left out, because the body ring then ties `s` to the substrate.
 
 ### bias
 
