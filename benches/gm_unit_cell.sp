@@ -1,7 +1,7 @@
 * gm_unit cell bench: Gm against vctrl, output conductance, noise current, THD and supply
 @HEADER@
 .include @CELLS@/pair_cc.spice
-.include @CELLS@/gm_unit.spice
+.include @CELLS@/@CELL@.spice
 
 * SUPPLY AND INPUT
 Vdd vdd 0 @VDD@
@@ -28,7 +28,7 @@ Cn cn 0 1
 Hp np 0 Vsp 1
 Hn nn 0 Vsn 1
 
-X1 inp inn outp outn vctrl vgate vbn vbp vmid vdd 0 gm_unit
+X1 inp inn outp outn vctrl vgate vbn vbp vmid vdd 0 @CELL@
 
 .control
 set num_threads=1

@@ -74,7 +74,7 @@ XTm vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}"""
 
 
 def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, replica_source=None, header=None,
-                probe_devices=True):
+                probe_devices=True, cell="gm_unit"):
     """One ngspice process at one corner, on the ideal bias law: the Gm sweep over the codes, then noise,
     gout and THD at the middle code.
 
@@ -95,6 +95,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
     bias_supply = "let bias_supply = 0\nprint bias_supply"
     deck = fill(template, {
         "HEADER": (header or corners.header(corner, seed=seed)).rstrip(),
+        "CELL": cell,
         "TAIL": tail_lines,
         "BIAS_SUPPLY": bias_supply,
         "REPLICA": replica,

@@ -272,14 +272,14 @@ def command_unitbench(args):
         raise UsageError(f"signoff asks for {vdd:g} V, but corner {name} is at {corner.vdd:g} V")
     common_mode = chosen.operating.core_cm
     runs = {}
-    for label, cell in (("reference", Path("cells") / "gm_unit.spice"), ("measured", netlist)):
+    for label, source in (("reference", Path("cells") / f"{args.cell}.spice"), ("measured", netlist)):
         cells_folder = Path(folder) / label / "cells"
         cells_folder.mkdir(parents=True, exist_ok=True)
         (cells_folder / "pair_cc.spice").write_text(Path("cells/pair_cc.spice").read_text())
-        (cells_folder / "gm_unit.spice").write_text(Path(cell).read_text())
+        (cells_folder / f"{args.cell}.spice").write_text(Path(source).read_text())
         runs[label] = cellbench.run_gm_unit(size, chosen.bias, corner, Path(folder) / label, cells_folder,
                                             common_mode, common_mode, header=header.read_text(),
-                                            probe_devices=label == "reference")
+                                            probe_devices=label == "reference", cell=args.cell)
     figures = cellbench.compare(runs["measured"], runs["reference"], chosen.study.noise_frequency)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
@@ -366,6 +366,8 @@ def parser():
     unitbench = command("unitbench", "gm_unit's bench on the netlist that signoff hands it, against the "
                                       "schematic at the same corner", command_unitbench)
     section_options(unitbench)
+    unitbench.add_argument("--cell", choices=("gm_unit", "gm_unit_iso"), default="gm_unit",
+                           help="the instance of the generator that signoff hands over")
 
     check = command("mirror", "capacitance of each net against its mirror in a cell's extraction", command_mirror)
     check.add_argument("cell", help="cell whose extraction signoff extract wrote")
