@@ -102,7 +102,9 @@ The largest differences are 0.003 % in Gm, 0.0002 dB in noise and 0.002 dB in TH
 gm_unit_iso
 -----------
 
-Gm1's instance keeps M7 to M10 in an isolated p-well tied to ``vmid``. Its schematic is generated, and its layout is not drawn yet, so it stays on ``signoff/pending``.
+Gm1's instance is drawn by the same generator with M9 and M10, M7 and M8 and their dummies in one p-well over a deep n-well, whose p+ ring is on ``vmid``. The deep n-well's n+ ring reaches the loads' n+ ring on ``vdd`` through a met2 strap on each side of the pair. The rest is as in ``gm_unit``, and the cell remains its own mirror image. It is 37.33 um by 36.90 um (1377.5 um²), 6.38 um taller than ``gm_unit`` because the well keeps 1 um from the tails and the pair's ring. LVS sees M7 to M10 with their body on ``vmid``, and with the deep n-well taken out of the GDS it fails because ``vmid`` and ``vss`` become one net.
+
+On its extraction at commit ``186006f`` the mirrored nets differ by 0.03 % (inp/inn, 10.701 and 10.698 fF), 0.03 % (outp/outn, 13.658 and 13.662 fF) and 0.04 % (sa/sb, 22.444 and 22.435 fF). Its bench ``gm_unit_iso_ext`` runs the same command with ``--cell gm_unit_iso``. At tt the extraction and the schematic agree to 0.0001 % in Gm, and the figures themselves (36.16 uS, 1.98 pA/√Hz, −44.0 dBc) are not those of Gm1 in the section, because the ideal law's replica keeps its body on ground while M7 to M10 have theirs on ``vmid``. The spread study drives this cell from its own chain in ``bias`` (``doc/gm_spread.rst``).
 
 bias
 ----
