@@ -1,7 +1,7 @@
 Bias cell
 =========
 
-The bias cell gives every tail of the section its gate voltage ``vbn``, ``vcm`` for the common-mode loops of X and Y, and for each of the two replica chains ``vgate`` and the code taps of a stand-in string. Chain 1 serves Gm1 and chain 2 serves Gm2 and Gm3. The layout is not drawn yet.
+The bias cell gives every tail of the section its gate voltage ``vbn``, ``vcm`` for the common-mode loops of X and Y, and for each of the two replica chains ``vgate`` and the code taps of a stand-in string. Chain 1 serves Gm1 and chain 2 serves Gm2 and Gm3. Its layout, and the power-up benches on its extraction, are in ``doc/gm_unit_layout.rst``.
 
 Every figure below comes from commit ``2c77480``. The operating points are from ``vantage-notch size specs/notch1m.toml`` (``doc/notch1m_sizing.txt``), the spread figures from ``vantage-notch spread`` (``doc/gm_spread.rst``), and the power-up figures from ``signoff run signoff/notch1m.toml --only spec``. Every res_xhigh_po is restored in every one of these runs.
 
