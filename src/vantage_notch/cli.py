@@ -1,14 +1,16 @@
 import argparse
 import json
+from dataclasses import dataclass
 import signal
 import sys
 from pathlib import Path
 
 import gdstk
 
-from . import biasbench, biquad, cellbench, corners, design, gmid, kit, mirror, ngspice, sizing, spread
+from . import biasbench, biquad, cellbench, cmfbbench, corners, design, gmid, kit, mirror, ngspice, sizing, spread
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
+from .cmfb import cmfb_size, cmfb_spice
 from .kit import UsageError, check_kit
 from .layout import cells
 from .layout.bias import draw_bias
@@ -43,24 +45,45 @@ def bias_cell(sizes):
     return cells.Cell(drawn.drawing, spice, drawn.gates)
 
 
-# every cell and the generator that writes it, from the section's sizes
+@dataclass
+class Schematic:
+    """A cell that has a schematic and no layout generator yet."""
+    name: str
+    spice: str
+    drawing = None
+
+
+def cmfb_cell(sizes, spec, node):
+    size = cmfb_size(design.read(spec).cmfb, read_size(sizes), read_bias_size(sizes), node)
+    return Schematic(f"cmfb_{node}", cmfb_spice(size, f"vantage-notch netlists from {Path(sizes).name}", node))
+
+
+# every cell and the generator that writes it, from the section's sizes and its specification
 CELLS = {
-    "pair_cc": sized_pair,
-    "pfet_pair": lambda sizes: cells.pfet_pair(),
-    "res_pair": lambda sizes: cells.res_pair(),
-    "iso_nfet": lambda sizes: cells.iso_nfet(),
-    "gm_unit": drawn_gm_unit,
-    "gm_unit_iso": lambda sizes: drawn_gm_unit(sizes, isolated=True),
-    "bias": bias_cell,
+    "pair_cc": lambda sizes, spec=SPEC: sized_pair(sizes),
+    "pfet_pair": lambda sizes, spec=SPEC: cells.pfet_pair(),
+    "res_pair": lambda sizes, spec=SPEC: cells.res_pair(),
+    "iso_nfet": lambda sizes, spec=SPEC: cells.iso_nfet(),
+    "gm_unit": lambda sizes, spec=SPEC: drawn_gm_unit(sizes),
+    "gm_unit_iso": lambda sizes, spec=SPEC: drawn_gm_unit(sizes, isolated=True),
+    "bias": lambda sizes, spec=SPEC: bias_cell(sizes),
+    "cmfb_x": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "x"),
+    "cmfb_y": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "y"),
 }
 
 
-def pick_cells(names, sizes):
-    names = names or list(CELLS)
-    unknown = [name for name in names if name not in CELLS]
+def pick_cells(names, sizes, spec=SPEC, drawn=False):
+    """The cells named, or every cell; with drawn, only those with a layout generator."""
+    unknown = [name for name in names or () if name not in CELLS]
     if unknown:
         raise UsageError(f"no generator for cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
-    return [CELLS[name](sizes) for name in names]
+    picked = [CELLS[name](sizes, spec) for name in names or CELLS]
+    if drawn:
+        schematic = [cell.name for cell in picked if cell.drawing is None]
+        if names and schematic:
+            raise UsageError(f"cell {', '.join(schematic)} has a schematic only, no layout generator yet")
+        picked = [cell for cell in picked if cell.drawing is not None]
+    return picked
 
 
 def gds_bytes(cell, folder):
@@ -80,7 +103,7 @@ def command_layout(args):
     check_kit(args.kit)
     out = Path(args.out)
     outputs = Outputs()
-    for cell in pick_cells(args.cells, sizes_path(args)):
+    for cell in pick_cells(args.cells, sizes_path(args), args.spec, drawn=True):
         outputs.add(out / f"{cell.name}.gds", gds_bytes(cell, out))
     for path in outputs.commit():
         print(f"wrote {path}")
@@ -89,7 +112,7 @@ def command_layout(args):
 def command_netlists(args):
     check_kit(args.kit)
     outputs = Outputs()
-    for cell in pick_cells(args.cells, sizes_path(args)):
+    for cell in pick_cells(args.cells, sizes_path(args), args.spec):
         outputs.add(Path(args.out) / f"{cell.name}.spice", cell.spice)
     for path in outputs.commit():
         print(f"wrote {path}")
@@ -285,6 +308,37 @@ def command_unitbench(args):
         print(f"{key} = {value:.6g}")
 
 
+def command_cmfb(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    targets = chosen.cmfb
+    sizes = sizes_path(args)
+    results = cmfbbench.run_corners(chosen, sizes, Path(args.work) / chosen.name, args.corners, args.jobs)
+    print(f"COMMON-MODE LOOPS of {sizes} with {args.spec}: real gm_unit cells and bias cell, every res_xhigh_po "
+          f"restored, C_F and C_L ideal; loop gain by Tian's probe at vbp, then a {targets.step_v * 1e3:g} mV step "
+          "on each loop's vcm")
+    print("loop  corner    DC gain (dB)  crossover (MHz)  phase margin (deg)  at the input (deg)  "
+          "overshoot (%)  settling to 1 % (us)  common mode (mV from vcm)")
+    for node in cmfbbench.NODES:
+        for name, result in results.items():
+            loop, inner, step = result.loops[(node, "out")], result.loops[(node, "in")], result.steps[node]
+            offset = (result.nodes[f"{node}p"] + result.nodes[f"{node}n"]) / 2 - result.nodes["vcm"]
+            print(f"{node:<5} {name:<9} {loop.dc_db:12.1f}  {loop.crossover_hz / 1e6:15.3f}  "
+                  f"{loop.margin_deg:18.1f}  {inner.margin_deg:18.1f}  {step.overshoot_pct:13.1f}  "
+                  f"{step.settle_s * 1e6:20.2f}  {offset * 1e3:+25.2f}")
+    print("corner    loop of X (uA)  loop of Y (uA)  together (uA)  sensing resistor (MOhm)")
+    for name, result in results.items():
+        print(f"{name:<9} {result.supply['x'] * 1e6:14.3f}  {result.supply['y'] * 1e6:14.3f}  "
+              f"{result.current * 1e6:13.3f}  {result.sense_ohm / 1e6:23.3f}")
+    found = cmfbbench.misses(results, targets)
+    for text in found:
+        print(f"MISS {text}")
+    print(f"targets: phase margin at least {targets.phase_margin_deg:g} degrees, overshoot at most "
+          f"{targets.overshoot_pct:g} %, both loops at most {targets.current_a * 1e6:g} uA at tt; "
+          + ("all met" if not found else f"{len(found)} missed"))
+    return 1 if found else 0
+
+
 def command_mirror(args):
     rows, passed = mirror.check(Path(args.extracted) / f"{args.cell}.spice", args.tolerance)
     print(f"{args.cell}: capacitance of each net against its mirror, at most {args.tolerance:.0%} apart")
@@ -373,6 +427,13 @@ def parser():
     check.add_argument("cell", help="cell whose extraction signoff extract wrote")
     check.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
     check.add_argument("--tolerance", type=float, default=mirror.TOLERANCE, help="largest relative difference")
+
+    loops = command("cmfb", "loop gain, phase margin and vcm step of the common-mode loops of X and Y at the "
+                            "corners", command_cmfb)
+    section_options(loops)
+    loops.add_argument("--corners", nargs="*", default=None, help="corners to run (default: all seven)")
+    loops.add_argument("--work", default="build/cmfb", help="folder of the simulation runs")
+    loops.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
 
     powerup = command("powerup", "power-up bench of the bias cell, run by signoff at one corner or sample",
                       command_powerup)

@@ -13,6 +13,8 @@ GAIN_DB = (-20.0, 20.0)    # Gm0 R_P
 UNIT_GM = (1e-6, 1e-3)
 REJECTION = (1.5, 100.0)   # multiples of the notch
 WELLS = ("isolated", "substrate")   # where Gm1's triode devices and its replica sit
+MOS_LEAST_W = 0.42         # um, nfet_01v8 and pfet_01v8
+RESISTOR_LEAST_W = 0.35    # um, res_xhigh_po
 
 
 class SpecError(ValueError):
@@ -116,6 +118,38 @@ class Study:
 
 
 @dataclass(frozen=True)
+class CmfbChoices:
+    """The common-mode loops of X and Y: devices, compensation of each, and the design targets of their benches."""
+    resistor_w: float          # every res_xhigh_po of the loops
+    sense_l: float             # each sensing resistor, bodies in series
+    pmirror_w: float
+    pmirror_l: float
+    nmirror_w: float
+    nmirror_l: float
+    nmirror_stack: int
+    x_degeneration_l: float    # between the pair's sources, 0 to join them
+    x_sense_c: float           # across each sensing resistor, F
+    x_miller_c: float          # from vbp to each sensed node, F
+    x_hold_c: float            # from vbp to vdd, F
+    x_hold_l: float            # in series with the hold capacitor
+    y_degeneration_l: float
+    y_sense_c: float
+    y_miller_c: float
+    y_hold_c: float
+    y_hold_l: float
+    step_v: float              # vcm step of the benches
+    phase_margin_deg: float    # design targets, not limits of the specification
+    overshoot_pct: float
+    settle_pct: float
+    current_a: float           # both loops together, at tt
+
+    def node(self, name):
+        """The compensation choices of the loop of one node, x or y."""
+        keys = ("degeneration_l", "sense_c", "miller_c", "hold_c", "hold_l")
+        return {key: getattr(self, f"{name}_{key}") for key in keys}
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     targets: Targets
@@ -124,6 +158,7 @@ class Design:
     sizing: SizingChoices
     study: Study
     bias_cell: BiasChoices
+    cmfb: CmfbChoices
 
     @property
     def name(self):
@@ -170,6 +205,15 @@ TABLES = {
                                 "ocm_ratio": "ocm_ratio", "ocm_stack": "ocm_stack", "gm1_well": "gm1_well",
                                 "vcm_divider_l_um": "vcm_divider_l", "tail_drain_v": "tail_drain",
                                 "string_unit_v": "string_unit", "rail_margin_v": "rail_margin"}),
+    "cmfb": (CmfbChoices, {"resistor_w_um": "resistor_w", "sense_l_um": "sense_l", "pmirror_w_um": "pmirror_w",
+                           "pmirror_l_um": "pmirror_l", "nmirror_w_um": "nmirror_w", "nmirror_l_um": "nmirror_l",
+                           "nmirror_stack": "nmirror_stack",
+                           **{f"{node}_{key}": f"{node}_{field}" for node in ("x", "y") for key, field in (
+                               ("degeneration_l_um", "degeneration_l"), ("sense_c_f", "sense_c"),
+                               ("miller_c_f", "miller_c"), ("hold_c_f", "hold_c"), ("hold_l_um", "hold_l"))},
+                           "step_v": "step_v", "phase_margin_deg": "phase_margin_deg",
+                           "overshoot_pct": "overshoot_pct", "settle_pct": "settle_pct",
+                           "current_a": "current_a"}),
     "study": (Study, {"mim_spread": "mim_spread", "noise_frequency_hz": "noise_frequency",
                       "gm_spread": "gm_spread", "notch_spread": "notch_spread",
                       "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth",
@@ -299,7 +343,39 @@ def check(design):
     for label, value in design.study.targets.items():
         if not value > 0:
             raise SpecError(f"{path}: the study target {label} must be positive, got {value:g}")
+    check_cmfb(path, design.cmfb, targets.supply_v)
     return design
+
+
+def check_cmfb(path, loops, supply):
+    for label, value, least in (("resistor_w_um", loops.resistor_w, RESISTOR_LEAST_W),
+                                ("pmirror_w_um", loops.pmirror_w, MOS_LEAST_W),
+                                ("nmirror_w_um", loops.nmirror_w, MOS_LEAST_W)):
+        if not value >= least:
+            raise SpecError(f"{path}: [cmfb] {label} of {value:g} um is below the {least:g} um the kit draws")
+    for label, value in (("sense_l_um", loops.sense_l), ("pmirror_l_um", loops.pmirror_l),
+                         ("nmirror_l_um", loops.nmirror_l), ("step_v", loops.step_v),
+                         ("phase_margin_deg", loops.phase_margin_deg), ("overshoot_pct", loops.overshoot_pct),
+                         ("settle_pct", loops.settle_pct), ("current_a", loops.current_a)):
+        if not value > 0:
+            raise SpecError(f"{path}: [cmfb] {label} must be positive, got {value:g}")
+    for node in ("x", "y"):
+        choices = loops.node(node)
+        for key in ("degeneration_l", "hold_l"):
+            if choices[key] < 0:
+                raise SpecError(f"{path}: [cmfb] {node}_{key}_um must be zero or positive, got {choices[key]:g}")
+        for key in ("sense_c", "miller_c", "hold_c"):
+            value = choices[key]
+            if value and not kit.MIM_FARAD[0] <= value <= kit.MIM_FARAD[1]:
+                raise SpecError(f"{path}: [cmfb] {node}_{key}_f of {value:g} F is neither 0 nor what the kit's MiM "
+                                f"can build ({kit.MIM_FARAD[0]:g} to {kit.MIM_FARAD[1]:g} F)")
+        if choices["hold_l"] and not choices["hold_c"]:
+            raise SpecError(f"{path}: [cmfb] {node}_hold_l_um needs a hold capacitor in series")
+    if not loops.step_v < supply / 10:
+        raise SpecError(f"{path}: [cmfb] step_v of {loops.step_v:g} V is no small step")
+    if not loops.overshoot_pct < 100 or not loops.phase_margin_deg < 90:
+        raise SpecError(f"{path}: [cmfb] targets of {loops.phase_margin_deg:g} degrees and "
+                        f"{loops.overshoot_pct:g} % cannot be met by any loop")
 
 
 def read(path):
@@ -318,7 +394,7 @@ def read(path):
     if unknown:
         raise SpecError(f"{path}: unknown table {', '.join(unknown)}")
     return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"],
-                        parts["bias_cell"]))
+                        parts["bias_cell"], parts["cmfb"]))
 
 
 def check_section(design, section):
