@@ -33,6 +33,7 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | `vantage-notch unitbench` | run by `signoff` at one corner: `gm_unit`'s bench on the netlist it hands over and on the schematic, with their differences |
 | `vantage-notch mirror CELL` | the capacitance of each net of `build/extracted/CELL.spice` against its mirror by name (a/b, p/n), failing past 2 % |
 | `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
+| `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current, against the design targets of `[cmfb]` |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias`, run by `signoff` at one corner or mismatch sample |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
@@ -52,6 +53,7 @@ A command writes nothing until every step has succeeded, and then writes all its
 | `[bias]` | the law that the bias cell must give a `gm_unit`: tail current and its temperature exponent, replica current, `vgate` overdrive and the `vctrl` codes |
 | `[sizing]` | gm/ID and lengths of `gm_unit`, the current-source choices in order, the saturation margin and the tune limit |
 | `[study]` | the MiM spread and the design targets of the spread study |
+| `[cmfb]` | devices and compensation of the common-mode loops of X and Y, and the design targets of their bench |
 
 Targets and derived values are refused, with a message naming the value and its range, when the kit cannot build them. The ranges live in `kit.py` and `design.py`.
 
@@ -104,6 +106,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `gm_unit` | the transconductor of Fig. 14(a), drawn around an instance of `pair_cc` | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well over a deep n-well, tied to `vmid` | as `gm_unit` |
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, in four rows inside a p+ guard ring | see below |
+| `cmfb_x`, `cmfb_y` | common-mode loops of X and of Y from one generator, schematics only (`doc/gm_in_cmfb.rst`) | `inp inn vcm vbp vbn vdd vss` |
 
 The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, about one unit segment of the bias cell's strings.
 
