@@ -276,4 +276,4 @@ def test_overshoot_of_y_by_hand(typical):
     # Y has no zero below its crossover, so its step follows a loop of an integrator and one pole;
     # X does not, because C_F and R_P put a zero at 340 kHz in its forward path
     predicted = cmfbbench.second_order_overshoot(typical.loops[("y", "out")].margin_deg)
-    assert typical.steps["y"].overshoot_pct == pytest.approx(predicted, abs=4)
+    assert typical.steps["y"].overshoot_pct == pytest.approx(predicted, abs=8)

@@ -1,0 +1,272 @@
+cmfb
+====
+
+Each node pair of the section's core, X and Y, has its own common-mode loop. Both loops come from one generator (``src/vantage_notch/cmfb.py``) and differ only in their compensation, so the generator writes two cells, ``cmfb_x`` and ``cmfb_y``. They are schematics for now. Their choices are in ``[cmfb]`` of ``specs/notch1m.toml``.
+
+Every figure below comes from commit ``038f781``, by ``PYTHONPATH=src .venv/bin/python -m vantage_notch cmfb --jobs 3``. Every res_xhigh_po is restored in every run.
+
+Design
+------
+
+The loop senses the common mode of its node pair, compares it with ``vcm`` from the bias cell and drives the gates of the PMOS loads of every cell on that pair: Gm1 and Gm3 for X, Gm2 for Y.
+
+- Sensing is a res_xhigh_po of 0.69 × 660 um from each input to a midpoint, drawn as eleven bodies of 60 um in series. It reads 2.07 MOhm per side at tt and 27 °C.
+- The error amplifier is a pair of nfet_01v8 drawn like one finger of ``gm_unit``'s pair (1.96/2 um). Each source sits on a stack of eight of ``gm_unit``'s tail devices (1.66/8 um) at ``vbn``, as the bias cell's follower does, so the pair runs at the density of ``gm_unit``'s pair and carries about 0.29 uA per side at tt. A res_xhigh_po between the two sources sets the amplifier's transconductance.
+- The loads need ``vbp`` at about 0.42 V (their V_SG is 1.38 V at tt), below the pair's sources at 0.55 V. The output is therefore folded. Two PMOS mirrors (pfet_01v8, 8/2 um) copy both drain currents, and an NMOS mirror (four nfet_01v8 of 1/2 um in series per side) turns the ``vcm`` side round, so ``vbp`` is a high-impedance node between a PMOS and an NMOS source. The NMOS mirror is a stack so that both of its sides see about the same V_DS at the bottom device.
+- A rise of the common mode raises ``vbp``, which lowers the load current. The polarity holds with the sensing side of the pair on the mirror that feeds ``vbp`` from above.
+
+.. list-table:: Compensation
+   :header-rows: 1
+
+   * - choice
+     - ``cmfb_x``
+     - ``cmfb_y``
+   * - degeneration between the sources
+     - 640 um (2.0 MOhm)
+     - 320 um (1.0 MOhm)
+   * - hold capacitor from ``vbp`` to ``vdd``
+     - 2 pF (31.47 um square), with 90 um (0.28 MOhm) in series
+     - none
+   * - Miller capacitor from ``vbp`` to each input
+     - none
+     - 150 fF (8.51 um square)
+   * - capacitor across each sensing resistor
+     - none
+     - 100 fF (6.92 um square)
+
+The two nodes need different compensation.
+
+- Above 340 kHz, C_F and R_P make X a resistance of R_P/2 for the common mode. A hold capacitor on ``vbp`` gives the dominant pole, and its series resistor a zero that returns the phase lost to X's own parasitic pole. A capacitor on X itself would move the notch, because the notch is set by C_F and C_L together, so X takes no Miller or sensing capacitor.
+- C_L is floating, so Y has only its parasitics to ground. With the high output resistance of Gm2 this puts a second pole of the loop at a low frequency, next to that of ``vbp``. Miller capacitors from ``vbp`` to Y split the two poles. The capacitors across the sensing resistors cancel the pole of the sensing resistance with the amplifier's input.
+
+Note that the Miller and sensing capacitors of ``cmfb_y`` load the differential mode of Y. For the differential mode, ``vbp`` and the sensing midpoint are at rest, so each side of Y carries 250 fF to ground in addition to C_L. The C_L array of the section must therefore hold 5.614 pF per half circuit, a floating array of 2.807 pF, to keep the notch. The sensing resistors also load each side of X and Y with 2 MOhm for the differential mode.
+
+The loops draw 1.14 uA each at tt, 2.29 uA together against the target of 4 uA.
+
+Benches
+-------
+
+``vantage-notch cmfb`` runs one ngspice process per corner (``src/vantage_notch/cmfbbench.py`` and ``benches/cmfb_loops.sp``). It holds the section's core with both loops closed.
+
+- Gm1 (``gm_unit_iso``) takes its input from the two outputs of ``gm_in``, each a stand-in of R_P carrying I0 from tail devices, as in the bias cell's replica. Gm3 takes its input from Y, Gm2 from X. The outputs of Gm1 and Gm3 are crossed into X, as in the section.
+- The bias cell (``cells/bias.spice``, restored) gives ``vbn``, ``vcm``, ``vgate1`` and ``vgate2``, and ``vctrl`` of each chain from its middle code tap.
+- The bench is symmetric and every stimulus is common mode, so the differential input of every cell stays at its common mode. The differential mode is neither driven nor held.
+
+The bench contains these ideal elements:
+
+- C_F (2.6997 pF per side) and C_L/2 (2.9321 pF floating), for the MiM arrays ``cf_array`` and ``cl_array``.
+- The supply sources, one each for the three instances, each loop, the bias cell and the stand-ins.
+- A zero-volt source and a current source at each of four probe points, at rest except when a probe is driven.
+- A source of 0 V in series with the ``vcm`` input of each loop, which steps by 10 mV.
+- A source of 0.1 V across a lone copy of one sensing resistor, which reads its value.
+
+The loop gain is measured by Tian's probe, with Middlebrook's combination of a voltage and a current injection. The probe sits at ``vbp``, between the amplifier's output and the node that holds the load gates and the Miller capacitors. To reach that node the bench uses a copy of each cell from the same generator in which the amplifier's output (``vba``) and the gate of the pair's sensing side (``cmg``) are ports of their own. A probe at the cell's ``vbp`` port would leave the Miller capacitors on the amplifier's side. They then close a positive loop (amplifier output, Miller capacitor, Y, sensing, amplifier input) that such a break does not open, and the measured phase rises with frequency. The second probe, at the pair's sensing gate, is the second measurement of the hand check.
+
+The figures are the gain at 10 Hz, the crossover of unity, and the phase margin there. Where the gain crosses unity more than once, the least margin is reported. After the probes a transient steps the ``vcm`` input of X by 10 mV at 2 us and that of Y at 12 us. Each step is judged over 10 us: the overshoot past the final value, and the time after which the common mode stays within 1 % of the step.
+
+Results
+-------
+
+.. list-table:: Loop of X
+   :header-rows: 1
+
+   * - corner
+     - DC gain (dB)
+     - crossover (MHz)
+     - phase margin (deg)
+     - overshoot (%)
+     - settling to 1 % (us)
+     - common mode against ``vcm`` (mV)
+   * - tt
+     - 78.5
+     - 0.571
+     - 92.1
+     - 13.2
+     - 3.56
+     - −5.4
+   * - tt_cold
+     - 81.4
+     - 0.840
+     - 90.6
+     - 11.0
+     - 3.95
+     - −8.0
+   * - tt_hot
+     - 72.5
+     - 0.421
+     - 78.2
+     - 16.4
+     - 4.69
+     - −2.9
+   * - ss_cold
+     - 80.3
+     - 0.918
+     - 83.3
+     - 9.7
+     - 4.75
+     - −9.8
+   * - ss_hot
+     - 71.4
+     - 0.403
+     - 83.6
+     - 14.6
+     - 5.04
+     - −3.8
+   * - ff_cold
+     - 82.7
+     - 0.716
+     - 92.6
+     - 12.8
+     - 3.25
+     - −6.3
+   * - ff_hot
+     - 73.7
+     - 0.446
+     - 71.7
+     - 18.8
+     - 4.18
+     - −2.2
+
+.. list-table:: Loop of Y
+   :header-rows: 1
+
+   * - corner
+     - DC gain (dB)
+     - crossover (MHz)
+     - phase margin (deg)
+     - overshoot (%)
+     - settling to 1 % (us)
+     - common mode against ``vcm`` (mV)
+   * - tt
+     - 83.2
+     - 0.608
+     - 68.5
+     - 6.0
+     - 1.26
+     - −3.0
+   * - tt_cold
+     - 86.0
+     - 0.537
+     - 70.5
+     - 5.4
+     - 1.47
+     - −4.4
+   * - tt_hot
+     - 77.1
+     - 0.710
+     - 65.5
+     - 7.1
+     - 1.03
+     - −1.7
+   * - ss_cold
+     - 84.8
+     - 0.414
+     - 72.9
+     - 4.7
+     - 1.94
+     - −5.3
+   * - ss_hot
+     - 76.1
+     - 0.567
+     - 68.2
+     - 5.8
+     - 1.32
+     - −2.2
+   * - ff_cold
+     - 87.3
+     - 0.713
+     - 67.3
+     - 6.5
+     - 1.07
+     - −3.5
+   * - ff_hot
+     - 78.3
+     - 0.908
+     - 61.8
+     - 9.5
+     - 0.77
+     - −1.3
+
+.. list-table:: Current and sensing resistance
+   :header-rows: 1
+
+   * - corner
+     - loop of X (uA)
+     - loop of Y (uA)
+     - together (uA)
+     - sensing resistor (MOhm)
+   * - tt
+     - 1.143
+     - 1.143
+     - 2.286
+     - 2.072
+   * - tt_cold
+     - 1.018
+     - 1.018
+     - 2.037
+     - 2.440
+   * - tt_hot
+     - 1.298
+     - 1.298
+     - 2.596
+     - 1.624
+   * - ss_cold
+     - 1.004
+     - 1.004
+     - 2.007
+     - 2.829
+   * - ss_hot
+     - 1.283
+     - 1.283
+     - 2.566
+     - 1.832
+   * - ff_cold
+     - 1.033
+     - 1.033
+     - 2.067
+     - 2.056
+   * - ff_hot
+     - 1.313
+     - 1.313
+     - 2.626
+     - 1.407
+
+.. list-table:: Design targets
+   :header-rows: 1
+
+   * - target
+     - worst
+     - result
+   * - phase margin at least 45° for each loop at every corner
+     - 71.7° (X, ff_hot), 61.8° (Y, ff_hot)
+     - met
+   * - a step settles to 1 % with at most 20 % overshoot
+     - 18.8 % (X, ff_hot), 9.5 % (Y, ff_hot)
+     - met
+   * - both loops together at most 4 uA at tt
+     - 2.29 uA
+     - met
+
+Every target is met, so no attempt is recorded against a miss.
+
+- X overshoots more than its margin implies. C_F and R_P put a zero at 340 kHz in X's forward path, below the crossover, and it is also a zero of the closed loop. Y has no such zero, and its overshoot lies within 4 points of that of a loop of an integrator and one pole with the same margin.
+- The common mode sits 1.3 to 9.8 mV below ``vcm``. This is the amplifier's systematic offset, mostly the difference in V_DS between the two sides of the NMOS mirror (about 0.3 V) over a transconductance of about 0.4 uS (X) and 0.8 uS (Y). Gm2 and Gm3 take their inputs from X and Y while their replica chain is held at ``vcm``, so the offset moves their overdrive by a few mV. The section bench will judge the effect on the notch.
+- The sensing resistance follows the res_xhigh_po corner and its restored temperature coefficient, from 1.41 MOhm at ff_hot to 2.83 MOhm at ss_cold. It is 2 MOhm or more at tt.
+
+Hand check
+----------
+
+``tests/test_cmfb.py`` runs both loops at tt and breaks each loop a second time, at the gate of the pair's sensing side. That probe gives 92.2° at 0.572 MHz for X and 68.6° at 0.609 MHz for Y, against 92.1° and 68.5° at ``vbp``. The test requires 3° and 5 % of crossover, so an error of a factor of two in either measurement fails it. The test also holds Y's overshoot of 6.0 % against the 2.3 % of a second-order loop with 68.5° of margin, within 8 points. A margin half as large would give about 37 %.
+
+Design path
+-----------
+
+These were scratch runs at tt and ss_cold, made before commit ``038f781`` on a bench of the same circuit.
+
+1. A five-transistor amplifier, with its output at ``vbp`` on a PMOS mirror, cannot reach 0.42 V from a pair whose sources sit at 0.55 V. Its output stopped at the lowest it could reach and X sat at 1.194 V. The output was folded.
+2. With the folded output, an undegenerated pair and Miller capacitors of 300 fF on both loops, the margins were 44° (X) and 36° (Y) and the overshoots 28 % and 48 % at tt. Degeneration cut the transconductance by about 9 and let Y work with 150 fF.
+3. A hold capacitor alone (0.6 to 1.2 pF) left X at 37° to 42°, because X's own impedance lags by about 26° at 1 MHz. A series resistor put a zero under the crossover. With 1.5 pF and 120 um, X overshot by 20.8 % at ss_cold, and 2 pF with 90 um brought that to 9.7 %.
+
+A single nfet_01v8 of 1/4 um on each side of the NMOS mirror first left the common mode 12 mV below ``vcm`` at ss_cold. The stack of four, with the wider PMOS mirrors, brought that to 9.8 mV.
+
+The benches take 2 min 50 s for the seven corners with three processes at a time, and ``tests/test_cmfb.py`` takes 82 s, most of it in the run at tt.
