@@ -93,7 +93,7 @@ The benches bias the cell by the law that the bias cell must provide: a tail cur
 
 ## res_xhigh_po
 
-The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the power-up bench (on the netlist that `signoff` hands it) and the bench of the three `gm_unit` instances on `bias`.
+The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the power-up bench (on the netlist that `signoff` hands it), the bench of the three `gm_unit` instances on `bias`, and the bench of the common-mode loops.
 
 ## Cells
 
