@@ -1,0 +1,324 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import corners, ngspice
+from .bias import bias_ports
+from .cellbench import BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, BenchError, fill, thd_of
+from .gm_in import GM_IN_PORTS, gm_in_devices, tail_drain_ends
+from .restore import restore
+
+QUANTITIES = ("id", "gm", "gmbs", "gds", "vgs", "vds", "vdsat", "vth")
+GROUPS = ("load", "pair", "degeneration", "tail", "bias")
+GM0_GROUPS = ("pair", "degeneration", "tail", "bias")    # what reaches the output through Gm0 and its tail
+CM_PASSES = 4
+CM_TOLERANCE = 1e-3        # V, input common mode against the output's
+CLOSED = 1e-3              # Ohm, switch to the 1 F capacitor that grounds an output at AC
+OPEN = 1e15
+DC_FREQUENCY = 10.0        # Hz, where the DC gain is read
+THD_STEPS = 250            # per period; 500 gives the same THD within 0.1 dB in twice the time
+NOISE_TOLERANCE = 1e-3     # the device parts must add up to the total within this fraction
+NOISE_PREFIX = "onoise_"   # ngspice writes onoise_ before a resistor and onoise. before a MOS device
+PART_SUFFIXES = ("_thermal", "_1overf")    # a resistor's parts; a MOS device's parts follow a dot
+RESTORE_PREFIX = re.compile(r"^r(restore|cancel)_(head|body)_")
+
+
+@dataclass
+class GmInResult:
+    corner: str
+    gm0: float                 # S, (i_outp - i_outn) / v_id into grounded outputs
+    supply: float              # A, gm_in alone
+    nodes: dict                # node -> V
+    devices: dict              # device -> quantity -> value
+    tail_devices: tuple        # drain end of each tail branch
+    replica: float             # V, the bias cell's replica of the output common mode
+    gain: float = None         # v_od / v_id with the outputs open
+    noise: dict = field(default_factory=dict)     # group -> differential output noise, V^2/Hz
+    noise_total: float = None
+    thd_dbc: float = None
+    harmonics: dict = field(default_factory=dict)
+
+    def margins(self):
+        """V_DS - V_DSAT of every saturated device: the pair and the drain end of each tail branch."""
+        return {name: abs(self.devices[name]["vds"]) - abs(self.devices[name]["vdsat"])
+                for name in ("M1", "M2", *self.tail_devices)}
+
+    def tail_margins(self):
+        found = self.margins()
+        return {name: found[name] for name in self.tail_devices}
+
+    @property
+    def output_cm(self):
+        return (self.nodes["outp"] + self.nodes["outn"]) / 2
+
+    @property
+    def tail_current(self):
+        return sum(self.devices[name]["id"] for name in self.tail_devices)
+
+    @property
+    def gm0_noise(self):
+        return sum(self.noise[group] for group in GM0_GROUPS)
+
+    @property
+    def tail_noise(self):
+        return self.noise["tail"] + self.noise["bias"]
+
+
+def saves(size):
+    names = ["M1", "M2", *tail_drain_ends(size)]
+    return " ".join(device_vector(name, quantity) for name in names for quantity in QUANTITIES)
+
+
+def device_vector(name, quantity):
+    return f"@m.x1.x{name.lower()}.msky130_fd_pr__nfet_01v8[{quantity}]"
+
+
+def cell_nodes(size):
+    """Every node of gm_in, ports first, as the bench names them."""
+    devices, _ = gm_in_devices(size)
+    inner = []
+    for device in devices:
+        for node in device.nodes:
+            if node not in GM_IN_PORTS and node not in inner:
+                inner.append(node)
+    ports = [port for port in GM_IN_PORTS if port != "vss"]
+    return {node: f"v({node})" for node in ports} | {node: f"v(x1.{node})" for node in inner}
+
+
+def deck(size, bias, corner, cells, design, header=None, seed=1, figures=True):
+    period = 1 / THD_FREQUENCY
+    nodes = cell_nodes(size)
+    rest = fill((BENCHES / "gm_in_cell_figures.sp").read_text(), {
+        "OPEN": f"{OPEN:g}",
+        "FDC": f"{DC_FREQUENCY:g}",
+        "FNOISE": f"{design.study.noise_frequency:g}",
+        "TSTEP": f"{period / THD_STEPS:.6g}",
+        "TSTOP": f"{THD_PERIODS[1] * period:.6g}",
+    })
+    return fill((BENCHES / "gm_in_cell.sp").read_text(), {
+        "HEADER": (header or corners.header(corner, seed=seed)).rstrip(),
+        "CELLS": str(Path(cells).resolve()),
+        "VDD": f"{corner.vdd:g}",
+        "BIAS_NODES": " ".join("vddb" if port == "vdd" else "0" if port == "vss" else port
+                               for port in bias_ports(bias)),
+        "NODESET": f"v(vbn)=0.75 v(xbias.rg1)={design.operating.output_cm - 0.1:g} "
+                   f"v(xbias.rg2)={design.operating.core_cm - 0.05:g}",
+        "ICM": f"{design.operating.output_cm:g}",
+        "AMPLITUDE": f"{THD_AMPLITUDE / 2:g}",
+        "FTHD": f"{THD_FREQUENCY:g}",
+        "CLOSED": f"{CLOSED:g}",
+        "CM_PASSES": str(CM_PASSES),
+        "SAVES": saves(size),
+        "NODES": "print " + " ".join(nodes.values()),
+        "FGM": "100k",
+        "FIGURES": rest if figures else "",
+    })
+
+
+def restored_cells(cells, folder):
+    """gm_in and the bias cell with every res_xhigh_po restored, in a run folder of their own."""
+    target = Path(folder) / "cells"
+    target.mkdir(parents=True, exist_ok=True)
+    for name in ("gm_in.spice", "bias.spice"):
+        source = Path(cells) / name
+        try:
+            text = source.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {source}: {error.strerror}") from None
+        (target / name).write_text(restore(text))
+    return target
+
+
+def device_of(vector):
+    """The gm_in device that a noise vector belongs to, 'bias' for the bias cell, None for the bench's own."""
+    path = vector[len(NOISE_PREFIX):].lower().split(".")
+    if len(path) < 2:
+        return None
+    if path[1] == "xbias":
+        return "bias"
+    if path[1] != "x1" or len(path) < 3:
+        return None
+    name = RESTORE_PREFIX.sub("", path[2])
+    return name[1:] if name.startswith("x") else name
+
+
+def noise_groups(contributions, total, groups):
+    """Differential output noise of each group, V^2/Hz, from every device's part.
+
+    contributions maps each device's vector to its density (V/rtHz), with
+    the parts of each device (thermal, flicker, each of a MOS device's
+    noise sources) beside it, which are not counted again. The groups' sum
+    must equal the total, so a device left out fails.
+    """
+    if not contributions:
+        raise BenchError("the noise analysis gave no device parts")
+    names = set(contributions)
+    found = {group: 0.0 for group in GROUPS}
+    for name, density in contributions.items():
+        if is_part(name, names):
+            continue
+        if not isinstance(density, (int, float)) or not math.isfinite(density) or density < 0:
+            raise BenchError(f"{name}: {density!r} is not a noise density")
+        device = device_of(name)
+        group = "bias" if device == "bias" else groups.get(device)
+        if group is None:
+            raise BenchError(f"{name} belongs to no device of gm_in or the bias cell")
+        found[group] += density ** 2
+    if not isinstance(total, (int, float)) or not math.isfinite(total) or not total > 0:
+        raise BenchError(f"the total output noise is {total!r}")
+    summed = sum(found.values())
+    if abs(summed / total ** 2 - 1) > NOISE_TOLERANCE:
+        raise BenchError(f"the devices' noise adds up to {summed:.4g} V^2/Hz, the total is {total ** 2:.4g} V^2/Hz")
+    return found
+
+
+def is_part(name, names):
+    """Whether a noise vector is a part of another vector's device."""
+    if name.rpartition(".")[0] in names:
+        return True
+    return any(name.endswith(suffix) and name[:-len(suffix)] in names for suffix in PART_SUFFIXES)
+
+
+def one_point(path):
+    """Every vector of a text raw file that holds one real point, by name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    header = {}
+    for index, line in enumerate(lines):
+        if line.startswith(("Variables:", "Values:")):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise BenchError(f"{path} has no variables")
+    if header.get("Flags") != "real" or header.get("No. Points") != "1":
+        raise BenchError(f"{path} is not one real point (flags {header.get('Flags')!r}, "
+                         f"points {header.get('No. Points')!r})")
+    try:
+        count = int(header.get("No. Variables", ""))
+        start = lines.index("Values:")
+    except ValueError:
+        raise BenchError(f"{path} has no variable count or no values") from None
+    names = [line.split()[1] for line in lines[index + 1:start] if len(line.split()) >= 2]
+    fields = " ".join(lines[start + 1:]).split()
+    if len(names) != count or len(fields) != count + 1 or fields[0] != "0":
+        raise BenchError(f"{path}: {len(names)} names and {len(fields) - 1} values for {count} variables")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    return dict(zip((name.lower() for name in names), values))
+
+
+def read_noise(path, groups):
+    """Noise of each group and the total at the output, V^2/Hz, from the noise analysis's text raw file."""
+    vectors = one_point(path)
+    if "onoise_spectrum" not in vectors:
+        raise BenchError(f"{path} holds no onoise_spectrum")
+    contributions = {name: value for name, value in vectors.items()
+                     if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
+    total = vectors["onoise_spectrum"]
+    return noise_groups(contributions, total, groups), total ** 2
+
+
+def run(size, bias, corner, folder, cells, design, header=None, seed=1, figures=True):
+    """One ngspice process at one corner: gm_in on the bias cell, every res_xhigh_po restored.
+
+    cells holds gm_in.spice and bias.spice; both are restored into the
+    run folder. The input common mode is set equal to the output's. Without
+    figures, only the operating point and Gm0 are simulated.
+    """
+    folder = Path(folder)
+    restored = restored_cells(cells, folder)
+    done = ngspice.run(deck(size, bias, corner, restored, design, header, seed, figures), folder)
+    error = done.values("cm_error")
+    if not abs(error) <= CM_TOLERANCE:
+        raise BenchError(f"{folder}: the input common mode is {error * 1e3:.2f} mV from the output's")
+    devices = {name: {quantity: done.values(device_vector(name, quantity)) for quantity in QUANTITIES}
+               for name in ("M1", "M2", *tail_drain_ends(size))}
+    nodes = {node: done.values(vector) for node, vector in cell_nodes(size).items()}
+    result = GmInResult(corner.name, done.values("gm0"), done.values("supply"), nodes, devices,
+                        tuple(tail_drain_ends(size)), done.values("v(xbias.ocm)"))
+    if not result.gm0 > 0:
+        raise BenchError(f"{folder}: Gm0 is {result.gm0!r}, not positive")
+    if not figures:
+        return result
+    _, groups = gm_in_devices(size)
+    result.noise, result.noise_total = read_noise(folder / "noise.raw",
+                                                  {name.lower(): group for name, group in groups.items()})
+    result.gain = done.values("gain")
+    if not result.gain > 0:
+        raise BenchError(f"{folder}: the DC gain is {result.gain!r}, not positive")
+    result.thd_dbc, result.harmonics = thd_of(folder / "thd.txt", THD_FREQUENCY, THD_PERIODS)
+    return result
+
+
+# TARGETS
+
+@dataclass(frozen=True)
+class Verdict:
+    figure: float
+    limit: float
+    where: str
+    least: bool = False        # the limit is a floor, not a ceiling
+
+    @property
+    def met(self):
+        return self.figure >= self.limit if self.least else self.figure <= self.limit
+
+
+def number(label, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{label} is {value!r}, not a number")
+    return float(value)
+
+
+def worst_tail_margin(results):
+    """The least V_DS - V_DSAT over every tail branch and corner, and where it is."""
+    if not results:
+        raise BenchError("no corner to take the tail's margin from")
+    found = []
+    for corner, result in results.items():
+        margins = result.tail_margins()
+        if not margins:
+            raise BenchError(f"{corner}: no tail device to check")
+        found += [(number(f"{name} at {corner}", value), f"{name} at {corner}") for name, value in margins.items()]
+    return min(found)
+
+
+def worst_thd(results):
+    """The highest THD over the corners, and the corner."""
+    if not results:
+        raise BenchError("no corner to take THD from")
+    return max((number(f"THD at {corner}", result.thd_dbc), corner) for corner, result in results.items())
+
+
+def verdicts(results, choices, gm0, typical="tt"):
+    """Each design target of gm_in with its figure, limit and where it was found; a missing figure fails.
+
+    gm0: Gm0 against its value at tt, in percent; noise: pair, degeneration and
+    tail at the output at the noise corner, nV^2/Hz; tail_share: the tail's
+    part of that, in percent; tail_margin: the least V_DS - V_DSAT of the tail,
+    V; thd: the highest THD, dBc.
+    """
+    for corner in (typical, choices.noise_corner):
+        if corner not in results:
+            raise BenchError(f"no result at {corner}")
+    measured = number(f"Gm0 at {typical}", results[typical].gm0)
+    noisy = results[choices.noise_corner]
+    noise = number(f"the noise at {noisy.corner}", noisy.gm0_noise)
+    tail = number(f"the tail's noise at {noisy.corner}", noisy.tail_noise)
+    if not noise > 0 or tail < 0:
+        raise BenchError(f"the noise at {noisy.corner} is {noise!r} V^2/Hz with the tail's {tail!r}")
+    margin, where = worst_tail_margin(results)
+    thd, corner = worst_thd(results)
+    return {
+        "gm0": Verdict(abs(measured / gm0 - 1) * 100, choices.tune_tolerance * 100, typical),
+        "noise": Verdict(noise * 1e18, choices.noise_limit, noisy.corner),
+        "tail_share": Verdict(tail / noise * 100, choices.tail_share * 100, noisy.corner),
+        "tail_margin": Verdict(margin, choices.min_margin, where, least=True),
+        "thd": Verdict(thd, choices.thd_limit, corner),
+    }
