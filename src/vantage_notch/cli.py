@@ -6,14 +6,15 @@ from pathlib import Path
 
 import gdstk
 
-from . import biasbench, biquad, cellbench, corners, design, gmid, kit, mirror, ngspice, sizing, spread
+from . import biasbench, biquad, cellbench, corners, design, gminbench, gmid, kit, mirror, ngspice, sizing, spread
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
+from .gm_in import gm_in_lines, gm_in_spice, read_gm_in_size
 from .kit import UsageError, check_kit
 from .layout import cells
 from .layout.bias import draw_bias
 from .layout.gm_unit import gm_unit
-from .netlist import ideal_section
+from .netlist import Schematic, ideal_section
 from .ngspice import SimulationError
 from .output import Outputs, note
 from .transconductor import read_size, size_text
@@ -43,6 +44,10 @@ def bias_cell(sizes):
     return cells.Cell(drawn.drawing, spice, drawn.gates)
 
 
+def gm_in_cell(sizes):
+    return Schematic("gm_in", gm_in_spice(read_gm_in_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
+
+
 # every cell and the generator that writes it, from the section's sizes
 CELLS = {
     "pair_cc": sized_pair,
@@ -52,15 +57,25 @@ CELLS = {
     "gm_unit": drawn_gm_unit,
     "gm_unit_iso": lambda sizes: drawn_gm_unit(sizes, isolated=True),
     "bias": bias_cell,
+    "gm_in": gm_in_cell,
 }
+SCHEMATIC_ONLY = ("gm_in",)      # no layout generator yet
 
 
-def pick_cells(names, sizes):
-    names = names or list(CELLS)
+def cell_names(names, drawn=False):
+    """The cells asked for, or every cell; with drawn, only cells that have a layout."""
+    names = names or [name for name in CELLS if not (drawn and name in SCHEMATIC_ONLY)]
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         raise UsageError(f"no generator for cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
-    return [CELLS[name](sizes) for name in names]
+    undrawn = [name for name in names if drawn and name in SCHEMATIC_ONLY]
+    if undrawn:
+        raise UsageError(f"{', '.join(undrawn)} has a schematic only, no layout yet")
+    return names
+
+
+def pick_cells(names, sizes, drawn=False):
+    return [CELLS[name](sizes) for name in cell_names(names, drawn)]
 
 
 def gds_bytes(cell, folder):
@@ -80,7 +95,7 @@ def command_layout(args):
     check_kit(args.kit)
     out = Path(args.out)
     outputs = Outputs()
-    for cell in pick_cells(args.cells, sizes_path(args)):
+    for cell in pick_cells(args.cells, sizes_path(args), drawn=True):
         outputs.add(out / f"{cell.name}.gds", gds_bytes(cell, out))
     for path in outputs.commit():
         print(f"wrote {path}")
@@ -144,9 +159,13 @@ def command_size(args):
         note("bias cell at every corner at the nominal and the lowest supply, and at tt at the highest")
         points = sizing.bias_points(bias, attempt.size, chosen, work / "bias", args.jobs,
                                     supplies=kit.CORE_SUPPLY, every_corner=(kit.CORE_SUPPLY[0],))
-        text = size_text(attempt.size, generator) + "\n".join(bias_lines(bias) + sizing.operating_lines(points)) + "\n"
+        note("gm_in: the pair by gm/ID, R_S tuned to Gm0 at tt, then every corner on the bias cell")
+        gm_in, gm_in_attempts = sizing.size_gm_in(chosen, attempt.size, bias, section, work / "gm_in", args.jobs)
+        text = size_text(attempt.size, generator) + "\n".join(
+            bias_lines(bias) + gm_in_lines(gm_in.size) + sizing.operating_lines(points)) + "\n"
         outputs.add(paths["sizes"], text)
-        outputs.add(paths["report"], sizing.report(attempt, attempts, chosen, generator, bias, points))
+        report = sizing.report(attempt, attempts, chosen, generator, bias, points)
+        outputs.add(paths["report"], report + "\n".join(sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section)) + "\n")
     written = outputs.commit()
 
     if args.json:
@@ -261,6 +280,24 @@ def print_summary(summary, study):
     print("all targets met on the ideal law" if not misses else f"{len(misses)} target(s) missed on the ideal law")
 
 
+def command_gmin(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    section = design.check_section(chosen, biquad.solve(chosen.targets))
+    sizes = sizes_path(args)
+    size, bias = read_gm_in_size(sizes), read_bias_size(sizes)
+    note(f"gm_in's cell bench at {len(corners.read())} corners on the bias cell")
+    results = sizing.gm_in_corners(size, bias, chosen, Path(args.work) / chosen.name, args.jobs)
+    verdicts = gminbench.verdicts(results, chosen.gm_in, section.gm0)
+    print(f"gm_in of {sizes} on the bias cell, every res_xhigh_po restored")
+    print("\n".join(sizing.gm_in_figures(results, chosen)))
+    print("\ndesign targets:")
+    print("\n".join(sizing.target_lines(verdicts)))
+    missed = [name for name, verdict in verdicts.items() if not verdict.met]
+    print("every design target met" if not missed else f"missed: {', '.join(missed)}")
+    return 1 if missed else 0
+
+
 def command_unitbench(args):
     check_kit(args.kit)
     chosen = design.read(args.spec)
@@ -362,6 +399,12 @@ def parser():
     study.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
+
+    gmin = command("gmin", "gm_in's cell bench at the seven corners on the bias cell, with its design targets",
+                   command_gmin)
+    section_options(gmin)
+    gmin.add_argument("--work", default="build/gmin", help="folder of the simulation runs")
+    gmin.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
 
     unitbench = command("unitbench", "gm_unit's bench on the netlist that signoff hands it, against the "
                                       "schematic at the same corner", command_unitbench)

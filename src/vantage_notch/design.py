@@ -13,6 +13,7 @@ GAIN_DB = (-20.0, 20.0)    # Gm0 R_P
 UNIT_GM = (1e-6, 1e-3)
 REJECTION = (1.5, 100.0)   # multiples of the notch
 WELLS = ("isolated", "substrate")   # where Gm1's triode devices and its replica sit
+GM_IN_ATTEMPTS = 3
 
 
 class SpecError(ValueError):
@@ -99,6 +100,23 @@ class BiasChoices(BiasDevices):
 
 
 @dataclass(frozen=True)
+class GmInChoices:
+    """What the gm/ID sizing of gm_in starts from, and its design targets."""
+    pair_choices: tuple        # (gm/ID, L in um) of the pair, tried in order
+    resistor_w: float          # R_S and R_P
+    tail_branches: int
+    tail_stack: int
+    tune_steps: int
+    tune_tolerance: float      # Gm0 at tt against its value
+    degeneration_range: tuple  # least and greatest length of R_S, um
+    noise_corner: str
+    noise_limit: float         # pair, degeneration and tail at the output, nV^2/Hz
+    tail_share: float          # the tail's part of that noise
+    min_margin: float          # V_DS - V_DSAT of the tail at every corner
+    thd_limit: float           # dBc at every corner
+
+
+@dataclass(frozen=True)
 class Study:
     mim_spread: float          # cap high with ss against cap low with ff
     noise_frequency: float
@@ -124,6 +142,7 @@ class Design:
     sizing: SizingChoices
     study: Study
     bias_cell: BiasChoices
+    gm_in: GmInChoices
 
     @property
     def name(self):
@@ -170,6 +189,12 @@ TABLES = {
                                 "ocm_ratio": "ocm_ratio", "ocm_stack": "ocm_stack", "gm1_well": "gm1_well",
                                 "vcm_divider_l_um": "vcm_divider_l", "tail_drain_v": "tail_drain",
                                 "string_unit_v": "string_unit", "rail_margin_v": "rail_margin"}),
+    "gm_in": (GmInChoices, {"pair_choices": "pair_choices", "resistor_w_um": "resistor_w",
+                            "tail_branches": "tail_branches", "tail_stack": "tail_stack",
+                            "tune_steps": "tune_steps", "tune_tolerance": "tune_tolerance",
+                            "degeneration_l_um": "degeneration_range", "noise_corner": "noise_corner",
+                            "noise_limit_nv2": "noise_limit", "tail_share": "tail_share",
+                            "min_margin_v": "min_margin", "thd_limit_dbc": "thd_limit"}),
     "study": (Study, {"mim_spread": "mim_spread", "noise_frequency_hz": "noise_frequency",
                       "gm_spread": "gm_spread", "notch_spread": "notch_spread",
                       "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth",
@@ -296,6 +321,24 @@ def check(design):
     if fixed in units:
         raise SpecError(f"{path}: fixed_overdrive_v lands on a code tap; vgate needs a tap of its own")
 
+    gm_in = design.gm_in
+    if (len(gm_in.pair_choices) > GM_IN_ATTEMPTS
+            or any(not isinstance(item, tuple) or len(item) != 2 or min(item) <= 0 for item in gm_in.pair_choices)):
+        raise SpecError(f"{path}: pair_choices must be one to {GM_IN_ATTEMPTS} positive [gm/ID, L] pairs")
+    if len(gm_in.degeneration_range) != 2 or not 0 < gm_in.degeneration_range[0] < gm_in.degeneration_range[1]:
+        raise SpecError(f"{path}: degeneration_l_um must be [least, greatest] with 0 < least < greatest")
+    if not 0 < gm_in.tune_tolerance < 0.5:
+        raise SpecError(f"{path}: the tune_tolerance of [gm_in] must lie between 0 and 0.5, "
+                        f"got {gm_in.tune_tolerance:g}")
+    if not 0 < gm_in.tail_share < 1:
+        raise SpecError(f"{path}: tail_share must lie between 0 and 1, got {gm_in.tail_share:g}")
+    for label, value in (("resistor_w_um", gm_in.resistor_w), ("noise_limit_nv2", gm_in.noise_limit),
+                         ("min_margin_v", gm_in.min_margin)):
+        if not value > 0:
+            raise SpecError(f"{path}: {label} must be positive, got {value:g}")
+    if not gm_in.thd_limit < 0:
+        raise SpecError(f"{path}: thd_limit_dbc must be negative, got {gm_in.thd_limit:g}")
+
     for label, value in design.study.targets.items():
         if not value > 0:
             raise SpecError(f"{path}: the study target {label} must be positive, got {value:g}")
@@ -318,7 +361,7 @@ def read(path):
     if unknown:
         raise SpecError(f"{path}: unknown table {', '.join(unknown)}")
     return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"],
-                        parts["bias_cell"]))
+                        parts["bias_cell"], parts["gm_in"]))
 
 
 def check_section(design, section):

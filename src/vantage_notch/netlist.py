@@ -9,6 +9,13 @@ def fmt(value):
 
 
 @dataclass
+class Schematic:
+    """A cell that has a schematic and no layout yet."""
+    name: str
+    spice: str
+
+
+@dataclass
 class Device:
     name: str
     model: str

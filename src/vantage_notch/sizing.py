@@ -3,11 +3,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from . import biasbench, cellbench, corners, gmid, spread
-from .bias import CHAINS, BiasDevices, BiasSize, bias_spice, rail_margins, worst
+from . import biasbench, cellbench, corners, gminbench, gmid, ngspice, spread
+from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice, rail_margins, worst
 from .design import T0, string_units
+from .gm_in import GmInSize, gm_in_spice
 from .layout.cells import PairSize, pair_cc
 from .output import generated, note
+from .restore import restore
 from .transconductor import GmUnitSize, gm_unit_spice
 
 SATURATED = ("m3", "m5", "pair")
@@ -420,3 +422,268 @@ def report(attempt, attempts, design, generator, bias=None, points=()):
     if bias is not None:
         lines += bias_report(bias, points, law, design.bias_cell.rail_margin)
     return "\n".join(lines) + "\n"
+
+
+# GM_IN
+
+RESISTOR_LAW = """\
+* res_xhigh_po against its length at an operating point
+{header}
+Vtop top 0 dc {top:g} ac 1
+{resistors}
+.control
+set num_threads=1
+op
+ac lin 1 1k 1k
+{prints}
+.endc
+.end
+"""
+LAW_LENGTHS = (20.0, 50.0)     # um, single bodies
+
+
+@dataclass
+class GmInAttempt:
+    gm_id: float
+    length: float
+    size: GmInSize
+    results: dict              # corner -> GmInResult
+    verdicts: dict             # target -> Verdict
+    first_l: float             # R_S from the hand formula, before the tune
+
+    @property
+    def misses(self):
+        return [name for name, verdict in self.verdicts.items() if not verdict.met]
+
+    @property
+    def accepted(self):
+        return not self.misses
+
+
+def gm_in_current(design, section):
+    """I0, the current of each side of gm_in, which puts the output common mode at its value across R_P."""
+    return (design.supply - design.operating.output_cm) / section.r_p
+
+
+def resistor_law(design, top, bottom, folder, corner="tt"):
+    """Offset and slope (Ohm, Ohm/um) of one res_xhigh_po body against its length, small-signal, restored."""
+    width = design.gm_in.resistor_w
+    resistors, prints = [], []
+    for index, length in enumerate(LAW_LENGTHS):
+        resistors += [f"XR{index} top b{index} 0 {RESISTOR} w={width:g} l={length:g}", f"Vb{index} b{index} 0 {bottom:g}"]
+        prints += [f"let r{index} = 1/real(i(Vb{index}))", f"print r{index}"]
+    deck = RESISTOR_LAW.format(header=corners.header(corners.by_name(corner)).rstrip(), top=top,
+                               resistors=restore("\n".join(resistors) + "\n").rstrip(), prints="\n".join(prints))
+    done = ngspice.run(deck, folder)
+    values = [done.values(f"r{index}") for index in range(len(LAW_LENGTHS))]
+    return line_through(LAW_LENGTHS, values)
+
+
+def line_through(lengths, values):
+    """Offset and slope of a resistance through two lengths; it must rise with the length."""
+    (l0, l1), (r0, r1) = lengths, values
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"a res_xhigh_po body measured {value!r} Ohm, not a resistance")
+    slope = (r1 - r0) / (l1 - l0)
+    if not slope > 0:
+        raise SizingError(f"res_xhigh_po measured {r0:.6g} Ohm at {l0:g} um and {r1:.6g} Ohm at {l1:g} um")
+    return r0 - slope * l0, slope
+
+
+def resistor_length(resistance, law, longest=SEGMENT_L):
+    """Total length (um) of equal bodies in series, none longer than longest, for a resistance.
+
+    Each body brings its own heads, so the count of bodies and the length
+    are found together.
+    """
+    offset, slope = law
+    count = 1
+    while True:
+        length = (resistance - count * offset) / slope
+        if not length > 0:
+            raise SizingError(f"res_xhigh_po cannot reach {resistance:.6g} Ohm")
+        needed = max(1, math.ceil(length / longest - 1e-9))
+        if needed <= count:
+            return round(length, 2)
+        count = needed
+
+
+def gm_in_first(design, section, nfet, gm_id, length, tail, load_l, law):
+    """gm_in from the gm/ID tables at tt, 27 C, with R_S from 1/Gm0 = n R_S + 1/gm."""
+    choices, gm0 = design.gm_in, section.gm0
+    current = gm_in_current(design, section)
+    common_mode = design.operating.output_cm
+    source = common_mode - nfet.lookup(gm_id, length, 0.7, 0.5).vgs
+    for _ in range(2):
+        pair = nfet.lookup(gm_id, length, common_mode - source, source)
+        source = common_mode - pair.vgs
+    resistance = (1 / gm0 - 1 / (gm_id * current)) / (1 + pair.gmb_gm)
+    if not resistance > 0:
+        raise SizingError(f"a pair at gm/ID {gm_id:g} carrying {current * 1e6:g} uA cannot reach Gm0 = "
+                          f"{gm0 * 1e6:.4g} uS with any degeneration")
+    return GmInSize(pair_w=snap_um(current / pair.id_per_w), pair_l=length,
+                    degeneration_l=resistor_length(resistance, law), load_l=load_l,
+                    resistor_w=choices.resistor_w, tail_w=tail.tail_w, tail_l=tail.tail_l,
+                    tail_branches=choices.tail_branches, tail_stack=choices.tail_stack)
+
+
+def gm_in_cells(size, bias, folder, generator="vantage-notch size"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "gm_in.spice").write_text(gm_in_spice(size, generator))
+    (folder / "bias.spice").write_text(bias_spice(bias, generator))
+    return folder
+
+
+def gm0_at_tt(size, bias, design, folder):
+    cells = gm_in_cells(size, bias, Path(folder) / "cells")
+    result = gminbench.run(size, bias, corners.by_name("tt"), Path(folder) / "tt", cells, design, figures=False)
+    note(f"    R_S of {size.degeneration_l:g} um: Gm0 {result.gm0 * 1e6:.4f} uS at tt")
+    return result.gm0
+
+
+def tune_degeneration(size, bias, design, gm0, folder, second=1.2):
+    """Length of R_S that gives Gm0 at tt, by secant steps in log-log from the size's length and second times it."""
+    choices = design.gm_in
+    least, greatest = choices.degeneration_range
+    lengths = [size.degeneration_l, round(size.degeneration_l * second, 2)]
+    values = [gm0_at_tt(replace(size, degeneration_l=l), bias, design, Path(folder) / f"step{i}")
+              for i, l in enumerate(lengths)]
+    for step in range(choices.tune_steps):
+        (l0, l1), (g0, g1) = lengths[-2:], values[-2:]
+        if g1 == g0:
+            raise SizingError(f"Gm0 does not move with the length of R_S ({l0} and {l1} um)")
+        slope = math.log(g1 / g0) / math.log(l1 / l0)
+        guess = round(min(max(l1 * math.exp(math.log(gm0 / g1) / slope), least), greatest), 2)
+        if guess in lengths[-2:]:
+            break
+        lengths.append(guess)
+        values.append(gm0_at_tt(replace(size, degeneration_l=guess), bias, design, Path(folder) / f"step{step + 2}"))
+    best = min(range(len(lengths)), key=lambda i: abs(values[i] / gm0 - 1))
+    if not within_tolerance(values[best], gm0, choices.tune_tolerance):
+        raise SizingError(f"R_S from {min(lengths)} to {max(lengths)} um reaches Gm0 {values[best] * 1e6:.4g} uS "
+                          f"at best, not {gm0 * 1e6:.4g} uS within {choices.tune_tolerance:.0%}")
+    return replace(size, degeneration_l=lengths[best]), values[best]
+
+
+def gm_in_corners(size, bias, design, folder, jobs=2):
+    """gm_in's cell bench at every corner of the specification."""
+    corners.by_name(design.gm_in.noise_corner)
+    cells = gm_in_cells(size, bias, Path(folder) / "cells")
+
+    def one(corner):
+        result = gminbench.run(size, bias, corner, Path(folder) / corner.name, cells, design)
+        note(f"    gm_in at {corner.name}: Gm0 {result.gm0 * 1e6:.3f} uS, noise "
+             f"{result.gm0_noise * 1e18:.0f} nV^2/Hz, THD {result.thd_dbc:.1f} dBc")
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return {result.corner: result for result in pool.map(one, corners.read())}
+
+
+def size_gm_in(design, unit, bias, section, folder, jobs=2, tables="tables"):
+    """Size gm_in by gm/ID for each pair choice in turn, R_S tuned to Gm0 at tt, and simulate it at every corner.
+
+    Returns the first attempt that meets every design target, or, when none
+    does, the one with the fewest misses and then the least noise, with
+    every attempt made.
+    """
+    folder = Path(folder)
+    law = resistor_law(design, design.supply, design.operating.output_cm, folder / "law")
+    load_l = resistor_length(section.r_p, law)
+    note(f"    R_P of {section.r_p / 1e3:.5g} kOhm is {load_l:g} um of res_xhigh_po")
+    nfet = gmid.load("nfet_01v8", "tt", tables)
+    attempts = []
+    for index, (gm_id, length) in enumerate(design.gm_in.pair_choices):
+        note(f"gm_in attempt {index + 1} of {len(design.gm_in.pair_choices)}: pair at gm/ID {gm_id:g}, L {length:g} um")
+        work = folder / f"attempt{index}"
+        first = gm_in_first(design, section, nfet, gm_id, length, unit, load_l, law)
+        size, _ = tune_degeneration(first, bias, design, section.gm0, work / "tune")
+        results = gm_in_corners(size, bias, design, work / "corners", jobs)
+        verdicts = gminbench.verdicts(results, design.gm_in, section.gm0)
+        attempt = GmInAttempt(gm_id, length, size, results, verdicts, first.degeneration_l)
+        attempts.append(attempt)
+        note(f"    misses: {', '.join(attempt.misses) or 'none'}")
+        if attempt.accepted:
+            return attempt, attempts
+    return min(attempts, key=lambda a: (len(a.misses), a.verdicts["noise"].figure)), attempts
+
+
+TARGET_LABELS = {
+    # label, unit, how the figure is printed, how it meets its limit
+    "gm0": ("Gm0 at {where} against its value", "%", ".3f", "within"),
+    "noise": ("pair, R_S and tail noise at the output at {where}", "nV^2/Hz", ".0f", "at most"),
+    "tail_share": ("the tail's part of it at {where}", "%", ".2g", "at most"),
+    "tail_margin": ("least V_DS - V_DSAT of the tail ({where})", "V", ".3f", "at least"),
+    "thd": ("highest THD ({where})", "dBc", ".1f", "at most"),
+}
+
+
+def target_lines(verdicts):
+    lines = []
+    for name, verdict in verdicts.items():
+        label, unit, style, word = TARGET_LABELS[name]
+        lines.append(f"  {label.format(where=verdict.where)}: {verdict.figure:{style}} {unit}, "
+                     f"{word} {verdict.limit:g} {unit}{'' if verdict.met else ', MISSED'}")
+    return lines
+
+
+def gm_in_figures(results, design):
+    """gm_in's figures, node voltages and saturation margins at every corner, as text lines."""
+    names = list(results)
+    lines = ["                                                              noise (nV^2/Hz)"]
+    lines.append("corner    Gm0 (uS)  gain (dB)  tail (uA)  out (V)  out - ocm (mV)    R_P   pair    R_S   tail"
+                 "  THD (dBc)  tail margin (mV)")
+    for name, result in results.items():
+        noise = {group: value * 1e18 for group, value in result.noise.items()}
+        lines.append(f"{name:<9} {result.gm0 * 1e6:8.3f}  {20 * math.log10(result.gain):9.2f}  "
+                     f"{result.tail_current * 1e6:9.3f}  {result.output_cm:7.3f}  "
+                     f"{(result.output_cm - result.replica) * 1e3:+14.1f}  "
+                     f"{noise['load']:5.0f}  {noise['pair']:5.0f}  {noise['degeneration']:5.0f}  "
+                     f"{result.tail_noise * 1e18:5.1f}  {result.thd_dbc:9.1f}  "
+                     f"{min(result.tail_margins().values()) * 1e3:+16.0f}")
+    lines += ["", f"noise: differential output with the outputs open at {design.study.noise_frequency / 1e3:g} kHz, "
+                  "split by device with ngspice's noise analysis;",
+              "tail: its devices and the bias cell behind vbn; THD of the differential output for "
+              f"{2 * cellbench.THD_AMPLITUDE * 1e3:g} mVpp at {cellbench.THD_FREQUENCY / 1e3:g} kHz;",
+              "the input common mode is set equal to the output's at every corner; ocm: the bias cell's replica of the",
+              "output common mode, which Gm1's chain takes", "",
+              "node voltages (V)", "", "node      " + "".join(f"{name:>9}" for name in names)]
+    for node in results[names[0]].nodes:
+        lines.append(f"{node:<10}" + "".join(f"{results[name].nodes[node]:9.4f}" for name in names))
+    lines += ["", "V_DS - V_DSAT of the saturated devices (mV)", "", "device    " + "".join(f"{name:>9}" for name in names)]
+    for device in results[names[0]].margins():
+        lines.append(f"{device:<10}" + "".join(f"{results[name].margins()[device] * 1e3:+9.0f}" for name in names))
+    return lines
+
+
+def gm_in_report(attempt, attempts, design, section):
+    """gm_in's part of the sizing report: sizes, figures, node voltages and margins at every corner, attempts."""
+    size, results = attempt.size, attempt.results
+    bodies = {label: math.ceil(length / SEGMENT_L - 1e-9) for label, length in
+              (("R_S", size.degeneration_l), ("R_P", size.load_l))}
+    lines = ["", "gm_in (Gm0): NMOS pair, R_S from each source to a shared tail, R_P from each output to vdd;",
+             "the pair by gm/ID at tt, 27 C, R_S tuned to Gm0 at tt, then simulated on the bias cell at every corner", "",
+             "device                                W (um)   L (um)"]
+    tail = f"MTA1 to MT{chr(ord('A') + size.tail_branches - 1)}{size.tail_stack} (tail, {size.tail_branches} x {size.tail_stack})"
+    for label, w, l in (("M1, M2 (pair)", size.pair_w, size.pair_l),
+                        (f"RSA, RSB (R_S, {bodies['R_S']} body each)", size.resistor_w, size.degeneration_l),
+                        (f"RPN, RPP (R_P, {bodies['R_P']} body each)", size.resistor_w, size.load_l),
+                        (tail, size.tail_w, size.tail_l)):
+        lines.append(f"{label:<36} {w:8.3f} {l:8.3f}")
+    lines += ["", f"R_P {section.r_p / 1e3:.5g} kOhm and Gm0 {section.gm0 * 1e6:.5g} uS at tt, 27 C; "
+                  f"I0 {gm_in_current(design, section) * 1e6:.4g} uA per side for an output at "
+                  f"{design.operating.output_cm:g} V; pair at gm/ID {attempt.gm_id:g}/V;",
+              f"R_S tuned from {attempt.first_l:g} um (1/Gm0 = n R_S + 1/gm) to {size.degeneration_l:g} um", ""]
+    lines += gm_in_figures(results, design)
+    lines += ["", "design targets:"] + target_lines(attempt.verdicts)
+    lines += ["", "attempts, pair gm/ID and L in the order of the specification:"]
+    for item in attempts:
+        lines.append(f"  {item.gm_id:g}/V, {item.length:g} um: W {item.size.pair_w:g} um, R_S {item.size.degeneration_l:g} um, "
+                     f"noise {item.verdicts['noise'].figure:.0f} nV^2/Hz at {item.verdicts['noise'].where}, "
+                     f"tail margin {item.verdicts['tail_margin'].figure * 1e3:+.0f} mV, "
+                     f"THD {item.verdicts['thd'].figure:.1f} dBc; "
+                     + (f"misses {', '.join(item.misses)}" if item.misses else "meets every target")
+                     + ("; kept" if item is attempt else ""))
+    return lines
