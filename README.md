@@ -29,10 +29,11 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | command | what it does |
 |---|---|
 | `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at the seven corners of the specification into `tables/` |
-| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
+| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, `bias` and `gm_in`, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
 | `vantage-notch unitbench` | run by `signoff` at one corner: `gm_unit`'s bench on the netlist it hands over and on the schematic, with their differences |
 | `vantage-notch mirror CELL` | the capacitance of each net of `build/extracted/CELL.spice` against its mirror by name (a/b, p/n), failing past 2 % |
 | `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
+| `vantage-notch gmin` | runs the `gm_in` cell bench at the seven corners on the `bias` cell from the committed sizes, and prints Gm0, the gain, the output noise by source, THD, every node voltage and saturation margin, and the design targets |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias`, run by `signoff` at one corner or mismatch sample |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
@@ -51,6 +52,7 @@ A command writes nothing until every step has succeeded, and then writes all its
 | `[operating]` | common modes of X and Y and of the output |
 | `[bias]` | the law that the bias cell must give a `gm_unit`: tail current and its temperature exponent, replica current, `vgate` overdrive and the `vctrl` codes |
 | `[sizing]` | gm/ID and lengths of `gm_unit`, the current-source choices in order, the saturation margin and the tune limit |
+| `[gm_in]` | the pair's gm/ID and length choices in order, the resistor width, the tail's branches and stack, the tune of R_S and the design targets of `gm_in` |
 | `[study]` | the MiM spread and the design targets of the spread study |
 
 Targets and derived values are refused, with a message naming the value and its range, when the kit cannot build them. The ranges live in `kit.py` and `design.py`.
@@ -89,9 +91,13 @@ The ideal netlist maps the half circuit onto the differential section: a transco
 
 The benches bias the cell by the law that the bias cell must provide: a tail current proportional to absolute temperature, and `vctrl` and `vgate` an overdrive, also proportional to absolute temperature, above a replica of M9 whose source is held at the cell's own degeneration midpoint. `doc/gm_spread.rst` gives the spread, noise and supply over the corners.
 
+## gm_in
+
+`gm_in` is Gm0 with its loads. Each source of the NMOS pair reaches one shared tail through its own R_S, so the tail's noise is common mode, and R_P runs from each output to `vdd`. Every res_xhigh_po is 0.69 um wide and drawn as equal bodies of at most 60 um. The tail is seven branches of four tail devices in series on `vbn`, which carry 2 I0 (4.08 uA at tt), so the output sits at VDD − I0 R_P, where the bias cell's replica of that node sits. `vantage-notch size` takes R_P's length from two bodies simulated at tt, sizes the pair from the gm/ID tables for each choice of `[gm_in]` in turn, and tunes the length of R_S by simulation until Gm0 at tt is within 2 % of its value. The cell bench runs on the `bias` cell with every res_xhigh_po restored, and the input common mode is set equal to the output's. `doc/gm_in_cmfb.rst` gives the figures at every corner.
+
 ## res_xhigh_po
 
-The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the power-up bench (on the netlist that `signoff` hands it) and the bench of the three `gm_unit` instances on `bias`.
+The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the power-up bench (on the netlist that `signoff` hands it) the bench of the three `gm_unit` instances on `bias`, and the `gm_in` cell bench.
 
 ## Cells
 
@@ -104,6 +110,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `gm_unit` | the transconductor of Fig. 14(a), drawn around an instance of `pair_cc` | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well over a deep n-well, tied to `vmid` | as `gm_unit` |
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, in four rows inside a p+ guard ring | see below |
+| `gm_in` | Gm0, schematic only: an NMOS pair, R_S from each source to one shared tail, R_P from each output to `vdd`, and a tail of parallel stacks of tail devices on `vbn` | `inp inn outp outn vbn vdd vss` |
 
 The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, about one unit segment of the bias cell's strings.
 
