@@ -7,15 +7,16 @@ from pathlib import Path
 
 import gdstk
 
-from . import biasbench, biquad, cellbench, cmfbbench, corners, design, gmid, kit, mirror, ngspice, sizing, spread
+from . import biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror, ngspice, sizing, spread
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
 from .cmfb import cmfb_size, cmfb_spice
+from .gm_in import gm_in_lines, gm_in_spice, read_gm_in_size
 from .kit import UsageError, check_kit
 from .layout import cells
 from .layout.bias import draw_bias
 from .layout.gm_unit import gm_unit
-from .netlist import ideal_section
+from .netlist import Schematic, ideal_section
 from .ngspice import SimulationError
 from .output import Outputs, note
 from .transconductor import read_size, size_text
@@ -53,6 +54,10 @@ class Schematic:
     drawing = None
 
 
+def gm_in_cell(sizes):
+    return Schematic("gm_in", gm_in_spice(read_gm_in_size(sizes), f"vantage-notch netlists from {Path(sizes).name}"))
+
+
 def cmfb_cell(sizes, spec, node):
     size = cmfb_size(design.read(spec).cmfb, read_size(sizes), read_bias_size(sizes), node)
     return Schematic(f"cmfb_{node}", cmfb_spice(size, f"vantage-notch netlists from {Path(sizes).name}", node))
@@ -67,6 +72,7 @@ CELLS = {
     "gm_unit": lambda sizes, spec=SPEC: drawn_gm_unit(sizes),
     "gm_unit_iso": lambda sizes, spec=SPEC: drawn_gm_unit(sizes, isolated=True),
     "bias": lambda sizes, spec=SPEC: bias_cell(sizes),
+    "gm_in": lambda sizes, spec=SPEC: gm_in_cell(sizes),
     "cmfb_x": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "x"),
     "cmfb_y": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "y"),
 }
@@ -167,9 +173,13 @@ def command_size(args):
         note("bias cell at every corner at the nominal and the lowest supply, and at tt at the highest")
         points = sizing.bias_points(bias, attempt.size, chosen, work / "bias", args.jobs,
                                     supplies=kit.CORE_SUPPLY, every_corner=(kit.CORE_SUPPLY[0],))
-        text = size_text(attempt.size, generator) + "\n".join(bias_lines(bias) + sizing.operating_lines(points)) + "\n"
+        note("gm_in: the pair by gm/ID, R_S tuned to Gm0 at tt, then every corner on the bias cell")
+        gm_in, gm_in_attempts = sizing.size_gm_in(chosen, attempt.size, bias, section, work / "gm_in", args.jobs)
+        text = size_text(attempt.size, generator) + "\n".join(
+            bias_lines(bias) + gm_in_lines(gm_in.size) + sizing.operating_lines(points)) + "\n"
         outputs.add(paths["sizes"], text)
-        outputs.add(paths["report"], sizing.report(attempt, attempts, chosen, generator, bias, points))
+        report = sizing.report(attempt, attempts, chosen, generator, bias, points)
+        outputs.add(paths["report"], report + "\n".join(sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section)) + "\n")
     written = outputs.commit()
 
     if args.json:
@@ -282,6 +292,24 @@ def print_summary(summary, study):
     for name, value in misses.items():
         print(f"MISS {name}: {value:.3f} against {study.targets[name]:g}")
     print("all targets met on the ideal law" if not misses else f"{len(misses)} target(s) missed on the ideal law")
+
+
+def command_gmin(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    section = design.check_section(chosen, biquad.solve(chosen.targets))
+    sizes = sizes_path(args)
+    size, bias = read_gm_in_size(sizes), read_bias_size(sizes)
+    note(f"gm_in's cell bench at {len(corners.read())} corners on the bias cell")
+    results = sizing.gm_in_corners(size, bias, chosen, Path(args.work) / chosen.name, args.jobs)
+    verdicts = gminbench.verdicts(results, chosen.gm_in, section.gm0)
+    print(f"gm_in of {sizes} on the bias cell, every res_xhigh_po restored")
+    print("\n".join(sizing.gm_in_figures(results, chosen)))
+    print("\ndesign targets:")
+    print("\n".join(sizing.target_lines(verdicts)))
+    missed = [name for name, verdict in verdicts.items() if not verdict.met]
+    print("every design target met" if not missed else f"missed: {', '.join(missed)}")
+    return 1 if missed else 0
 
 
 def command_unitbench(args):
@@ -416,6 +444,12 @@ def parser():
     study.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
+
+    gmin = command("gmin", "gm_in's cell bench at the seven corners on the bias cell, with its design targets",
+                   command_gmin)
+    section_options(gmin)
+    gmin.add_argument("--work", default="build/gmin", help="folder of the simulation runs")
+    gmin.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
 
     unitbench = command("unitbench", "gm_unit's bench on the netlist that signoff hands it, against the "
                                       "schematic at the same corner", command_unitbench)

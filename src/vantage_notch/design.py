@@ -15,6 +15,7 @@ REJECTION = (1.5, 100.0)   # multiples of the notch
 WELLS = ("isolated", "substrate")   # where Gm1's triode devices and its replica sit
 MOS_LEAST_W = 0.42         # um, nfet_01v8 and pfet_01v8
 RESISTOR_LEAST_W = 0.35    # um, res_xhigh_po
+GM_IN_ATTEMPTS = 3
 
 
 class SpecError(ValueError):
@@ -101,6 +102,23 @@ class BiasChoices(BiasDevices):
 
 
 @dataclass(frozen=True)
+class GmInChoices:
+    """What the gm/ID sizing of gm_in starts from, and its design targets."""
+    pair_choices: tuple        # (gm/ID, L in um) of the pair, tried in order
+    resistor_w: float          # R_S and R_P
+    tail_branches: int
+    tail_stack: int
+    tune_steps: int
+    tune_tolerance: float      # Gm0 at tt against its value
+    degeneration_range: tuple  # least and greatest length of R_S, um
+    noise_corner: str
+    noise_limit: float         # pair, degeneration and tail at the output, nV^2/Hz
+    tail_share: float          # the tail's part of that noise
+    min_margin: float          # V_DS - V_DSAT of the tail at every corner
+    thd_limit: float           # dBc at every corner
+
+
+@dataclass(frozen=True)
 class Study:
     mim_spread: float          # cap high with ss against cap low with ff
     noise_frequency: float
@@ -159,6 +177,7 @@ class Design:
     study: Study
     bias_cell: BiasChoices
     cmfb: CmfbChoices
+    gm_in: GmInChoices
 
     @property
     def name(self):
@@ -214,6 +233,12 @@ TABLES = {
                            "step_v": "step_v", "phase_margin_deg": "phase_margin_deg",
                            "overshoot_pct": "overshoot_pct", "settle_pct": "settle_pct",
                            "current_a": "current_a"}),
+    "gm_in": (GmInChoices, {"pair_choices": "pair_choices", "resistor_w_um": "resistor_w",
+                            "tail_branches": "tail_branches", "tail_stack": "tail_stack",
+                            "tune_steps": "tune_steps", "tune_tolerance": "tune_tolerance",
+                            "degeneration_l_um": "degeneration_range", "noise_corner": "noise_corner",
+                            "noise_limit_nv2": "noise_limit", "tail_share": "tail_share",
+                            "min_margin_v": "min_margin", "thd_limit_dbc": "thd_limit"}),
     "study": (Study, {"mim_spread": "mim_spread", "noise_frequency_hz": "noise_frequency",
                       "gm_spread": "gm_spread", "notch_spread": "notch_spread",
                       "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth",
@@ -340,6 +365,24 @@ def check(design):
     if fixed in units:
         raise SpecError(f"{path}: fixed_overdrive_v lands on a code tap; vgate needs a tap of its own")
 
+    gm_in = design.gm_in
+    if (len(gm_in.pair_choices) > GM_IN_ATTEMPTS
+            or any(not isinstance(item, tuple) or len(item) != 2 or min(item) <= 0 for item in gm_in.pair_choices)):
+        raise SpecError(f"{path}: pair_choices must be one to {GM_IN_ATTEMPTS} positive [gm/ID, L] pairs")
+    if len(gm_in.degeneration_range) != 2 or not 0 < gm_in.degeneration_range[0] < gm_in.degeneration_range[1]:
+        raise SpecError(f"{path}: degeneration_l_um must be [least, greatest] with 0 < least < greatest")
+    if not 0 < gm_in.tune_tolerance < 0.5:
+        raise SpecError(f"{path}: the tune_tolerance of [gm_in] must lie between 0 and 0.5, "
+                        f"got {gm_in.tune_tolerance:g}")
+    if not 0 < gm_in.tail_share < 1:
+        raise SpecError(f"{path}: tail_share must lie between 0 and 1, got {gm_in.tail_share:g}")
+    for label, value in (("resistor_w_um", gm_in.resistor_w), ("noise_limit_nv2", gm_in.noise_limit),
+                         ("min_margin_v", gm_in.min_margin)):
+        if not value > 0:
+            raise SpecError(f"{path}: {label} must be positive, got {value:g}")
+    if not gm_in.thd_limit < 0:
+        raise SpecError(f"{path}: thd_limit_dbc must be negative, got {gm_in.thd_limit:g}")
+
     for label, value in design.study.targets.items():
         if not value > 0:
             raise SpecError(f"{path}: the study target {label} must be positive, got {value:g}")
@@ -394,7 +437,7 @@ def read(path):
     if unknown:
         raise SpecError(f"{path}: unknown table {', '.join(unknown)}")
     return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"],
-                        parts["bias_cell"], parts["cmfb"]))
+                        parts["bias_cell"], parts["cmfb"], parts["gm_in"]))
 
 
 def check_section(design, section):
