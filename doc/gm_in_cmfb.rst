@@ -286,14 +286,14 @@ Hand checks
 - R_P's part of the output noise is 5726 nV²/Hz against 2 × 4kT R_P = 5761 nV²/Hz at 27 °C, with R_P = 173.77 kOhm from the drop across it. The test allows 3 %.
 
 cmfb
-====
+----
 
 Each node pair of the section's core, X and Y, has its own common-mode loop. Both loops come from one generator (``src/vantage_notch/cmfb.py``) and differ only in their compensation, so the generator writes two cells, ``cmfb_x`` and ``cmfb_y``. They are schematics for now. Their choices are in ``[cmfb]`` of ``specs/notch1m.toml``.
 
 Every figure below comes from commit ``038f781``, by ``PYTHONPATH=src .venv/bin/python -m vantage_notch cmfb --jobs 3``. Every res_xhigh_po is restored in every run.
 
 Design
-------
+~~~~~~
 
 The loop senses the common mode of its node pair, compares it with ``vcm`` from the bias cell and drives the gates of the PMOS loads of every cell on that pair: Gm1 and Gm3 for X, Gm2 for Y.
 
@@ -331,7 +331,7 @@ Note that the Miller and sensing capacitors of ``cmfb_y`` load the differential 
 The loops draw 1.14 uA each at tt, 2.29 uA together against the target of 4 uA.
 
 Benches
--------
+~~~~~~~
 
 ``vantage-notch cmfb`` runs one ngspice process per corner (``src/vantage_notch/cmfbbench.py`` and ``benches/cmfb_loops.sp``). It holds the section's core with both loops closed.
 
@@ -352,7 +352,7 @@ The loop gain is measured by Tian's probe, with Middlebrook's combination of a v
 The figures are the gain at 10 Hz, the crossover of unity, and the phase margin there. Where the gain crosses unity more than once, the least margin is reported. After the probes a transient steps the ``vcm`` input of X by 10 mV at 2 us and that of Y at 12 us. Each step is judged over 10 us: the overshoot past the final value, and the time after which the common mode stays within 1 % of the step.
 
 Results
--------
+~~~~~~~
 
 .. list-table:: Loop of X
    :header-rows: 1
@@ -541,12 +541,12 @@ Every target is met, so no attempt is recorded against a miss.
 - The sensing resistance follows the res_xhigh_po corner and its restored temperature coefficient, from 1.41 MOhm at ff_hot to 2.83 MOhm at ss_cold. It is 2 MOhm or more at tt.
 
 Hand check
-----------
+~~~~~~~~~~
 
 ``tests/test_cmfb.py`` runs both loops at tt and breaks each loop a second time, at the gate of the pair's sensing side. That probe gives 92.2° at 0.572 MHz for X and 68.6° at 0.609 MHz for Y, against 92.1° and 68.5° at ``vbp``. The test requires 3° and 5 % of crossover, so an error of a factor of two in either measurement fails it. The test also holds Y's overshoot of 6.0 % against the 2.3 % of a second-order loop with 68.5° of margin, within 8 points. A margin half as large would give about 37 %.
 
 Design path
------------
+~~~~~~~~~~~
 
 These were scratch runs at tt and ss_cold, made before commit ``038f781`` on a bench of the same circuit.
 
