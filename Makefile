@@ -4,7 +4,7 @@ VENV := .venv
 TOOL := PYTHONPATH=src $(VENV)/bin/python -m vantage_notch
 SIGNOFF ?= signoff
 
-.PHONY: all venv tables netlists layout signoff test clean
+.PHONY: all venv tables netlists schematics layout signoff test clean
 
 all: tables netlists layout signoff
 
@@ -21,6 +21,10 @@ tables: venv
 
 netlists: venv
 	$(TOOL) size specs/notch1m.toml
+	$(TOOL) netlists
+
+# the schematics from the committed sizes, without sizing again
+schematics: venv
 	$(TOOL) netlists
 
 layout: venv

@@ -219,4 +219,4 @@ Each fault of the specification is a patch under `tests/faults/`, planted by `si
 | fault | patch | caught by |
 |---|---|---|
 | no_guard_ring | the p+ ring of `pair_cc` is drawn as metal only | `lvs:pair_cc`, whose body net is then untied |
-| half_degeneration_w_thd, half_degeneration_w_notch | the sizing writes M7 to M10 at half width | `spec:thd` and `spec:notch_trimmed`, once the `section` bench exists; pending until then |
+| half_degeneration_w_thd, half_degeneration_w_notch | every reader of the sizes file takes M7 to M10 at half W/L (M9 and M10 at half width, M7 and M8 at twice their length, as half their width cannot be drawn) | `spec:thd` and `spec:notch_trimmed`, once the `section` bench exists; pending until then |
