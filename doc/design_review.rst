@@ -43,7 +43,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - Noise at 100 kHz was 138 nV/√Hz at tt and about 148 at ss_hot.
      - One shared Gm0 tail behind split degeneration; Gm2 noise current at most 2 pA/√Hz.
-     - Step 5: the sizing noise table at every corner; step 6: rows noise_100k and noise_100k_mc and a hand check at one point.
+     - Cell part: ``vantage-notch gmin`` at commit ``ad3cb0a`` splits gm_in's output noise by source at every corner (``doc/gm_in_cmfb.rst``). The tail gives none at the differential output, and the pair and R_S give 8467 nV²/Hz at ss_hot against the budget of 7000, so that miss stands on ``signoff/pending``. The budget table of the plan in the sizing report, and the rows noise_100k and noise_100k_mc, come with the section bench.
    * - R7
      - serious
      - A cell's noise current fell 11.9 dB from 10 kHz to 10 MHz, so no white Γ fits equation (2).
@@ -58,7 +58,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - moderate
      - Gm0 tails left 19 mV of headroom against 108 mV needed.
      - Input common mode equal to the output's, one shared tail, drop at most 0.3 V.
-     - Step 5: the sizing report of node voltages and margins; step 9: the crossings study.
+     - The sizing report at commit ``ad3cb0a`` gives every node of gm_in and each saturated device's margin at every corner. The shared tail keeps at least 106 mV of V_DS − V_DSAT (ss_cold), against 0.1 V (``doc/gm_in_cmfb.rst``). The crossings study at 1.62 V is still to come.
    * - R10
      - moderate
      - The derived values moved 0.27% with the definition of f_c.
