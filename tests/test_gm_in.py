@@ -10,7 +10,7 @@ from vantage_notch import biquad, corners, design, gminbench, ngspice, sizing
 from vantage_notch.bias import SEGMENT_L, read_bias_size
 from vantage_notch.biquad import BOLTZMANN
 from vantage_notch.cellbench import BenchError
-from vantage_notch.cli import cell_names, main
+from vantage_notch.cli import SPEC as SPEC_PATH, main, pick_cells
 from vantage_notch.gm_in import GM_IN_PORTS, GmInSize, gm_in_devices, gm_in_lines, gm_in_spice, read_gm_in_size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,7 +77,9 @@ def test_bad_sizes_are_refused(key, value, message):
 
 
 def test_gm_in_has_a_schematic_and_no_layout(tmp_path, capsys):
-    assert "gm_in" in cell_names(None) and "gm_in" not in cell_names(None, drawn=True)
+    sizes = ROOT / "cells" / "notch1m_sizes.toml"
+    assert "gm_in" in [cell.name for cell in pick_cells(None, sizes, SPEC_PATH)]
+    assert "gm_in" not in [cell.name for cell in pick_cells(None, sizes, SPEC_PATH, drawn=True)]
     assert main(["layout", "gm_in", "--out", str(tmp_path)]) == 2
     assert "gm_in has a schematic only" in capsys.readouterr().err
     assert main(["netlists", "gm_in", "--out", str(tmp_path)]) == 0
