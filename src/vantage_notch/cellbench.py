@@ -223,6 +223,29 @@ def output_cm_stand_in(size):
     return "\n".join(lines)
 
 
+def bias_placement(design, bias):
+    """Bench fields that place the bias cell as Xbias: its ports on the bench's nets, and the nodes that start it.
+
+    The bias cell takes its own supply, vddb, and ground; its other ports
+    keep their names on the bench.
+    """
+    from .bias import bias_ports
+
+    return {
+        "BIAS_NODES": " ".join("vddb" if port == "vdd" else "0" if port == "vss" else port
+                               for port in bias_ports(bias)),
+        "NODESET": f"v(vbn)=0.75 v(xbias.rg1)={design.operating.output_cm - 0.1:g} "
+                   f"v(xbias.rg2)={design.operating.core_cm - 0.05:g}",
+    }
+
+
+def output_cm_field(bias):
+    """The stand-in of gm_in's output, every res_xhigh_po restored, as a bench field."""
+    from .restore import restore
+
+    return restore(output_cm_stand_in(bias) + "\n").rstrip()
+
+
 def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatch=False, codes_only=False):
     """One ngspice process at one corner: the three instances on the bias cell, every res_xhigh_po restored.
 
@@ -230,8 +253,7 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
     res_xhigh_po already restored. With codes_only, only the sweep over
     the code taps runs, which is what a mismatch sample needs.
     """
-    from .bias import bias_ports, code_port
-    from .restore import restore
+    from .bias import code_port
     from .transconductor import gm_unit_name
 
     folder = Path(folder)
@@ -247,11 +269,8 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
         "HEADER": corners.header(corner, mismatch=mismatch, seed=seed).rstrip(),
         "CELLS": str(Path(cells).resolve()),
         "GM1_CELL": gm_unit_name(isolated),
-        "BIAS_NODES": " ".join("vddb" if port == "vdd" else "0" if port == "vss" else port
-                               for port in bias_ports(bias)),
-        "NODESET": f"v(vbn)=0.75 v(xbias.rg1)={design.operating.output_cm - 0.1:g} "
-                   f"v(xbias.rg2)={design.operating.core_cm - 0.05:g}",
-        "OUTPUT_CM": restore(output_cm_stand_in(bias) + "\n").rstrip(),
+        **bias_placement(design, bias),
+        "OUTPUT_CM": output_cm_field(bias),
         "AMPLITUDE": f"{THD_AMPLITUDE:g}",
         "FTHD": f"{THD_FREQUENCY:g}",
         "VDD": f"{corner.vdd:g}",

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, ngspice
-from .bias import bias_ports, read_bias_size, segments
+from .bias import read_bias_size, segments
 from .biquad import solve
-from .cellbench import BENCHES, BenchError, fill, output_cm_stand_in
+from .cellbench import BENCHES, BenchError, bias_placement, fill, output_cm_field
 from .cmfb import NODES, cmfb_size, cmfb_spice
 from .output import note
 from .restore import restore
@@ -244,11 +244,8 @@ def deck(design, bias, corner, cells, seed=1):
         "CELLS": str(Path(cells).resolve()),
         "GM1_CELL": gm_unit_name(bias.gm1_well == "isolated"),
         "VDD": f"{corner.vdd:g}",
-        "BIAS_NODES": " ".join("vddb" if port == "vdd" else "0" if port == "vss" else port
-                               for port in bias_ports(bias)),
-        "NODESET": f"v(vbn)=0.75 v(xbias.rg1)={design.operating.output_cm - 0.1:g} "
-                   f"v(xbias.rg2)={design.operating.core_cm - 0.05:g}",
-        "OUTPUT_CM": restore(output_cm_stand_in(bias) + "\n").rstrip(),
+        **bias_placement(design, bias),
+        "OUTPUT_CM": output_cm_field(bias),
         "CF": f"{section.c_f:.6g}",
         "CL_HALF": f"{section.c_l / 2:.6g}",
         "MIDDLE": str(middle),

@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners, ngspice
-from .bias import bias_ports
-from .cellbench import BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, BenchError, fill, thd_of
+from .cellbench import (BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, BenchError, bias_placement, fill,
+                        thd_of)
 from .gm_in import GM_IN_PORTS, gm_in_devices, tail_drain_ends
 from .restore import restore
 
@@ -100,10 +100,7 @@ def deck(size, bias, corner, cells, design, header=None, seed=1, figures=True):
         "HEADER": (header or corners.header(corner, seed=seed)).rstrip(),
         "CELLS": str(Path(cells).resolve()),
         "VDD": f"{corner.vdd:g}",
-        "BIAS_NODES": " ".join("vddb" if port == "vdd" else "0" if port == "vss" else port
-                               for port in bias_ports(bias)),
-        "NODESET": f"v(vbn)=0.75 v(xbias.rg1)={design.operating.output_cm - 0.1:g} "
-                   f"v(xbias.rg2)={design.operating.core_cm - 0.05:g}",
+        **bias_placement(design, bias),
         "ICM": f"{design.operating.output_cm:g}",
         "AMPLITUDE": f"{THD_AMPLITUDE / 2:g}",
         "FTHD": f"{THD_FREQUENCY:g}",

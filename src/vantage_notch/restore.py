@@ -31,22 +31,27 @@ class ModelFileError(RestoreError):
 
 # WIDTH VARIANTS
 
+def _kit_lines(given, relative, what):
+    """The path and lines of a kit file: the given one, or the kit's own under PDK_ROOT."""
+    if given is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise ModelFileError(f"PDK_ROOT is not set, so {what} cannot be read")
+        given = Path(root) / relative
+    path = Path(given)
+    try:
+        return path, path.read_text().splitlines()
+    except OSError as error:
+        raise ModelFileError(f"cannot read {what} from {path}: {error.strerror}") from None
+
+
 def read_variants(variant_file=None):
     """The kit's fixed-width names of res_xhigh_po, which Magic extracts, and the width each one passes on.
 
     Each is a subcircuit whose only element is res_xhigh_po on the same
     three ports with l=l and a fixed w; any other body is refused.
     """
-    if variant_file is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise ModelFileError("PDK_ROOT is not set, so the width variants of res_xhigh_po cannot be read")
-        variant_file = Path(root) / VARIANT_FILE
-    path = Path(variant_file)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ModelFileError(f"cannot read the width variants from {path}: {error.strerror}") from None
+    path, lines = _kit_lines(variant_file, VARIANT_FILE, "the width variants of res_xhigh_po")
     variants, current, body = {}, None, []
     for first, _, text in _statements(lines):
         words = _words(text)
@@ -357,16 +362,7 @@ def _nominal(expression, parameters, defaults, where, depth=0):
 
 def read_kit(model_file=None):
     """The res_xhigh_po subcircuit, read from the kit's ngspice model file."""
-    if model_file is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise ModelFileError("PDK_ROOT is not set, so the res_xhigh_po model cannot be read")
-        model_file = Path(root) / MODEL_FILE
-    path = Path(model_file)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ModelFileError(f"cannot read the res_xhigh_po model from {path}: {error.strerror}") from None
+    path, lines = _kit_lines(model_file, MODEL_FILE, "the res_xhigh_po model")
 
     # subckt block
     block, inside = [], False
