@@ -9,7 +9,8 @@ import pytest
 from vantage_notch import cmfbbench, corners, design
 from vantage_notch.cellbench import BenchError
 from vantage_notch.cli import CELLS, main
-from vantage_notch.cmfb import CmfbSize, cmfb_size, cmfb_spice, mim_side
+from vantage_notch.biquad import solve
+from vantage_notch.cmfb import CmfbSize, cmfb_size, cmfb_spice, floating_cl, mim_side
 from vantage_notch.bias import read_bias_size
 from vantage_notch.transconductor import read_size
 
@@ -277,3 +278,21 @@ def test_overshoot_of_y_by_hand(typical):
     # X does not, because C_F and R_P put a zero at 340 kHz in its forward path
     predicted = cmfbbench.second_order_overshoot(typical.loops[("y", "out")].margin_deg)
     assert typical.steps["y"].overshoot_pct == pytest.approx(predicted, abs=8)
+
+
+def test_floating_cl_takes_off_what_cmfb_y_adds():
+    chosen = design.read(SPEC)
+    section = solve(chosen.targets)
+    added = chosen.cmfb.y_sense_c + chosen.cmfb.y_miller_c
+    assert added > 0
+    assert floating_cl(section, chosen.cmfb) == pytest.approx((section.c_l - added) / 2, rel=1e-12)
+    bare = dataclasses.replace(chosen.cmfb, y_sense_c=0.0, y_miller_c=0.0)
+    assert floating_cl(section, bare) == pytest.approx(section.c_l / 2, rel=1e-12)
+
+
+def test_floating_cl_refuses_a_loop_that_adds_more_than_c_l():
+    chosen = design.read(SPEC)
+    section = solve(chosen.targets)
+    heavy = dataclasses.replace(chosen.cmfb, y_miller_c=section.c_l)
+    with pytest.raises(ValueError, match="more than C_L"):
+        floating_cl(section, heavy)

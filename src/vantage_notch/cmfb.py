@@ -70,6 +70,25 @@ def cmfb_size(choices, gm_size, bias_size, node):
                     choices.nmirror_w, choices.nmirror_l, choices.nmirror_stack, **choices.node(node))
 
 
+def added_c(choices, node):
+    """Capacitance that the loop of a node adds from each side of it to differential ground, F.
+
+    The sensed midpoint and vbp carry no differential signal, so a sensing
+    or Miller capacitor counts whole on its side.
+    """
+    compensation = choices.node(cmfb_name(node)[-1])
+    return compensation["sense_c"] + compensation["miller_c"]
+
+
+def floating_cl(section, choices):
+    """The floating C_L array across Y, F: half of C_L less what cmfb_y adds to each side of Y."""
+    value = (section.c_l - added_c(choices, "y")) / 2
+    if not value > 0:
+        raise ValueError(f"cmfb_y adds {added_c(choices, 'y') * 1e15:.0f} fF to each side of Y, "
+                         f"more than C_L of {section.c_l * 1e12:.4g} pF")
+    return value
+
+
 def mim_side(capacitance):
     """Side of a square cap_mim_m3_1 that holds a capacitance at the nominal corner, in um."""
     side = math.sqrt(capacitance / MIM_AREA) - MIM_GROWTH

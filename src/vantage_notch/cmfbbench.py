@@ -9,7 +9,7 @@ from . import corners, ngspice
 from .bias import read_bias_size, segments
 from .biquad import solve
 from .cellbench import BENCHES, BenchError, bias_placement, fill, output_cm_field
-from .cmfb import NODES, cmfb_size, cmfb_spice
+from .cmfb import NODES, cmfb_size, cmfb_spice, floating_cl
 from .output import note
 from .restore import restore
 from .sizing import write_cells
@@ -247,7 +247,7 @@ def deck(design, bias, corner, cells, seed=1):
         **bias_placement(design, bias),
         "OUTPUT_CM": output_cm_field(bias),
         "CF": f"{section.c_f:.6g}",
-        "CL_HALF": f"{section.c_l / 2:.6g}",
+        "CL_HALF": f"{floating_cl(section, design.cmfb):.6g}",
         "MIDDLE": str(middle),
         "TX": f"{STEP_AT:g}", "TXR": f"{STEP_AT + TIME_STEP / 10:g}",
         "TY": f"{STEP_AT + WINDOW:g}", "TYR": f"{STEP_AT + WINDOW + TIME_STEP / 10:g}",
