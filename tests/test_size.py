@@ -83,6 +83,8 @@ def test_rejection_follows_the_notch(tmp_path, capsys):
     (GOOD.replace('gm1_well = "isolated"', 'gm1_well = "nokit"'), "gm1_well must be one of isolated, substrate"),
     (GOOD.replace("rail_margin_v = 0.15", "rail_margin_v = 0.91"), "rail_margin_v of 0.91 V is outside 0 V to 0.9 V"),
     (GOOD.replace("tune_w_um = [0.42, 20.0]", "tune_w_um = [20.0, 0.42]"), "least < greatest"),
+    (GOOD.replace("gm2_nv2 = 1500.0", ""), "[noise_budget] lacks gm2_nv2"),
+    (GOOD.replace("rest_nv2 = 500.0", "rest_nv2 = 0.0"), "noise budget rest_nv2 must be positive"),
     # half power this close below the notch needs k = 1 to the last bit, so Q is not finite
     (GOOD.replace("cutoff_hz = 400.0e3", "cutoff_hz = 999999.99999999"), "no maximally flat"),
     # names that would leave the project or break a subcircuit

@@ -104,6 +104,10 @@ class Section:
         h = sp.lambdify(s, transfer().subs(self.symbols()), "numpy")
         return np.asarray(h(2j * np.pi * np.asarray(frequencies, dtype=float)), dtype=complex)
 
+    def transimpedance_at(self, node, frequency):
+        """Complex V_out over a unit current pushed into a node of the half circuit, at one frequency in Hz."""
+        return complex(transimpedance(node).subs(self.symbols()).subs(s, 2j * math.pi * frequency))
+
     def output_noise(self, frequencies, currents):
         """Half-circuit output noise density (V^2/Hz) of Gm1 to Gm3.
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror, ngspice, sizing, spread
+from . import (biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror, ngspice,
+               sectionbench, sizing, spread)
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cellbench import BenchError
 from .cmfb import cmfb_size, cmfb_spice
@@ -178,8 +179,15 @@ def command_size(args):
         text = size_text(attempt.size, generator) + "\n".join(
             bias_lines(bias) + gm_in_lines(gm_in.size) + sizing.operating_lines(points)) + "\n"
         outputs.add(paths["sizes"], text)
+        sized = work / "sizes.toml"
+        sized.write_text(text)
+        note("section core at every corner, for the noise budget")
+        noise = sectionbench.run_corners(chosen, sized, work / "noise", [corner.name for corner in corners.read()],
+                                         args.jobs)
         report = sizing.report(attempt, attempts, chosen, generator, bias, points)
-        outputs.add(paths["report"], report + "\n".join(sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section)) + "\n")
+        report += "\n".join(sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section)
+                            + sectionbench.budget_report(noise, chosen)) + "\n"
+        outputs.add(paths["report"], report)
     written = outputs.commit()
 
     if args.json:
@@ -309,6 +317,20 @@ def command_gmin(args):
     print("\n".join(sizing.target_lines(verdicts)))
     missed = [name for name, verdict in verdicts.items() if not verdict.met]
     print("every design target met" if not missed else f"missed: {', '.join(missed)}")
+    return 1 if missed else 0
+
+
+def command_noise(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    design.check_section(chosen, biquad.solve(chosen.targets))
+    sizes = sizes_path(args)
+    names = args.corners or [corner.name for corner in corners.read()]
+    results = sectionbench.run_corners(chosen, sizes, Path(args.work) / chosen.name, names, args.jobs)
+    print(f"NOISE BUDGET of {sizes} with {args.spec}")
+    print("\n".join(sectionbench.budget_report(results, chosen)))
+    missed = [check for check in sectionbench.checks(results, chosen) if not check.met]
+    print("every budget row met" if not missed else f"{len(missed)} budget rows missed")
     return 1 if missed else 0
 
 
@@ -450,6 +472,13 @@ def parser():
     section_options(gmin)
     gmin.add_argument("--work", default="build/gmin", help="folder of the simulation runs")
     gmin.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+
+    noise = command("noise", "output noise of the section core on the real cells, split by cell, against the "
+                             "noise budget", command_noise)
+    section_options(noise)
+    noise.add_argument("--corners", nargs="*", default=None, help="corners to run (default: all seven)")
+    noise.add_argument("--work", default="build/noise", help="folder of the simulation runs")
+    noise.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
 
     unitbench = command("unitbench", "gm_unit's bench on the netlist that signoff hands it, against the "
                                       "schematic at the same corner", command_unitbench)

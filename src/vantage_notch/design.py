@@ -168,6 +168,14 @@ class CmfbChoices:
 
 
 @dataclass(frozen=True)
+class NoiseBudget:
+    """Differential output noise of the section at the study's frequency, nV^2/Hz per row, besides Gm0's own."""
+    r_p: float                 # both sides
+    gm2: float
+    rest: float                # Gm1, Gm3, the loops and the bias cell
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     targets: Targets
@@ -178,6 +186,7 @@ class Design:
     bias_cell: BiasChoices
     cmfb: CmfbChoices
     gm_in: GmInChoices
+    noise_budget: NoiseBudget
 
     @property
     def name(self):
@@ -243,6 +252,7 @@ TABLES = {
                       "gm_spread": "gm_spread", "notch_spread": "notch_spread",
                       "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth",
                       "gm1_tolerance": "gm1_tolerance", "bias_current_a": "bias_current"}),
+    "noise_budget": (NoiseBudget, {"r_p_nv2": "r_p", "gm2_nv2": "gm2", "rest_nv2": "rest"}),
 }
 
 
@@ -386,6 +396,10 @@ def check(design):
     for label, value in design.study.targets.items():
         if not value > 0:
             raise SpecError(f"{path}: the study target {label} must be positive, got {value:g}")
+    for label, value in (("r_p_nv2", design.noise_budget.r_p), ("gm2_nv2", design.noise_budget.gm2),
+                         ("rest_nv2", design.noise_budget.rest)):
+        if not value > 0:
+            raise SpecError(f"{path}: the noise budget {label} must be positive, got {value:g}")
     check_cmfb(path, design.cmfb, targets.supply_v)
     return design
 
@@ -437,7 +451,7 @@ def read(path):
     if unknown:
         raise SpecError(f"{path}: unknown table {', '.join(unknown)}")
     return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"],
-                        parts["bias_cell"], parts["cmfb"], parts["gm_in"]))
+                        parts["bias_cell"], parts["cmfb"], parts["gm_in"], parts["noise_budget"]))
 
 
 def check_section(design, section):
