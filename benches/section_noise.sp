@@ -35,8 +35,11 @@ X3 yp yn xn xp ctrl2_@MIDDLE@ vgate2 vbn vbpx vmid3 vdd 0 gm_unit
 X2 xp xn yp yn ctrl2_@MIDDLE@ vgate2 vbn vbpy vmid2 vdd 0 gm_unit
 
 * COMMON-MODE LOOPS
+* The kit's res_xhigh_po passes no current with kilovolts across it, by its voltage coefficient, so an operating
+* point with a sensed midpoint kilovolts away and its loop open also solves. The nodes are steered to the loops' own.
 Xcx xp xn vcm vbpx vbn vdd 0 cmfb_x
 Xcy yp yn vcm vbpy vbn vdd 0 cmfb_y
+.nodeset @CORE_NODESET@
 
 .control
 set num_threads=1

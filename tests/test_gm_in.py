@@ -27,7 +27,8 @@ NAN = float("nan")
 def test_every_device_and_node_of_the_schematic():
     devices, groups = gm_in_devices(SIZE)
     found = {device.name: device for device in devices}
-    assert found["M1"].nodes == ("outn", "inp", "sa", "vss") and found["M2"].nodes == ("outp", "inn", "sb", "vss")
+    body = {"isolated": ("sa", "sb"), "substrate": ("vss", "vss")}[SIZE.pair_well]
+    assert found["M1"].nodes == ("outn", "inp", "sa", body[0]) and found["M2"].nodes == ("outp", "inn", "sb", body[1])
     resistors = [device for device in devices if "res_xhigh_po" in device.model]
     assert all(device.params["w"] == 0.69 and device.params["l"] <= SEGMENT_L for device in resistors)
     for side, source, output in (("A", "sa", "outn"), ("B", "sb", "outp")):
@@ -42,6 +43,14 @@ def test_every_device_and_node_of_the_schematic():
     assert sum(device.nodes[2] == "vss" for device in tail) == SIZE.tail_branches
     text = gm_in_spice(SIZE, "a test")
     assert f"\n.subckt gm_in {' '.join(GM_IN_PORTS)}\n" in text and text.endswith(".ends gm_in\n")
+
+
+@pytest.mark.parametrize("well, bodies", [("isolated", ("sa", "sb")), ("substrate", ("vss", "vss"))])
+def test_the_pair_body_follows_its_well(well, bodies):
+    devices, _ = gm_in_devices(dataclasses.replace(SIZE, pair_well=well))
+    found = {device.name: device.nodes[3] for device in devices}
+    assert (found["M1"], found["M2"]) == bodies
+    assert all(body == "vss" for name, body in found.items() if name not in ("M1", "M2"))
 
 
 def test_a_long_resistor_is_split_into_equal_bodies():
@@ -70,6 +79,7 @@ def test_sizes_round_trip(tmp_path):
     ("pair_w", 0.41, "at least 0.42 um"),
     ("load_l", -1.0, "must be positive"),
     ("resistor_w", NAN, "must be positive"),
+    ("pair_well", "deep", "pair_well must be one of isolated, substrate"),
 ])
 def test_bad_sizes_are_refused(key, value, message):
     with pytest.raises(ValueError, match=message):
@@ -103,6 +113,7 @@ def spec_with(key, value):
     ("thd_limit_dbc", "0.0", "thd_limit_dbc must be negative"),
     ("noise_limit_nv2", "'low'", "noise_limit_nv2 must be a number"),
     ("tail_stack", "0", "tail_stack must be a whole number of at least 1"),
+    ("pair_well", "'deep'", "pair_well must be one of isolated, substrate"),
 ])
 def test_bad_gm_in_choices_are_refused(tmp_path, key, value, message):
     path = tmp_path / "notch1m.toml"
@@ -384,10 +395,13 @@ def test_gm0_against_a_hand_calculation(typical):
     pair = typical.devices["M1"]
     gm, gmb, current = pair["gm"], pair["gmbs"], pair["id"]
     degeneration = (typical.nodes["sa"] - typical.nodes["tail"]) / current
-    # the source moves the body too, so R_S counts n = 1 + gmb/gm times: 1/Gm0 = n R_S + 1/gm
-    hand = 1 / ((1 + gmb / gm) * degeneration + 1 / gm)
+    # on the substrate the source moves the body too, so R_S counts n = 1 + gmb/gm times: 1/Gm0 = n R_S + 1/gm;
+    # in a p-well on its source n is 1, and the other well's n must miss by far
+    substrate = 1 + gmb / gm
+    n, other = (1.0, substrate) if SIZE.pair_well == "isolated" else (substrate, 1.0)
+    hand = 1 / (n * degeneration + 1 / gm)
     assert typical.gm0 == pytest.approx(hand, rel=0.03)
-    assert typical.gm0 == pytest.approx(1 / (degeneration + 1 / gm), rel=0.2)
+    assert abs(1 / (other * degeneration + 1 / gm) / typical.gm0 - 1) > 0.1
     assert abs(1 / (2 * degeneration + 1 / gm) / typical.gm0 - 1) > 0.3
     assert abs(hand / 2 / typical.gm0 - 1) > 0.3
     assert typical.gm0 == pytest.approx(SECTION.gm0, rel=CHOSEN.gm_in.tune_tolerance)

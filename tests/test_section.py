@@ -237,3 +237,32 @@ def test_report_holds_every_row_and_both_checks(typical):
     for row in sectionbench.ROWS:
         assert sectionbench.LABELS[row] in text
     assert "hand checks at tt" in text and "budget, at tt and ss_hot" in text
+
+
+# OPERATING POINT
+
+GOOD_NODES = {"vcm": 1.25, "xp": 1.24, "xn": 1.24, "yp": 1.26, "yn": 1.26}
+
+
+@pytest.mark.parametrize("node, value, fails", [
+    ("xp", 2 * (1.25 + 0.0499) - 1.24, False),
+    ("xp", 2 * (1.25 + 0.0501) - 1.24, True),
+    ("yn", 2 * (1.25 - 0.0501) - 1.26, True),
+    ("yn", 2 * (1.25 - 0.0499) - 1.26, False),
+])
+def test_x_and_y_just_inside_and_just_past_their_band(node, value, fails):
+    nodes = {**GOOD_NODES, node: value}
+    if fails:
+        with pytest.raises(BenchError, match="loop is not holding it"):
+            sectionbench.check_common_modes(nodes, 0.05)
+    else:
+        sectionbench.check_common_modes(nodes, 0.05)
+
+
+@pytest.mark.parametrize("node, value", [("xn", None), ("vcm", NAN), ("yp", "1.25")])
+def test_missing_or_garbled_node_fails(node, value):
+    nodes = {**GOOD_NODES, node: value}
+    if value is None:
+        del nodes[node]
+    with pytest.raises(BenchError, match="not a voltage"):
+        sectionbench.check_common_modes(nodes)

@@ -12,7 +12,7 @@ NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 GAIN_DB = (-20.0, 20.0)    # Gm0 R_P
 UNIT_GM = (1e-6, 1e-3)
 REJECTION = (1.5, 100.0)   # multiples of the notch
-WELLS = ("isolated", "substrate")   # where Gm1's triode devices and its replica sit
+WELLS = ("isolated", "substrate")   # where Gm1's triode devices, its replica and gm_in's pair sit
 MOS_LEAST_W = 0.42         # um, nfet_01v8 and pfet_01v8
 RESISTOR_LEAST_W = 0.35    # um, res_xhigh_po
 GM_IN_ATTEMPTS = 3
@@ -105,6 +105,7 @@ class BiasChoices(BiasDevices):
 class GmInChoices:
     """What the gm/ID sizing of gm_in starts from, and its design targets."""
     pair_choices: tuple        # (gm/ID, L in um) of the pair, tried in order
+    pair_well: str             # "isolated" ties each pair device's p-well to its source
     resistor_w: float          # R_S and R_P
     tail_branches: int
     tail_stack: int
@@ -242,7 +243,7 @@ TABLES = {
                            "step_v": "step_v", "phase_margin_deg": "phase_margin_deg",
                            "overshoot_pct": "overshoot_pct", "settle_pct": "settle_pct",
                            "current_a": "current_a"}),
-    "gm_in": (GmInChoices, {"pair_choices": "pair_choices", "resistor_w_um": "resistor_w",
+    "gm_in": (GmInChoices, {"pair_choices": "pair_choices", "pair_well": "pair_well", "resistor_w_um": "resistor_w",
                             "tail_branches": "tail_branches", "tail_stack": "tail_stack",
                             "tune_steps": "tune_steps", "tune_tolerance": "tune_tolerance",
                             "degeneration_l_um": "degeneration_range", "noise_corner": "noise_corner",
@@ -379,6 +380,8 @@ def check(design):
     if (len(gm_in.pair_choices) > GM_IN_ATTEMPTS
             or any(not isinstance(item, tuple) or len(item) != 2 or min(item) <= 0 for item in gm_in.pair_choices)):
         raise SpecError(f"{path}: pair_choices must be one to {GM_IN_ATTEMPTS} positive [gm/ID, L] pairs")
+    if gm_in.pair_well not in WELLS:
+        raise SpecError(f"{path}: pair_well must be one of {', '.join(WELLS)}, got {gm_in.pair_well!r}")
     if len(gm_in.degeneration_range) != 2 or not 0 < gm_in.degeneration_range[0] < gm_in.degeneration_range[1]:
         raise SpecError(f"{path}: degeneration_l_um must be [least, greatest] with 0 < least < greatest")
     if not 0 < gm_in.tune_tolerance < 0.5:

@@ -8,6 +8,7 @@ from .transconductor import NFET
 
 GM_IN_PORTS = ("inp", "inn", "outp", "outn", "vbn", "vdd", "vss")
 WHOLE = ("tail_branches", "tail_stack")
+WELLS = ("isolated", "substrate")
 
 
 @dataclass(frozen=True)
@@ -22,11 +23,15 @@ class GmInSize:
     tail_l: float
     tail_branches: int
     tail_stack: int            # devices in series per branch
+    pair_well: str             # "isolated": each pair device in a p-well tied to its source
 
     def check(self):
         for item in fields(self):
             value = getattr(self, item.name)
-            if item.name in WHOLE:
+            if item.name == "pair_well":
+                if value not in WELLS:
+                    raise ValueError(f"pair_well must be one of {', '.join(WELLS)}, got {value!r}")
+            elif item.name in WHOLE:
                 if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                     raise ValueError(f"{item.name} must be a whole number of at least 1, got {value!r}")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
@@ -49,9 +54,11 @@ def gm_in_devices(size):
 
     # PAIR
     # M1, whose gate is inp, drives outn, so that outp takes +Gm0 v_id/2.
+    # In an isolated p-well each device's body follows its source, so R_S is not multiplied by 1 + gmb/gm.
+    isolated = size.pair_well == "isolated"
     found = add("pair", [
-        Device("M1", NFET, ("outn", "inp", "sa", "vss"), {"w": size.pair_w, "l": size.pair_l}),
-        Device("M2", NFET, ("outp", "inn", "sb", "vss"), {"w": size.pair_w, "l": size.pair_l}),
+        Device("M1", NFET, ("outn", "inp", "sa", "sa" if isolated else "vss"), {"w": size.pair_w, "l": size.pair_l}),
+        Device("M2", NFET, ("outp", "inn", "sb", "sb" if isolated else "vss"), {"w": size.pair_w, "l": size.pair_l}),
     ])
 
     # DEGENERATION

@@ -30,6 +30,7 @@ INSTANCE_ROWS = {"x2": "gm2", "x1": "rest", "x3": "rest", "xcx": "rest", "xcy": 
 GM_IN = "x0"
 NODES = ("outp", "outn", "xp", "xn", "yp", "yn", "vcm", "vbpx", "vbpy")
 SWEEP = (200, 10.0, 10e6)      # points per decade, first and last frequency of the response
+CM_BAND = 0.05                 # V, X and Y against vcm at the operating point
 
 
 @dataclass
@@ -57,6 +58,19 @@ class SectionResult:
 
 
 # MEASUREMENTS
+
+def check_common_modes(nodes, band=CM_BAND):
+    """X and Y must sit within band of vcm; a state with a loop open is not the section's operating point."""
+    for name in ("vcm", "xp", "xn", "yp", "yn"):
+        value = nodes.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{name} is {value!r}, not a voltage")
+    for pair in ("x", "y"):
+        offset = (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2 - nodes["vcm"]
+        if not abs(offset) <= band:
+            raise BenchError(f"the common mode of {pair.upper()} sits {offset * 1e3:+.0f} mV from vcm, "
+                             f"more than {band * 1e3:g} mV, so its loop is not holding it")
+
 
 def row_of(vector, gm_in_groups):
     """The budget row that a noise vector's device belongs to, or None for the bench's own sources."""
@@ -169,6 +183,8 @@ def deck(design, bias, corner, cells, seed=1):
         "GM1_CELL": gm_unit_name(bias.gm1_well == "isolated"),
         "VDD": f"{corner.vdd:g}",
         **bias_placement(design, bias),
+        "CORE_NODESET": " ".join(f"v({node})={design.operating.core_cm:g}"
+                                 for node in ("xp", "xn", "yp", "yn", "xcx.cm", "xcy.cm")),
         "ICM": f"{design.operating.output_cm:g}",
         "CM_PASSES": str(gminbench.CM_PASSES),
         "CF": f"{section.c_f:.6g}",
@@ -188,13 +204,18 @@ def run(design, sizes, corner, folder, seed=1):
     error = done.values("cm_error")
     if not abs(error) <= gminbench.CM_TOLERANCE:
         raise BenchError(f"{folder}: the input common mode is {error * 1e3:.2f} mV from the output's")
+    nodes = {node: done.values(f"v({node})") for node in NODES}
+    try:
+        check_common_modes(nodes)
+    except BenchError as error:
+        raise BenchError(f"{folder}: {error}") from None
     frequency, response = read_response(folder / "response.txt")
     _, groups = gm_in_devices(gm_in)
     noise, total = read_noise(folder / "noise.raw", {name.lower(): group for name, group in groups.items()})
     supply = done.values("supply")
     if not supply > 0:
         raise BenchError(f"{folder}: the section draws {supply!r} A")
-    return SectionResult(corner.name, corner.temp, supply, {node: done.values(f"v({node})") for node in NODES},
+    return SectionResult(corner.name, corner.temp, supply, nodes,
                          frequency, response, noise, total, design.study.noise_frequency)
 
 

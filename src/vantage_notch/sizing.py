@@ -510,22 +510,27 @@ def resistor_length(resistance, law, longest=SEGMENT_L):
 
 
 def gm_in_first(design, section, nfet, gm_id, length, tail, load_l, law):
-    """gm_in from the gm/ID tables at tt, 27 C, with R_S from 1/Gm0 = n R_S + 1/gm."""
+    """gm_in from the gm/ID tables at tt, 27 C, with R_S from 1/Gm0 = n R_S + 1/gm.
+
+    n is 1 + gmb/gm on the substrate, and 1 in an isolated p-well, where
+    V_SB is zero.
+    """
     choices, gm0 = design.gm_in, section.gm0
+    isolated = choices.pair_well == "isolated"
     current = gm_in_current(design, section)
     common_mode = design.operating.output_cm
-    source = common_mode - nfet.lookup(gm_id, length, 0.7, 0.5).vgs
+    source = common_mode - nfet.lookup(gm_id, length, 0.7, 0.0 if isolated else 0.5).vgs
     for _ in range(2):
-        pair = nfet.lookup(gm_id, length, common_mode - source, source)
+        pair = nfet.lookup(gm_id, length, common_mode - source, 0.0 if isolated else source)
         source = common_mode - pair.vgs
-    resistance = (1 / gm0 - 1 / (gm_id * current)) / (1 + pair.gmb_gm)
+    resistance = (1 / gm0 - 1 / (gm_id * current)) / (1 if isolated else 1 + pair.gmb_gm)
     if not resistance > 0:
         raise SizingError(f"a pair at gm/ID {gm_id:g} carrying {current * 1e6:g} uA cannot reach Gm0 = "
                           f"{gm0 * 1e6:.4g} uS with any degeneration")
     return GmInSize(pair_w=snap_um(current / pair.id_per_w), pair_l=length,
                     degeneration_l=resistor_length(resistance, law), load_l=load_l,
                     resistor_w=choices.resistor_w, tail_w=tail.tail_w, tail_l=tail.tail_l,
-                    tail_branches=choices.tail_branches, tail_stack=choices.tail_stack)
+                    tail_branches=choices.tail_branches, tail_stack=choices.tail_stack, pair_well=choices.pair_well)
 
 
 def gm_in_cells(size, bias, folder, generator="vantage-notch size"):
@@ -663,7 +668,8 @@ def gm_in_report(attempt, attempts, design, section):
     size, results = attempt.size, attempt.results
     bodies = {label: math.ceil(length / SEGMENT_L - 1e-9) for label, length in
               (("R_S", size.degeneration_l), ("R_P", size.load_l))}
-    lines = ["", "gm_in (Gm0): NMOS pair, R_S from each source to a shared tail, R_P from each output to vdd;",
+    well = "each in a p-well on its source" if size.pair_well == "isolated" else "on the substrate"
+    lines = ["", f"gm_in (Gm0): NMOS pair {well}, R_S from each source to a shared tail, R_P from each output to vdd;",
              "the pair by gm/ID at tt, 27 C, R_S tuned to Gm0 at tt, then simulated on the bias cell at every corner", "",
              "device                                W (um)   L (um)"]
     tail = f"MTA1 to MT{chr(ord('A') + size.tail_branches - 1)}{size.tail_stack} (tail, {size.tail_branches} x {size.tail_stack})"
@@ -675,7 +681,9 @@ def gm_in_report(attempt, attempts, design, section):
     lines += ["", f"R_P {section.r_p / 1e3:.5g} kOhm and Gm0 {section.gm0 * 1e6:.5g} uS at tt, 27 C; "
                   f"I0 {gm_in_current(design, section) * 1e6:.4g} uA per side for an output at "
                   f"{design.operating.output_cm:g} V; pair at gm/ID {attempt.gm_id:g}/V;",
-              f"R_S tuned from {attempt.first_l:g} um (1/Gm0 = n R_S + 1/gm) to {size.degeneration_l:g} um", ""]
+              f"R_S tuned from {attempt.first_l:g} um (1/Gm0 = n R_S + 1/gm"
+              + (", n = 1 in the p-well" if size.pair_well == "isolated" else "")
+              + f") to {size.degeneration_l:g} um", ""]
     lines += gm_in_figures(results, design)
     lines += ["", "design targets:"] + target_lines(attempt.verdicts)
     lines += ["", "attempts, pair gm/ID and L in the order of the specification:"]
