@@ -58,7 +58,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - moderate
      - Gm0 tails left 19 mV of headroom against 108 mV needed.
      - Input common mode equal to the output's, one shared tail, drop at most 0.3 V.
-     - The sizing report at commit ``ad3cb0a`` gives every node of gm_in and each saturated device's margin at every corner. The shared tail keeps at least 106 mV of V_DS − V_DSAT (ss_cold), against 0.1 V (``doc/gm_in_cmfb.rst``). The crossings study at 1.62 V is still to come.
+     - The sizing report at commit ``9b22cf5`` gives every node of gm_in and each saturated device's margin at every corner. With the pair in p-wells on its sources, the shared tail keeps at least 199 mV of V_DS − V_DSAT (ss_cold), against 0.1 V (gm_in and cmfb, Results). The crossings study at 1.62 V is still to come.
    * - R10
      - moderate
      - The derived values moved 0.27% with the definition of f_c.

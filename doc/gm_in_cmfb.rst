@@ -4,7 +4,7 @@ gm_in and cmfb
 gm_in
 -----
 
-``gm_in`` is Gm0 with its loads. The NMOS pair M1 and M2 takes the section's input, and each of its sources reaches one shared tail through its own R_S. A noise current of the tail then splits equally between the two sides and leaves the differential output alone. R_P runs from each output to ``vdd`` and carries I0, so the output sits at VDD − I0 R_P. M1, whose gate is ``inp``, drives ``outn``, so ``outp`` takes +Gm0 v_id/2.
+``gm_in`` is Gm0 with its loads. The NMOS pair M1 and M2 takes the section's input, and each of its sources reaches one shared tail through its own R_S. Each device of the pair sits in its own p-well over a deep n-well, with the p-well tied to its source. Its body then follows its source, so R_S is not multiplied by the body-effect factor n, in Gm0 or in the noise. A noise current of the tail then splits equally between the two sides and leaves the differential output alone. R_P runs from each output to ``vdd`` and carries I0, so the output sits at VDD − I0 R_P. M1, whose gate is ``inp``, drives ``outn``, so ``outp`` takes +Gm0 v_id/2.
 
 The tail is seven branches of four tail devices in series on ``vbn`` of the bias cell. They carry 2 I0, 4.08 uA at tt, and the output then sits where the bias cell's replica of it sits. Eight branches of five carry only 3.70 uA, because the upper devices of each stack lose current to the body effect, and leave the output 29 mV above the replica, which Gm1's chain takes as its input common mode.
 
@@ -16,12 +16,12 @@ The tail is seven branches of four tail devices in series on ``vbn`` of the bias
      - L (um)
      - note
    * - M1, M2
-     - 54.37
+     - 80.34
      - 8
-     - nfet_01v8, gm/ID 22 /V at tt
+     - nfet_01v8 in a p-well on its source, gm/ID 22 /V at tt
    * - RSA, RSB (R_S)
      - 0.69
-     - 40.74
+     - 48.08
      - res_xhigh_po, one body each
    * - RPN, RPP (R_P)
      - 0.69
@@ -40,8 +40,8 @@ Sizing
 ``vantage-notch size`` sizes ``gm_in`` after ``gm_unit`` and the bias cell, from ``[gm_in]`` of ``specs/notch1m.toml``.
 
 - R_P's length comes from two bodies of 20 and 50 um simulated at tt, 27 °C between 1.8 V and the output common mode, with the restoration in place.
-- I0 is the current that puts the output at 1.45 V across R_P, 2.014 uA. The pair's width comes from the gm/ID tables at tt for that current, at V_SB and V_DS found from the common mode.
-- R_S starts from 1/Gm0 = n R_S + 1/gm, with n = 1 + gmb/gm from the tables, and is tuned by simulation on the bias cell until Gm0 at tt is within 2 % of 5.7545 uS. It went from 40.77 um to 40.74 um.
+- I0 is the current that puts the output at 1.45 V across R_P, 2.014 uA. The pair's width comes from the gm/ID tables at tt for that current, at the V_DS found from the common mode and at V_SB = 0 in the p-well.
+- R_S starts from 1/Gm0 = n R_S + 1/gm, with n = 1 in the p-well (n = 1 + gmb/gm from the tables on the substrate), and is tuned by simulation on the bias cell until Gm0 at tt is within 2 % of 5.7545 uS. It went from 48.21 um to 48.08 um.
 - Each [gm/ID, L] choice of the pair is tried in order and simulated at the seven corners. The first that meets every design target is kept, or else the one with the fewest misses and then the least noise.
 
 The cell bench
@@ -58,7 +58,7 @@ The bench (``benches/gm_in_cell.sp``) places the schematic of the bias cell with
 Results
 ~~~~~~~
 
-Every figure below comes from ``PYTHONPATH=src .venv/bin/python -m vantage_notch gmin --jobs 3`` at commit ``ad3cb0a``, which gives the same figures as the sizing report ``doc/notch1m_sizing.txt`` of that commit. The report also lists every node of the cell and each saturated device's V_DS − V_DSAT at every corner.
+Every figure below comes from the sizing report of commit ``9b22cf5``, written by ``make netlists`` (``vantage-notch size specs/notch1m.toml``). ``vantage-notch gmin`` runs the same bench from the committed sizes. The report also lists every node of the cell and each saturated device's V_DS − V_DSAT at every corner.
 
 .. list-table:: Figures at every corner, noise in nV²/Hz at 100 kHz
    :header-rows: 1
@@ -74,77 +74,77 @@ Every figure below comes from ``PYTHONPATH=src .venv/bin/python -m vantage_notch
      - THD (dBc)
      - tail margin (mV)
    * - tt
-     - 5.754
-     - −0.03
-     - 5726
-     - 1336
-     - 5922
+     - 5.755
+     - −0.02
+     - 5723
+     - 1307
+     - 5015
      - 0.0
-     - 7257
-     - −85.9
-     - 193
+     - 6322
+     - −83.3
+     - 320
    * - tt_cold
-     - 5.022
+     - 5.020
      - 0.21
-     - 5234
-     - 967
-     - 5687
+     - 5232
+     - 966
+     - 4838
      - 0.0
-     - 6655
-     - −87.6
-     - 202
+     - 5804
+     - −85.1
+     - 312
    * - tt_hot
-     - 6.952
+     - 6.956
      - −0.49
-     - 5957
-     - 1863
-     - 5575
+     - 5953
+     - 1778
+     - 4684
      - 0.0
-     - 7438
-     - −82.6
-     - 195
+     - 6462
+     - −79.6
+     - 352
    * - ss_cold
-     - 4.375
-     - 0.29
-     - 6069
-     - 1015
-     - 6775
+     - 4.386
+     - 0.32
+     - 6066
+     - 1041
+     - 5758
      - 0.0
-     - 7791
-     - −90.4
-     - 106
+     - 6799
+     - −87.2
+     - 199
    * - ss_hot
-     - 6.261
-     - −0.36
-     - 6719
-     - 1953
-     - 6515
+     - 6.279
+     - −0.33
+     - 6714
+     - 1885
+     - 5476
      - 0.0
-     - 8467
-     - −84.8
-     - 122
+     - 7361
+     - −81.2
+     - 266
    * - ff_cold
-     - 5.869
-     - 0.08
-     - 4412
-     - 916
-     - 4624
+     - 5.853
+     - 0.06
+     - 4410
+     - 894
+     - 3939
      - 0.0
-     - 5540
-     - −84.3
-     - 300
+     - 4833
+     - −82.4
+     - 427
    * - ff_hot
-     - 7.853
-     - −0.68
-     - 5162
-     - 1757
-     - 4607
+     - 7.839
+     - −0.69
+     - 5158
+     - 1658
+     - 3868
      - 0.0
-     - 6363
-     - −79.9
-     - 272
+     - 5526
+     - −77.6
+     - 442
 
-The tail margin is V_DS − V_DSAT of the device at the drain end of each tail branch, and all seven branches agree. The pair keeps 562 mV or more at every corner.
+The tail margin is V_DS − V_DSAT of the device at the drain end of each tail branch, and all seven branches agree. The pair keeps 369 mV or more at every corner.
 
 .. list-table:: Operating point (V)
    :header-rows: 1
@@ -157,56 +157,56 @@ The tail margin is V_DS − V_DSAT of the device at the drain end of each tail b
      - vbn
      - tail current (uA)
    * - tt
-     - 1.4460
-     - 1.4506
-     - 0.7464
-     - 0.4859
+     - 1.4454
+     - 1.4502
+     - 0.9208
+     - 0.6130
      - 0.8687
-     - 4.075
+     - 4.081
    * - tt_cold
-     - 1.4309
-     - 1.4322
-     - 0.6980
-     - 0.4264
+     - 1.4304
+     - 1.4318
+     - 0.8576
+     - 0.5366
      - 0.8508
-     - 3.608
+     - 3.613
    * - tt_hot
-     - 1.4827
-     - 1.4901
-     - 0.8231
-     - 0.5897
+     - 1.4822
+     - 1.4898
+     - 1.0222
+     - 0.7464
      - 0.9037
-     - 4.658
+     - 4.665
    * - ss_cold
-     - 1.3791
-     - 1.3797
-     - 0.6421
-     - 0.3324
+     - 1.3782
+     - 1.3795
+     - 0.7914
+     - 0.4251
      - 0.8703
-     - 3.548
+     - 3.556
    * - ss_hot
-     - 1.4467
-     - 1.4544
-     - 0.7810
-     - 0.5210
+     - 1.4460
+     - 1.4545
+     - 0.9721
+     - 0.6648
      - 0.9255
-     - 4.599
+     - 4.608
    * - ff_cold
-     - 1.4840
-     - 1.4854
-     - 0.7551
-     - 0.5226
+     - 1.4835
+     - 1.4859
+     - 0.9247
+     - 0.6499
      - 0.8315
-     - 3.664
+     - 3.670
    * - ff_hot
-     - 1.5218
-     - 1.5284
-     - 0.8678
-     - 0.6631
+     - 1.5214
+     - 1.5280
+     - 1.0752
+     - 0.8333
      - 0.8822
-     - 4.715
+     - 4.722
 
-The input sits at the output's common mode, and the output lies 0.6 to 7.8 mV below the bias cell's replica at every corner.
+The input sits at the output's common mode, and the output lies 1.5 to 8.5 mV below the bias cell's replica at every corner.
 
 Design targets
 ~~~~~~~~~~~~~~
@@ -220,11 +220,11 @@ Design targets
      - met
    * - Gm0 at tt against 5.7545 uS
      - within 2 %
-     - 0.004 %
+     - 0.008 %
      - yes
    * - pair, R_S and tail noise at the output at ss_hot
      - at most 7000 nV²/Hz
-     - 8467 nV²/Hz
+     - 7361 nV²/Hz
      - no
    * - the tail's part of that noise
      - at most 5 %
@@ -232,58 +232,90 @@ Design targets
      - yes
    * - tail V_DS − V_DSAT at every corner
      - at least 0.1 V
-     - 0.106 V at ss_cold
+     - 0.199 V at ss_cold
      - yes
    * - THD at every corner
      - at most −55 dBc
-     - −79.9 dBc at ff_hot
+     - −77.6 dBc at ff_hot
      - yes
 
 The tail's part is zero to the precision of the analysis, because the two halves are identical in a noise analysis. Only mismatch between them turns the tail's noise differential, and no mismatch run is made here.
 
-The noise target is missed, and sizing the pair cannot meet it. With Gm0 R_P near 1 and n R_S = 1/Gm0 − 1/gm, R_S gives n (1 − Gm0/gm) times R_P's own noise at the output, and the pair adds about γ Gm0/gm times it. Here γ is about 1.8 at 100 kHz with flicker noise included, well above n, so a larger gm lowers the sum, but R_S alone approaches n times R_P's noise. With n = 1.18 and R_P's 6719 nV²/Hz at ss_hot, the floor lies near 7300 nV²/Hz after the gain of −0.36 dB, above the target. We made three attempts, each tuned to Gm0 at tt and simulated at every corner.
+The noise target is missed by 5 %, and sizing the pair cannot meet it. Referred to the input, each side gives 4kT (n² R_S + γ/gm), where R_S = (1/Gm0 − 1/gm)/n. At the output this is R_P's own noise times Gm0 R_P times n (1 − Gm0/gm) + γ Gm0/gm. The kit's model gives γ of about 1.9 for the pair at 100 kHz (906 of its 942 nV²/Hz at ss_hot are channel noise and 36 are flicker noise), so the sum never falls below n. R_P's part is 6714 nV²/Hz at ss_hot and Gm0 R_P is −0.33 dB, so the floor lies near 6460 nV²/Hz with n = 1 and near 7600 nV²/Hz with n = 1.18.
+
+We made six attempts, each tuned to Gm0 at tt and simulated at every corner. The first three kept the pair on the substrate (commit ``ad3cb0a``), where n is about 1.18 and no gm/ID can reach the target. The next three put each device of the pair in a p-well on its source, so n = 1 (commit ``9b22cf5``). This took 1106 nV²/Hz off the best attempt and nearly doubled the tail's margin, because V_GS falls with the body effect gone and the sources rise. What is left above the floor is the pair's own term, (γ − 1) Gm0/gm, 14 % at ss_hot.
 
 .. list-table:: Attempts, L = 8 um
    :header-rows: 1
 
-   * - pair gm/ID (/V)
+   * - pair
+     - gm/ID (/V)
      - W (um)
      - R_S (um)
      - noise at ss_hot (nV²/Hz)
      - least tail margin (mV)
      - highest THD (dBc)
      - misses
-   * - 16
+   * - substrate
+     - 16
      - 11.64
      - 38.42
      - 9480
      - 53
      - −80.6
      - noise, tail margin
-   * - 20
+   * - substrate
+     - 20
      - 29.09
      - 40.12
      - 8774
      - 90
      - −80.2
      - noise, tail margin
-   * - 22 (kept)
+   * - substrate
+     - 22
      - 54.37
      - 40.74
      - 8467
      - 106
      - −79.9
      - noise
+   * - p-well
+     - 16
+     - 12.22
+     - 45.49
+     - 8551
+     - 138
+     - −79.9
+     - noise
+   * - p-well
+     - 20
+     - 34.54
+     - 47.43
+     - 7709
+     - 171
+     - −79.3
+     - noise
+   * - p-well (kept)
+     - 22
+     - 80.34
+     - 48.08
+     - 7361
+     - 199
+     - −77.6
+     - noise
 
-A higher gm/ID lowers V_GS and with it the pair's sources, which is also what brings the tail's margin above 0.1 V. Beyond 22 /V the width grows past 140 um for little gain. The miss is 1467 nV²/Hz against the budget of 7000, which leaves the section's budget at about 17200 nV²/Hz, 131 nV/√Hz, within the specification's 150 nV/√Hz if every other line of the budget holds. An isolated p-well for each device of the pair, with its body on its source as in ``gm_unit_iso``, would take n out of the floor, at the cost of two deep n-wells under a matched pair. It is not drawn.
+Beyond 22 /V the width grows past 200 um, because gm/ID is close to its weak-inversion limit, and the pair's term shrinks only slowly. The miss stands on ``signoff/pending`` with its best figure, 7361 nV²/Hz. The section's noise budget holds even so, because Gm2 and the rest take far less than their shares (see Noise budget below). The layout needs two deep n-wells under the matched pair, each with its own p-well. ``iso_nfet`` is the signed-off test cell of that primitive.
 
 Hand checks
 ~~~~~~~~~~~
 
 ``tests/test_gm_in.py`` runs the bench at tt and holds two hand calculations from the operating point.
 
-- Gm0 is 5.754 uS against 1/(n R_S + 1/gm) = 5.770 uS, with R_S = 127.8 kOhm from the drop across it and gm = 44.9 uS. The test allows 3 %. Without the body effect, 1/(R_S + 1/gm) reads 6.66 uS, 16 % high.
-- R_P's part of the output noise is 5726 nV²/Hz against 2 × 4kT R_P = 5761 nV²/Hz at 27 °C, with R_P = 173.77 kOhm from the drop across it. The test allows 3 %.
+- Gm0 is 5.755 uS against 1/(R_S + 1/gm) = 5.778 uS, with R_S = 150.9 kOhm from the drop across it and gm = 45.1 uS. The test allows 3 %. With the substrate's n = 1 + gmb/gm = 1.25 in its place, the formula reads 4.739 uS, 18 % low, so a body left on ``vss`` would fail the test.
+- R_P's part of the output noise is 5723 nV²/Hz against 2 × 4kT R_P = 5761 nV²/Hz at 27 °C, with R_P = 173.77 kOhm from the drop across it. The test allows 3 %.
+
+These figures were printed by a run of the bench at tt at commit ``9b22cf5``.
 
 cmfb
 ----

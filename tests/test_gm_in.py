@@ -48,7 +48,7 @@ def test_every_device_and_node_of_the_schematic():
 @pytest.mark.parametrize("well, bodies", [("isolated", ("sa", "sb")), ("substrate", ("vss", "vss"))])
 def test_the_pair_body_follows_its_well(well, bodies):
     devices, _ = gm_in_devices(dataclasses.replace(SIZE, pair_well=well))
-    found = {device.name: device.nodes[3] for device in devices}
+    found = {device.name: device.nodes[3] for device in devices if "fet" in device.model}
     assert (found["M1"], found["M2"]) == bodies
     assert all(body == "vss" for name, body in found.items() if name not in ("M1", "M2"))
 
@@ -421,3 +421,16 @@ def test_the_typical_corner_holds_its_targets(typical):
     assert typical.tail_noise <= CHOSEN.gm_in.tail_share * typical.gm0_noise
     assert typical.output_cm - typical.replica == pytest.approx(0, abs=0.01)
     assert 20 * math.log10(typical.gain) == pytest.approx(CHOSEN.targets.dc_gain_db, abs=0.2)
+
+
+def test_gm_over_id_of_a_device():
+    assert sizing.gm_over_id({"gm": 44e-6, "id": 2e-6}) == pytest.approx(22.0)
+    assert sizing.gm_over_id({"gm": 10e-6, "id": -1e-6}) == pytest.approx(10.0)
+    with pytest.raises(sizing.SizingError, match="undefined"):
+        sizing.gm_over_id({"gm": 1e-6, "id": 0.0})
+
+
+def test_pair_runs_at_its_sized_gm_over_id(typical):
+    # the tables chose the pair's width for this gm/ID at tt, so the simulation must land near it
+    chosen = {gm_id for gm_id, _ in CHOSEN.gm_in.pair_choices}
+    assert min(abs(sizing.gm_over_id(typical.devices["M1"]) / gm_id - 1) for gm_id in chosen) < 0.05

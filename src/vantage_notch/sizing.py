@@ -660,7 +660,18 @@ def gm_in_figures(results, design):
     lines += ["", "V_DS - V_DSAT of the saturated devices (mV)", "", "device    " + "".join(f"{name:>9}" for name in names)]
     for device in results[names[0]].margins():
         lines.append(f"{device:<10}" + "".join(f"{results[name].margins()[device] * 1e3:+9.0f}" for name in names))
+    lines += ["", "gm/ID of the saturated devices (/V)", "", "device    " + "".join(f"{name:>9}" for name in names)]
+    for device in results[names[0]].margins():
+        lines.append(f"{device:<10}" + "".join(f"{gm_over_id(results[name].devices[device]):9.2f}" for name in names))
     return lines
+
+
+def gm_over_id(quantities):
+    """gm/ID of a device from its operating point; a device that carries no current fails."""
+    current = quantities["id"]
+    if not abs(current) > 0:
+        raise SizingError(f"a device carries {current!r} A, so its gm/ID is undefined")
+    return quantities["gm"] / abs(current)
 
 
 def gm_in_report(attempt, attempts, design, section):
