@@ -141,7 +141,16 @@ def device_of(vector):
 
 
 def noise_groups(contributions, total, groups):
-    """Differential output noise of each group, V^2/Hz, from every device's part.
+    """Differential output noise of each group, V^2/Hz, from every device's part."""
+    def group_of(name):
+        device = device_of(name)
+        return "bias" if device == "bias" else groups.get(device)
+
+    return split_noise(contributions, total, group_of, GROUPS, "no device of gm_in or the bias cell")
+
+
+def split_noise(contributions, total, group_of, groups, owners):
+    """Noise of each group, V^2/Hz, from every device's part and the group that group_of gives it.
 
     contributions maps each device's vector to its density (V/rtHz), with
     the parts of each device (thermal, flicker, each of a MOS device's
@@ -151,18 +160,19 @@ def noise_groups(contributions, total, groups):
     if not contributions:
         raise BenchError("the noise analysis gave no device parts")
     names = set(contributions)
-    found = {group: 0.0 for group in GROUPS}
+    found = {group: 0.0 for group in groups}
     for name, density in contributions.items():
         if is_part(name, names):
             continue
-        if not isinstance(density, (int, float)) or not math.isfinite(density) or density < 0:
+        if isinstance(density, bool) or not isinstance(density, (int, float)) or not math.isfinite(density) \
+                or density < 0:
             raise BenchError(f"{name}: {density!r} is not a noise density")
-        device = device_of(name)
-        group = "bias" if device == "bias" else groups.get(device)
+        group = group_of(name)
         if group is None:
-            raise BenchError(f"{name} belongs to no device of gm_in or the bias cell")
+            raise BenchError(f"{name} belongs to {owners}")
         found[group] += density ** 2
-    if not isinstance(total, (int, float)) or not math.isfinite(total) or not total > 0:
+    if isinstance(total, bool) or not isinstance(total, (int, float)) or not math.isfinite(total) \
+            or not total > 0:
         raise BenchError(f"the total output noise is {total!r}")
     summed = sum(found.values())
     if abs(summed / total ** 2 - 1) > NOISE_TOLERANCE:
@@ -210,14 +220,19 @@ def one_point(path):
     return dict(zip((name.lower() for name in names), values))
 
 
-def read_noise(path, groups):
-    """Noise of each group and the total at the output, V^2/Hz, from the noise analysis's text raw file."""
+def noise_parts(path):
+    """Every device's part of the output noise (V/rtHz) and the total, from the noise analysis's text raw file."""
     vectors = one_point(path)
     if "onoise_spectrum" not in vectors:
         raise BenchError(f"{path} holds no onoise_spectrum")
     contributions = {name: value for name, value in vectors.items()
                      if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
-    total = vectors["onoise_spectrum"]
+    return contributions, vectors["onoise_spectrum"]
+
+
+def read_noise(path, groups):
+    """Noise of each group and the total at the output, V^2/Hz."""
+    contributions, total = noise_parts(path)
     return noise_groups(contributions, total, groups), total ** 2
 
 

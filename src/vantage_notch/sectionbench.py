@@ -91,42 +91,13 @@ def row_of(vector, gm_in_groups):
 
 
 def noise_rows(contributions, total, gm_in_groups):
-    """Differential output noise of each budget row, V^2/Hz, from every device's part.
-
-    A device's parts (thermal, flicker, each MOS noise source) sit beside
-    it and are not counted again. The rows must add up to the total, so a
-    device that belongs to no row fails the run.
-    """
-    if not contributions:
-        raise BenchError("the noise analysis gave no device parts")
-    names = set(contributions)
-    found = {row: 0.0 for row in ROWS}
-    for name, density in contributions.items():
-        if gminbench.is_part(name, names):
-            continue
-        if isinstance(density, bool) or not isinstance(density, (int, float)) or not math.isfinite(density) \
-                or density < 0:
-            raise BenchError(f"{name}: {density!r} is not a noise density")
-        row = row_of(name, gm_in_groups)
-        if row is None:
-            raise BenchError(f"{name} belongs to no cell of the section")
-        found[row] += density ** 2
-    if isinstance(total, bool) or not isinstance(total, (int, float)) or not math.isfinite(total) \
-            or not total > 0:
-        raise BenchError(f"the total output noise is {total!r}")
-    summed = sum(found.values())
-    if abs(summed / total ** 2 - 1) > gminbench.NOISE_TOLERANCE:
-        raise BenchError(f"the cells' noise adds up to {summed:.4g} V^2/Hz, the total is {total ** 2:.4g} V^2/Hz")
-    return found
+    """Differential output noise of each budget row, V^2/Hz, from every device's part."""
+    return gminbench.split_noise(contributions, total, lambda name: row_of(name, gm_in_groups), ROWS,
+                                 "no cell of the section")
 
 
 def read_noise(path, gm_in_groups):
-    vectors = gminbench.one_point(path)
-    if "onoise_spectrum" not in vectors:
-        raise BenchError(f"{path} holds no onoise_spectrum")
-    contributions = {name: value for name, value in vectors.items()
-                     if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
-    total = vectors["onoise_spectrum"]
+    contributions, total = gminbench.noise_parts(path)
     return noise_rows(contributions, total, gm_in_groups), total ** 2
 
 
