@@ -89,13 +89,16 @@ def test_wrong_kit_is_refused(capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("y_miller_c_f = 150.0e-15", "y_miller_c_f = 5.0e-15", "neither 0 nor"),
-    ("x_hold_c_f = 2.0e-12", "x_hold_c_f = 0.0", "needs a hold capacitor"),
+    ("x_hold_c_f = 4.0e-12", "x_hold_c_f = 0.0", "needs a hold capacitor"),
     ("nmirror_w_um = 1.0", "nmirror_w_um = 0.41", "below the 0.42 um"),
     ("step_v = 0.01", "step_v = 0.2", "no small step"),
     ("phase_margin_deg = 45.0", "phase_margin_deg = 90.0", "cannot be met"),
     ("nmirror_stack = 4", "nmirror_stack = 0", "whole number"),
     ("current_a = 4.0e-6          # both loops, at tt\n", "", "lacks current_a"),
-    ("sense_l_um = 660.0", 'sense_l_um = "long"', "must be a number"),
+    ("sense_l_um = 990.0", 'sense_l_um = "long"', "must be a number"),
+    ("sense_least_ohm = 2.0e6     # each sensing resistor, at every corner\n", "", "lacks sense_least_ohm"),
+    ("sense_least_ohm = 2.0e6", 'sense_least_ohm = "2 MOhm"', "must be a number"),
+    ("sense_least_ohm = 2.0e6", "sense_least_ohm = 0.0", "must be positive"),
 ])
 def test_bad_cmfb_choices_are_refused(tmp_path, old, new, message):
     assert old in GOOD
@@ -216,17 +219,18 @@ def test_missing_or_garbled_output_fails(tmp_path):
 
 # TARGETS
 
-def result(margin=60.0, overshoot=10.0, current=2e-6, name="tt"):
+def result(margin=60.0, overshoot=10.0, current=2e-6, name="tt", sense=2.1e6):
     loop = cmfbbench.Loop(80.0, 1e6, margin, 1)
     step = cmfbbench.Step(0.01, overshoot, 1e-6)
     return cmfbbench.LoopsResult(name, {(node, probe): loop for node in "xy" for probe in ("out", "in")},
-                                 {node: step for node in "xy"}, {"x": current / 2, "y": current / 2}, 2.1e6)
+                                 {node: step for node in "xy"}, {"x": current / 2, "y": current / 2}, sense)
 
 
 @pytest.mark.parametrize("figures, missed", [
     ({"margin": 45.1}, 0), ({"margin": 44.9}, 2),
     ({"overshoot": 19.9}, 0), ({"overshoot": 20.1}, 2),
     ({"current": 3.99e-6}, 0), ({"current": 4.01e-6}, 1),
+    ({"sense": 2.001e6}, 0), ({"sense": 1.999e6}, 1),
 ])
 def test_targets_just_inside_and_just_past(figures, missed):
     assert len(cmfbbench.misses({"tt": result(**figures)}, CHOSEN.cmfb)) == missed
@@ -240,6 +244,19 @@ def test_worst_corner_in_both_orders(order):
     assert "x phase margin 44.0 degrees at ss_cold" in found and "x overshoot 21.0 % at ss_cold" in found
     assert cmfbbench.worst({name: values[name][0] for name in order}) == ("ss_cold", 44.0)
     assert cmfbbench.worst({name: values[name][1] for name in order}, lowest=False) == ("ss_cold", 21.0)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_least_sensing_in_both_orders(order):
+    values = {"tt": 3.1e6, "ff_hot": 1.95e6}
+    found = cmfbbench.misses({name: result(name=name, sense=values[name]) for name in order}, CHOSEN.cmfb)
+    assert found == ["sensing 1.950 MOhm per side at ff_hot"]
+
+
+@pytest.mark.parametrize("sense", [float("nan"), None, "2.1e6"])
+def test_garbled_sensing_fails(sense):
+    with pytest.raises(BenchError):
+        cmfbbench.misses({"tt": result(), "ff_hot": result(name="ff_hot", sense=sense)}, CHOSEN.cmfb)
 
 
 @pytest.mark.parametrize("values", [{}, {"tt": float("nan")}, {"tt": "45"}])
@@ -274,10 +291,10 @@ def test_margin_by_hand_at_a_second_break(typical, node):
 
 
 def test_overshoot_of_y_by_hand(typical):
-    # Y has no zero below its crossover, so its step follows a loop of an integrator and one pole;
-    # X does not, because C_F and R_P put a zero at 340 kHz in its forward path
+    # a loop of an integrator and one pole with Y's margin overshoots least; the sensing network of
+    # 990 um adds about 11 points at tt, so the step is held between that figure and 15 points above
     predicted = cmfbbench.second_order_overshoot(typical.loops[("y", "out")].margin_deg)
-    assert typical.steps["y"].overshoot_pct == pytest.approx(predicted, abs=8)
+    assert predicted <= typical.steps["y"].overshoot_pct <= predicted + 15
 
 
 def test_floating_cl_takes_off_what_cmfb_y_adds():

@@ -362,7 +362,8 @@ def command_cmfb(args):
     for text in found:
         print(f"MISS {text}")
     print(f"targets: phase margin at least {targets.phase_margin_deg:g} degrees, overshoot at most "
-          f"{targets.overshoot_pct:g} %, both loops at most {targets.current_a * 1e6:g} uA at tt; "
+          f"{targets.overshoot_pct:g} %, both loops at most {targets.current_a * 1e6:g} uA at tt, sensing at least "
+          f"{targets.sense_least_ohm / 1e6:g} MOhm per side; "
           + ("all met" if not found else f"{len(found)} missed"))
     return 1 if found else 0
 

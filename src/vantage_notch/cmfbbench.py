@@ -167,6 +167,9 @@ def misses(results, choices):
         corner, overshoot = worst({name: r.steps[node].overshoot_pct for name, r in results.items()}, lowest=False)
         if overshoot > choices.overshoot_pct:
             found.append(f"{node} overshoot {overshoot:.1f} % at {corner}")
+    corner, least = worst({name: r.sense_ohm for name, r in results.items()})
+    if least < choices.sense_least_ohm:
+        found.append(f"sensing {least / 1e6:.3f} MOhm per side at {corner}")
     if "tt" not in results:
         found.append("no run at tt for the current")
     elif results["tt"].current > choices.current_a:

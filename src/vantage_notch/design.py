@@ -160,6 +160,7 @@ class CmfbChoices:
     overshoot_pct: float
     settle_pct: float
     current_a: float           # both loops together, at tt
+    sense_least_ohm: float     # each sensing resistor, at every corner
 
     def node(self, name):
         """The compensation choices of the loop of one node, x or y."""
@@ -232,7 +233,7 @@ TABLES = {
                                ("miller_c_f", "miller_c"), ("hold_c_f", "hold_c"), ("hold_l_um", "hold_l"))},
                            "step_v": "step_v", "phase_margin_deg": "phase_margin_deg",
                            "overshoot_pct": "overshoot_pct", "settle_pct": "settle_pct",
-                           "current_a": "current_a"}),
+                           "current_a": "current_a", "sense_least_ohm": "sense_least_ohm"}),
     "gm_in": (GmInChoices, {"pair_choices": "pair_choices", "resistor_w_um": "resistor_w",
                             "tail_branches": "tail_branches", "tail_stack": "tail_stack",
                             "tune_steps": "tune_steps", "tune_tolerance": "tune_tolerance",
@@ -399,7 +400,8 @@ def check_cmfb(path, loops, supply):
     for label, value in (("sense_l_um", loops.sense_l), ("pmirror_l_um", loops.pmirror_l),
                          ("nmirror_l_um", loops.nmirror_l), ("step_v", loops.step_v),
                          ("phase_margin_deg", loops.phase_margin_deg), ("overshoot_pct", loops.overshoot_pct),
-                         ("settle_pct", loops.settle_pct), ("current_a", loops.current_a)):
+                         ("settle_pct", loops.settle_pct), ("current_a", loops.current_a),
+                         ("sense_least_ohm", loops.sense_least_ohm)):
         if not value > 0:
             raise SpecError(f"{path}: [cmfb] {label} must be positive, got {value:g}")
     for node in ("x", "y"):
