@@ -61,13 +61,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
+* OPERATING POINT
+save all @SAVES@
 op
 let supply_x = -i(Vddx)
 let supply_y = -i(Vddy)
 let sense_ohm = @SENSE_V@/(-i(Vsense))
 print supply_x supply_y sense_ohm
 @NODES@
+print @SAVES@
 destroy all
+* the device saves are dropped, so the sweeps and the transient keep node vectors only
+delete all
 
 * each probe: voltage injection, then current injection
 @PROBES@

@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vantage_notch import cmfbbench, corners, design
+from vantage_notch import cmfbbench, corners, design, sizing
 from vantage_notch.cellbench import BenchError
 from vantage_notch.cli import CELLS, main
 from vantage_notch.biquad import solve
-from vantage_notch.cmfb import CmfbSize, cmfb_size, cmfb_spice, floating_cl, mim_side
+from vantage_notch.cmfb import CmfbSize, cmfb_size, cmfb_spice, floating_cl, mim_side, saturated
+from vantage_notch.ngspice import SimulationError
 from vantage_notch.bias import read_bias_size
 from vantage_notch.transconductor import read_size
 
@@ -106,6 +107,54 @@ def test_bad_cmfb_choices_are_refused(tmp_path, old, new, message):
     path.write_text(GOOD.replace(old, new))
     with pytest.raises(design.SpecError, match=message):
         design.read(path)
+
+
+def test_saturated_devices_are_the_drain_ends_of_their_stacks():
+    assert list(saturated(size("x"))) == ["MA", "MB", "MTA1", "MTB1", "MPA", "MPB", "MPC", "MPD", "MNA1", "MNB1"]
+    single = dataclasses.replace(size("y"), tail_stack=1, nmirror_stack=1)
+    assert list(saturated(single))[2:4] == ["MTA", "MTB"] and list(saturated(single))[-2:] == ["MNA", "MNB"]
+    assert saturated(single)["MPB"] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_device_vectors_name_the_probed_instances():
+    lines = cmfb_spice(size("y"), "test", "y", probe=True).splitlines()
+    assert any(line.startswith("XMTA1 ") for line in lines) and any(line.startswith("XMPD ") for line in lines)
+    vectors = cmfbbench.saves({node: size(node) for node in "xy"}).split()
+    assert len(vectors) == 2 * 10 * len(cmfbbench.QUANTITIES)
+    assert "@m.xcy.xmta1.msky130_fd_pr__nfet_01v8[vdsat]" in vectors
+    assert "@m.xcx.xmpd.msky130_fd_pr__pfet_01v8[gm]" in vectors
+
+
+def printed(values):
+    def read(name):
+        if name not in values:
+            raise SimulationError(f"ngspice printed 0 values of '{name}', not one")
+        return values[name]
+    return read
+
+
+def operating_points(change=None, drop=None):
+    sizes = {node: size(node) for node in "xy"}
+    values = {vector: {"id": 1e-7, "gm": 2e-6, "vds": 0.5, "vdsat": 0.1}[vector.split("[")[1][:-1]]
+              for vector in cmfbbench.saves(sizes).split()}
+    values.update(change or {})
+    values.pop(drop, None)
+    return printed(values), sizes
+
+
+def test_operating_points_of_both_loops_are_read():
+    devices = cmfbbench.read_devices(*operating_points())
+    assert len(devices) == 20 and devices[("y", "MNB1")]["vdsat"] == 0.1
+
+
+@pytest.mark.parametrize("change, drop, error", [
+    (None, "@m.xcx.xmb.msky130_fd_pr__nfet_01v8[vdsat]", SimulationError),
+    ({"@m.xcy.xmpa.msky130_fd_pr__pfet_01v8[gm]": float("nan")}, None, BenchError),
+    ({"@m.xcy.xmna1.msky130_fd_pr__nfet_01v8[id]": 0.0}, None, BenchError),
+])
+def test_missing_or_garbled_operating_point_fails(change, drop, error):
+    with pytest.raises(error):
+        cmfbbench.read_devices(*operating_points(change, drop))
 
 
 # LOOP GAIN
@@ -222,8 +271,10 @@ def test_missing_or_garbled_output_fails(tmp_path):
 def result(margin=60.0, overshoot=10.0, current=2e-6, name="tt", sense=2.1e6):
     loop = cmfbbench.Loop(80.0, 1e6, margin, 1)
     step = cmfbbench.Step(0.01, overshoot, 1e-6)
+    nodes = {"xp": 1.245, "xn": 1.245, "yp": 1.248, "yn": 1.248, "vcm": 1.25}
     return cmfbbench.LoopsResult(name, {(node, probe): loop for node in "xy" for probe in ("out", "in")},
-                                 {node: step for node in "xy"}, {"x": current / 2, "y": current / 2}, sense)
+                                 {node: step for node in "xy"}, {"x": current / 2, "y": current / 2}, sense,
+                                 nodes, cmfbbench.read_devices(*operating_points()))
 
 
 @pytest.mark.parametrize("figures, missed", [
@@ -259,6 +310,35 @@ def test_garbled_sensing_fails(sense):
         cmfbbench.misses({"tt": result(), "ff_hot": result(name="ff_hot", sense=sense)}, CHOSEN.cmfb)
 
 
+@pytest.mark.parametrize("figures, marks", [
+    ({"margin": 45.1, "sense": 2.001e6}, ["MET"] * 6),
+    ({"margin": 44.9, "overshoot": 20.1, "current": 4.01e-6, "sense": 1.999e6}, ["MISSED"] * 6),
+])
+def test_target_lines_mark_each_target(figures, marks):
+    lines = sizing.cmfb_target_lines(cmfbbench.verdicts({"tt": result(**figures)}, CHOSEN.cmfb))
+    assert [line.rsplit(", ", 1)[1] for line in lines] == marks
+    assert lines[0].startswith("  least phase margin of the loop of X (tt): ")
+
+
+def test_report_holds_devices_figures_targets_and_c_l():
+    results = {"tt": result(sense=3.1e6), "ff_hot": result(name="ff_hot", sense=2.11e6, margin=55.0)}
+    text = "\n".join(sizing.cmfb_report(results, CHOSEN, SIZES))
+    assert "RP1 to RP17, RN1 to RN17 (sensing)" in text and "990 um per resistor" in text
+    assert "CH (hold capacitor)" in text and "side 44.57 um" in text
+    assert "loop of Y: V_DS - V_DSAT (mV)" in text and "MNB1" in text
+    assert "least phase margin of the loop of Y (ff_hot): 55.0 degrees, at least 45 degrees, MET" in text
+    assert "least sensing resistance per side (ff_hot): 2.110 MOhm, at least 2 MOhm, MET" in text
+    section = solve(CHOSEN.targets)
+    assert f"floating C_L array holds {floating_cl(section, CHOSEN.cmfb) * 1e12:.4f} pF" in text
+
+
+def test_report_refuses_a_corner_without_a_device():
+    broken = result(name="ff_hot")
+    del broken.devices[("x", "MTB1")]
+    with pytest.raises(BenchError, match="no operating point of MTB1"):
+        sizing.cmfb_report({"tt": result(), "ff_hot": broken}, CHOSEN, SIZES)
+
+
 @pytest.mark.parametrize("values", [{}, {"tt": float("nan")}, {"tt": "45"}])
 def test_worst_refuses_garbled_values(values):
     with pytest.raises(BenchError):
@@ -279,6 +359,13 @@ def test_loops_meet_their_targets_at_tt(typical):
         offset = (typical.nodes[f"{node}p"] + typical.nodes[f"{node}n"]) / 2 - typical.nodes["vcm"]
         assert abs(offset) < 0.01
         assert typical.steps[node].size_v == pytest.approx(CHOSEN.cmfb.step_v, rel=0.01)
+
+
+@pytest.mark.parametrize("node", ["x", "y"])
+def test_every_saturated_device_is_read_at_tt(typical, node):
+    for name in saturated(size(node)):
+        assert 5 < typical.gm_id(node, name) < 30
+        assert typical.margin(node, name) > 0.1
 
 
 @pytest.mark.parametrize("node", ["x", "y"])

@@ -178,8 +178,16 @@ def command_size(args):
         text = size_text(attempt.size, generator) + "\n".join(
             bias_lines(bias) + gm_in_lines(gm_in.size) + sizing.operating_lines(points)) + "\n"
         outputs.add(paths["sizes"], text)
+
+        # the loop bench reads the sizes from a file, and the tree's copy is written only at the commit
+        fresh = work / "sizes.toml"
+        fresh.parent.mkdir(parents=True, exist_ok=True)
+        fresh.write_text(text)
+        note("cmfb: both common-mode loops at every corner on the sized cells")
+        loops = cmfbbench.run_corners(chosen, fresh, work / "cmfb", jobs=args.jobs)
         report = sizing.report(attempt, attempts, chosen, generator, bias, points)
-        outputs.add(paths["report"], report + "\n".join(sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section)) + "\n")
+        parts = sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section) + sizing.cmfb_report(loops, chosen, fresh)
+        outputs.add(paths["report"], report + "\n".join(parts) + "\n")
     written = outputs.commit()
 
     if args.json:
@@ -345,19 +353,7 @@ def command_cmfb(args):
     print(f"COMMON-MODE LOOPS of {sizes} with {args.spec}: real gm_unit cells and bias cell, every res_xhigh_po "
           f"restored, C_F and C_L ideal; loop gain by Tian's probe at vbp, then a {targets.step_v * 1e3:g} mV step "
           "on each loop's vcm")
-    print("loop  corner    DC gain (dB)  crossover (MHz)  phase margin (deg)  at the input (deg)  "
-          "overshoot (%)  settling to 1 % (us)  common mode (mV from vcm)")
-    for node in cmfbbench.NODES:
-        for name, result in results.items():
-            loop, inner, step = result.loops[(node, "out")], result.loops[(node, "in")], result.steps[node]
-            offset = (result.nodes[f"{node}p"] + result.nodes[f"{node}n"]) / 2 - result.nodes["vcm"]
-            print(f"{node:<5} {name:<9} {loop.dc_db:12.1f}  {loop.crossover_hz / 1e6:15.3f}  "
-                  f"{loop.margin_deg:18.1f}  {inner.margin_deg:18.1f}  {step.overshoot_pct:13.1f}  "
-                  f"{step.settle_s * 1e6:20.2f}  {offset * 1e3:+25.2f}")
-    print("corner    loop of X (uA)  loop of Y (uA)  together (uA)  sensing resistor (MOhm)")
-    for name, result in results.items():
-        print(f"{name:<9} {result.supply['x'] * 1e6:14.3f}  {result.supply['y'] * 1e6:14.3f}  "
-              f"{result.current * 1e6:13.3f}  {result.sense_ohm / 1e6:23.3f}")
+    print("\n".join(sizing.cmfb_figures(results)))
     found = cmfbbench.misses(results, targets)
     for text in found:
         print(f"MISS {text}")

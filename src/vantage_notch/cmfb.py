@@ -148,6 +148,19 @@ def cmfb_devices(size, output="vbp", gate="cm"):
     return devices
 
 
+def saturated(size):
+    """The devices of a loop that must stay saturated, with their models.
+
+    These are the pair, the drain end of each stack and the four PMOS
+    mirrors.
+    """
+    models = {device.name: device.model for device in cmfb_devices(size)}
+    tail = "1" if size.tail_stack > 1 else ""
+    mirror = "1" if size.nmirror_stack > 1 else ""
+    names = ("MA", "MB", f"MTA{tail}", f"MTB{tail}", "MPA", "MPB", "MPC", "MPD", f"MNA{mirror}", f"MNB{mirror}")
+    return {name: models[name] for name in names}
+
+
 def cmfb_spice(size, generator, node, probe=False):
     """Schematic of the loop of one node.
 

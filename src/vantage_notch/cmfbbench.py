@@ -5,14 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice
+from . import corners, ngspice, sizing
 from .bias import read_bias_size, segments
 from .biquad import solve
 from .cellbench import BENCHES, BenchError, bias_placement, fill, output_cm_field
-from .cmfb import NODES, cmfb_size, cmfb_spice, floating_cl
+from .cmfb import NODES, cmfb_size, cmfb_spice, floating_cl, saturated
+from .gminbench import Verdict
 from .output import note
 from .restore import restore
-from .sizing import write_cells
 from .transconductor import gm_unit_name, read_size
 
 PROBES = ("out", "in")            # at the amplifier's output (vbp) and at its input (the sensing gate)
@@ -22,6 +22,7 @@ WINDOW = 10e-6
 TIME_STEP = 10e-9
 SETTLED_SHARE = 0.2               # the last fifth of a window must lie inside the settling band
 SENSE_V = 0.1
+QUANTITIES = ("id", "gm", "vds", "vdsat")
 
 
 @dataclass
@@ -48,10 +49,25 @@ class LoopsResult:
     supply: dict                  # node -> A
     sense_ohm: float
     nodes: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)     # (node, device) -> quantity -> value
 
     @property
     def current(self):
         return sum(self.supply.values())
+
+    def device(self, node, name):
+        if (node, name) not in self.devices:
+            raise BenchError(f"{self.corner}: no operating point of {name} in the loop of {node}")
+        return self.devices[(node, name)]
+
+    def gm_id(self, node, name):
+        point = self.device(node, name)
+        return point["gm"] / abs(point["id"])
+
+    def margin(self, node, name):
+        """V_DS - V_DSAT, of either polarity."""
+        point = self.device(node, name)
+        return abs(point["vds"]) - abs(point["vdsat"])
 
 
 # MEASUREMENTS
@@ -157,27 +173,76 @@ def worst(values, lowest=True):
     return key, values[key]
 
 
+def verdicts(results, choices):
+    """Each design target of the loops with its worst figure and the corner of it.
+
+    The current is judged at tt only, and is left out when tt was not run.
+    """
+    found = {}
+    for node in NODES:
+        corner, margin = worst({name: r.loops[(node, "out")].margin_deg for name, r in results.items()})
+        found[f"{node}_margin"] = Verdict(margin, choices.phase_margin_deg, corner, least=True)
+        corner, overshoot = worst({name: r.steps[node].overshoot_pct for name, r in results.items()}, lowest=False)
+        found[f"{node}_overshoot"] = Verdict(overshoot, choices.overshoot_pct, corner)
+    corner, least = worst({name: r.sense_ohm for name, r in results.items()})
+    found["sensing"] = Verdict(least, choices.sense_least_ohm, corner, least=True)
+    if "tt" in results:
+        _, current = worst({"tt": results["tt"].current})
+        found["current"] = Verdict(current, choices.current_a, "tt")
+    return found
+
+
+MISSES = {
+    "margin": "{node} phase margin {figure:.1f} degrees at {where}",
+    "overshoot": "{node} overshoot {figure:.1f} % at {where}",
+    "sensing": "sensing {megohm:.3f} MOhm per side at {where}",
+    "current": "current {microamp:.3f} uA at {where}",
+}
+
+
 def misses(results, choices):
     """Every design target that the runs miss, as text."""
     found = []
-    for node in NODES:
-        corner, margin = worst({name: r.loops[(node, "out")].margin_deg for name, r in results.items()})
-        if margin < choices.phase_margin_deg:
-            found.append(f"{node} phase margin {margin:.1f} degrees at {corner}")
-        corner, overshoot = worst({name: r.steps[node].overshoot_pct for name, r in results.items()}, lowest=False)
-        if overshoot > choices.overshoot_pct:
-            found.append(f"{node} overshoot {overshoot:.1f} % at {corner}")
-    corner, least = worst({name: r.sense_ohm for name, r in results.items()})
-    if least < choices.sense_least_ohm:
-        found.append(f"sensing {least / 1e6:.3f} MOhm per side at {corner}")
+    for name, verdict in verdicts(results, choices).items():
+        if not verdict.met:
+            node, _, kind = name.rpartition("_")
+            found.append(MISSES[kind].format(node=node, figure=verdict.figure, where=verdict.where,
+                                             megohm=verdict.figure / 1e6, microamp=verdict.figure * 1e6))
     if "tt" not in results:
         found.append("no run at tt for the current")
-    elif results["tt"].current > choices.current_a:
-        found.append(f"current {results['tt'].current * 1e6:.3f} uA at tt")
     return found
 
 
 # THE BENCH
+
+def device_vector(node, name, model, quantity):
+    return f"@m.xc{node}.x{name.lower()}.m{model}[{quantity}]"
+
+
+def saves(sizes):
+    """Every quantity of every saturated device of both probed loops, as ngspice names it."""
+    return " ".join(device_vector(node, name, model, quantity) for node in NODES
+                    for name, model in saturated(sizes[node]).items() for quantity in QUANTITIES)
+
+
+def read_devices(values, sizes):
+    """Operating point of every saturated device of both loops from a reader of printed values.
+
+    A device that ngspice did not print fails in the reader, and one that
+    prints no current or no transconductance fails here.
+    """
+    found = {}
+    for node in NODES:
+        for name, model in saturated(sizes[node]).items():
+            point = {quantity: values(device_vector(node, name, model, quantity)) for quantity in QUANTITIES}
+            for quantity, value in point.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise BenchError(f"{name} of the loop of {node}: {quantity} is {value!r}, not a number")
+            if not abs(point["id"]) > 0 or not point["gm"] > 0:
+                raise BenchError(f"{name} of the loop of {node} carries {point['id']!r} A at gm {point['gm']!r} S")
+            found[(node, name)] = point
+    return found
+
 
 def probe_block(node, probe):
     """Both injections of one probe, each written to its own file."""
@@ -228,14 +293,14 @@ def read_steps(path, settle_pct):
 def loop_cells(design, sizes, folder):
     """gm_unit, gm_unit_iso, pair_cc, the bias cell and the probed loops, every res_xhigh_po restored."""
     gm_size, bias = read_size(sizes), read_bias_size(sizes)
-    cells = write_cells(gm_size, folder, bias=bias)
-    text = "".join(cmfb_spice(cmfb_size(design.cmfb, gm_size, bias, node), "vantage-notch cmfb", node, probe=True)
-                   for node in NODES)
+    cells = sizing.write_cells(gm_size, folder, bias=bias)
+    loops = {node: cmfb_size(design.cmfb, gm_size, bias, node) for node in NODES}
+    text = "".join(cmfb_spice(loops[node], "vantage-notch cmfb", node, probe=True) for node in NODES)
     (Path(cells) / "cmfb_probe.spice").write_text(restore(text))
-    return cells, bias
+    return cells, bias, loops
 
 
-def deck(design, bias, corner, cells, seed=1):
+def deck(design, bias, corner, cells, loops, seed=1):
     section = solve(design.targets)
     middle = len(bias.code_units) // 2
     nodes = ("xp", "xn", "yp", "yn", "vbpx", "vbpy", "vcm", "outp")
@@ -258,6 +323,7 @@ def deck(design, bias, corner, cells, seed=1):
         "SENSE_V": f"{SENSE_V:g}",
         "SENSE": restore("\n".join(sense) + "\n").rstrip(),
         "NODES": "\n".join(f"let node_{node} = v({node})\nprint node_{node}" for node in nodes),
+        "SAVES": saves(loops),
         "PROBES": "\n".join(probe_block(node, probe) for node in NODES for probe in PROBES),
         "TSTEP": f"{TIME_STEP:g}",
         "TSTOP": f"{STEP_AT + 2 * WINDOW:g}",
@@ -267,8 +333,8 @@ def deck(design, bias, corner, cells, seed=1):
 def run_loops(design, sizes, corner, folder, seed=1):
     """One ngspice process at one corner: both loops at both probes, then both steps."""
     folder = Path(folder)
-    cells, bias = loop_cells(design, sizes, folder / "cells")
-    run = ngspice.run(deck(design, bias, corner, cells, seed), folder)
+    cells, bias, sized = loop_cells(design, sizes, folder / "cells")
+    run = ngspice.run(deck(design, bias, corner, cells, sized, seed), folder)
     loops = {(node, probe): loop_figures(*read_loop(folder, node, probe)) for node in NODES for probe in PROBES}
     steps = read_steps(folder / "step.txt", design.cmfb.settle_pct)
     supply = {"x": run.values("supply_x"), "y": run.values("supply_y")}
@@ -276,7 +342,8 @@ def run_loops(design, sizes, corner, folder, seed=1):
         if not value > 0:
             raise BenchError(f"{folder}: the loop of {node} draws {value!r} A")
     nodes = {name: run.values(f"node_{name}") for name in ("xp", "xn", "yp", "yn", "vbpx", "vbpy", "vcm", "outp")}
-    return LoopsResult(corner.name, loops, steps, supply, run.values("sense_ohm"), nodes)
+    return LoopsResult(corner.name, loops, steps, supply, run.values("sense_ohm"), nodes,
+                       read_devices(run.values, sized))
 
 
 def run_corners(design, sizes, folder, names=None, jobs=2):

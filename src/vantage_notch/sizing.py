@@ -3,14 +3,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from . import biasbench, cellbench, corners, gminbench, gmid, ngspice, spread
-from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice, rail_margins, worst
+from . import biasbench, cellbench, cmfbbench, corners, gminbench, gmid, ngspice, spread
+from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice, rail_margins, read_bias_size, worst
+from .biquad import solve
+from .cmfb import NODES, added_c, cmfb_devices, cmfb_size, floating_cl, mim_side, saturated
 from .design import T0, string_units
 from .gm_in import GmInSize, gm_in_spice
 from .layout.cells import PairSize, pair_cc
 from .output import generated, note
 from .restore import restore
-from .transconductor import GmUnitSize, gm_unit_spice
+from .transconductor import GmUnitSize, gm_unit_spice, read_size
 
 SATURATED = ("m3", "m5", "pair")
 
@@ -686,4 +688,137 @@ def gm_in_report(attempt, attempts, design, section):
                      f"THD {item.verdicts['thd'].figure:.1f} dBc; "
                      + (f"misses {', '.join(item.misses)}" if item.misses else "meets every target")
                      + ("; kept" if item is attempt else ""))
+    return lines
+
+
+# CMFB
+
+CMFB_ROLES = {
+    # name without its index, row of the device table, size field of a capacitor
+    "RP": ("sensing", None), "RN": ("sensing", None),
+    "MA": ("pair", None), "MB": ("pair", None),
+    "MTA": ("tails", None), "MTB": ("tails", None),
+    "RD": ("degeneration", None),
+    "MPA": ("PMOS mirrors", None), "MPB": ("PMOS mirrors", None),
+    "MPC": ("PMOS mirrors", None), "MPD": ("PMOS mirrors", None),
+    "MNA": ("NMOS mirror", None), "MNB": ("NMOS mirror", None),
+    "CSP": ("across the sensing", "sense_c"), "CSN": ("across the sensing", "sense_c"),
+    "CMP": ("Miller", "miller_c"), "CMN": ("Miller", "miller_c"),
+    "RH": ("hold resistor", None),
+    "CH": ("hold capacitor", "hold_c"),
+}
+CMFB_TARGETS = {
+    # label, unit, scale, how the figure is printed, how it meets its limit
+    "margin": ("least phase margin of the loop of {node} ({where})", "degrees", 1, ".1f", "at least"),
+    "overshoot": ("greatest overshoot of the loop of {node} ({where})", "%", 1, ".1f", "at most"),
+    "sensing": ("least sensing resistance per side ({where})", "MOhm", 1e-6, ".3f", "at least"),
+    "current": ("both loops together at {where}", "uA", 1e6, ".3f", "at most"),
+}
+
+
+def device_groups(size):
+    """Rows of a loop's device table: the names, W, L and count of each role, and a capacitor's value."""
+    groups = {}
+    for device in cmfb_devices(size):
+        prefix = device.name.rstrip("0123456789")
+        if prefix not in CMFB_ROLES:
+            raise SizingError(f"device {device.name} of a common-mode loop has no row in the report")
+        role, capacitance = CMFB_ROLES[prefix]
+        row = groups.setdefault(role, {"names": {}, "sizes": set(), "count": 0,
+                                       "capacitance": getattr(size, capacitance) if capacitance else None})
+        row["names"].setdefault(prefix, []).append(device.name)
+        row["sizes"].add((device.params["w"], device.params["l"]))
+        row["count"] += 1
+    for role, row in groups.items():
+        if len(row["sizes"]) != 1:
+            raise SizingError(f"the {role} devices of a common-mode loop differ in size: {sorted(row['sizes'])}")
+    return groups
+
+
+def name_span(names):
+    return ", ".join(", ".join(found) if len(found) < 3 else f"{found[0]} to {found[-1]}" for found in names.values())
+
+
+def cmfb_device_lines(size):
+    lines = ["device                                      W (um)   L (um)  count  note"]
+    for role, row in device_groups(size).items():
+        (w, l), = row["sizes"]
+        label = f"{name_span(row['names'])} ({role})"
+        if row["capacitance"] is not None:
+            remark = f"{row['capacitance'] * 1e15:.0f} fF, side {mim_side(row['capacitance']):g} um"
+        elif role in ("sensing", "degeneration", "hold resistor"):
+            remark = f"{l * row['count'] / len(row['names']):g} um per resistor"
+        else:
+            remark = ""
+        lines.append(f"{label:<42} {w:8.3f} {l:8.3f}  {row['count']:5d}  {remark}".rstrip())
+    return lines
+
+
+def cmfb_figures(results):
+    """Loop gain, step, common mode, current and sensing of both loops at every corner, as text lines."""
+    lines = ["loop  corner    DC gain (dB)  crossover (MHz)  phase margin (deg)  at the input (deg)  "
+             "overshoot (%)  settling to 1 % (us)  common mode (mV from vcm)"]
+    for node in NODES:
+        for name, result in results.items():
+            loop, inner, step = result.loops[(node, "out")], result.loops[(node, "in")], result.steps[node]
+            offset = (result.nodes[f"{node}p"] + result.nodes[f"{node}n"]) / 2 - result.nodes["vcm"]
+            lines.append(f"{node:<5} {name:<9} {loop.dc_db:12.1f}  {loop.crossover_hz / 1e6:15.3f}  "
+                         f"{loop.margin_deg:18.1f}  {inner.margin_deg:18.1f}  {step.overshoot_pct:13.1f}  "
+                         f"{step.settle_s * 1e6:20.2f}  {offset * 1e3:+25.2f}")
+    lines += ["", "corner    loop of X (uA)  loop of Y (uA)  together (uA)  sensing resistor (MOhm)"]
+    for name, result in results.items():
+        lines.append(f"{name:<9} {result.supply['x'] * 1e6:14.3f}  {result.supply['y'] * 1e6:14.3f}  "
+                     f"{result.current * 1e6:13.3f}  {result.sense_ohm / 1e6:23.3f}")
+    return lines
+
+
+def cmfb_device_figures(results, node, names):
+    """gm/ID and V_DS - V_DSAT of a loop's saturated devices at every corner, as text lines."""
+    corners_run = list(results)
+    header = "device    " + "".join(f"{name:>9}" for name in corners_run)
+    lines = [f"loop of {node.upper()}: gm/ID (/V)", "", header]
+    for device in names:
+        lines.append(f"{device:<10}" + "".join(f"{results[name].gm_id(node, device):9.2f}" for name in corners_run))
+    lines += ["", f"loop of {node.upper()}: V_DS - V_DSAT (mV)", "", header]
+    for device in names:
+        lines.append(f"{device:<10}" + "".join(f"{results[name].margin(node, device) * 1e3:+9.0f}"
+                                               for name in corners_run))
+    return lines
+
+
+def cmfb_target_lines(verdicts):
+    lines = []
+    for name, verdict in verdicts.items():
+        node, _, kind = name.rpartition("_")
+        label, unit, scale, style, word = CMFB_TARGETS[kind]
+        lines.append(f"  {label.format(node=node.upper(), where=verdict.where)}: {verdict.figure * scale:{style}} "
+                     f"{unit}, {word} {verdict.limit * scale:g} {unit}, {'MET' if verdict.met else 'MISSED'}")
+    return lines
+
+
+def cmfb_report(results, design, sizes):
+    """The common-mode loops' part of the sizing report: devices, figures at every corner and design targets."""
+    choices = design.cmfb
+    gm_size, bias = read_size(sizes), read_bias_size(sizes)
+    loops = {node: cmfb_size(choices, gm_size, bias, node) for node in NODES}
+    lines = ["", "cmfb_x and cmfb_y: the common-mode loops of X and Y, on the sized gm_unit cells and bias cell with",
+             "C_F and C_L ideal, every res_xhigh_po restored; loop gain by Tian's probe at vbp and at the sensing gate,",
+             f"then a {choices.step_v * 1e3:g} mV step on each loop's vcm"]
+    for node in NODES:
+        lines += ["", f"cmfb_{node}"] + cmfb_device_lines(loops[node])
+    lines += ["", "W and L of a capacitor are the sides of one square cap_mim_m3_1; W and L of a resistor are those of one body", ""]
+    lines += cmfb_figures(results)
+    for node in NODES:
+        lines += [""] + cmfb_device_figures(results, node, list(saturated(loops[node])))
+    lines += ["", "MA and MB: the pair; MTA and MTB: the drain end of each tail stack; MNA and MNB: the drain end of",
+              "each stack of the NMOS mirror", "", "design targets:"]
+    lines += cmfb_target_lines(cmfbbench.verdicts(results, choices))
+    if "tt" not in results:
+        lines.append("  both loops together at tt: not run, MISSED")
+    section = solve(design.targets)
+    added = added_c(choices, "y")
+    lines += ["", f"cmfb_y adds {added * 1e15:.0f} fF to each side of Y ({choices.y_sense_c * 1e15:.0f} fF across the "
+                  f"sensing, {choices.y_miller_c * 1e15:.0f} fF Miller), so the floating C_L array holds "
+                  f"{floating_cl(section, choices) * 1e12:.4f} pF,",
+              f"half of C_L ({section.c_l * 1e12:.4f} pF) less that"]
     return lines
