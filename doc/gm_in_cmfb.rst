@@ -290,17 +290,19 @@ cmfb
 
 Each node pair of the section's core, X and Y, has its own common-mode loop. Both loops come from one generator (``src/vantage_notch/cmfb.py``) and differ only in their compensation, so the generator writes two cells, ``cmfb_x`` and ``cmfb_y``. They are schematics for now. Their choices are in ``[cmfb]`` of ``specs/notch1m.toml``.
 
-Every figure below comes from commit ``038f781``, by ``PYTHONPATH=src .venv/bin/python -m vantage_notch cmfb --jobs 3``. Every res_xhigh_po is restored in every run.
+Every figure below comes from commit ``6a51027``, by ``PYTHONPATH=src .venv/bin/python -m vantage_notch cmfb --jobs 4``. Every res_xhigh_po is restored in every run. ``vantage-notch size`` runs the same bench at every corner on the cells it has just sized and appends the loops' devices, figures and design targets to the sizing report.
 
 Design
 ~~~~~~
 
 The loop senses the common mode of its node pair, compares it with ``vcm`` from the bias cell and drives the gates of the PMOS loads of every cell on that pair: Gm1 and Gm3 for X, Gm2 for Y.
 
-- Sensing is a res_xhigh_po of 0.69 × 660 um from each input to a midpoint, drawn as eleven bodies of 60 um in series. It reads 2.07 MOhm per side at tt and 27 °C.
+- Sensing is a res_xhigh_po of 0.69 × 990 um from each input to a midpoint, drawn as seventeen bodies of 58.24 um in series. It reads 3.11 MOhm per side at tt and 27 °C and 2.11 MOhm at ff_hot, its lowest corner.
 - The error amplifier is a pair of nfet_01v8 drawn like one finger of ``gm_unit``'s pair (1.96/2 um). Each source sits on a stack of eight of ``gm_unit``'s tail devices (1.66/8 um) at ``vbn``, as the bias cell's follower does, so the pair runs at the density of ``gm_unit``'s pair and carries about 0.29 uA per side at tt. A res_xhigh_po between the two sources sets the amplifier's transconductance.
 - The loads need ``vbp`` at about 0.42 V (their V_SG is 1.38 V at tt), below the pair's sources at 0.55 V. The output is therefore folded. Two PMOS mirrors (pfet_01v8, 8/2 um) copy both drain currents, and an NMOS mirror (four nfet_01v8 of 1/2 um in series per side) turns the ``vcm`` side round, so ``vbp`` is a high-impedance node between a PMOS and an NMOS source. The NMOS mirror is a stack so that both of its sides see about the same V_DS at the bottom device.
 - A rise of the common mode raises ``vbp``, which lowers the load current. The polarity holds with the sensing side of the pair on the mirror that feeds ``vbp`` from above.
+
+The plan asks for resistive sensing of at least 2 MOhm per side (vantage-notch architecture, section Cells). The sensing resistance follows the res_xhigh_po corner and its restored temperature coefficient, so it is lowest at ff_hot. ``sense_least_ohm`` of ``[cmfb]`` holds 2 MOhm as a design target at every corner. The earlier length of 660 um read 2.07 MOhm at tt but only 1.41 MOhm at ff_hot. At 990 um the least value is 2.11 MOhm, which leaves about 5 % of margin.
 
 .. list-table:: Compensation
    :header-rows: 1
@@ -312,7 +314,7 @@ The loop senses the common mode of its node pair, compares it with ``vcm`` from 
      - 640 um (2.0 MOhm)
      - 320 um (1.0 MOhm)
    * - hold capacitor from ``vbp`` to ``vdd``
-     - 2 pF (31.47 um square), with 90 um (0.28 MOhm) in series
+     - 4 pF (44.57 um square), with 85 um (0.27 MOhm) in series
      - none
    * - Miller capacitor from ``vbp`` to each input
      - none
@@ -324,9 +326,11 @@ The loop senses the common mode of its node pair, compares it with ``vcm`` from 
 The two nodes need different compensation.
 
 - Above 340 kHz, C_F and R_P make X a resistance of R_P/2 for the common mode. A hold capacitor on ``vbp`` gives the dominant pole, and its series resistor a zero that returns the phase lost to X's own parasitic pole. A capacitor on X itself would move the notch, because the notch is set by C_F and C_L together, so X takes no Miller or sensing capacitor.
-- C_L is floating, so Y has only its parasitics to ground. With the high output resistance of Gm2 this puts a second pole of the loop at a low frequency, next to that of ``vbp``. Miller capacitors from ``vbp`` to Y split the two poles. The capacitors across the sensing resistors cancel the pole of the sensing resistance with the amplifier's input.
+- C_L is floating, so Y has only its parasitics to ground. With the high output resistance of Gm2 this puts a second pole of the loop at a low frequency, next to that of ``vbp``. Miller capacitors from ``vbp`` to Y split the two poles. The capacitors across the sensing resistors cancel most of the pole of the sensing resistance with the amplifier's input.
 
-Note that the Miller and sensing capacitors of ``cmfb_y`` load the differential mode of Y. For the differential mode, ``vbp`` and the sensing midpoint are at rest, so each side of Y carries 250 fF to ground in addition to C_L. The C_L array of the section must therefore hold 5.614 pF per half circuit, a floating array of 2.807 pF, to keep the notch. The sensing resistors also load each side of X and Y with 2 MOhm for the differential mode.
+The longer sensing moved the pole of the sensing down, by up to the square of the ratio of the lengths, because the kit's model gives every body its own capacitance to the substrate. X then overshot by 23.2 % at ss_cold with the hold capacitor of 2 pF and 90 um, so the hold capacitor was raised to 4 pF and its resistor shortened to 85 um. The reasons and the attempts are given under Design path. ``cmfb_y`` keeps its capacitors.
+
+Note that the Miller and sensing capacitors of ``cmfb_y`` load the differential mode of Y. For the differential mode, ``vbp`` and the sensing midpoint are at rest, so each side of Y carries 100 fF + 150 fF = 250 fF to ground in addition to C_L. The C_L array of the section must therefore hold 5.614 pF per half circuit, a floating array of 2.807 pF, to keep the notch. The loop bench places exactly that value. The sensing resistors also load each side of X and Y with 3.11 MOhm at tt (2.11 MOhm at ff_hot) for the differential mode.
 
 The loops draw 1.14 uA each at tt, 2.29 uA together against the target of 4 uA.
 
@@ -341,7 +345,7 @@ Benches
 
 The bench contains these ideal elements:
 
-- C_F (2.6997 pF per side) and C_L/2 (2.9321 pF floating), for the MiM arrays ``cf_array`` and ``cl_array``.
+- C_F (2.6997 pF per side) and the floating C_L array (2.8071 pF), for the MiM arrays ``cf_array`` and ``cl_array``.
 - The supply sources, one each for the three instances, each loop, the bias cell and the stand-ins.
 - A zero-volt source and a current source at each of four probe points, at rest except when a probe is driven.
 - A source of 0 V in series with the ``vcm`` input of each loop, which steps by 10 mV.
@@ -350,6 +354,8 @@ The bench contains these ideal elements:
 The loop gain is measured by Tian's probe, with Middlebrook's combination of a voltage and a current injection. The probe sits at ``vbp``, between the amplifier's output and the node that holds the load gates and the Miller capacitors. To reach that node the bench uses a copy of each cell from the same generator in which the amplifier's output (``vba``) and the gate of the pair's sensing side (``cmg``) are ports of their own. A probe at the cell's ``vbp`` port would leave the Miller capacitors on the amplifier's side. They then close a positive loop (amplifier output, Miller capacitor, Y, sensing, amplifier input) that such a break does not open, and the measured phase rises with frequency. The second probe, at the pair's sensing gate, is the second measurement of the hand check.
 
 The figures are the gain at 10 Hz, the crossover of unity, and the phase margin there. Where the gain crosses unity more than once, the least margin is reported. After the probes a transient steps the ``vcm`` input of X by 10 mV at 2 us and that of Y at 12 us. Each step is judged over 10 us: the overshoot past the final value, and the time after which the common mode stays within 1 % of the step.
+
+At the operating point the bench prints gm, I_D, V_DS and V_DSAT of every device that must stay saturated: the pair (MA, MB), the drain end of each tail stack (MTA1, MTB1), the PMOS mirrors (MPA to MPD) and the drain end of each stack of the NMOS mirror (MNA1, MNB1). A device that ngspice does not print, or one that carries no current, fails the run. The sizing report lists gm/ID and V_DS − V_DSAT of each of them at every corner. The least V_DS − V_DSAT is 108 mV, at MB of both loops at ff_cold, and the pair runs at gm/ID 17.3 to 26.0 /V over the corners.
 
 Results
 ~~~~~~~
@@ -366,52 +372,52 @@ Results
      - common mode against ``vcm`` (mV)
    * - tt
      - 78.5
-     - 0.571
-     - 92.1
-     - 13.2
-     - 3.56
+     - 0.430
+     - 90.9
+     - 12.3
+     - 5.02
      - −5.4
    * - tt_cold
      - 81.4
-     - 0.840
-     - 90.6
-     - 11.0
-     - 3.95
+     - 0.597
+     - 89.1
+     - 10.5
+     - 5.59
      - −8.0
    * - tt_hot
      - 72.5
-     - 0.421
-     - 78.2
-     - 16.4
-     - 4.69
+     - 0.319
+     - 80.1
+     - 14.6
+     - 4.38
      - −2.9
    * - ss_cold
      - 80.3
-     - 0.918
-     - 83.3
-     - 9.7
-     - 4.75
+     - 0.615
+     - 82.2
+     - 13.1
+     - 6.55
      - −9.8
    * - ss_hot
      - 71.4
-     - 0.403
-     - 83.6
-     - 14.6
-     - 5.04
+     - 0.310
+     - 84.1
+     - 12.9
+     - 5.17
      - −3.8
    * - ff_cold
      - 82.7
-     - 0.716
-     - 92.6
-     - 12.8
-     - 3.25
+     - 0.536
+     - 92.7
+     - 12.2
+     - 4.54
      - −6.3
    * - ff_hot
      - 73.7
-     - 0.446
-     - 71.7
-     - 18.8
-     - 4.18
+     - 0.334
+     - 74.6
+     - 16.9
+     - 5.64
      - −2.2
 
 .. list-table:: Loop of Y
@@ -426,52 +432,52 @@ Results
      - common mode against ``vcm`` (mV)
    * - tt
      - 83.2
-     - 0.608
-     - 68.5
-     - 6.0
-     - 1.26
+     - 0.549
+     - 67.0
+     - 13.9
+     - 1.58
      - −3.0
    * - tt_cold
      - 86.0
-     - 0.537
-     - 70.5
-     - 5.4
-     - 1.47
+     - 0.483
+     - 69.1
+     - 13.2
+     - 1.86
      - −4.4
    * - tt_hot
      - 77.1
-     - 0.710
-     - 65.5
-     - 7.1
-     - 1.03
+     - 0.643
+     - 63.9
+     - 15.0
+     - 1.27
      - −1.7
    * - ss_cold
      - 84.8
-     - 0.414
-     - 72.9
-     - 4.7
-     - 1.94
+     - 0.371
+     - 71.3
+     - 12.6
+     - 2.47
      - −5.3
    * - ss_hot
      - 76.1
-     - 0.567
-     - 68.2
-     - 5.8
-     - 1.32
+     - 0.511
+     - 66.5
+     - 13.8
+     - 1.65
      - −2.2
    * - ff_cold
      - 87.3
-     - 0.713
-     - 67.3
-     - 6.5
-     - 1.07
+     - 0.646
+     - 66.1
+     - 14.1
+     - 1.34
      - −3.5
    * - ff_hot
      - 78.3
-     - 0.908
-     - 61.8
-     - 9.5
-     - 0.77
+     - 0.828
+     - 60.4
+     - 16.9
+     - 0.94
      - −1.3
 
 .. list-table:: Current and sensing resistance
@@ -486,37 +492,37 @@ Results
      - 1.143
      - 1.143
      - 2.286
-     - 2.072
+     - 3.108
    * - tt_cold
      - 1.018
      - 1.018
      - 2.037
-     - 2.440
+     - 3.659
    * - tt_hot
      - 1.298
      - 1.298
      - 2.596
-     - 1.624
+     - 2.436
    * - ss_cold
      - 1.004
      - 1.004
      - 2.007
-     - 2.829
+     - 4.243
    * - ss_hot
      - 1.283
      - 1.283
      - 2.566
-     - 1.832
+     - 2.748
    * - ff_cold
      - 1.033
      - 1.033
      - 2.067
-     - 2.056
+     - 3.085
    * - ff_hot
      - 1.313
      - 1.313
      - 2.626
-     - 1.407
+     - 2.110
 
 .. list-table:: Design targets
    :header-rows: 1
@@ -525,25 +531,28 @@ Results
      - worst
      - result
    * - phase margin at least 45° for each loop at every corner
-     - 71.7° (X, ff_hot), 61.8° (Y, ff_hot)
+     - 74.6° (X, ff_hot), 60.4° (Y, ff_hot)
      - met
    * - a step settles to 1 % with at most 20 % overshoot
-     - 18.8 % (X, ff_hot), 9.5 % (Y, ff_hot)
+     - 16.9 % (X, ff_hot), 16.9 % (Y, ff_hot)
      - met
    * - both loops together at most 4 uA at tt
      - 2.29 uA
      - met
+   * - sensing at least 2 MOhm per side at every corner
+     - 2.11 MOhm (ff_hot)
+     - met
 
-Every target is met, so no attempt is recorded against a miss.
+Every target is met.
 
-- X overshoots more than its margin implies. C_F and R_P put a zero at 340 kHz in X's forward path, below the crossover, and it is also a zero of the closed loop. Y has no such zero, and its overshoot lies within 4 points of that of a loop of an integrator and one pole with the same margin.
+- X overshoots more than its margin implies. C_F and R_P put a zero at 340 kHz in X's forward path, below the crossover, and it is also a zero of the closed loop.
+- Y overshoots by 13.9 % at tt with 67.0° of margin, where a loop of an integrator and one pole would overshoot by 3.3 %. With 660 um of sensing the two lay within 4 points. We attribute this to the capacitance of the longer sensing resistors, which leaves a pole and zero pair near Y's crossover that the sensing capacitors do not cancel fully. A sensing capacitor of 150 fF brought the overshoot at tt only to 11.5 %, at the cost of 50 fF more on each side of Y, so it was not taken.
 - The common mode sits 1.3 to 9.8 mV below ``vcm``. This is the amplifier's systematic offset, mostly the difference in V_DS between the two sides of the NMOS mirror (about 0.3 V) over a transconductance of about 0.4 uS (X) and 0.8 uS (Y). Gm2 and Gm3 take their inputs from X and Y while their replica chain is held at ``vcm``, so the offset moves their overdrive by a few mV. The section bench will judge the effect on the notch.
-- The sensing resistance follows the res_xhigh_po corner and its restored temperature coefficient, from 1.41 MOhm at ff_hot to 2.83 MOhm at ss_cold. It is 2 MOhm or more at tt.
 
 Hand check
 ~~~~~~~~~~
 
-``tests/test_cmfb.py`` runs both loops at tt and breaks each loop a second time, at the gate of the pair's sensing side. That probe gives 92.2° at 0.572 MHz for X and 68.6° at 0.609 MHz for Y, against 92.1° and 68.5° at ``vbp``. The test requires 3° and 5 % of crossover, so an error of a factor of two in either measurement fails it. The test also holds Y's overshoot of 6.0 % against the 2.3 % of a second-order loop with 68.5° of margin, within 8 points. A margin half as large would give about 37 %.
+``tests/test_cmfb.py`` runs both loops at tt and breaks each loop a second time, at the gate of the pair's sensing side. That probe gives 90.9° at 0.430 MHz for X and 67.1° at 0.549 MHz for Y, against 90.9° and 67.0° at ``vbp``. The test requires 3° and 5 % of crossover, so an error of a factor of two in either measurement fails it. The test also holds Y's overshoot between that of a second-order loop with the same margin and 15 points above it. It no longer holds the two within 8 points, for the reason given under Results.
 
 Design path
 ~~~~~~~~~~~
@@ -556,4 +565,82 @@ These were scratch runs at tt and ss_cold, made before commit ``038f781`` on a b
 
 A single nfet_01v8 of 1/4 um on each side of the NMOS mirror first left the common mode 12 mV below ``vcm`` at ss_cold. The stack of four, with the wider PMOS mirrors, brought that to 9.8 mV.
 
-The benches take 2 min 50 s for the seven corners with three processes at a time, and ``tests/test_cmfb.py`` takes 82 s, most of it in the run at tt.
+The sensing of 990 um was then set on the bench of commit ``4e3e60e`` with the scratch runs below, at ss_cold, ff_hot and tt_hot. With 2 pF and 90 um, X overshot by 23.2 % at ss_cold and 20.7 % at ff_hot. Above the zero of the hold capacitor, the loop gain of X at its crossover is set by the hold resistor. That resistor follows the res_xhigh_po corner, so the crossover is highest at ss_cold, where the longer sensing puts its pole lowest. At ff_hot the zero of C_F and R_P rises toward the crossover instead. A longer hold resistor helps ff_hot and hurts ss_cold, and a shorter one or more degeneration does the reverse. A larger hold capacitor lowers its zero without raising the gain at the crossover, which helps both.
+
+.. list-table:: Attempts on X, sensing of 990 um
+   :header-rows: 1
+
+   * - hold capacitor
+     - hold resistor (um)
+     - degeneration (um)
+     - overshoot at ss_cold (%)
+     - overshoot at ff_hot (%)
+   * - 2 pF
+     - 90
+     - 640
+     - 23.2
+     - 20.7
+   * - 2 pF
+     - 60
+     - 640
+     - 16.4
+     - 27.3
+   * - 2 pF
+     - 120
+     - 640
+     - 45.3
+     - 16.2
+   * - 2 pF
+     - 90
+     - 800
+     - 13.0
+     - 22.9
+   * - 2.5 pF
+     - 72
+     - 640
+     - 12.9
+     - 23.0
+   * - 2.5 pF
+     - 100
+     - 640
+     - 29.0
+     - 17.6
+   * - 3 pF
+     - 80
+     - 640
+     - 10.9
+     - 20.0
+   * - 3 pF
+     - 90
+     - 640
+     - 19.4
+     - 18.1
+   * - 3.5 pF
+     - 80
+     - 640
+     - 10.3
+     - 18.9
+   * - 3.5 pF
+     - 90
+     - 640
+     - 18.3
+     - 17.0
+   * - 4 pF
+     - 80
+     - 640
+     - 9.7
+     - 17.9
+   * - 4 pF
+     - 90
+     - 640
+     - 17.4
+     - 16.0
+   * - 4 pF (kept)
+     - 85
+     - 640
+     - 13.1
+     - 16.9
+
+A sensing capacitor on X was not tried, because it would load X and move the notch. For Y we tried smaller capacitors, to take less off the C_L array. Sensing capacitors of 50, 67 and 80 fF raised Y's overshoot at ff_hot to 21.2, 19.5 and 18.4 %, and a Miller capacitor of 120 fF raised it to 22.8 %. Y therefore keeps 100 fF and 150 fF.
+
+The benches take 2 min 18 s for the seven corners with four processes at a time, and ``tests/test_cmfb.py`` takes 75 s, most of it in the run at tt.

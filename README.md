@@ -29,12 +29,12 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | command | what it does |
 |---|---|
 | `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at the seven corners of the specification into `tables/` |
-| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, `bias` and `gm_in`, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
+| `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, `bias` and `gm_in`, runs both common-mode loops on the sized cells at every corner, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
 | `vantage-notch unitbench` | run by `signoff` at one corner: `gm_unit`'s bench on the netlist it hands over and on the schematic, with their differences |
 | `vantage-notch mirror CELL` | the capacitance of each net of `build/extracted/CELL.spice` against its mirror by name (a/b, p/n), failing past 2 % |
 | `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
 | `vantage-notch gmin` | runs the `gm_in` cell bench at the seven corners on the `bias` cell from the committed sizes, and prints Gm0, the gain, the output noise by source, THD, every node voltage and saturation margin, and the design targets |
-| `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current, against the design targets of `[cmfb]` |
+| `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current and the sensing resistance, against the design targets of `[cmfb]` |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias`, run by `signoff` at one corner or mismatch sample |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
