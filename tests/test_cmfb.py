@@ -324,7 +324,7 @@ def test_report_holds_devices_figures_targets_and_c_l():
     results = {"tt": result(sense=3.1e6), "ff_hot": result(name="ff_hot", sense=2.11e6, margin=55.0)}
     text = "\n".join(sizing.cmfb_report(results, CHOSEN, SIZES))
     assert "RP1 to RP17, RN1 to RN17 (sensing)" in text and "990 um per resistor" in text
-    assert "CH (hold capacitor)" in text and "side 44.57 um" in text
+    assert "CH (hold capacitor)" in text and "4 pF, side 44.57 um" in text and "100 fF, side 6.92 um" in text
     assert "loop of Y: V_DS - V_DSAT (mV)" in text and "MNB1" in text
     assert "least phase margin of the loop of Y (ff_hot): 55.0 degrees, at least 45 degrees, MET" in text
     assert "least sensing resistance per side (ff_hot): 2.110 MOhm, at least 2 MOhm, MET" in text

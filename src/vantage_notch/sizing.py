@@ -745,7 +745,9 @@ def cmfb_device_lines(size):
         (w, l), = row["sizes"]
         label = f"{name_span(row['names'])} ({role})"
         if row["capacitance"] is not None:
-            remark = f"{row['capacitance'] * 1e15:.0f} fF, side {mim_side(row['capacitance']):g} um"
+            value = row["capacitance"]
+            amount = f"{value * 1e12:g} pF" if value >= 1e-12 else f"{value * 1e15:.0f} fF"
+            remark = f"{amount}, side {mim_side(value):g} um"
         elif role in ("sensing", "degeneration", "hold resistor"):
             remark = f"{l * row['count'] / len(row['names']):g} um per resistor"
         else:
