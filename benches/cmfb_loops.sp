@@ -40,6 +40,7 @@ Vsx vcmx vcm dc 0 pwl(0 0 @TX@ 0 @TXR@ @STEP@)
 Vsy vcmy vcm dc 0 pwl(0 0 @TY@ 0 @TYR@ @STEP@)
 Xcx xp xn vcmx vbpx vbn vddx 0 vbax cmx cmgx cmfb_x_probe
 Xcy yp yn vcmy vbpy vbn vddy 0 vbay cmy cmgy cmfb_y_probe
+.nodeset @CORE_NODESET@
 
 * PROBES: a zero-volt source in series and a current source into the driven side, both at rest
 Vox vbpx vbax dc 0 ac 0
@@ -61,13 +62,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
+* OPERATING POINT
+save all @SAVES@
 op
 let supply_x = -i(Vddx)
 let supply_y = -i(Vddy)
 let sense_ohm = @SENSE_V@/(-i(Vsense))
 print supply_x supply_y sense_ohm
 @NODES@
+print @SAVES@
 destroy all
+* the device saves are dropped, so the sweeps and the transient keep node vectors only
+delete all
 
 * each probe: voltage injection, then current injection
 @PROBES@

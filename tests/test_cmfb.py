@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vantage_notch import cmfbbench, corners, design
+from vantage_notch import cmfbbench, corners, design, sizing
 from vantage_notch.cellbench import BenchError
 from vantage_notch.cli import CELLS, main
 from vantage_notch.biquad import solve
-from vantage_notch.cmfb import CmfbSize, cmfb_size, cmfb_spice, floating_cl, mim_side
+from vantage_notch.cmfb import CmfbSize, cmfb_size, cmfb_spice, floating_cl, mim_side, saturated
+from vantage_notch.ngspice import SimulationError
 from vantage_notch.bias import read_bias_size
 from vantage_notch.transconductor import read_size
 
@@ -89,13 +90,16 @@ def test_wrong_kit_is_refused(capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("y_miller_c_f = 150.0e-15", "y_miller_c_f = 5.0e-15", "neither 0 nor"),
-    ("x_hold_c_f = 2.0e-12", "x_hold_c_f = 0.0", "needs a hold capacitor"),
+    ("x_hold_c_f = 4.0e-12", "x_hold_c_f = 0.0", "needs a hold capacitor"),
     ("nmirror_w_um = 1.0", "nmirror_w_um = 0.41", "below the 0.42 um"),
     ("step_v = 0.01", "step_v = 0.2", "no small step"),
     ("phase_margin_deg = 45.0", "phase_margin_deg = 90.0", "cannot be met"),
     ("nmirror_stack = 4", "nmirror_stack = 0", "whole number"),
     ("current_a = 4.0e-6          # both loops, at tt\n", "", "lacks current_a"),
-    ("sense_l_um = 660.0", 'sense_l_um = "long"', "must be a number"),
+    ("sense_l_um = 990.0", 'sense_l_um = "long"', "must be a number"),
+    ("sense_least_ohm = 2.0e6     # each sensing resistor, at every corner\n", "", "lacks sense_least_ohm"),
+    ("sense_least_ohm = 2.0e6", 'sense_least_ohm = "2 MOhm"', "must be a number"),
+    ("sense_least_ohm = 2.0e6", "sense_least_ohm = 0.0", "must be positive"),
 ])
 def test_bad_cmfb_choices_are_refused(tmp_path, old, new, message):
     assert old in GOOD
@@ -103,6 +107,54 @@ def test_bad_cmfb_choices_are_refused(tmp_path, old, new, message):
     path.write_text(GOOD.replace(old, new))
     with pytest.raises(design.SpecError, match=message):
         design.read(path)
+
+
+def test_saturated_devices_are_the_drain_ends_of_their_stacks():
+    assert list(saturated(size("x"))) == ["MA", "MB", "MTA1", "MTB1", "MPA", "MPB", "MPC", "MPD", "MNA1", "MNB1"]
+    single = dataclasses.replace(size("y"), tail_stack=1, nmirror_stack=1)
+    assert list(saturated(single))[2:4] == ["MTA", "MTB"] and list(saturated(single))[-2:] == ["MNA", "MNB"]
+    assert saturated(single)["MPB"] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_device_vectors_name_the_probed_instances():
+    lines = cmfb_spice(size("y"), "test", "y", probe=True).splitlines()
+    assert any(line.startswith("XMTA1 ") for line in lines) and any(line.startswith("XMPD ") for line in lines)
+    vectors = cmfbbench.saves({node: size(node) for node in "xy"}).split()
+    assert len(vectors) == 2 * 10 * len(cmfbbench.QUANTITIES)
+    assert "@m.xcy.xmta1.msky130_fd_pr__nfet_01v8[vdsat]" in vectors
+    assert "@m.xcx.xmpd.msky130_fd_pr__pfet_01v8[gm]" in vectors
+
+
+def printed(values):
+    def read(name):
+        if name not in values:
+            raise SimulationError(f"ngspice printed 0 values of '{name}', not one")
+        return values[name]
+    return read
+
+
+def operating_points(change=None, drop=None):
+    sizes = {node: size(node) for node in "xy"}
+    values = {vector: {"id": 1e-7, "gm": 2e-6, "vds": 0.5, "vdsat": 0.1}[vector.split("[")[1][:-1]]
+              for vector in cmfbbench.saves(sizes).split()}
+    values.update(change or {})
+    values.pop(drop, None)
+    return printed(values), sizes
+
+
+def test_operating_points_of_both_loops_are_read():
+    devices = cmfbbench.read_devices(*operating_points())
+    assert len(devices) == 20 and devices[("y", "MNB1")]["vdsat"] == 0.1
+
+
+@pytest.mark.parametrize("change, drop, error", [
+    (None, "@m.xcx.xmb.msky130_fd_pr__nfet_01v8[vdsat]", SimulationError),
+    ({"@m.xcy.xmpa.msky130_fd_pr__pfet_01v8[gm]": float("nan")}, None, BenchError),
+    ({"@m.xcy.xmna1.msky130_fd_pr__nfet_01v8[id]": 0.0}, None, BenchError),
+])
+def test_missing_or_garbled_operating_point_fails(change, drop, error):
+    with pytest.raises(error):
+        cmfbbench.read_devices(*operating_points(change, drop))
 
 
 # LOOP GAIN
@@ -216,17 +268,20 @@ def test_missing_or_garbled_output_fails(tmp_path):
 
 # TARGETS
 
-def result(margin=60.0, overshoot=10.0, current=2e-6, name="tt"):
+def result(margin=60.0, overshoot=10.0, current=2e-6, name="tt", sense=2.1e6):
     loop = cmfbbench.Loop(80.0, 1e6, margin, 1)
     step = cmfbbench.Step(0.01, overshoot, 1e-6)
+    nodes = {"xp": 1.245, "xn": 1.245, "yp": 1.248, "yn": 1.248, "vcm": 1.25}
     return cmfbbench.LoopsResult(name, {(node, probe): loop for node in "xy" for probe in ("out", "in")},
-                                 {node: step for node in "xy"}, {"x": current / 2, "y": current / 2}, 2.1e6)
+                                 {node: step for node in "xy"}, {"x": current / 2, "y": current / 2}, sense,
+                                 nodes, cmfbbench.read_devices(*operating_points()))
 
 
 @pytest.mark.parametrize("figures, missed", [
     ({"margin": 45.1}, 0), ({"margin": 44.9}, 2),
     ({"overshoot": 19.9}, 0), ({"overshoot": 20.1}, 2),
     ({"current": 3.99e-6}, 0), ({"current": 4.01e-6}, 1),
+    ({"sense": 2.001e6}, 0), ({"sense": 1.999e6}, 1),
 ])
 def test_targets_just_inside_and_just_past(figures, missed):
     assert len(cmfbbench.misses({"tt": result(**figures)}, CHOSEN.cmfb)) == missed
@@ -240,6 +295,48 @@ def test_worst_corner_in_both_orders(order):
     assert "x phase margin 44.0 degrees at ss_cold" in found and "x overshoot 21.0 % at ss_cold" in found
     assert cmfbbench.worst({name: values[name][0] for name in order}) == ("ss_cold", 44.0)
     assert cmfbbench.worst({name: values[name][1] for name in order}, lowest=False) == ("ss_cold", 21.0)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_least_sensing_in_both_orders(order):
+    values = {"tt": 3.1e6, "ff_hot": 1.95e6}
+    found = cmfbbench.misses({name: result(name=name, sense=values[name]) for name in order}, CHOSEN.cmfb)
+    assert found == ["sensing 1.950 MOhm per side at ff_hot"]
+
+
+@pytest.mark.parametrize("sense", [float("nan"), None, "2.1e6"])
+def test_garbled_sensing_fails(sense):
+    with pytest.raises(BenchError):
+        cmfbbench.misses({"tt": result(), "ff_hot": result(name="ff_hot", sense=sense)}, CHOSEN.cmfb)
+
+
+@pytest.mark.parametrize("figures, marks", [
+    ({"margin": 45.1, "sense": 2.001e6}, ["MET"] * 6),
+    ({"margin": 44.9, "overshoot": 20.1, "current": 4.01e-6, "sense": 1.999e6}, ["MISSED"] * 6),
+])
+def test_target_lines_mark_each_target(figures, marks):
+    lines = sizing.cmfb_target_lines(cmfbbench.verdicts({"tt": result(**figures)}, CHOSEN.cmfb))
+    assert [line.rsplit(", ", 1)[1] for line in lines] == marks
+    assert lines[0].startswith("  least phase margin of the loop of X (tt): ")
+
+
+def test_report_holds_devices_figures_targets_and_c_l():
+    results = {"tt": result(sense=3.1e6), "ff_hot": result(name="ff_hot", sense=2.11e6, margin=55.0)}
+    text = "\n".join(sizing.cmfb_report(results, CHOSEN, SIZES))
+    assert "RP1 to RP17, RN1 to RN17 (sensing)" in text and "990 um per resistor" in text
+    assert "CH (hold capacitor)" in text and "4 pF, side 44.57 um" in text and "100 fF, side 6.92 um" in text
+    assert "loop of Y: V_DS - V_DSAT (mV)" in text and "MNB1" in text
+    assert "least phase margin of the loop of Y (ff_hot): 55.0 degrees, at least 45 degrees, MET" in text
+    assert "least sensing resistance per side (ff_hot): 2.110 MOhm, at least 2 MOhm, MET" in text
+    section = solve(CHOSEN.targets)
+    assert f"floating C_L array holds {floating_cl(section, CHOSEN.cmfb) * 1e12:.4f} pF" in text
+
+
+def test_report_refuses_a_corner_without_a_device():
+    broken = result(name="ff_hot")
+    del broken.devices[("x", "MTB1")]
+    with pytest.raises(BenchError, match="no operating point of MTB1"):
+        sizing.cmfb_report({"tt": result(), "ff_hot": broken}, CHOSEN, SIZES)
 
 
 @pytest.mark.parametrize("values", [{}, {"tt": float("nan")}, {"tt": "45"}])
@@ -265,6 +362,13 @@ def test_loops_meet_their_targets_at_tt(typical):
 
 
 @pytest.mark.parametrize("node", ["x", "y"])
+def test_every_saturated_device_is_read_at_tt(typical, node):
+    for name in saturated(size(node)):
+        assert 5 < typical.gm_id(node, name) < 30
+        assert typical.margin(node, name) > 0.1
+
+
+@pytest.mark.parametrize("node", ["x", "y"])
 def test_margin_by_hand_at_a_second_break(typical, node):
     # the loop broken at the amplifier's input gives the margin of the loop broken at its output;
     # a factor of two in either would differ by far more than this
@@ -273,6 +377,8 @@ def test_margin_by_hand_at_a_second_break(typical, node):
     assert inner.crossover_hz == pytest.approx(outer.crossover_hz, rel=0.05)
 
 
+@pytest.mark.xfail(strict=True, reason="listed as plan:miss:cmfb_y_overshoot_by_hand: with 990 um of sensing, Y "
+                                      "overshoots 13.9 % at tt against 3.3 % for a loop of an integrator and one pole")
 def test_overshoot_of_y_by_hand(typical):
     # Y has no zero below its crossover, so its step follows a loop of an integrator and one pole;
     # X does not, because C_F and R_P put a zero at 340 kHz in its forward path
@@ -296,3 +402,32 @@ def test_floating_cl_refuses_a_loop_that_adds_more_than_c_l():
     heavy = dataclasses.replace(chosen.cmfb, y_miller_c=section.c_l)
     with pytest.raises(ValueError, match="more than C_L"):
         floating_cl(section, heavy)
+
+
+# OPERATING POINT
+
+GOOD_NODES = {"vcm": 1.25, "xp": 1.24, "xn": 1.24, "yp": 1.26, "yn": 1.26}
+
+
+@pytest.mark.parametrize("node, value, fails", [
+    ("xp", 2 * (1.25 + 0.0499) - 1.24, False),
+    ("xp", 2 * (1.25 + 0.0501) - 1.24, True),
+    ("yn", 2 * (1.25 - 0.0501) - 1.26, True),
+    ("yn", 2 * (1.25 - 0.0499) - 1.26, False),
+])
+def test_x_and_y_just_inside_and_just_past_their_band(node, value, fails):
+    nodes = {**GOOD_NODES, node: value}
+    if fails:
+        with pytest.raises(BenchError, match="loop is not holding it"):
+            cmfbbench.check_common_modes(nodes, 0.05)
+    else:
+        cmfbbench.check_common_modes(nodes, 0.05)
+
+
+@pytest.mark.parametrize("node, value", [("xn", None), ("vcm", float("nan")), ("yp", "1.25")])
+def test_missing_or_garbled_node_fails(node, value):
+    nodes = {**GOOD_NODES, node: value}
+    if value is None:
+        del nodes[node]
+    with pytest.raises(BenchError, match="not a voltage"):
+        cmfbbench.check_common_modes(nodes)

@@ -179,15 +179,20 @@ def command_size(args):
         text = size_text(attempt.size, generator) + "\n".join(
             bias_lines(bias) + gm_in_lines(gm_in.size) + sizing.operating_lines(points)) + "\n"
         outputs.add(paths["sizes"], text)
-        sized = work / "sizes.toml"
-        sized.write_text(text)
+
+        # the benches below read the sizes from a file, and the tree's copy is written only at the commit
+        fresh = work / "sizes.toml"
+        fresh.parent.mkdir(parents=True, exist_ok=True)
+        fresh.write_text(text)
+        note("cmfb: both common-mode loops at every corner on the sized cells")
+        loops = cmfbbench.run_corners(chosen, fresh, work / "cmfb", jobs=args.jobs)
         note("section core at every corner, for the noise budget")
-        noise = sectionbench.run_corners(chosen, sized, work / "noise", [corner.name for corner in corners.read()],
+        noise = sectionbench.run_corners(chosen, fresh, work / "noise", [corner.name for corner in corners.read()],
                                          args.jobs)
         report = sizing.report(attempt, attempts, chosen, generator, bias, points)
-        report += "\n".join(sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section)
-                            + sectionbench.budget_report(noise, chosen)) + "\n"
-        outputs.add(paths["report"], report)
+        parts = (sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section) + sizing.cmfb_report(loops, chosen, fresh)
+                 + sectionbench.budget_report(noise, chosen))
+        outputs.add(paths["report"], report + "\n".join(parts) + "\n")
     written = outputs.commit()
 
     if args.json:
@@ -367,24 +372,13 @@ def command_cmfb(args):
     print(f"COMMON-MODE LOOPS of {sizes} with {args.spec}: real gm_unit cells and bias cell, every res_xhigh_po "
           f"restored, C_F and C_L ideal; loop gain by Tian's probe at vbp, then a {targets.step_v * 1e3:g} mV step "
           "on each loop's vcm")
-    print("loop  corner    DC gain (dB)  crossover (MHz)  phase margin (deg)  at the input (deg)  "
-          "overshoot (%)  settling to 1 % (us)  common mode (mV from vcm)")
-    for node in cmfbbench.NODES:
-        for name, result in results.items():
-            loop, inner, step = result.loops[(node, "out")], result.loops[(node, "in")], result.steps[node]
-            offset = (result.nodes[f"{node}p"] + result.nodes[f"{node}n"]) / 2 - result.nodes["vcm"]
-            print(f"{node:<5} {name:<9} {loop.dc_db:12.1f}  {loop.crossover_hz / 1e6:15.3f}  "
-                  f"{loop.margin_deg:18.1f}  {inner.margin_deg:18.1f}  {step.overshoot_pct:13.1f}  "
-                  f"{step.settle_s * 1e6:20.2f}  {offset * 1e3:+25.2f}")
-    print("corner    loop of X (uA)  loop of Y (uA)  together (uA)  sensing resistor (MOhm)")
-    for name, result in results.items():
-        print(f"{name:<9} {result.supply['x'] * 1e6:14.3f}  {result.supply['y'] * 1e6:14.3f}  "
-              f"{result.current * 1e6:13.3f}  {result.sense_ohm / 1e6:23.3f}")
+    print("\n".join(sizing.cmfb_figures(results)))
     found = cmfbbench.misses(results, targets)
     for text in found:
         print(f"MISS {text}")
     print(f"targets: phase margin at least {targets.phase_margin_deg:g} degrees, overshoot at most "
-          f"{targets.overshoot_pct:g} %, both loops at most {targets.current_a * 1e6:g} uA at tt; "
+          f"{targets.overshoot_pct:g} %, both loops at most {targets.current_a * 1e6:g} uA at tt, sensing at least "
+          f"{targets.sense_least_ohm / 1e6:g} MOhm per side; "
           + ("all met" if not found else f"{len(found)} missed"))
     return 1 if found else 0
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, gminbench, ngspice
+from . import cmfbbench, corners, gminbench, ngspice
 from .bias import read_bias_size
 from .biquad import BOLTZMANN, solve
 from .cellbench import BENCHES, BenchError, bias_placement, fill
@@ -30,7 +30,6 @@ INSTANCE_ROWS = {"x2": "gm2", "x1": "rest", "x3": "rest", "xcx": "rest", "xcy": 
 GM_IN = "x0"
 NODES = ("outp", "outn", "xp", "xn", "yp", "yn", "vcm", "vbpx", "vbpy")
 SWEEP = (200, 10.0, 10e6)      # points per decade, first and last frequency of the response
-CM_BAND = 0.05                 # V, X and Y against vcm at the operating point
 
 
 @dataclass
@@ -58,19 +57,6 @@ class SectionResult:
 
 
 # MEASUREMENTS
-
-def check_common_modes(nodes, band=CM_BAND):
-    """X and Y must sit within band of vcm; a state with a loop open is not the section's operating point."""
-    for name in ("vcm", "xp", "xn", "yp", "yn"):
-        value = nodes.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{name} is {value!r}, not a voltage")
-    for pair in ("x", "y"):
-        offset = (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2 - nodes["vcm"]
-        if not abs(offset) <= band:
-            raise BenchError(f"the common mode of {pair.upper()} sits {offset * 1e3:+.0f} mV from vcm, "
-                             f"more than {band * 1e3:g} mV, so its loop is not holding it")
-
 
 def row_of(vector, gm_in_groups):
     """The budget row that a noise vector's device belongs to, or None for the bench's own sources."""
@@ -154,8 +140,7 @@ def deck(design, bias, corner, cells, seed=1):
         "GM1_CELL": gm_unit_name(bias.gm1_well == "isolated"),
         "VDD": f"{corner.vdd:g}",
         **bias_placement(design, bias),
-        "CORE_NODESET": " ".join(f"v({node})={design.operating.core_cm:g}"
-                                 for node in ("xp", "xn", "yp", "yn", "xcx.cm", "xcy.cm")),
+        "CORE_NODESET": cmfbbench.core_nodeset(design, ("xcx.cm", "xcy.cm")),
         "ICM": f"{design.operating.output_cm:g}",
         "CM_PASSES": str(gminbench.CM_PASSES),
         "CF": f"{section.c_f:.6g}",
@@ -177,7 +162,7 @@ def run(design, sizes, corner, folder, seed=1):
         raise BenchError(f"{folder}: the input common mode is {error * 1e3:.2f} mV from the output's")
     nodes = {node: done.values(f"v({node})") for node in NODES}
     try:
-        check_common_modes(nodes)
+        cmfbbench.check_common_modes(nodes)
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from None
     frequency, response = read_response(folder / "response.txt")
