@@ -34,6 +34,7 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | `vantage-notch mirror CELL` | the capacitance of each net of `build/extracted/CELL.spice` against its mirror by name (a/b, p/n), failing past 2 % |
 | `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
 | `vantage-notch gmin` | runs the `gm_in` cell bench at the seven corners on the `bias` cell from the committed sizes, and prints Gm0, the gain, the output noise by source, THD, every node voltage and saturation margin, and the design targets |
+| `vantage-notch noise` | the section core on the real cells (`gm_in`, the three `gm_unit` instances at the middle code taps, both common-mode loops and the `bias` cell, C_F and C_L ideal) at the seven corners: response, notch at the middle code, and the output noise at 100 kHz split into the rows of the noise budget, against the budget |
 | `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current and the sensing resistance, against the design targets of `[cmfb]` |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias`, run by `signoff` at one corner or mismatch sample |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
@@ -53,9 +54,10 @@ A command writes nothing until every step has succeeded, and then writes all its
 | `[operating]` | common modes of X and Y and of the output |
 | `[bias]` | the law that the bias cell must give a `gm_unit`: tail current and its temperature exponent, replica current, `vgate` overdrive and the `vctrl` codes |
 | `[sizing]` | gm/ID and lengths of `gm_unit`, the current-source choices in order, the saturation margin and the tune limit |
-| `[gm_in]` | the pair's gm/ID and length choices in order, the resistor width, the tail's branches and stack, the tune of R_S and the design targets of `gm_in` |
+| `[gm_in]` | the pair's gm/ID and length choices in order, its well, the resistor width, the tail's branches and stack, the tune of R_S and the design targets of `gm_in` |
 | `[study]` | the MiM spread and the design targets of the spread study |
 | `[cmfb]` | devices and compensation of the common-mode loops of X and Y, and the design targets of their bench |
+| `[noise_budget]` | the noise budget of the section's output at 100 kHz for R_P, Gm2 and the rest; Gm0's own row is the noise target of `[gm_in]` |
 
 Targets and derived values are refused, with a message naming the value and its range, when the kit cannot build them. The ranges live in `kit.py` and `design.py`.
 
@@ -95,7 +97,7 @@ The benches bias the cell by the law that the bias cell must provide: a tail cur
 
 ## gm_in
 
-`gm_in` is Gm0 with its loads. Each source of the NMOS pair reaches one shared tail through its own R_S, so the tail's noise is common mode, and R_P runs from each output to `vdd`. Every res_xhigh_po is 0.69 um wide and drawn as equal bodies of at most 60 um. The tail is seven branches of four tail devices in series on `vbn`, which carry 2 I0 (4.08 uA at tt), so the output sits at VDD − I0 R_P, where the bias cell's replica of that node sits. `vantage-notch size` takes R_P's length from two bodies simulated at tt, sizes the pair from the gm/ID tables for each choice of `[gm_in]` in turn, and tunes the length of R_S by simulation until Gm0 at tt is within 2 % of its value. The cell bench runs on the `bias` cell with every res_xhigh_po restored, and the input common mode is set equal to the output's. `doc/gm_in_cmfb.rst` gives the figures at every corner.
+`gm_in` is Gm0 with its loads. Each source of the NMOS pair reaches one shared tail through its own R_S, so the tail's noise is common mode, and R_P runs from each output to `vdd`. Each device of the pair sits in its own p-well tied to its source, so the body effect does not multiply R_S. Every res_xhigh_po is 0.69 um wide and drawn as equal bodies of at most 60 um. The tail is seven branches of four tail devices in series on `vbn`, which carry 2 I0 (4.08 uA at tt), so the output sits at VDD − I0 R_P, where the bias cell's replica of that node sits. `vantage-notch size` takes R_P's length from two bodies simulated at tt, sizes the pair from the gm/ID tables for each choice of `[gm_in]` in turn, and tunes the length of R_S by simulation until Gm0 at tt is within 2 % of its value. The cell bench runs on the `bias` cell with every res_xhigh_po restored, and the input common mode is set equal to the output's. `doc/gm_in_cmfb.rst` gives the figures at every corner.
 
 ## res_xhigh_po
 
