@@ -43,7 +43,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - Noise at 100 kHz was 138 nV/√Hz at tt and about 148 at ss_hot.
      - One shared Gm0 tail behind split degeneration; Gm2 noise current at most 2 pA/√Hz.
-     - Cell part: ``vantage-notch gmin`` at commit ``ad3cb0a`` splits gm_in's output noise by source at every corner (``doc/gm_in_cmfb.rst``). The tail gives none at the differential output, and the pair and R_S give 8467 nV²/Hz at ss_hot against the budget of 7000, so that miss stands on ``signoff/pending``. The budget table of the plan in the sizing report, and the rows noise_100k and noise_100k_mc, come with the section bench.
+     - Cell part: the sizing report at commit ``512f1f7`` splits gm_in's output noise by source at every corner, and the section core on the real cells gives the plan's budget table from simulation at every corner (gm_in and cmfb, Noise budget). The tail gives none at the differential output. With the pair in p-wells on its sources, the pair and R_S give 7361 nV²/Hz at ss_hot on their own bench (7377 in the section) against the budget of 7000, after six attempts, and that miss stands on ``signoff/pending``. The total is 110.7 nV/√Hz at tt and 120.6 nV/√Hz at ss_hot, against the budget's 125.5. The rows noise_100k and noise_100k_mc come with the section bench.
    * - R7
      - serious
      - A cell's noise current fell 11.9 dB from 10 kHz to 10 MHz, so no white Γ fits equation (2).

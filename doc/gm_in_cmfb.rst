@@ -676,3 +676,155 @@ The sensing of 990 um was then set on the bench of commit ``4e3e60e`` with the s
 A sensing capacitor on X was not tried, because it would load X and move the notch. For Y we tried smaller capacitors, to take less off the C_L array. Sensing capacitors of 50, 67 and 80 fF raised Y's overshoot at ff_hot to 21.2, 19.5 and 18.4 %, and a Miller capacitor of 120 fF raised it to 22.8 %. Y therefore keeps 100 fF and 150 fF.
 
 The benches take 2 min 18 s for the seven corners with four processes at a time, and ``tests/test_cmfb.py`` takes 75 s, most of it in the run at tt.
+
+Noise budget
+------------
+
+The section core bench (``benches/section_noise.sp``) places every cell that reaches the output together: ``gm_in``, Gm1 (``gm_unit_iso``), Gm2 and Gm3 (``gm_unit``) at the middle code taps of the bias cell's stand-in strings, ``cmfb_x``, ``cmfb_y`` and the bias cell. C_F is 2.6997 pF per side and the floating C_L is 2.8071 pF, both ideal until the MiM arrays are drawn. Every res_xhigh_po is restored. One ngspice process runs each corner.
+
+- The input common mode is set equal to the output's as on the ``gm_in`` bench.
+- X, Y and the sensed midpoints of both loops start at 1.25 V. The kit's res_xhigh_po passes no current with kilovolts across it, because of its voltage coefficient, so an operating point with a sensed midpoint kilovolts away and its loop open is also a solution. At tt the simulator found that state once, with X at 1.71 V. The bench fails when the common mode of X or Y lies more than 50 mV from ``vcm``, and so does the loop bench.
+- The response is swept from 10 Hz to 10 MHz at 200 points per decade, and the notch is the least response above 100 Hz.
+- The noise analysis at 100 kHz gives every device's part, and the bench adds them into the rows of the plan's budget: R_P (``gm_in``'s RPN and RPP), Gm0's pair and degeneration, Gm0's tail, Gm2, and the rest (Gm1, Gm3, both loops and the bias cell). The rows must add up to the total within 0.1 %, so a device that belongs to no row fails the run.
+
+``vantage-notch size`` runs the bench at the seven corners and puts the table in the sizing report, and ``vantage-notch noise`` runs it from the committed sizes. The figures below come from the sizing report of commit ``512f1f7`` (``vantage-notch size specs/notch1m.toml --jobs 6``).
+
+.. list-table:: Output noise at 100 kHz (nV²/Hz, differential)
+   :header-rows: 1
+
+   * - row
+     - budget
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - R_P, both sides
+     - 6750
+     - 5635
+     - 5018
+     - 6002
+     - 5649
+     - 6729
+     - 4330
+     - 5223
+   * - Gm0 pair and degeneration
+     - 7000
+     - 6225
+     - 5567
+     - 6515
+     - 6331
+     - 7377
+     - 4745
+     - 5595
+   * - Gm0 tail
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Gm2
+     - 1500
+     - 379
+     - 421
+     - 326
+     - 551
+     - 417
+     - 307
+     - 244
+   * - Gm1, Gm3, cmfb, bias
+     - 500
+     - 19
+     - 20
+     - 19
+     - 26
+     - 24
+     - 14
+     - 14
+   * - total
+     - 15750
+     - 12257
+     - 11026
+     - 12861
+     - 12557
+     - 14546
+     - 9397
+     - 11075
+   * - total (nV/√Hz)
+     - 125.5
+     - 110.7
+     - 105.0
+     - 113.4
+     - 112.1
+     - 120.6
+     - 96.9
+     - 105.2
+
+At tt and ss_hot every row holds its budget except Gm0's pair and degeneration at ss_hot, 7377 against 7000, which is the miss of ``gm_in`` above seen from the section. The total holds at every corner, with 120.6 nV/√Hz at ss_hot against the budget's 125.5. Gm2 takes about a quarter of its share, because its noise current is 1.64 pA/√Hz against the 2 pA/√Hz allowed, and its worst corner is ss_cold, not ss_hot. The bias cell stands for ``dac5`` here, so the DAC's own noise is not in the rest yet.
+
+.. list-table:: Response at the middle code taps
+   :header-rows: 1
+
+   * - corner
+     - gain at 10 Hz (dB)
+     - gain at 100 kHz (dB)
+     - notch (kHz)
+     - depth (dB)
+     - supply (uA)
+   * - tt
+     - −0.02
+     - −0.09
+     - 988.6
+     - −41.8
+     - 25.29
+   * - tt_cold
+     - 0.21
+     - 0.03
+     - 1000.0
+     - −44.5
+     - 21.94
+   * - tt_hot
+     - −0.49
+     - −0.45
+     - 933.3
+     - −35.6
+     - 29.87
+   * - ss_cold
+     - 0.32
+     - 0.01
+     - 977.2
+     - −46.0
+     - 21.48
+   * - ss_hot
+     - −0.33
+     - −0.32
+     - 912.0
+     - −36.8
+     - 29.25
+   * - ff_cold
+     - 0.06
+     - −0.02
+     - 1011.6
+     - −42.4
+     - 22.45
+   * - ff_hot
+     - −0.70
+     - −0.64
+     - 944.1
+     - −34.1
+     - 30.57
+
+At the middle code the notch lies between 912 and 1012 kHz over the corners, which the trim must bring to 1 MHz. The depth is read on the sweep's grid and is not the depth of the trimmed notch.
+
+Hand checks
+~~~~~~~~~~~
+
+``tests/test_section.py`` runs the bench at tt and holds two hand calculations.
+
+- Each R_P injects 4kT/R_P into its output, which reaches v_od through the output's transimpedance H/Gm0. The R_P row is 5635 nV²/Hz against 2 × 4kT/R_P × abs(H/Gm0)² = 5644 nV²/Hz, with the bench's abs(H) at 100 kHz and Gm0 and R_P at their values. The test allows 1 %.
+- Gm2's row, taken back through the ideal transimpedance of Y at 100 kHz (11.89 kOhm), is a noise current of 1.637 pA/√Hz. The ``gm_unit`` bench gives 1.702 pA/√Hz at tt (the unit's table of the sizing report). The test allows 1 dB in power, so a factor of two fails it.
