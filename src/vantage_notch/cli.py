@@ -330,7 +330,9 @@ def command_noise(args):
     chosen = design.read(args.spec)
     design.check_section(chosen, biquad.solve(chosen.targets))
     sizes = sizes_path(args)
-    names = args.corners or [corner.name for corner in corners.read()]
+    # the budget is judged at its own corners, so they run with any choice
+    names = list(dict.fromkeys([*(args.corners or [corner.name for corner in corners.read()]),
+                                *sectionbench.budget_corners(chosen)]))
     results = sectionbench.run_corners(chosen, sizes, Path(args.work) / chosen.name, names, args.jobs)
     print(f"NOISE BUDGET of {sizes} with {args.spec}")
     print("\n".join(sectionbench.budget_report(results, chosen)))
@@ -433,6 +435,12 @@ def parser():
         found.add_argument("--sizes", default=None,
                            help="sizes to draw from (default: cells/NAME_sizes.toml of the spec's section)")
 
+    def corner_options(found, work):
+        section_options(found)
+        found.add_argument("--corners", nargs="*", default=None, help="corners to run (default: all seven)")
+        found.add_argument("--work", default=work, help="folder of the simulation runs")
+        found.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+
     layout = command("layout", "write the GDS of the drawn cells", command_layout)
     layout.add_argument("cells", nargs="*", help="cells to draw (default: all)")
     layout.add_argument("--out", default="build/gds", help="folder of the GDS files")
@@ -469,10 +477,7 @@ def parser():
 
     noise = command("noise", "output noise of the section core on the real cells, split by cell, against the "
                              "noise budget", command_noise)
-    section_options(noise)
-    noise.add_argument("--corners", nargs="*", default=None, help="corners to run (default: all seven)")
-    noise.add_argument("--work", default="build/noise", help="folder of the simulation runs")
-    noise.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+    corner_options(noise, "build/noise")
 
     unitbench = command("unitbench", "gm_unit's bench on the netlist that signoff hands it, against the "
                                       "schematic at the same corner", command_unitbench)
@@ -487,10 +492,7 @@ def parser():
 
     loops = command("cmfb", "loop gain, phase margin and vcm step of the common-mode loops of X and Y at the "
                             "corners", command_cmfb)
-    section_options(loops)
-    loops.add_argument("--corners", nargs="*", default=None, help="corners to run (default: all seven)")
-    loops.add_argument("--work", default="build/cmfb", help="folder of the simulation runs")
-    loops.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+    corner_options(loops, "build/cmfb")
 
     powerup = command("powerup", "power-up bench of the bias cell, run by signoff at one corner or sample",
                       command_powerup)

@@ -281,14 +281,20 @@ def probe_block(node, probe):
     ])
 
 
-def read_ratio(path):
-    """Frequencies and one complex vector from a wrdata file."""
+def read_wrdata(path, columns, holds):
+    """The rows of a wrdata file with its header, at least three of them and each of exactly columns values."""
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 3 or len(data) < 3:
-        raise BenchError(f"{path} holds {data.shape} values, not frequency and one complex vector")
+    if data.shape[1] != columns or len(data) < 3:
+        raise BenchError(f"{path} holds {data.shape} values, not {holds}")
+    return data
+
+
+def read_ratio(path):
+    """Frequencies and one complex vector from a wrdata file."""
+    data = read_wrdata(path, 3, "frequency and one complex vector")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 

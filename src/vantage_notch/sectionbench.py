@@ -89,12 +89,7 @@ def read_noise(path, gm_in_groups):
 
 def read_response(path):
     """Frequencies and abs(v_od / v_id) from a wrdata file of one real vector."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 2 or len(data) < 3:
-        raise BenchError(f"{path} holds {data.shape} values, not frequency and one magnitude")
+    data = cmfbbench.read_wrdata(path, 2, "frequency and one magnitude")
     frequency, magnitude = data[:, 0], data[:, 1]
     if not (np.all(np.isfinite(data)) and np.all(np.diff(frequency) > 0) and np.all(magnitude >= 0)):
         raise BenchError(f"{path} holds frequencies that do not rise or magnitudes that are not finite")
