@@ -232,9 +232,10 @@ def check_common_modes(nodes, band=CM_BAND):
 def core_nodeset(design, midpoints):
     """Nodesets that start X, Y and the loops' sensed midpoints at the core's common mode.
 
-    The kit's res_xhigh_po passes no current with kilovolts across it, by
-    its voltage coefficient, so an operating point with a sensed midpoint
-    kilovolts away and its loop open also solves.
+    The voltage coefficient of the kit's res_xhigh_po turns a body's
+    resistance negative beyond a few hundred volts, and a restored body
+    then passes no current at some tens of kilovolts. An operating point
+    with a sensed midpoint that far away and its loop open also solves.
     """
     return " ".join(f"v({node})={design.operating.core_cm:g}" for node in ("xp", "xn", "yp", "yn", *midpoints))
 
