@@ -363,3 +363,19 @@ def test_power_up_at_tt_stands_in_for_the_signoff_rows(netlist, tmp_path, monkey
     figures = biasbench.run(1e-6, SIZES, loads)
     assert figures["tail_error_pct"] < 5 and figures["string_error_pct"] < 5 and figures["vcm_error_mv"] < 10
     assert figures["tail_a"] > 2e-6
+
+
+def test_bias_sizes_missing_garbled_or_with_wrong_keys_fail(tmp_path):
+    path = tmp_path / "sizes.toml"
+    assert isinstance(bias.read_bias_size(SIZES).code_units, tuple)
+    with pytest.raises(ValueError, match="cannot read bias sizes"):
+        bias.read_bias_size(tmp_path / "none.toml")
+    path.write_text("[bias\n")
+    with pytest.raises(ValueError, match="cannot read bias sizes"):
+        bias.read_bias_size(path)
+    path.write_text(SIZES.read_text().replace("[bias]", "[biasing]"))
+    with pytest.raises(ValueError, match=r"\[bias\] is missing or has wrong keys"):
+        bias.read_bias_size(path)
+    path.write_text(SIZES.read_text().replace("\nocm_ratio =", "\nocm_share ="))
+    with pytest.raises(ValueError, match="wrong keys"):
+        bias.read_bias_size(path)

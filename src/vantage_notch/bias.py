@@ -1,9 +1,7 @@
 import math
-import tomllib
 from dataclasses import asdict, dataclass, fields
-from pathlib import Path
 
-from .netlist import Device, subckt
+from .netlist import Device, read_sized, subckt
 from .transconductor import NFET, PFET
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
@@ -310,19 +308,12 @@ def worst(margins):
 
 def read_bias_size(path):
     """The bias size that `vantage-notch size` wrote into the sizes file."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-        values = dict(data["bias"])
+    def tuples(values):
         if isinstance(values.get("code_units"), list):
             values["code_units"] = tuple(values["code_units"])
-        size = BiasSize(**values)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"cannot read bias sizes from {path}: {error}") from None
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"{path}: [bias] is missing or has wrong keys ({error})") from None
-    size.check()
-    return size
+        return values
+
+    return read_sized(path, "bias", BiasSize, tuples)
 
 
 def bias_lines(size):

@@ -1,9 +1,7 @@
-import tomllib
 from dataclasses import asdict, dataclass, fields
-from pathlib import Path
 
 from .bias import segments, stack
-from .netlist import Device, subckt
+from .netlist import Device, read_sized, subckt
 from .transconductor import NFET
 
 GM_IN_PORTS = ("inp", "inn", "outp", "outn", "vbn", "vdd", "vss")
@@ -98,14 +96,4 @@ def gm_in_lines(size):
 
 def read_gm_in_size(path):
     """The gm_in size that `vantage-notch size` wrote into the sizes file."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"cannot read gm_in sizes from {path}: {error}") from None
-    try:
-        size = GmInSize(**data["gm_in"])
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"{path}: [gm_in] is missing or has wrong keys ({error})") from None
-    size.check()
-    return size
+    return read_sized(path, "gm_in", GmInSize)

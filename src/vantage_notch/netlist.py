@@ -1,4 +1,6 @@
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from .output import generated
 
@@ -104,3 +106,19 @@ def ideal_section(section, name="notch1m_ideal", gamma=1.0, noisy=NOISE_SOURCES,
         ]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def read_sized(path, table, kind, convert=None):
+    """One cell's size from its table of the sizes file that `vantage-notch size` wrote, checked."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {table} sizes from {path}: {error}") from None
+    try:
+        values = dict(data[table])
+        size = kind(**(convert(values) if convert else values))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: [{table}] is missing or has wrong keys ({error})") from None
+    size.check()
+    return size

@@ -1,8 +1,6 @@
-import tomllib
 from dataclasses import asdict, dataclass, fields
-from pathlib import Path
 
-from .netlist import Device, subckt
+from .netlist import Device, read_sized, subckt
 from .output import generated
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -65,17 +63,7 @@ def gm_unit_spice(size, generator, isolated=False):
 
 def read_size(path):
     """The gm_unit size that `vantage-notch size` wrote."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"cannot read gm_unit sizes from {path}: {error}") from None
-    try:
-        size = GmUnitSize(**data["gm_unit"])
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"{path}: [gm_unit] is missing or has wrong keys ({error})") from None
-    size.check()
-    return size
+    return read_sized(path, "gm_unit", GmUnitSize)
 
 
 def size_text(size, generator):
