@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from . import kit
+from . import corners, kit
 from .bias import BiasDevices
 
 T0 = 300.15                # kelvin at which the bias law is stated
@@ -16,6 +16,28 @@ WELLS = ("isolated", "substrate")   # where Gm1's triode devices, its replica an
 MOS_LEAST_W = 0.42         # um, nfet_01v8 and pfet_01v8
 RESISTOR_LEAST_W = 0.35    # um, res_xhigh_po
 GM_IN_ATTEMPTS = 3
+
+# RANGES OF THE DESIGN CHOICES
+CURRENT_A = (1e-9, 1e-3)
+TAIL_EXPONENT = (-2.0, 2.0)
+OVERDRIVE_V = (0.0, 1.0)
+STRING_UNIT_V = (1e-3, 0.1)
+NOISE_FREQUENCY_HZ = (10.0, 100e6)
+TUNE_STEPS = (1, 30)       # simulations per tune, so a large count stalls the sizing
+RANGES = {
+    # table, key: range, unit
+    ("bias", "tail_current_a"): (CURRENT_A, " A"),
+    ("bias", "replica_current_a"): (CURRENT_A, " A"),
+    ("bias", "tail_exponent"): (TAIL_EXPONENT, ""),
+    ("bias", "fixed_overdrive_v"): (OVERDRIVE_V, " V"),
+    ("bias", "codes_v"): (OVERDRIVE_V, " V"),
+    ("sizing", "tune_steps"): (TUNE_STEPS, ""),
+    ("bias_cell", "string_unit_v"): (STRING_UNIT_V, " V"),
+    ("gm_in", "tune_steps"): (TUNE_STEPS, ""),
+    ("study", "noise_frequency_hz"): (NOISE_FREQUENCY_HZ, " Hz"),
+    ("study", "bias_current_a"): (CURRENT_A, " A"),
+    ("cmfb", "current_a"): (CURRENT_A, " A"),
+}
 
 
 class SpecError(ValueError):
@@ -286,7 +308,7 @@ def table(path, data, title):
     types = {item.name: item.type for item in fields(kind)}
     values = {}
     for key, field in keys.items():
-        value, where = found[key], f"{path}: {key}"
+        value, where = found[key], f"{path}: [{title}] {key}"
         if types[field] is str:
             if not isinstance(value, str):
                 raise SpecError(f"{where} must be text, got {value!r}")
@@ -345,10 +367,8 @@ def check(design):
         within(path, label, value, (0.0, targets.supply_v), " V")
 
     bias = design.bias
-    for label, value in (("tail_current_a", bias.tail_current), ("replica_current_a", bias.replica_current),
-                         ("fixed_overdrive_v", bias.fixed_overdrive)):
-        if not value > 0:
-            raise SpecError(f"{path}: {label} must be positive, got {value:g}")
+    if not bias.fixed_overdrive > 0:
+        raise SpecError(f"{path}: fixed_overdrive_v must be positive, got {bias.fixed_overdrive:g}")
     if any(isinstance(code, tuple) for code in bias.codes):
         raise SpecError(f"{path}: codes_v must be a flat list of overdrives")
     if len(bias.codes) % 2 == 0 or any(b <= a for a, b in zip(bias.codes, bias.codes[1:])) or bias.codes[0] <= 0:
@@ -396,6 +416,10 @@ def check(design):
             raise SpecError(f"{path}: {label} must be positive, got {value:g}")
     if not gm_in.thd_limit < 0:
         raise SpecError(f"{path}: thd_limit_dbc must be negative, got {gm_in.thd_limit:g}")
+    known = [corner.name for corner in corners.read()]
+    if gm_in.noise_corner not in known:
+        raise SpecError(f"{path}: [gm_in] noise_corner {gm_in.noise_corner!r} is not a corner of the specification; "
+                        f"known: {', '.join(known)}")
 
     for label, value in design.study.targets.items():
         if not value > 0:
@@ -405,7 +429,16 @@ def check(design):
         if not value > 0:
             raise SpecError(f"{path}: the noise budget {label} must be positive, got {value:g}")
     check_cmfb(path, design.cmfb, targets.supply_v)
+    check_ranges(design)
     return design
+
+
+def check_ranges(design):
+    """Currents, frequencies, overdrives and step counts within what a designer would choose."""
+    for (title, key), (bounds, unit) in RANGES.items():
+        value = getattr(getattr(design, title), TABLES[title][1][key])
+        for item in value if isinstance(value, tuple) else (value,):
+            within(design.path, f"[{title}] {key}", item, bounds, unit)
 
 
 def check_cmfb(path, loops, supply):

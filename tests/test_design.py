@@ -1,0 +1,103 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from vantage_notch import design
+
+ROOT = Path(__file__).resolve().parents[1]
+GOOD = (ROOT / "specs" / "notch1m.toml").read_text()
+KNOWN = "tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot"
+CODES = "[0.13, 0.14, 0.15, 0.16, 0.18, 0.21, {}]"
+# codes of whole string units of 0.1 V, for a unit at the top of its range
+COARSE = {("bias", "codes_v"): "[0.1, 0.2, 0.3]", ("bias", "fixed_overdrive_v"): "0.4"}
+
+
+def spec_with(changes):
+    """The specification with the key of each (table, key) set to its value, the key's comment kept."""
+    text = GOOD
+    for (title, key), value in changes.items():
+        start = text.index(f"\n[{title}]\n")
+        found = re.compile(rf"^{key} = [^#\n]*?(?=[ \t]*(#.*)?$)", re.M).search(text, start)
+        assert found and text.rfind("\n[", 0, found.start()) == start, (title, key)
+        text = text[:found.start()] + f"{key} = {value}" + text[found.end():]
+    return text
+
+
+def read_with(tmp_path, changes):
+    path = tmp_path / "notch1m.toml"
+    path.write_text(spec_with(changes))
+    return design.read(path)
+
+
+# table, key, least and greatest accepted value, a value just below and just above, and what else must change
+RANGES = [
+    ("bias", "tail_current_a", "1e-9", "1e-3", "0.999e-9", "1.001e-3", {}),
+    ("bias", "replica_current_a", "1e-9", "1e-3", "0.999e-9", "1.001e-3", {}),
+    ("bias", "tail_exponent", "-2.0", "2.0", "-2.001", "2.001", {}),
+    ("study", "bias_current_a", "1e-9", "1e-3", "0.999e-9", "1.001e-3", {}),
+    ("cmfb", "current_a", "1e-9", "1e-3", "0.999e-9", "1.001e-3", {}),
+    ("study", "noise_frequency_hz", "10.0", "100e6", "9.99", "100.1e6", {}),
+    ("sizing", "tune_steps", "1", "30", "0", "31", {}),
+    ("gm_in", "tune_steps", "1", "30", "0", "31", {}),
+    ("bias_cell", "string_unit_v", "1e-3", "0.1", "0.999999e-3", "0.1000001", COARSE),
+]
+
+
+@pytest.mark.parametrize("title, key, least, greatest, below, above, other", RANGES)
+def test_each_bound_is_accepted(tmp_path, title, key, least, greatest, below, above, other):
+    for value, changes in ((least, {}), (greatest, other)):
+        read_with(tmp_path, {**changes, (title, key): value})
+
+
+@pytest.mark.parametrize("title, key, least, greatest, below, above, other", RANGES)
+def test_just_past_each_bound_fails(tmp_path, title, key, least, greatest, below, above, other):
+    for value, changes in ((below, {}), (above, other)):
+        with pytest.raises(design.SpecError) as error:
+            read_with(tmp_path, {**changes, (title, key): value})
+        message = str(error.value)
+        assert f"[{title}] {key}" in message
+        # a step count below one is no whole number of at least 1 before it is out of range
+        assert re.search(r" is outside -?[0-9.e+-]+( [A-Za-z]+)? to [0-9.e+-]+", message) \
+            or "must be a whole number of at least 1" in message, message
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({("bias", "fixed_overdrive_v"): "1.0"}, None),
+    ({("bias", "codes_v"): CODES.format("1.0")}, None),
+    ({("bias", "fixed_overdrive_v"): "1.01"}, "[bias] fixed_overdrive_v of 1.01 V is outside 0 V to 1 V"),
+    ({("bias", "codes_v"): CODES.format("1.01")}, "[bias] codes_v of 1.01 V is outside 0 V to 1 V"),
+    ({("bias", "fixed_overdrive_v"): "0.0"}, "fixed_overdrive_v must be positive"),
+    ({("bias", "codes_v"): "[-0.01, 0.14, 0.15]"}, "codes_v must be an odd number of rising positive overdrives"),
+])
+def test_overdrives_are_bounded(tmp_path, changes, message):
+    if message is None:
+        read_with(tmp_path, changes)
+        return
+    with pytest.raises(design.SpecError, match=re.escape(message)):
+        read_with(tmp_path, changes)
+
+
+def test_a_current_past_its_range_is_named_with_its_table(tmp_path):
+    with pytest.raises(design.SpecError) as error:
+        read_with(tmp_path, {("bias", "tail_current_a"): "1e9"})
+    assert str(error.value) == (f"{tmp_path / 'notch1m.toml'}: [bias] tail_current_a of 1e+09 A "
+                                "is outside 1e-09 A to 0.001 A")
+
+
+def test_the_committed_specification_passes():
+    chosen = design.read(ROOT / "specs" / "notch1m.toml")
+    assert chosen.bias.tail_current == 2.5e-6 and chosen.gm_in.noise_corner == "ss_hot"
+
+
+@pytest.mark.parametrize("value", ['"nocorner"', '"TT"', '""'])
+def test_an_unknown_noise_corner_names_gm_in_and_the_corners(tmp_path, value):
+    with pytest.raises(design.SpecError) as error:
+        read_with(tmp_path, {("gm_in", "noise_corner"): value})
+    assert f"[gm_in] noise_corner {value[1:-1]!r} is not a corner of the specification; known: {KNOWN}" \
+        in str(error.value)
+
+
+def test_a_wrong_type_names_its_table(tmp_path):
+    with pytest.raises(design.SpecError, match=re.escape("[gm_in] tune_steps must be a whole number of at least 1")):
+        read_with(tmp_path, {("gm_in", "tune_steps"): "2.5"})

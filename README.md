@@ -59,7 +59,7 @@ A command writes nothing until every step has succeeded, and then writes all its
 | `[cmfb]` | devices and compensation of the common-mode loops of X and Y, and the design targets of their bench |
 | `[noise_budget]` | the noise budget of the section's output at 100 kHz for R_P, Gm2 and the rest; Gm0's own row is the noise target of `[gm_in]` |
 
-Targets and derived values are refused, with a message naming the value and its range, when the kit cannot build them. The ranges live in `kit.py` and `design.py`.
+Targets and derived values are refused, with a message naming the value and its range, when the kit cannot build them. Currents, frequencies, overdrives and step counts of the design choices are refused outside the range a designer would pick, with a message naming the table as well. The ranges live in `kit.py` and `design.py`.
 
 | quantity | range |
 |---|---|
@@ -69,6 +69,13 @@ Targets and derived values are refused, with a message naming the value and its 
 | R_P (res_xhigh_po) | 1 kOhm to 10 MOhm |
 | C_F and C_L (MiM) | 10 fF to 1 nF |
 | rejection | 1.5 to 100 times the notch |
+| currents of `[bias]`, `[study]` and `[cmfb]` | 1 nA to 1 mA |
+| `tail_exponent` of `[bias]` | −2 to 2 |
+| overdrives of `[bias]` | 0 to 1 V |
+| `string_unit_v` of `[bias_cell]` | 1 mV to 0.1 V |
+| `noise_frequency_hz` of `[study]` | 10 Hz to 100 MHz |
+| `tune_steps` of `[sizing]` and `[gm_in]` | 1 to 30 |
+| `noise_corner` of `[gm_in]` | a corner of `signoff/notch1m.limits.toml` |
 
 ## The section's values
 
