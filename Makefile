@@ -3,6 +3,9 @@ VENV := .venv
 # The tool runs from src/ so that a patched copy of the project runs its own code.
 TOOL := PYTHONPATH=src $(VENV)/bin/python -m vantage_notch
 SIGNOFF ?= signoff
+# ngspice processes at a time; empty leaves the tool's default, every processor it may use
+JOBS ?=
+JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: all venv tables netlists schematics layout signoff test clean
 
@@ -17,10 +20,10 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 tables: venv
-	$(TOOL) tables
+	$(TOOL) tables $(JOBS_OPTION)
 
 netlists: venv
-	$(TOOL) size specs/notch1m.toml
+	$(TOOL) size specs/notch1m.toml $(JOBS_OPTION)
 	$(TOOL) netlists
 
 # the schematics from the committed sizes, without sizing again

@@ -9,11 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from vantage_notch.cli import parser
+from vantage_notch.cli import default_jobs, parser
 
 ROOT = Path(__file__).resolve().parents[1]
 COPIED = ("src", "specs", "cells", "doc", "tables", "benches", "signoff")
 GOOD = (ROOT / "specs" / "notch1m.toml").read_text()
+INTERRUPTED = "vantage-notch: interrupted; no output was written"
 
 
 @pytest.fixture
@@ -146,7 +147,7 @@ def test_ctrl_c_changes_no_file(scratch):
     _, rest = process.communicate(timeout=120)
     assert time.monotonic() - started < 30
     assert process.returncode == 130, "".join(seen) + rest
-    assert rest.strip().splitlines()[-1] == "vantage-notch: interrupted; no output was written"
+    assert rest.strip().splitlines()[-1] == INTERRUPTED
     assert "Traceback" not in rest
     assert snapshot(scratch.parent) == before
 
@@ -163,5 +164,53 @@ def test_every_option_has_help_and_shows_its_default():
             assert action.help, f"{name} {action.dest} has no help"
         text = command.format_help()
         if "--jobs" in text:
-            assert "(default: 2)" in text, name
-        assert "(default: sky130)" in text, name
+            assert f"(default: {default_jobs()})" in text, name
+        if name != "mirror":
+            assert "(default: sky130)" in text, name
+
+
+# CTRL-C WHILE LOADING
+
+# runs the tool as python -m does, and sends it Ctrl-C from numpy's first import of its own modules, which
+# gdstk's loading makes; caught around the import, that interrupt ends in gdstk's ImportError and a traceback
+INTERRUPTED_IN_NUMPY = """
+import builtins, os, runpy, signal, sys
+real = builtins.__import__
+sent = []
+def importing(name, globals=None, *args, **kwargs):
+    if not sent and str((globals or {}).get("__name__", "")).startswith("numpy"):
+        sent.append(name)
+        os.kill(os.getpid(), signal.SIGINT)
+    return real(name, globals, *args, **kwargs)
+builtins.__import__ = importing
+sys.argv = ["vantage_notch", *sys.argv[1:]]
+runpy.run_module("vantage_notch", run_name="__main__", alter_sys=True)
+"""
+
+
+def test_ctrl_c_while_numpy_loads_ends_in_one_line(tmp_path):
+    done = subprocess.run([sys.executable, "-c", INTERRUPTED_IN_NUMPY, "netlists", "--out", str(tmp_path / "out")],
+                          cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")), capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 130, done.stderr
+    assert done.stderr.strip().splitlines() == [INTERRUPTED]
+    assert not list(tmp_path.iterdir())
+
+
+def test_ctrl_c_soon_after_start_ends_in_one_line(tmp_path):
+    """Loading the packages takes over a second, so interrupts in the first second land among the imports."""
+    endings = []
+    for delay in (0.1, 0.5, 0.9):
+        process = subprocess.Popen([sys.executable, "-m", "vantage_notch", "netlists", "--out", str(tmp_path / "out")],
+                                   cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        time.sleep(delay)
+        process.send_signal(signal.SIGINT)
+        _, error = process.communicate(timeout=120)
+        assert "Traceback" not in error
+        # an interrupt before Python has set up its own handler ends the process silently
+        assert (process.returncode, error.strip().splitlines()) in ((130, [INTERRUPTED]), (-signal.SIGINT, [])), \
+            (delay, process.returncode, error)
+        endings.append(process.returncode)
+    assert 130 in endings
+    assert not (tmp_path / "out").exists()

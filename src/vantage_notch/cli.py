@@ -1,8 +1,12 @@
 import argparse
 import json
-from dataclasses import dataclass
+import os
 import signal
 import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -19,10 +23,12 @@ from .layout.bias import draw_bias
 from .layout.gm_unit import gm_unit
 from .netlist import Schematic, ideal_section
 from .ngspice import SimulationError
-from .output import Outputs, note
+from .output import Outputs, note, writable
 from .transconductor import read_size, size_text
 
 SPEC = "specs/notch1m.toml"
+JOBS_LIMIT = 64   # ngspice processes at a time
+INTERRUPTED = "vantage-notch: interrupted; no output was written"
 
 
 def sizes_path(args):
@@ -93,31 +99,60 @@ def pick_cells(names, sizes, spec=SPEC, drawn=False):
     return picked
 
 
-def gds_bytes(cell, folder):
+def gds_bytes(cell):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell.drawing.cell, *cell.drawing.cell.dependencies(True))
-    scratch = Path(folder) / f".{cell.name}.gds.new"
-    scratch.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(scratch))
-    data = scratch.read_bytes()
-    scratch.unlink()
-    return data
+    with tempfile.TemporaryDirectory(prefix="vantage-notch-") as folder:
+        scratch = Path(folder) / f"{cell.name}.gds"
+        library.write_gds(str(scratch))
+        return scratch.read_bytes()
+
+
+def corner_names(requested):
+    """The corners asked for, or every corner of the specification; an unknown or repeated name fails."""
+    known = [corner.name for corner in corners.read()]
+    if requested is None:
+        return known
+    unknown = [name for name in requested if name not in known]
+    if unknown:
+        raise UsageError(f"no corner {', '.join(unknown)}; known: {', '.join(known)}")
+    repeated = [name for index, name in enumerate(requested) if name in requested[:index]]
+    if repeated:
+        raise UsageError(f"--corners names {', '.join(dict.fromkeys(repeated))} more than once")
+    return list(requested)
+
+
+def each_corner(label, names, bench, folder, jobs):
+    """A bench at each named corner, with a progress line as each one starts and ends."""
+    chosen = [corners.by_name(name) for name in names]
+    note(f"{label} at {len(chosen)} corners: {', '.join(names)}")
+
+    def one(corner):
+        note(f"{label} at {corner.name}: started")
+        started = time.monotonic()
+        result = bench(corner, Path(folder) / corner.name)
+        note(f"{label} at {corner.name}: done in {time.monotonic() - started:.0f} s")
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return {corner.name: result for corner, result in zip(chosen, pool.map(one, chosen))}
 
 
 # COMMANDS
 
 def command_layout(args):
     check_kit(args.kit)
-    out = Path(args.out)
+    out = writable(args.out)
     outputs = Outputs()
     for cell in pick_cells(args.cells, sizes_path(args), args.spec, drawn=True):
-        outputs.add(out / f"{cell.name}.gds", gds_bytes(cell, out))
+        outputs.add(out / f"{cell.name}.gds", gds_bytes(cell))
     for path in outputs.commit():
         print(f"wrote {path}")
 
 
 def command_netlists(args):
     check_kit(args.kit)
+    writable(args.out)
     outputs = Outputs()
     for cell in pick_cells(args.cells, sizes_path(args), args.spec):
         outputs.add(Path(args.out) / f"{cell.name}.spice", cell.spice)
@@ -127,6 +162,7 @@ def command_netlists(args):
 
 def command_tables(args):
     check_kit(args.kit)
+    writable(args.out)
     note(f"sweeping nfet_01v8 and pfet_01v8 at {len(corners.read())} corners")
     outputs = Outputs()
     for name, text in gmid.build(args.jobs, Path(args.work)).items():
@@ -162,6 +198,8 @@ def command_size(args):
     paths = chosen.outputs(args.out)
     if args.report:
         paths["report"] = Path(args.report)
+    for path in paths.values():
+        writable(path.parent)
     outputs = Outputs()
     outputs.add(paths["ideal"], ideal_section(section, name=f"{targets.name}_ideal", generator=generator))
     if not args.section_only:
@@ -331,9 +369,10 @@ def command_noise(args):
     design.check_section(chosen, biquad.solve(chosen.targets))
     sizes = sizes_path(args)
     # the budget is judged at its own corners, so they run with any choice
-    names = list(dict.fromkeys([*(args.corners or [corner.name for corner in corners.read()]),
-                                *sectionbench.budget_corners(chosen)]))
-    results = sectionbench.run_corners(chosen, sizes, Path(args.work) / chosen.name, names, args.jobs)
+    names = list(dict.fromkeys([*corner_names(args.corners), *sectionbench.budget_corners(chosen)]))
+    results = each_corner("section noise", names,
+                          lambda corner, folder: sectionbench.run(chosen, sizes, corner, folder),
+                          Path(args.work) / chosen.name, args.jobs)
     print(f"NOISE BUDGET of {sizes} with {args.spec}")
     print("\n".join(sectionbench.budget_report(results, chosen)))
     missed = [check for check in sectionbench.checks(results, chosen) if not check.met]
@@ -370,7 +409,9 @@ def command_cmfb(args):
     chosen = design.read(args.spec)
     targets = chosen.cmfb
     sizes = sizes_path(args)
-    results = cmfbbench.run_corners(chosen, sizes, Path(args.work) / chosen.name, args.corners, args.jobs)
+    results = each_corner("cmfb loops", corner_names(args.corners),
+                          lambda corner, folder: cmfbbench.run_loops(chosen, sizes, corner, folder),
+                          Path(args.work) / chosen.name, args.jobs)
     print(f"COMMON-MODE LOOPS of {sizes} with {args.spec}: real gm_unit cells and bias cell, every res_xhigh_po "
           f"restored, C_F and C_L ideal; loop gain by Tian's probe at vbp, then a {targets.step_v * 1e3:g} mV step "
           "on each loop's vcm")
@@ -408,6 +449,13 @@ def command_powerup(args):
 
 # OPTIONS
 
+class Parser(argparse.ArgumentParser):
+    """Reports a wrong option on one line, as every other failure is reported."""
+
+    def error(self, message):
+        self.exit(2, f"vantage-notch: {message} (see {self.prog} --help)\n")
+
+
 def jobs(text):
     try:
         value = int(text)
@@ -415,19 +463,39 @@ def jobs(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
     if value < 1:
         raise argparse.ArgumentTypeError(f"must be at least 1, got {value}")
+    if value > JOBS_LIMIT:
+        raise argparse.ArgumentTypeError(f"must be at most {JOBS_LIMIT}, got {value}")
+    return value
+
+
+def default_jobs():
+    """The processors that this process may run on, at most JOBS_LIMIT."""
+    return min(len(os.sched_getaffinity(0)), JOBS_LIMIT)
+
+
+def tolerance(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not 0 < value <= 1:
+        raise argparse.ArgumentTypeError(f"must lie above 0 and at most 1, got {text}")
     return value
 
 
 def parser():
     formatter = argparse.ArgumentDefaultsHelpFormatter
-    top = argparse.ArgumentParser(prog="vantage-notch", formatter_class=formatter,
-                                  description="Sizes Gm-C filter sections and draws them on SKY130.")
+    top = Parser(prog="vantage-notch", formatter_class=formatter,
+                 description="Sizes Gm-C filter sections and draws them on SKY130.")
     commands = top.add_subparsers(dest="command", required=True)
+    processes = default_jobs()
+    jobs_help = f"ngspice processes at a time, 1 to {JOBS_LIMIT}"
 
-    def command(name, text, run):
+    def command(name, text, run, kit=True):
         found = commands.add_parser(name, help=text, description=text, formatter_class=formatter)
         found.set_defaults(run=run)
-        found.add_argument("--kit", default="sky130", help="process kit")
+        if kit:
+            found.add_argument("--kit", default="sky130", help="process kit")
         return found
 
     def section_options(found):
@@ -437,9 +505,10 @@ def parser():
 
     def corner_options(found, work):
         section_options(found)
-        found.add_argument("--corners", nargs="*", default=None, help="corners to run (default: all seven)")
+        found.add_argument("--corners", nargs="+", default=None,
+                           help="corners to run, each once (default: every corner of the specification)")
         found.add_argument("--work", default=work, help="folder of the simulation runs")
-        found.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+        found.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
 
     layout = command("layout", "write the GDS of the drawn cells", command_layout)
     layout.add_argument("cells", nargs="*", help="cells to draw (default: all)")
@@ -457,7 +526,7 @@ def parser():
     size.add_argument("--out", default="cells", help="folder of the ideal netlist and the sizes")
     size.add_argument("--report", default=None, help="where the sizing report goes (default: doc/NAME_sizing.txt)")
     size.add_argument("--work", default="build/size", help="folder of the simulation runs")
-    size.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+    size.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
     size.add_argument("--section-only", action="store_true", help="solve the section only, size no cell")
 
     study = command("spread", "Gm spread, noise and supply of gm_unit over the corners, on the ideal bias law "
@@ -465,7 +534,7 @@ def parser():
     study.add_argument("spec", nargs="?", default=SPEC, help="targets and design choices")
     study.add_argument("--sizes", default=None, help="sizes to simulate (default: cells/NAME_sizes.toml)")
     study.add_argument("--work", default="build/spread", help="folder of the simulation runs")
-    study.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+    study.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
 
@@ -473,7 +542,7 @@ def parser():
                    command_gmin)
     section_options(gmin)
     gmin.add_argument("--work", default="build/gmin", help="folder of the simulation runs")
-    gmin.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+    gmin.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
 
     noise = command("noise", "output noise of the section core on the real cells, split by cell, against the "
                              "noise budget", command_noise)
@@ -485,10 +554,12 @@ def parser():
     unitbench.add_argument("--cell", choices=("gm_unit", "gm_unit_iso"), default="gm_unit",
                            help="the instance of the generator that signoff hands over")
 
-    check = command("mirror", "capacitance of each net against its mirror in a cell's extraction", command_mirror)
+    check = command("mirror", "capacitance of each net against its mirror in a cell's extraction", command_mirror,
+                    kit=False)
     check.add_argument("cell", help="cell whose extraction signoff extract wrote")
     check.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
-    check.add_argument("--tolerance", type=float, default=mirror.TOLERANCE, help="largest relative difference")
+    check.add_argument("--tolerance", type=tolerance, default=mirror.TOLERANCE,
+                       help="largest relative difference, above 0 and at most 1")
 
     loops = command("cmfb", "loop gain, phase margin and vcm step of the common-mode loops of X and Y at the "
                             "corners", command_cmfb)
@@ -503,7 +574,7 @@ def parser():
                      command_tables)
     tables.add_argument("--out", default="tables", help="folder of the tables")
     tables.add_argument("--work", default="build/tables", help="folder of the simulation runs")
-    tables.add_argument("--jobs", type=jobs, default=2, help="ngspice processes at a time")
+    tables.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
     return top
 
 
@@ -519,7 +590,7 @@ def main(argv=None):
     try:
         code = args.run(args)
     except (KeyboardInterrupt, ngspice.Interrupted):
-        print("vantage-notch: interrupted; no output was written", file=sys.stderr)
+        print(INTERRUPTED, file=sys.stderr)
         return 130
     except (UsageError, ValueError, OSError, SimulationError, BenchError, sizing.SizingError) as error:
         print(f"vantage-notch: {error}", file=sys.stderr)

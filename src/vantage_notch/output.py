@@ -14,6 +14,22 @@ def note(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def writable(folder):
+    """Refuse a folder that cannot hold files: a path through a file, or a folder without write access.
+
+    Nothing is created, so a refused run leaves no empty folder behind.
+    """
+    folder = Path(folder)
+    for part in (folder, *folder.parents):
+        if part.exists():
+            break
+    if not part.is_dir():
+        raise OSError(f"cannot write into {folder}: {part} is a file, not a folder")
+    if not os.access(part, os.W_OK | os.X_OK):
+        raise OSError(f"cannot write into {folder}: {part} is not writable")
+    return folder
+
+
 class Outputs:
     """Files of one run, held until every step has succeeded and then written together."""
 
@@ -26,31 +42,74 @@ class Outputs:
     def commit(self):
         """Write every file beside its target, then move them all in place.
 
-        Ctrl-C is held off while the files move, so a run leaves either
-        all of them or none of them; once they are in place the run ends
-        normally.
+        Every target is checked before anything is written. Each old file is
+        moved aside before its new one takes its place, and when any move
+        fails, every file moved so far is put back, so a run leaves either
+        all of its files or none of them. Ctrl-C is held off while the
+        files move.
         """
+        for path in self.files:
+            if path.is_dir():
+                raise OSError(f"cannot write {path}: it is a folder")
+            writable(path.parent)
+
+        # STAGE
         staged = []
         try:
             for path, text in self.files.items():
-                path.parent.mkdir(parents=True, exist_ok=True)
+                try:
+                    path.parent.mkdir(parents=True, exist_ok=True)
+                except OSError as error:
+                    raise OSError(f"cannot write into {path.parent}: {error.strerror}") from None
                 temporary = path.with_name(f".{path.name}.new")
+                staged.append((temporary, path))
                 if isinstance(text, bytes):
                     temporary.write_bytes(text)
                 else:
                     temporary.write_text(text)
-                staged.append((temporary, path))
         except BaseException:
             for temporary, _ in staged:
                 temporary.unlink(missing_ok=True)
             raise
+
+        # MOVE INTO PLACE
         held = []
         previous = signal.signal(signal.SIGINT, lambda *_: held.append(True))
         try:
-            for temporary, path in staged:
-                os.replace(temporary, path)
+            moved = []
+            try:
+                for temporary, path in staged:
+                    backup = path.with_name(f".{path.name}.old") if path.exists() else None
+                    if backup:
+                        os.replace(path, backup)
+                    moved.append((path, backup))
+                    os.replace(temporary, path)
+            except BaseException:
+                self.roll_back(moved, staged)
+                raise
+            for _, backup in moved:
+                if backup:
+                    backup.unlink(missing_ok=True)
         finally:
             signal.signal(signal.SIGINT, previous)
         if held:
             note("interrupt held off until every file was written")
         return list(self.files)
+
+    @staticmethod
+    def roll_back(moved, staged):
+        """Put every old file back, remove every new one, and name any file that could not be restored."""
+        lost = []
+        for path, backup in reversed(moved):
+            try:
+                if backup:
+                    if backup.exists():
+                        os.replace(backup, path)
+                else:
+                    path.unlink(missing_ok=True)
+            except OSError:
+                lost.append(f"{path} (old copy at {backup})" if backup else str(path))
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        if lost:
+            note(f"could not restore {', '.join(lost)}")
