@@ -35,7 +35,6 @@ def old_files(folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         (folder / name).write_text(f"old {name}\n")
-    return snapshot(folder)
 
 
 def snapshot(folder):
