@@ -5,8 +5,8 @@ import pytest
 
 from vantage_notch.cli import CELLS, main
 from vantage_notch.layout.layers import LAYERS, layer
-from vantage_notch.layout.primitives import GRID
-from vantage_notch.transconductor import GM_UNIT_PORTS
+from vantage_notch.layout.primitives import GRID, SD_LEN, Drawing, device_length, mosfet
+from vantage_notch.transconductor import GM_UNIT_PORTS, read_size
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "cells" / "notch1m_sizes.toml"
@@ -158,3 +158,70 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(helpers, cell):
         assert helpers.covered(whole, metal, x, y), f"{label.text} is not on {metal}"
         seen.add(label.text)
     assert seen == set(GM_UNIT_PORTS)
+
+
+# CUTS AT THE CURRENT JOINTS
+
+def centres(cell, name):
+    """Where the cuts of a layer are, each once, as two devices sharing a column both draw its cuts."""
+    return sorted({tuple(round(sum(v) / 2, 3) for v in zip(*shape.bounding_box()))
+                   for shape in on_layer(cell, name)})
+
+
+def on_layer(cell, name):
+    number, datatype = layer(name)
+    return [p for p in cell.polygons if (p.layer, p.datatype) == (number, datatype)]
+
+
+def joint_cuts(cell, gates):
+    """Each source or drain beside a gate of gates: the devices it serves, its licon and its mcon."""
+    diffusion = gdstk.boolean(on_layer(cell, "diff"), [], "or")
+    terminals = gdstk.boolean(diffusion, on_layer(cell, "poly"), "not")
+    li = gdstk.boolean(on_layer(cell, "li1"), [], "or")
+    licon = centres(cell, "licon1")
+    mcon = centres(cell, "mcon")
+    found = []
+    for terminal in terminals:
+        (x0, y0), (x1, y1) = terminal.bounding_box()
+        devices = sorted({name for name, boxes in gates.items() for gate in boxes
+                          if (abs(x1 - gate.x0) < 1e-3 or abs(x0 - gate.x1) < 1e-3)
+                          and y0 < gate.y1 - 1e-3 and gate.y0 + 1e-3 < y1})
+        if not devices:
+            continue
+        cuts = [centre for centre in licon if terminal.contain(centre)]
+        strips = [strip for strip in li if any(strip.contain(centre) for centre in cuts)]
+        above = [centre for centre in mcon if any(strip.contain(centre) for strip in strips)]
+        found.append((tuple(devices), len(cuts), len(above)))
+    return sorted(found)
+
+
+def single_cuts(joints):
+    return [joint for joint in joints if min(joint[1:]) < 2]
+
+
+def test_every_joint_of_m7_and_m8_has_two_cuts_of_each_kind(cell):
+    joints = joint_cuts(flat(cell), {name: cell.gates[name] for name in ("M7", "M8")})
+    assert [devices for devices, *_ in joints] == [("M7",), ("M7", "M8"), ("M8",)]
+    assert single_cuts(joints) == []
+
+
+def test_every_current_joint_of_the_cell_has_two_cuts(cell):
+    pair = CELLS["pair_cc"](SIZES)
+    (_, y), = [reference.origin for reference in cell.drawing.cell.references]
+    gates = {name: boxes for name, boxes in cell.gates.items() if name != "dummy"}
+    gates.update({f"pair {name}": [type(box)(box.x0, box.y0 + y, box.x1, box.y1 + y) for box in boxes]
+                  for name, boxes in pair.gates.items() if name != "dummy"})
+    joints = joint_cuts(flat(cell), gates)
+    assert {name for devices, *_ in joints for name in devices} == set(gates)
+    assert single_cuts(joints) == []
+
+
+def test_a_row_drawn_with_one_cut_per_joint_fails():
+    # M7 and M8 as they were drawn before, one column on each terminal
+    size = read_size(SIZES)
+    drawing = Drawing("one_cut")
+    length = device_length(size.fixed_l, 1)
+    left = mosfet(drawing, "nfet", size.fixed_w, size.fixed_l, 1, SD_LEN / 2 - length, 0.0, implant=False)
+    right = mosfet(drawing, "nfet", size.fixed_w, size.fixed_l, 1, -SD_LEN / 2, 0.0, implant=False)
+    joints = joint_cuts(drawing.cell, {"M7": left.gates, "M8": right.gates})
+    assert single_cuts(joints) == [(("M7",), 1, 1), (("M7", "M8"), 1, 1), (("M8",), 1, 1)]

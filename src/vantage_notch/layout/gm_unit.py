@@ -8,8 +8,9 @@ from .cells import (
     PairSize, pair_cc,
 )
 from .primitives import (
-    DNWELL_OVER_HOLE, GATE_CUT_PITCH, GATE_PAD, GATE_PAD_GAP, IMPLANT_ENCL, KINDS, NWELL_ENCL, NWELL_OVER_DNWELL,
-    SD_LEN, Box, Drawing, Mosfet, deep_nwell, device_length, mosfet, snap, tap_ring, via_stack,
+    COLUMN_PITCH, DNWELL_OVER_HOLE, GATE_CUT_PITCH, GATE_PAD, GATE_PAD_GAP, IMPLANT_ENCL, KINDS, NWELL_ENCL,
+    NWELL_OVER_DNWELL, SD_LEN, TWO_CUT_W, Box, Drawing, Mosfet, contact_column, deep_nwell, device_length,
+    joined_columns, mosfet, snap, tap_ring, via_stack,
 )
 
 GATE_DROP = GATE_PAD_GAP + GATE_PAD / 2   # diffusion edge to the centre of its gate contact
@@ -21,18 +22,12 @@ RING_WIDTH = 0.50
 
 @dataclass
 class Row:
-    """Devices A and B of one half each, and the dummies at the row ends."""
+    """Devices A and B of one half each, their terminals and the dummies at the row ends."""
     left: Mosfet
     right: Mosfet
     dummies: list
-
-    @property
-    def drains(self):
-        return self.left.sd_strips[0], self.right.sd_strips[1]
-
-    @property
-    def source(self):
-        return self.left.sd_strips[1]
+    drains: tuple       # met1 over the drain of A and of B
+    source: Box         # met1 over the common source
 
     @property
     def top(self):
@@ -45,11 +40,17 @@ class Row:
 
 def mirrored_row(drawing, kind, w, l, y0, gate_side):
     """A on the left and B on the right of x = 0, one finger each, on one diffusion whose middle
-    column is their common source, with a dummy of the same size at each end of the row."""
+    is their common source, with a dummy of the same size at each end of the row."""
     length = device_length(l, 1)
-    x_left = snap(SD_LEN / 2 - length)
-    x_dummy = snap(x_left - POSITION_GAP - length)
     offset = GATE_CUT_PITCH / 2
+
+    # A diffusion too narrow for two licon in a column takes a second column at every terminal.
+    # The common source becomes two columns astride the axis, and each drain gains one beyond it.
+    narrow = w < TWO_CUT_W
+    shift = COLUMN_PITCH / 2 if narrow else 0.0
+    x_left = snap(SD_LEN / 2 - length - shift)
+    x_right = snap(-SD_LEN / 2 + shift)
+    x_dummy = snap(x_left - 2 * shift - POSITION_GAP - length)
 
     # The gate contacts step outwards from each device, so the row is its own mirror image.
     def draw(x, sign):
@@ -57,16 +58,30 @@ def mirrored_row(drawing, kind, w, l, y0, gate_side):
                       gate_cuts=JOINT_CUTS, implant=False)
 
     left = draw(x_left, -1)
-    right = draw(-SD_LEN / 2, 1)
+    right = draw(x_right, 1)
     dummies = [draw(x_dummy, -1), draw(-x_dummy - length, 1)]
     drawing.box(KINDS[kind]["implant"], Box(x_dummy, y0, -x_dummy, y0 + w).grow(IMPLANT_ENCL))
+
+    # TERMINALS
+    drains = (left.sd_strips[0], right.sd_strips[1])
+    source = left.sd_strips[1]
+    if narrow:
+        y1 = y0 + w
+        outer = [contact_column(drawing, strip.center[0] + side * COLUMN_PITCH, y0, y1)
+                 for strip, side in zip(drains, (-1, 1))]
+        drains = tuple(joined_columns(drawing, [strip, extra], y0, y1) for strip, extra in zip(drains, outer))
+        source = joined_columns(drawing, [left.sd_strips[1], right.sd_strips[0]], y0, y1)
+
+        # the poly pads of A and B no longer meet over the wider source
+        pad_y0 = y1 + GATE_PAD_GAP if gate_side == "top" else y0 - GATE_PAD_GAP - GATE_PAD
+        drawing.rect("poly", left.gates[0].x1, pad_y0, right.gates[0].x0, pad_y0 + GATE_PAD)
 
     # GATE BUS
     pads = [via_stack(drawing, *device.gate_pad.center, "met1", "met2", cuts=JOINT_CUTS)["met2"]
             for device in (left, right)]
     y = left.gate_pad.center[1]
     drawing.rect("met2", pads[0].x0, y - BUS / 2, pads[1].x1, y + BUS / 2)
-    return Row(left, right, dummies)
+    return Row(left, right, dummies, drains, source)
 
 
 def strip_to_bus(drawing, strip, y):

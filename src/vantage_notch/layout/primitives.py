@@ -48,6 +48,8 @@ GATE_PAD_GAP = 0.20         # diffusion edge to the poly pad of the gate contact
 GATE_CUT_PITCH = CONT + MCON_SPACE   # licon and mcon of a gate contact share the ct.2 pitch
 SD_LEN = LICON_TO_GATE + CONT + LICON_TO_GATE
 SD_STRIP = 0.29             # met1 strip over a source or drain, wide enough for via1
+TWO_CUT_W = 2 * CONT + LICON_SPACE + 2 * DIFF_ENCL_LICON   # narrowest diffusion with two licon in a column
+COLUMN_PITCH = CONT + MCON_SPACE   # contact columns side by side on one terminal
 
 KINDS = {
     "nfet": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm"},
@@ -324,13 +326,27 @@ def mosfet(drawing, kind, w, l, fingers, x0, y0, gate_side="bottom", contact_off
     # sources and drains
     for column in range(fingers + 1):
         sx = x0 + SD_LEN / 2 + column * pitch
-        li = licon_column(drawing, sx, y0, diff.y1, DIFF_ENCL_LICON)
-        cuts = mcon_column(drawing, sx, li.y0, li.y1)
-        y_low = cuts.y0 - M1_ENCL_MCON
-        y_high = cuts.y1 + M1_ENCL_MCON
-        device.sd_strips.append(drawing.rect("met1", sx - SD_STRIP / 2, y_low,
-                                             sx + SD_STRIP / 2, y_high))
+        device.sd_strips.append(contact_column(drawing, sx, y0, diff.y1))
     return device
+
+
+def contact_column(drawing, x, y0, y1):
+    """licon and mcon in a column at x over a diffusion from y0 to y1, with li1 and a met1 strip over them."""
+    li = licon_column(drawing, x, y0, y1, DIFF_ENCL_LICON)
+    cuts = mcon_column(drawing, x, li.y0, li.y1)
+    return drawing.rect("met1", x - SD_STRIP / 2, cuts.y0 - M1_ENCL_MCON, x + SD_STRIP / 2, cuts.y1 + M1_ENCL_MCON)
+
+
+def joined_columns(drawing, strips, y0, y1):
+    """Diffusion, li1 and met1 across contact columns whose met1 strips are given, making them one terminal."""
+    x0 = min(strip.center[0] for strip in strips)
+    x1 = max(strip.center[0] for strip in strips)
+    drawing.rect("diff", x0 - SD_LEN / 2, y0, x1 + SD_LEN / 2, y1)
+    bottom = max(strip.y0 for strip in strips)
+    top = min(strip.y1 for strip in strips)
+    drawing.rect("li1", x0, bottom, x1, top)
+    return drawing.rect("met1", x0 - SD_STRIP / 2, min(strip.y0 for strip in strips),
+                        x1 + SD_STRIP / 2, max(strip.y1 for strip in strips))
 
 
 def ring_sides(outer, inner):
