@@ -142,21 +142,21 @@ Slots side by side are 0.52 um apart and psdm encloses the poly by 0.11 um, as M
 
 `gm_unit` holds `pair_cc` as an instance, so the layout has the same hierarchy as the schematic. The other devices are drawn in rows of two. M3 and M4, M9 and M10, and M7 and M8 are placed below the pair in that order from the bottom, and M5 and M6 above it in an n-well with an n+ ring tied to `vdd`.
 
-In every row the device of side A is placed to the left of the cell's axis and that of side B to the right, one finger each on one diffusion whose middle column is their common source. A dummy of the same size stands at each end of the row, with all its terminals on the row's supply. The rows are not interleaved, because fingers in ABAB order cannot be routed as their own mirror image. Every shape that the cell draws itself is its own mirror image about the axis, so each net of one half has its image in the other. The drain buses reach met3 straps that continue the pair's own, sa and sb downwards and the outputs upwards, and each strap is drawn over the pair's full span on both sides. One p+ ring around the cell is its substrate tie, and met1 bars join the pair's ring and the dummies of the degeneration rows to it. M7 and M8 are 0.5 um wide, so each of their source and drain columns holds a single licon and mcon. Every via1 and via2 is doubled.
+In every row the device of side A is placed to the left of the cell's axis and that of side B to the right, one finger each on one diffusion whose middle is their common source. A dummy of the same size stands at each end of the row, with all its terminals on the row's supply. The rows are not interleaved, because fingers in ABAB order cannot be routed as their own mirror image. Every shape that the cell draws itself is its own mirror image about the axis, so each net of one half has its image in the other. The drain buses reach met3 straps that continue the pair's own, sa and sb downwards and the outputs upwards, and each strap is drawn over the pair's full span on both sides. One p+ ring around the cell is its substrate tie, and met1 bars join the pair's ring and the dummies of the degeneration rows to it. Every source and drain that carries a device's current holds at least two licon and two mcon, and every via1 and via2 is doubled. M7 and M8 are 0.5 um wide, which leaves room for one licon in a column. Each of their drains therefore takes a second column of licon and mcon beyond it, and their common source is drawn as two columns astride the axis, with a poly bar over it that joins the two gate pads.
 
-The pair is symmetric under a half turn, not about the axis, so its outermost bus is sa at the top and sb at the bottom. Met2 tied to the pair's ring covers its top and bottom sides. Without it the rows above and below load sa and sb unequally, and their extracted capacitances differ by 1.2 %. The cell is 37.33 um by 30.52 um (1139.3 um²). The total capacitance of each net in `signoff extract` is as follows.
+The pair is symmetric under a half turn, not about the axis, so its outermost bus is sa at the top and sb at the bottom. Met2 tied to the pair's ring covers its top and bottom sides. Without it the rows above and below load sa and sb unequally, and their extracted capacitances differ by 1.2 %. The cell is 37.33 um by 30.52 um (1139.3 um²). The extraction has wire resistance, which splits a net into pieces, and `vantage-notch mirror` sums the pieces of each net. At commit e1d2c8a, `signoff extract signoff/notch1m.toml gm_unit gm_unit_iso` followed by `vantage-notch mirror gm_unit` gives the following totals.
 
 | net | capacitance | mirror | capacitance | difference |
 |---|---|---|---|---|
-| sa | 20.823 fF | sb | 20.816 fF | 0.03 % |
+| sa | 20.845 fF | sb | 20.839 fF | 0.03 % |
 | outn | 13.673 fF | outp | 13.672 fF | 0.01 % |
-| inp | 10.693 fF | inn | 10.691 fF | 0.02 % |
+| inp | 10.693 fF | inn | 10.690 fF | 0.03 % |
 
-`gm_unit_iso` is drawn by the same generator, with M7 to M10 in one isolated p-well. Both degeneration rows sit inside a p+ ring on `vmid`, which the vmid bus meets through two via1 at each side, and their dummies are tied to that ring instead of the outer one. The deep n-well under the ring is closed by its own n-well ring (see Deep n-well), whose n+ tap reaches the loads' ring on `vdd` through a met2 strap on each side of the pair. That n-well keeps 1 um from the tails and from the pair's ring, as the loads' well does, so the cell is 6.38 um taller than `gm_unit`, 37.33 um by 36.90 um (1377.5 um²). LVS fails on it when the deep n-well is left out, because `vmid` is then shorted to `vss` through the substrate. The total capacitance of its nets in `signoff extract` is as follows.
+`gm_unit_iso` is drawn by the same generator, with M7 to M10 in one isolated p-well. Both degeneration rows sit inside a p+ ring on `vmid`, which the vmid bus meets through two via1 at each side, and their dummies are tied to that ring instead of the outer one. The deep n-well under the ring is closed by its own n-well ring (see Deep n-well), whose n+ tap reaches the loads' ring on `vdd` through a met2 strap on each side of the pair. That n-well keeps 1 um from the tails and from the pair's ring, as the loads' well does, so the cell is 6.38 um taller than `gm_unit`, 37.33 um by 36.90 um (1377.5 um²). LVS fails on it when the deep n-well is left out, because `vmid` is then shorted to `vss` through the substrate. `vantage-notch mirror gm_unit_iso` on the same extraction gives the following totals.
 
 | net | capacitance | mirror | capacitance | difference |
 |---|---|---|---|---|
-| sa | 22.444 fF | sb | 22.435 fF | 0.04 % |
+| sa | 22.523 fF | sb | 22.514 fF | 0.04 % |
 | outn | 13.662 fF | outp | 13.658 fF | 0.03 % |
 | inp | 10.701 fF | inn | 10.698 fF | 0.03 % |
 
