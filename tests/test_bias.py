@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vantage_notch import bias, biasbench, corners, design, sizing
+from vantage_notch import benchdeck, bias, biasbench, corners, design, sizing
 from vantage_notch.restore import restore
 from vantage_notch.transconductor import read_size
 
@@ -274,7 +274,7 @@ def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
 def test_three_instances_on_the_bias_cell_at_tt(tmp_path):
     """Second simulation: Gm1, Gm2 and Gm3 on the bias cell at every code tap."""
     size, cell = read_size(SIZES), bias.read_bias_size(SIZES)
-    cells = sizing.write_cells(size, tmp_path / "cells", bias=cell)
+    cells = benchdeck.write_cells(size, tmp_path / "cells", bias=cell)
     result = sizing.cellbench.run_units_on_bias(size, cell, corners.by_name("tt"), tmp_path / "tt", cells, CHOSEN,
                                                 codes_only=True)
     assert all(b > a for a, b in zip(result.gm2, result.gm2[1:]))

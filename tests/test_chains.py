@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vantage_notch import bias, cellbench, corners, design, ngspice, sizing, spread, transconductor
+from vantage_notch import benchdeck, bias, cellbench, corners, design, ngspice, sizing, spread, transconductor
 from vantage_notch.transconductor import read_size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -355,13 +355,13 @@ def test_bench_on_the_bias_cell_reads_every_code(fake_bench):
 
 
 @pytest.mark.parametrize("log, error", [
-    ("", cellbench.BenchError),
-    (bench_log(skip=("code_gm1", "code_gm2", "code_gm3")), cellbench.BenchError),
-    (bench_log(skip=("cap_f",)), cellbench.BenchError),
-    (bench_log(count=CODES - 1), cellbench.BenchError),
+    ("", benchdeck.BenchError),
+    (bench_log(skip=("code_gm1", "code_gm2", "code_gm3")), benchdeck.BenchError),
+    (bench_log(skip=("cap_f",)), benchdeck.BenchError),
+    (bench_log(count=CODES - 1), benchdeck.BenchError),
     (bench_log(gm2="fast"), ngspice.SimulationError),
-    (bench_log(gm2="0"), cellbench.BenchError),
-    (bench_log(gm1="-2.5e-05"), cellbench.BenchError),
+    (bench_log(gm2="0"), benchdeck.BenchError),
+    (bench_log(gm1="-2.5e-05"), benchdeck.BenchError),
 ])
 def test_missing_or_garbled_bench_output_fails(fake_bench, log, error):
     with pytest.raises(error):
@@ -462,7 +462,7 @@ def test_selector_picks_one_tap():
 
 
 def test_output_cm_stand_in_is_the_replica_at_full_scale():
-    lines = cellbench.output_cm_stand_in(CELL).splitlines()
+    lines = benchdeck.output_cm_stand_in(CELL).splitlines()
     resistor = lines[0].split()
     assert resistor[1:4] == ["vddo", "ocm", "0"]
     assert resistor[6] == f"l={CELL.ocm_l / CELL.ocm_ratio:.6g}"

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vantage_notch import cmfbbench, corners, design, sizing
-from vantage_notch.cellbench import BenchError
+from vantage_notch import benchdeck, cmfbbench, corners, design, sizing
+from vantage_notch.benchdeck import BenchError
 from vantage_notch.cli import CELLS, main
 from vantage_notch.biquad import solve
 from vantage_notch.cmfb import CmfbSize, cmfb_size, cmfb_spice, floating_cl, mim_side, saturated
@@ -419,9 +419,9 @@ def test_x_and_y_just_inside_and_just_past_their_band(node, value, fails):
     nodes = {**GOOD_NODES, node: value}
     if fails:
         with pytest.raises(BenchError, match="loop is not holding it"):
-            cmfbbench.check_common_modes(nodes, 0.05)
+            benchdeck.check_common_modes(nodes, 0.05)
     else:
-        cmfbbench.check_common_modes(nodes, 0.05)
+        benchdeck.check_common_modes(nodes, 0.05)
 
 
 @pytest.mark.parametrize("node, value", [("xn", None), ("vcm", float("nan")), ("yp", "1.25")])
@@ -430,4 +430,4 @@ def test_missing_or_garbled_node_fails(node, value):
     if value is None:
         del nodes[node]
     with pytest.raises(BenchError, match="not a voltage"):
-        cmfbbench.check_common_modes(nodes)
+        benchdeck.check_common_modes(nodes)

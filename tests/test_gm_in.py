@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vantage_notch import biquad, corners, design, gminbench, ngspice, sizing
+from vantage_notch import benchdeck, biquad, corners, design, gminbench, ngspice, sizing
 from vantage_notch.bias import SEGMENT_L, read_bias_size
 from vantage_notch.biquad import BOLTZMANN
-from vantage_notch.cellbench import BenchError
+from vantage_notch.benchdeck import BenchError
 from vantage_notch.cli import SPEC as SPEC_PATH, main, pick_cells
 from vantage_notch.gm_in import GM_IN_PORTS, GmInSize, gm_in_devices, gm_in_lines, gm_in_spice, read_gm_in_size
 
@@ -225,7 +225,7 @@ Values:
 def test_one_point_of_a_text_raw_file(tmp_path):
     path = tmp_path / "noise.raw"
     path.write_text(RAW)
-    assert gminbench.one_point(path) == {"frequency": 1e5, "onoise_r3": 1.628548611794932e-09,
+    assert benchdeck.one_point(path) == {"frequency": 1e5, "onoise_r3": 1.628548611794932e-09,
                                          "onoise_spectrum": 2.303115533784269e-09}
 
 
@@ -242,12 +242,12 @@ def test_a_garbled_raw_file_fails(tmp_path, old, new):
     path = tmp_path / "noise.raw"
     path.write_text(RAW.replace(old, new))
     with pytest.raises(BenchError):
-        gminbench.one_point(path)
+        benchdeck.one_point(path)
 
 
 def test_a_missing_raw_file_fails(tmp_path):
     with pytest.raises(BenchError, match="cannot read"):
-        gminbench.one_point(tmp_path / "noise.raw")
+        benchdeck.one_point(tmp_path / "noise.raw")
     (tmp_path / "noise.raw").write_text(RAW.replace("onoise_spectrum", "inoise_spectrum"))
     with pytest.raises(BenchError, match="no onoise_spectrum"):
         gminbench.read_noise(tmp_path / "noise.raw", GROUPS)

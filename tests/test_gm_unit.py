@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vantage_notch import cellbench, corners, design, sizing, spread
+from vantage_notch import benchdeck, cellbench, corners, design, spread
 from vantage_notch.biquad import BOLTZMANN
 from vantage_notch.design import BiasLaw
 from vantage_notch.transconductor import GmUnitSize, read_size, size_text
@@ -22,7 +22,7 @@ def sized():
 @pytest.fixture(scope="module")
 def cells(sized, tmp_path_factory):
     size, _ = sized
-    return sizing.write_cells(size, tmp_path_factory.mktemp("cells"))
+    return benchdeck.write_cells(size, tmp_path_factory.mktemp("cells"))
 
 
 @pytest.fixture(scope="module")
@@ -144,9 +144,9 @@ def test_noise_fit_recovers_gamma_and_corner():
     assert gamma == pytest.approx(1.3, rel=1e-6)
     assert corner == pytest.approx(2e4, rel=1e-6)
     assert worst < 1e-6
-    with pytest.raises(cellbench.BenchError):
+    with pytest.raises(benchdeck.BenchError):
         cellbench.fit_noise(f, -density, gm, kelvin)
-    with pytest.raises(cellbench.BenchError):
+    with pytest.raises(benchdeck.BenchError):
         cellbench.fit_noise(f[:2], density[:2], gm, kelvin)
 
 
@@ -162,23 +162,23 @@ def write_wave(path, harmonic_db, points_per_period=500, periods=12, frequency=1
 
 def test_thd_of_a_known_wave(tmp_path):
     write_wave(tmp_path / "wave.txt", -60.0)
-    thd, harmonics = cellbench.thd_of(tmp_path / "wave.txt", 100e3, (4, 12))
+    thd, harmonics = benchdeck.thd_of(tmp_path / "wave.txt", 100e3, (4, 12))
     assert thd == pytest.approx(-60.0, abs=0.01)
     assert harmonics[3] == pytest.approx(-60.0, abs=0.01)
     assert harmonics[2] < -150
 
 
 def test_thd_refuses_a_bad_wave(tmp_path):
-    with pytest.raises(cellbench.BenchError):
-        cellbench.thd_of(tmp_path / "none.txt", 100e3, (4, 12))
+    with pytest.raises(benchdeck.BenchError):
+        benchdeck.thd_of(tmp_path / "none.txt", 100e3, (4, 12))
     (tmp_path / "short.txt").write_text("time idiff\n0 0\n1e-6 1\n")
-    with pytest.raises(cellbench.BenchError):
-        cellbench.thd_of(tmp_path / "short.txt", 100e3, (4, 12))
+    with pytest.raises(benchdeck.BenchError):
+        benchdeck.thd_of(tmp_path / "short.txt", 100e3, (4, 12))
     (tmp_path / "text.txt").write_text("time idiff\n0 zero\n")
-    with pytest.raises(cellbench.BenchError):
-        cellbench.thd_of(tmp_path / "text.txt", 100e3, (4, 12))
+    with pytest.raises(benchdeck.BenchError):
+        benchdeck.thd_of(tmp_path / "text.txt", 100e3, (4, 12))
 
 
 def test_unfilled_template_field_fails():
-    with pytest.raises(cellbench.BenchError, match="@NAME@"):
-        cellbench.fill("x @NAME@ y", {"OTHER": 1})
+    with pytest.raises(benchdeck.BenchError, match="@NAME@"):
+        benchdeck.fill("x @NAME@ y", {"OTHER": 1})

@@ -7,7 +7,7 @@ import pytest
 
 from vantage_notch import cmfbbench, corners, design, sectionbench
 from vantage_notch.biquad import BOLTZMANN, solve
-from vantage_notch.cellbench import BenchError
+from vantage_notch.benchdeck import BenchError
 from vantage_notch.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]

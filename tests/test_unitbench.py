@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from vantage_notch import cellbench
+from vantage_notch import benchdeck, cellbench
 
 
 def result(gm, noise_pa, thd, supply=7e-6):
@@ -39,10 +39,10 @@ def test_noise_and_thd_in_both_orders():
 
 @pytest.mark.parametrize("bad", [result(0.0, 1.7, -55.0), result(25e-6, 1.7, -55.0, supply=0.0)])
 def test_a_dead_run_fails(bad):
-    with pytest.raises(cellbench.BenchError):
+    with pytest.raises(benchdeck.BenchError):
         cellbench.compare(bad, result(25e-6, 1.7, -55.0), 1e5)
 
 
 def test_noise_outside_the_sweep_fails():
-    with pytest.raises(cellbench.BenchError):
+    with pytest.raises(benchdeck.BenchError):
         cellbench.compare(result(25e-6, 1.7, -55.0), result(25e-6, 1.7, -55.0), 1e8)

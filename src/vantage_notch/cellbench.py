@@ -1,25 +1,17 @@
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import corners, ngspice
+from .benchdeck import (BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, BenchError, bias_placement, fill,
+                        output_cm_field, thd_of)
 from .biquad import BOLTZMANN
 
-BENCHES = Path(__file__).resolve().parents[2] / "benches"
 DEVICES = {"m3": "nfet", "m5": "pfet", "m7": "nfet", "m9": "nfet"}
 QUANTITIES = ("id", "gm", "gmbs", "gds", "vgs", "vds", "vdsat", "vth")
-THD_FREQUENCY = 100e3
-THD_AMPLITUDE = 0.05          # volts peak, differential: 100 mVpp
-THD_PERIODS = (4, 12)         # settle, then analyse the rest
-THD_HARMONICS = range(2, 10)
 BIAS_SHARE = 4
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -57,16 +49,6 @@ class CellResult:
     def margins(self):
         """V_DS - V_DSAT of each recorded device, in volts."""
         return {name: abs(values["vds"]) - abs(values["vdsat"]) for name, values in self.devices.items()}
-
-
-def fill(template, values):
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"bench template has unfilled fields {', '.join(sorted(set(left)))}")
-    return text
 
 
 IDEAL_TAIL = """It vdd vbn {current}
@@ -135,34 +117,6 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
                       run.values("gout"), frequency, noise, thd, harmonics, run.values("bias_supply"))
 
 
-def thd_of(path, frequency, periods):
-    """THD of harmonics 2 to 9 (dBc) over the whole periods after settling, from a wrdata file."""
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read the transient {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
-        raise BenchError(f"{path} holds no usable waveform")
-    time, signal = data[:, 0], data[:, 1]
-    start = periods[0] / frequency
-    stop = periods[1] / frequency
-    keep = (time >= start - 1e-15) & (time < stop - 1e-15)
-    time, signal = time[keep], signal[keep]
-    cycles = periods[1] - periods[0]
-    points = len(time)
-    if points < 64 * cycles:
-        raise BenchError(f"{path}: {points} points over {cycles} periods is too coarse")
-    spectrum = np.abs(np.fft.rfft(signal - signal.mean())) / points * 2
-    fundamental = spectrum[cycles]
-    if not fundamental > 0:
-        raise BenchError(f"{path}: no fundamental")
-    harmonics = {n: spectrum[n * cycles] / fundamental for n in THD_HARMONICS if n * cycles < len(spectrum)}
-    if len(harmonics) != len(THD_HARMONICS):
-        raise BenchError(f"{path}: the sampling reaches only harmonic {max(harmonics, default=1)}")
-    total = math.sqrt(sum(value**2 for value in harmonics.values()))
-    return 20 * math.log10(total), {n: 20 * math.log10(max(v, 1e-300)) for n, v in harmonics.items()}
-
-
 def fit_noise(frequency, density, gm, kelvin, band=(1e3, 10e6)):
     """Gamma and f_k of 4kT*Gamma*Gm*(1 + f_k/f) fitted to a half-circuit noise current density.
 
@@ -207,43 +161,6 @@ def selector(ports):
     """A behavioural voltage equal to the tap that v(sel) picks, 0 for the first port."""
     terms = [f"v({port})*u({index}.5-v(sel))*u(v(sel)-{index - 1}.5)" for index, port in enumerate(ports)]
     return " + ".join(terms)
-
-
-def output_cm_stand_in(size):
-    """gm_in's output node as the bias cell's replica models it, at full scale: R_P carrying I0.
-
-    R_P is the replica's resistor over ocm_ratio, and I0 flows in ocm_ratio
-    branches, each a stack of ocm_stack tail devices, as the replica's one.
-    """
-    lines = [f"XRP vddo ocm 0 sky130_fd_pr__res_xhigh_po w={size.resistor_w:g} l={size.ocm_l / size.ocm_ratio:.6g}"]
-    for branch in range(size.ocm_ratio):
-        nodes = ["ocm"] + [f"i0_{branch}_{k}" for k in range(1, size.ocm_stack)] + ["0"]
-        lines += [f"XI0_{branch}_{k} {nodes[k]} vbn {nodes[k + 1]} 0 sky130_fd_pr__nfet_01v8 "
-                  f"w={size.diode_w:g} l={size.diode_l:g}" for k in range(size.ocm_stack)]
-    return "\n".join(lines)
-
-
-def bias_placement(design, bias):
-    """Bench fields that place the bias cell as Xbias: its ports on the bench's nets, and the nodes that start it.
-
-    The bias cell takes its own supply, vddb, and ground; its other ports
-    keep their names on the bench.
-    """
-    from .bias import bias_ports
-
-    return {
-        "BIAS_NODES": " ".join("vddb" if port == "vdd" else "0" if port == "vss" else port
-                               for port in bias_ports(bias)),
-        "NODESET": f"v(vbn)=0.75 v(xbias.rg1)={design.operating.output_cm - 0.1:g} "
-                   f"v(xbias.rg2)={design.operating.core_cm - 0.05:g}",
-    }
-
-
-def output_cm_field(bias):
-    """The stand-in of gm_in's output, every res_xhigh_po restored, as a bench field."""
-    from .restore import restore
-
-    return restore(output_cm_stand_in(bias) + "\n").rstrip()
 
 
 def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatch=False, codes_only=False):

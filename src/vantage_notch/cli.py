@@ -9,8 +9,8 @@ import gdstk
 
 from . import (biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror, ngspice,
                sectionbench, sizing, spread)
+from .benchdeck import BenchError
 from .bias import bias_lines, bias_spice, read_bias_size
-from .cellbench import BenchError
 from .cmfb import cmfb_size, cmfb_spice
 from .gm_in import gm_in_lines, gm_in_spice, read_gm_in_size
 from .kit import UsageError, check_kit

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice, sizing
+from . import corners, ngspice
+from .benchdeck import (BENCHES, BenchError, Verdict, bias_placement, check_common_modes, core_nodeset, fill,
+                        output_cm_field, read_wrdata, write_cells)
 from .bias import read_bias_size, segments
 from .biquad import solve
-from .cellbench import BENCHES, BenchError, bias_placement, fill, output_cm_field
 from .cmfb import NODES, cmfb_size, cmfb_spice, floating_cl, saturated
-from .gminbench import Verdict
 from .output import note
 from .restore import restore
 from .transconductor import gm_unit_name, read_size
@@ -22,7 +22,6 @@ WINDOW = 10e-6
 TIME_STEP = 10e-9
 SETTLED_SHARE = 0.2               # the last fifth of a window must lie inside the settling band
 SENSE_V = 0.1
-CM_BAND = 0.05                    # V, X and Y against vcm at the operating point
 QUANTITIES = ("id", "gm", "vds", "vdsat")
 
 
@@ -214,31 +213,7 @@ def misses(results, choices):
     return found
 
 
-def check_common_modes(nodes, band=CM_BAND):
-    """X and Y must sit within band of vcm; a state with a loop open is not the section's operating point."""
-    for name in ("vcm", "xp", "xn", "yp", "yn"):
-        value = nodes.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{name} is {value!r}, not a voltage")
-    for pair in NODES:
-        offset = (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2 - nodes["vcm"]
-        if not abs(offset) <= band:
-            raise BenchError(f"the common mode of {pair.upper()} sits {offset * 1e3:+.0f} mV from vcm, "
-                             f"more than {band * 1e3:g} mV, so its loop is not holding it")
-
-
 # THE BENCH
-
-def core_nodeset(design, midpoints):
-    """Nodesets that start X, Y and the loops' sensed midpoints at the core's common mode.
-
-    The voltage coefficient of the kit's res_xhigh_po turns a body's
-    resistance negative beyond a few hundred volts, and a restored body
-    then passes no current at some tens of kilovolts. An operating point
-    with a sensed midpoint that far away and its loop open also solves.
-    """
-    return " ".join(f"v({node})={design.operating.core_cm:g}" for node in ("xp", "xn", "yp", "yn", *midpoints))
-
 
 def device_vector(node, name, model, quantity):
     return f"@m.xc{node}.x{name.lower()}.m{model}[{quantity}]"
@@ -282,17 +257,6 @@ def probe_block(node, probe):
     ])
 
 
-def read_wrdata(path, columns, holds):
-    """The rows of a wrdata file with its header, at least three of them and each of exactly columns values."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != columns or len(data) < 3:
-        raise BenchError(f"{path} holds {data.shape} values, not {holds}")
-    return data
-
-
 def read_ratio(path):
     """Frequencies and one complex vector from a wrdata file."""
     data = read_wrdata(path, 3, "frequency and one complex vector")
@@ -324,7 +288,7 @@ def read_steps(path, settle_pct):
 def loop_cells(design, sizes, folder):
     """gm_unit, gm_unit_iso, pair_cc, the bias cell and the probed loops, every res_xhigh_po restored."""
     gm_size, bias = read_size(sizes), read_bias_size(sizes)
-    cells = sizing.write_cells(gm_size, folder, bias=bias)
+    cells = write_cells(gm_size, folder, bias=bias)
     loops = {node: cmfb_size(design.cmfb, gm_size, bias, node) for node in NODES}
     text = "".join(cmfb_spice(loops[node], "vantage-notch cmfb", node, probe=True) for node in NODES)
     (Path(cells) / "cmfb_probe.spice").write_text(restore(text))

@@ -1,27 +1,20 @@
-import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners, ngspice
-from .cellbench import (BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, BenchError, bias_placement, fill,
-                        thd_of)
+from .benchdeck import (BENCHES, CM_PASSES, CM_TOLERANCE, NOISE_PREFIX, RESTORE_PREFIX, THD_AMPLITUDE,
+                        THD_FREQUENCY, THD_PERIODS, BenchError, Verdict, bias_placement, fill, noise_parts, number,
+                        split_noise, thd_of)
 from .gm_in import GM_IN_PORTS, gm_in_devices, tail_drain_ends
 from .restore import restore
 
 QUANTITIES = ("id", "gm", "gmbs", "gds", "vgs", "vds", "vdsat", "vth")
 GROUPS = ("load", "pair", "degeneration", "tail", "bias")
 GM0_GROUPS = ("pair", "degeneration", "tail", "bias")    # what reaches the output through Gm0 and its tail
-CM_PASSES = 4
-CM_TOLERANCE = 1e-3        # V, input common mode against the output's
 CLOSED = 1e-3              # Ohm, switch to the 1 F capacitor that grounds an output at AC
 OPEN = 1e15
 DC_FREQUENCY = 10.0        # Hz, where the DC gain is read
 THD_STEPS = 250            # per period; 500 gives the same THD within 0.1 dB in twice the time
-NOISE_TOLERANCE = 1e-3     # the device parts must add up to the total within this fraction
-NOISE_PREFIX = "onoise_"   # ngspice writes onoise_ before a resistor and onoise. before a MOS device
-PART_SUFFIXES = ("_thermal", "_1overf")    # a resistor's parts; a MOS device's parts follow a dot
-RESTORE_PREFIX = re.compile(r"^r(restore|cancel)_(head|body)_")
 
 
 @dataclass
@@ -149,87 +142,6 @@ def noise_groups(contributions, total, groups):
     return split_noise(contributions, total, group_of, GROUPS, "no device of gm_in or the bias cell")
 
 
-def split_noise(contributions, total, group_of, groups, owners):
-    """Noise of each group, V^2/Hz, from every device's part and the group that group_of gives it.
-
-    contributions maps each device's vector to its density (V/rtHz), with
-    the parts of each device (thermal, flicker, each of a MOS device's
-    noise sources) beside it, which are not counted again. The groups' sum
-    must equal the total, so a device left out fails.
-    """
-    if not contributions:
-        raise BenchError("the noise analysis gave no device parts")
-    names = set(contributions)
-    found = {group: 0.0 for group in groups}
-    for name, density in contributions.items():
-        if is_part(name, names):
-            continue
-        if isinstance(density, bool) or not isinstance(density, (int, float)) or not math.isfinite(density) \
-                or density < 0:
-            raise BenchError(f"{name}: {density!r} is not a noise density")
-        group = group_of(name)
-        if group is None:
-            raise BenchError(f"{name} belongs to {owners}")
-        found[group] += density ** 2
-    if isinstance(total, bool) or not isinstance(total, (int, float)) or not math.isfinite(total) \
-            or not total > 0:
-        raise BenchError(f"the total output noise is {total!r}")
-    summed = sum(found.values())
-    if abs(summed / total ** 2 - 1) > NOISE_TOLERANCE:
-        raise BenchError(f"the devices' noise adds up to {summed:.4g} V^2/Hz, the total is {total ** 2:.4g} V^2/Hz")
-    return found
-
-
-def is_part(name, names):
-    """Whether a noise vector is a part of another vector's device."""
-    if name.rpartition(".")[0] in names:
-        return True
-    return any(name.endswith(suffix) and name[:-len(suffix)] in names for suffix in PART_SUFFIXES)
-
-
-def one_point(path):
-    """Every vector of a text raw file that holds one real point, by name."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    header = {}
-    for index, line in enumerate(lines):
-        if line.startswith(("Variables:", "Values:")):
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    else:
-        raise BenchError(f"{path} has no variables")
-    if header.get("Flags") != "real" or header.get("No. Points") != "1":
-        raise BenchError(f"{path} is not one real point (flags {header.get('Flags')!r}, "
-                         f"points {header.get('No. Points')!r})")
-    try:
-        count = int(header.get("No. Variables", ""))
-        start = lines.index("Values:")
-    except ValueError:
-        raise BenchError(f"{path} has no variable count or no values") from None
-    names = [line.split()[1] for line in lines[index + 1:start] if len(line.split()) >= 2]
-    fields = " ".join(lines[start + 1:]).split()
-    if len(names) != count or len(fields) != count + 1 or fields[0] != "0":
-        raise BenchError(f"{path}: {len(names)} names and {len(fields) - 1} values for {count} variables")
-    try:
-        values = [float(field) for field in fields[1:]]
-    except ValueError:
-        raise BenchError(f"{path}: a value is not a number") from None
-    return dict(zip((name.lower() for name in names), values))
-
-
-def noise_parts(path):
-    """Every device's part of the output noise (V/rtHz) and the total, from the noise analysis's text raw file."""
-    vectors = one_point(path)
-    if "onoise_spectrum" not in vectors:
-        raise BenchError(f"{path} holds no onoise_spectrum")
-    contributions = {name: value for name, value in vectors.items()
-                     if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
-    return contributions, vectors["onoise_spectrum"]
-
-
 def read_noise(path, groups):
     """Noise of each group and the total at the output, V^2/Hz."""
     contributions, total = noise_parts(path)
@@ -269,24 +181,6 @@ def run(size, bias, corner, folder, cells, design, header=None, seed=1, figures=
 
 
 # TARGETS
-
-@dataclass(frozen=True)
-class Verdict:
-    figure: float
-    limit: float
-    where: str
-    least: bool = False        # the limit is a floor, not a ceiling
-
-    @property
-    def met(self):
-        return self.figure >= self.limit if self.least else self.figure <= self.limit
-
-
-def number(label, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"{label} is {value!r}, not a number")
-    return float(value)
-
 
 def worst_tail_margin(results):
     """The least V_DS - V_DSAT over every tail branch and corner, and where it is."""

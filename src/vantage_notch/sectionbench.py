@@ -5,15 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cmfbbench, corners, gminbench, ngspice
+from . import corners, ngspice
+from .benchdeck import (BENCHES, CM_PASSES, CM_TOLERANCE, NOISE_PREFIX, RESTORE_PREFIX, BenchError, bias_placement,
+                        check_common_modes, core_nodeset, fill, noise_parts, number, read_wrdata, split_noise,
+                        write_cells)
 from .bias import read_bias_size
 from .biquad import BOLTZMANN, solve
-from .cellbench import BENCHES, BenchError, bias_placement, fill
 from .cmfb import NODES as LOOPS, cmfb_size, cmfb_spice, floating_cl
 from .gm_in import gm_in_devices, gm_in_spice, read_gm_in_size
 from .output import note
 from .restore import restore
-from .sizing import write_cells
 from .transconductor import gm_unit_name, read_size
 
 # budget rows in the order of the plan, and the instances or gm_in groups each one takes
@@ -60,7 +61,7 @@ class SectionResult:
 
 def row_of(vector, gm_in_groups):
     """The budget row that a noise vector's device belongs to, or None for the bench's own sources."""
-    path = vector[len(gminbench.NOISE_PREFIX):].lower().split(".")
+    path = vector[len(NOISE_PREFIX):].lower().split(".")
     if len(path) < 2:
         return None
     instance = path[1]
@@ -68,7 +69,7 @@ def row_of(vector, gm_in_groups):
         return INSTANCE_ROWS[instance]
     if instance != GM_IN or len(path) < 3:
         return None
-    name = gminbench.RESTORE_PREFIX.sub("", path[2])
+    name = RESTORE_PREFIX.sub("", path[2])
     name = name[1:] if name.startswith("x") else name
     group = gm_in_groups.get(name)
     if group is None:
@@ -78,18 +79,18 @@ def row_of(vector, gm_in_groups):
 
 def noise_rows(contributions, total, gm_in_groups):
     """Differential output noise of each budget row, V^2/Hz, from every device's part."""
-    return gminbench.split_noise(contributions, total, lambda name: row_of(name, gm_in_groups), ROWS,
-                                 "no cell of the section")
+    return split_noise(contributions, total, lambda name: row_of(name, gm_in_groups), ROWS,
+                       "no cell of the section")
 
 
 def read_noise(path, gm_in_groups):
-    contributions, total = gminbench.noise_parts(path)
+    contributions, total = noise_parts(path)
     return noise_rows(contributions, total, gm_in_groups), total ** 2
 
 
 def read_response(path):
     """Frequencies and abs(v_od / v_id) from a wrdata file of one real vector."""
-    data = cmfbbench.read_wrdata(path, 2, "frequency and one magnitude")
+    data = read_wrdata(path, 2, "frequency and one magnitude")
     frequency, magnitude = data[:, 0], data[:, 1]
     if not (np.all(np.isfinite(data)) and np.all(np.diff(frequency) > 0) and np.all(magnitude >= 0)):
         raise BenchError(f"{path} holds frequencies that do not rise or magnitudes that are not finite")
@@ -135,9 +136,9 @@ def deck(design, bias, corner, cells, seed=1):
         "GM1_CELL": gm_unit_name(bias.gm1_well == "isolated"),
         "VDD": f"{corner.vdd:g}",
         **bias_placement(design, bias),
-        "CORE_NODESET": cmfbbench.core_nodeset(design, ("xcx.cm", "xcy.cm")),
+        "CORE_NODESET": core_nodeset(design, ("xcx.cm", "xcy.cm")),
         "ICM": f"{design.operating.output_cm:g}",
-        "CM_PASSES": str(gminbench.CM_PASSES),
+        "CM_PASSES": str(CM_PASSES),
         "CF": f"{section.c_f:.6g}",
         "CL_FLOAT": f"{floating_cl(section, design.cmfb):.6g}",
         "MIDDLE": str(len(bias.code_units) // 2),
@@ -153,11 +154,11 @@ def run(design, sizes, corner, folder, seed=1):
     cells, bias, gm_in = section_cells(design, sizes, folder / "cells")
     done = ngspice.run(deck(design, bias, corner, cells, seed), folder)
     error = done.values("cm_error")
-    if not abs(error) <= gminbench.CM_TOLERANCE:
+    if not abs(error) <= CM_TOLERANCE:
         raise BenchError(f"{folder}: the input common mode is {error * 1e3:.2f} mV from the output's")
     nodes = {node: done.values(f"v({node})") for node in NODES}
     try:
-        cmfbbench.check_common_modes(nodes)
+        check_common_modes(nodes)
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from None
     frequency, response = read_response(folder / "response.txt")
@@ -220,7 +221,7 @@ def checks(results, design):
         noise = results[corner].noise
         if set(noise) != set(ROWS):
             raise BenchError(f"{corner}: the noise rows are {sorted(noise)}, not {sorted(ROWS)}")
-        figures = {row: gminbench.number(f"{row} at {corner}", noise[row]) * 1e18 for row in ROWS}
+        figures = {row: number(f"{row} at {corner}", noise[row]) * 1e18 for row in ROWS}
         for row in ROWS:
             limit = design.gm_in.tail_share * figures["gm0"] if row == "gm0_tail" else rows[row]
             found.append(Check(corner, row, figures[row], limit))
@@ -232,7 +233,7 @@ def worst_corner(results, row):
     """The corner where a row is largest, and its figure in nV^2/Hz."""
     if not results:
         raise BenchError("no corner to compare")
-    values = {name: gminbench.number(f"{row} at {name}", result.noise[row]) * 1e18 for name, result in results.items()}
+    values = {name: number(f"{row} at {name}", result.noise[row]) * 1e18 for name, result in results.items()}
     name = max(sorted(values), key=lambda key: values[key])
     return name, values[name]
 

@@ -4,15 +4,15 @@ from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 from . import biasbench, cellbench, cmfbbench, corners, gminbench, gmid, ngspice, spread
+from .benchdeck import THD_AMPLITUDE, THD_FREQUENCY, write_cells
 from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice, rail_margins, read_bias_size, worst
 from .biquad import solve
 from .cmfb import NODES, added_c, cmfb_devices, cmfb_size, floating_cl, mim_side, saturated
 from .design import T0, string_units
 from .gm_in import GmInSize, gm_in_spice
-from .layout.cells import PairSize, pair_cc
 from .output import generated, note
 from .restore import restore
-from .transconductor import GmUnitSize, gm_unit_spice, read_size
+from .transconductor import GmUnitSize, read_size
 
 SATURATED = ("m3", "m5", "pair")
 
@@ -35,23 +35,6 @@ class Attempt:
     @property
     def accepted(self):
         return self.worst_margin_at is not None and self.worst_margin >= 0
-
-
-def write_cells(size, folder, generator="vantage-notch size", bias=None):
-    """Schematics of gm_unit and its pair for a size, in a folder, and of the bias cell if given.
-
-    The bias cell is written with its res_xhigh_po restored, as every bench needs it.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "gm_unit.spice").write_text(gm_unit_spice(size, generator))
-    (folder / "gm_unit_iso.spice").write_text(gm_unit_spice(size, generator, isolated=True))
-    pair = pair_cc(PairSize(size.pair_w, size.pair_l, size.pair_fingers))
-    (folder / "pair_cc.spice").write_text(pair.spice)
-    if bias is not None:
-        (folder / "bias_schematic.spice").write_text(bias_spice(bias, generator))
-        biasbench.restored(folder / "bias_schematic.spice", folder, "bias.spice")
-    return folder
 
 
 # BIAS CELL
@@ -404,7 +387,7 @@ def report(attempt, attempts, design, generator, bias=None, points=()):
     lines += ["", f"noise: (i_outp - i_outn) with both outputs shorted, at {design.study.noise_frequency / 1e3:g} kHz; "
                   "supply includes the bench's",
               "mirror reference and replica; THD of the output current for "
-              f"{2 * cellbench.THD_AMPLITUDE * 1e3:g} mVpp differential at {cellbench.THD_FREQUENCY / 1e3:g} kHz", ""]
+              f"{2 * THD_AMPLITUDE * 1e3:g} mVpp differential at {THD_FREQUENCY / 1e3:g} kHz", ""]
     lines.append("corner    device                      gm/ID    V_GS     V_DS   V_DSAT   margin")
     for name, result in attempt.results.items():
         for device, label in DEVICE_NAMES.items():
@@ -653,7 +636,7 @@ def gm_in_figures(results, design):
     lines += ["", f"noise: differential output with the outputs open at {design.study.noise_frequency / 1e3:g} kHz, "
                   "split by device with ngspice's noise analysis;",
               "tail: its devices and the bias cell behind vbn; THD of the differential output for "
-              f"{2 * cellbench.THD_AMPLITUDE * 1e3:g} mVpp at {cellbench.THD_FREQUENCY / 1e3:g} kHz;",
+              f"{2 * THD_AMPLITUDE * 1e3:g} mVpp at {THD_FREQUENCY / 1e3:g} kHz;",
               "the input common mode is set equal to the output's at every corner; ocm: the bias cell's replica of the",
               "output common mode, which Gm1's chain takes", "",
               "node voltages (V)", "", "node      " + "".join(f"{name:>9}" for name in names)]
