@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, ngspice
-from .benchdeck import (BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, BenchError, bias_placement, fill,
-                        output_cm_field, thd_of)
+from .benchdeck import (BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, THD_STEPS, BenchError, bias_placement,
+                        fill, output_cm_field, thd_of)
 from .biquad import BOLTZMANN
 
 DEVICES = {"m3": "nfet", "m5": "pfet", "m7": "nfet", "m9": "nfet"}
@@ -96,7 +96,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
         "OV": f"{bias['middle']:.6g}",
         "SAVES": f"{saves} {pair}" if probe_devices else "v(cm)",
         "NOISE_POINTS": "10", "NOISE_START": "1k", "NOISE_STOP": "10Meg",
-        "TSTEP": f"{period / 500:.6g}",
+        "TSTEP": f"{period / THD_STEPS:.6g}",
         "TSTOP": f"{THD_PERIODS[1] * period:.6g}",
     })
     run = ngspice.run(deck, folder)
@@ -207,7 +207,7 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
             "SAVES": f"{saves} {pair}",
             "FGM": "100k",
             "NOISE_POINTS": "10", "NOISE_START": "1k", "NOISE_STOP": "10Meg",
-            "TSTEP": f"{period / 500:.6g}",
+            "TSTEP": f"{period / THD_STEPS:.6g}",
             "TSTOP": f"{THD_PERIODS[1] * period:.6g}",
         })
     run = ngspice.run(fill((BENCHES / "gm_units_bias.sp").read_text(), fields_), folder)

@@ -3,8 +3,8 @@ from pathlib import Path
 
 from . import corners, ngspice
 from .benchdeck import (BENCHES, CM_PASSES, CM_TOLERANCE, NOISE_PREFIX, RESTORE_PREFIX, THD_AMPLITUDE,
-                        THD_FREQUENCY, THD_PERIODS, BenchError, Verdict, bias_placement, fill, noise_parts, number,
-                        split_noise, thd_of)
+                        THD_FREQUENCY, THD_PERIODS, THD_STEPS, BenchError, Verdict, bias_placement, fill, noise_parts,
+                        number, split_noise, thd_of)
 from .gm_in import GM_IN_PORTS, gm_in_devices, tail_drain_ends
 from .restore import restore
 
@@ -14,7 +14,6 @@ GM0_GROUPS = ("pair", "degeneration", "tail", "bias")    # what reaches the outp
 CLOSED = 1e-3              # Ohm, switch to the 1 F capacitor that grounds an output at AC
 OPEN = 1e15
 DC_FREQUENCY = 10.0        # Hz, where the DC gain is read
-THD_STEPS = 250            # per period; 500 gives the same THD within 0.1 dB in twice the time
 
 
 @dataclass
