@@ -151,12 +151,9 @@ def cycles(imports):
 # THE PACKAGE
 
 IMPORTS = package_imports()
-UPWARD = {"design": "design.py takes BiasDevices from bias.py, a module of the cells layer"}
 
 
-@pytest.mark.parametrize("module", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=UPWARD[name])) if name in UPWARD else name
-    for name in sorted(IMPORTS)])
+@pytest.mark.parametrize("module", sorted(IMPORTS))
 def test_imports_point_down(module):
     assert [line for line in violations(IMPORTS) if line.startswith(f"{module} ")] == []
 

@@ -1,6 +1,7 @@
 import math
 from dataclasses import asdict, dataclass, fields
 
+from .design import BiasDevices
 from .netlist import Device, read_sized, subckt
 from .transconductor import NFET, PFET
 
@@ -10,36 +11,6 @@ BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
 THERMAL_MULTIPLE = 4                  # a current source keeps 4 V_T of V_DS
 SEGMENT_L = 60.0                      # um, the longest res_xhigh_po body of the cell
 START_COPIES = 4                      # copies of the string pair's diode against one tail branch in the start-up
-
-
-@dataclass(frozen=True)
-class BiasDevices:
-    """Devices of the bias cell that are chosen, W and L in um."""
-    # tail reference, no resistor
-    mirror_w: float            # each PMOS of a mirror stack
-    mirror_l: float
-    mirror_stack: int          # PMOS in series per branch
-    tail_branches: int         # mirror branches into the vbn diode
-    pair_w: float              # weak-inversion pair, one unit
-    pair_l: float
-    pair_ratio: int            # units on the wide side
-    composite_w: float         # self-cascode composite, each device
-    composite_l: float
-    composite_stack: int       # devices in series in each half
-    diode_stack: int           # tail devices in series in the vbn diode
-    # string reference over res_xhigh_po
-    string_pair_w: float
-    string_pair_l: float
-    string_pair_ratio: int
-    string_mirror_w: float
-    string_mirror_l: float
-    string_mirror_stack: int   # PMOS in series per branch, and in each string's source
-    resistor_w: float          # every res_xhigh_po of the cell and of the strings
-    string_resistor_l: float
-    # replica of the output common mode for Gm1's chain
-    ocm_ratio: int             # its resistor is ocm_ratio R_P and carries I0/ocm_ratio
-    ocm_stack: int             # tail devices in series that set that current
-    gm1_well: str              # "isolated": chain 1's replica, like Gm1's triode devices, in a p-well on its source
 
 
 @dataclass(frozen=True)

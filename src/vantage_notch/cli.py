@@ -11,8 +11,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import (biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror, ngspice,
-               sectionbench, sizing, spread)
+from . import (benchdeck, biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror,
+               ngspice, sectionbench, sizing, spread)
 from .benchdeck import BenchError
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cmfb import cmfb_size, cmfb_spice
@@ -252,7 +252,7 @@ def command_spread(args):
     sizes = args.sizes or chosen.outputs()["sizes"]
     size, bias = read_size(sizes), read_bias_size(sizes)
     work = Path(args.work) / chosen.name
-    cells_folder = sizing.write_cells(size, work / "cells", bias=bias)
+    cells_folder = benchdeck.write_cells(size, work / "cells", bias=bias)
 
     # THE IDEAL LAW
     note("ideal law: Gm2 and Gm3 at every corner")
