@@ -5,12 +5,15 @@ from types import SimpleNamespace
 import pytest
 
 from vantage_notch import design, sizing
+from vantage_notch.gm_in import read_gm_in_size
 from vantage_notch.transconductor import read_size
 
 ROOT = Path(__file__).resolve().parents[1]
 CHOSEN = design.read(ROOT / "specs" / "notch1m.toml")
 TARGET = CHOSEN.targets.unit_gm_siemens
 SIZE = read_size(ROOT / "cells" / "notch1m_sizes.toml")
+GM_IN = read_gm_in_size(ROOT / "cells" / "notch1m_sizes.toml")
+GM0 = 5.7545e-6                # S, the section's Gm0
 
 
 def ceiling(share):
@@ -48,6 +51,79 @@ def test_tolerance_both_ways():
     assert not sizing.within_tolerance(0.9799, 1.0, 0.02)
 
 
+# COMMITTED START
+
+def power_law(width, calls):
+    """A cell whose Gm meets the unit Gm at width, recording every width it is simulated at."""
+    def measure(size, chosen, folder):
+        calls.append(size.tune_w)
+        return TARGET * (size.tune_w / width) ** 0.6
+    return measure
+
+
+def test_a_committed_width_on_target_is_kept_after_one_run(tmp_path):
+    calls = []
+    size, gm = sizing.tune(SIZE, CHOSEN, tmp_path, measure=power_law(2.52, calls), start=2.52)
+    assert calls == [2.52] and size.tune_w == 2.52 and gm == pytest.approx(TARGET)
+
+
+def test_a_committed_width_that_misses_still_searches(tmp_path):
+    calls = []
+    size, gm = sizing.tune(SIZE, CHOSEN, tmp_path, measure=power_law(1.37, calls), start=2.52)
+    assert calls[0] == 2.52 and len(calls) > 2
+    assert size.tune_w == pytest.approx(1.37, abs=0.011)
+    assert gm == pytest.approx(TARGET, rel=0.01)
+
+
+@pytest.mark.parametrize("share, inside", [(0.9981, True), (1.0019, True), (0.9979, False), (1.0021, False)])
+def test_kept_holds_a_tenth_of_the_tolerance(share, inside):
+    assert sizing.kept(share * TARGET, TARGET, CHOSEN.sizing.tune_tolerance) == inside
+
+
+@pytest.mark.parametrize("share", [0.9979, 1.0021])
+def test_a_committed_width_just_past_the_kept_band_searches(tmp_path, share):
+    calls = []
+
+    def measure(size, chosen, folder):
+        calls.append(size.tune_w)
+        return share * TARGET * (size.tune_w / 2.52) ** 0.6
+    sizing.tune(SIZE, CHOSEN, tmp_path, measure=measure, start=2.52)
+    assert len(calls) > 1
+
+
+@pytest.mark.parametrize("share", [0.9981, 1.0019])
+def test_a_committed_width_just_inside_the_kept_band_ends_the_search(tmp_path, share):
+    calls = []
+
+    def measure(size, chosen, folder):
+        calls.append(size.tune_w)
+        return share * TARGET
+    sizing.tune(SIZE, CHOSEN, tmp_path, measure=measure, start=2.52)
+    assert calls == [2.52]
+
+
+def test_without_a_committed_width_the_search_starts_from_the_size(tmp_path):
+    calls = []
+    sizing.tune(dataclasses.replace(SIZE, tune_w=1.0), CHOSEN, tmp_path, measure=power_law(1.37, calls))
+    assert calls[:2] == [1.0, 1.5]
+
+
+def test_missing_committed_sizes_start_from_scratch(tmp_path):
+    assert sizing.committed_sizes(tmp_path / "none.toml") == (None, None)
+
+
+def test_garbled_committed_sizes_start_from_scratch(tmp_path, capsys):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[gm_unit]\npair_w = \n")
+    assert sizing.committed_sizes(path) == (None, None)
+    assert "committed sizes are not used" in capsys.readouterr().err
+
+
+def test_committed_sizes_are_read_from_the_sizes_file():
+    unit, gm_in = sizing.committed_sizes(ROOT / "cells" / "notch1m_sizes.toml")
+    assert unit == SIZE and gm_in.degeneration_l > 0
+
+
 # MARGIN RULE
 
 def corner(**margins):
@@ -83,3 +159,28 @@ def test_no_saturated_device_is_no_verdict():
     worst, where = sizing.worst_margin({"tt": corner(m7=-0.5)}, 0.10)
     attempt = sizing.Attempt(5, 5, SIZE, None, worst, where, {})
     assert where is None and not attempt.accepted
+
+
+def degeneration_law(length, calls):
+    """gm_in whose Gm0 meets its value at an R_S of length, recording every length it is simulated at."""
+    def gm0_at_tt(size, bias, chosen, folder):
+        calls.append(size.degeneration_l)
+        return GM0 * (length / size.degeneration_l) ** 0.8
+    return gm0_at_tt
+
+
+def test_a_committed_degeneration_on_target_is_kept_after_one_run(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(sizing, "gm0_at_tt", degeneration_law(48.08, calls))
+    size, gm0 = sizing.tune_degeneration(dataclasses.replace(GM_IN, degeneration_l=45.5), None, CHOSEN, GM0,
+                                         tmp_path, start=48.08)
+    assert calls == [48.08] and size.degeneration_l == 48.08
+
+
+def test_a_committed_degeneration_that_misses_still_searches(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(sizing, "gm0_at_tt", degeneration_law(40.0, calls))
+    size, gm0 = sizing.tune_degeneration(dataclasses.replace(GM_IN, degeneration_l=45.5), None, CHOSEN, GM0,
+                                         tmp_path, start=48.08)
+    assert calls[0] == 48.08 and len(calls) > 2
+    assert size.degeneration_l == pytest.approx(40.0, abs=0.02)

@@ -204,16 +204,19 @@ def command_size(args):
     outputs.add(paths["ideal"], ideal_section(section, name=f"{targets.name}_ideal", generator=generator))
     if not args.section_only:
         work = Path(args.work) / targets.name
+        unit, gm_in_size = (None, None) if args.from_scratch else sizing.committed_sizes(paths["sizes"])
         attempt, attempts = sizing.size_gm_unit(chosen, work, jobs=args.jobs)
         note("M9 and M10 tuned again on the bias cell")
-        attempt = sizing.retuned(attempt, chosen, work / "bias_tune", jobs=args.jobs)
+        attempt = sizing.retuned(attempt, chosen, work / "bias_tune", jobs=args.jobs,
+                                 start=unit.tune_w if unit else None)
         note("bias cell: strings and output common-mode replica calibrated at tt")
         bias = sizing.sized_bias(chosen, attempt.size, work / "bias")
         note("bias cell at every corner at the nominal and the lowest supply, and at tt at the highest")
         points = sizing.bias_points(bias, attempt.size, chosen, work / "bias", args.jobs,
                                     supplies=kit.CORE_SUPPLY, every_corner=(kit.CORE_SUPPLY[0],))
         note("gm_in: the pair by gm/ID, R_S tuned to Gm0 at tt, then every corner on the bias cell")
-        gm_in, gm_in_attempts = sizing.size_gm_in(chosen, attempt.size, bias, section, work / "gm_in", args.jobs)
+        gm_in, gm_in_attempts = sizing.size_gm_in(chosen, attempt.size, bias, section, work / "gm_in", args.jobs,
+                                                  committed=gm_in_size)
         text = size_text(attempt.size, generator) + "\n".join(
             bias_lines(bias) + gm_in_lines(gm_in.size) + sizing.operating_lines(points)) + "\n"
         outputs.add(paths["sizes"], text)
@@ -528,6 +531,8 @@ def parser():
     size.add_argument("--work", default="build/size", help="folder of the simulation runs")
     size.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
     size.add_argument("--section-only", action="store_true", help="solve the section only, size no cell")
+    size.add_argument("--from-scratch", action="store_true",
+                      help="start every search from its first guess, not from the committed sizes")
 
     study = command("spread", "Gm spread, noise and supply of gm_unit over the corners, on the ideal bias law "
                               "and on the bias cell, with the code range's coverage", command_spread)

@@ -9,12 +9,15 @@ from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice
 from .biquad import solve
 from .cmfb import NODES, added_c, cmfb_devices, cmfb_size, floating_cl, mim_side, saturated
 from .design import T0, string_units
-from .gm_in import GmInSize, gm_in_spice
+from .gm_in import GmInSize, gm_in_spice, read_gm_in_size
 from .output import generated, note
 from .restore import restore
 from .transconductor import GmUnitSize, read_size
 
 SATURATED = ("m3", "m5", "pair")
+# A committed width or length is kept when it lands this close to its target, a tenth of the tune's
+# tolerance, which is about where a full secant search ends.
+KEPT_FRACTION = 0.1
 
 
 class SizingError(RuntimeError):
@@ -35,6 +38,22 @@ class Attempt:
     @property
     def accepted(self):
         return self.worst_margin_at is not None and self.worst_margin >= 0
+
+
+def committed_sizes(path):
+    """The gm_unit and gm_in sizes of a sizes file, where the searches start; a missing file gives neither.
+
+    A file that cannot be read is reported and left out, so the searches
+    start from their first guesses as for a new section.
+    """
+    path = Path(path)
+    if not path.exists():
+        return None, None
+    try:
+        return read_size(path), read_gm_in_size(path)
+    except ValueError as error:
+        note(f"the committed sizes are not used: {error}")
+        return None, None
 
 
 # BIAS CELL
@@ -84,18 +103,21 @@ def gm_on_bias(size, design, folder):
     return result.gm_middle
 
 
-def tune_on_bias(size, design, folder):
+def tune_on_bias(size, design, folder, start=None):
     """M9 and M10 tuned again, so that Gm2 on the bias cell meets the unit Gm at the middle code at tt.
 
     The bias cell's replica of M9 follows the width, so each step
     calibrates the cell again.
     """
-    return tune(size, design, folder, measure=gm_on_bias, second=1.05)
+    return tune(size, design, folder, measure=gm_on_bias, second=1.05, start=start)
 
 
-def retuned(attempt, design, folder, jobs=2):
-    """The accepted attempt with M9 and M10 tuned on the bias cell, simulated again at every corner on the ideal law."""
-    size, _ = tune_on_bias(attempt.size, design, Path(folder) / "tune")
+def retuned(attempt, design, folder, jobs=2, start=None):
+    """The accepted attempt with M9 and M10 tuned on the bias cell, simulated again at every corner on the ideal law.
+
+    start is the committed width of M9 and M10, tried first.
+    """
+    size, _ = tune_on_bias(attempt.size, design, Path(folder) / "tune", start)
     common_mode = design.operating.core_cm
     cells = write_cells(size, Path(folder) / "cells")
     results = spread.run(size, design.bias, cells, Path(folder) / "corners", common_mode, common_mode, jobs)
@@ -221,16 +243,29 @@ def within_tolerance(value, target, tolerance):
     return abs(value / target - 1) <= tolerance
 
 
-def tune(size, design, folder, measure=gm_at_middle, second=1.5):
+def kept(value, target, tolerance):
+    """Whether a committed size that gives value ends its search."""
+    return within_tolerance(value, target, tolerance * KEPT_FRACTION)
+
+
+def tune(size, design, folder, measure=gm_at_middle, second=1.5, start=None):
     """Width of M9 and M10 that gives the unit Gm at the middle code at tt, by secant steps in log-log.
 
-    The secant starts from the size's width and second times it.
+    The secant starts from the size's width and second times it. A
+    committed width given as start is measured first and kept when it
+    lands on the target; otherwise the secant starts from it.
     """
     choices = design.sizing
     target = design.targets.unit_gm_siemens
     least, greatest = choices.tune_width
-    widths = [size.tune_w, snap_um(size.tune_w * second)]
-    values = [measure(replace(size, tune_w=w), design, Path(folder) / f"step{i}") for i, w in enumerate(widths)]
+    first = size.tune_w if start is None else snap_um(start)
+    widths = [first]
+    values = [measure(replace(size, tune_w=first), design, Path(folder) / "step0")]
+    if start is not None and kept(values[0], target, choices.tune_tolerance):
+        note(f"    the committed width {first:g} um is kept")
+        return replace(size, tune_w=first), values[0]
+    widths.append(snap_um(first * second))
+    values.append(measure(replace(size, tune_w=widths[1]), design, Path(folder) / "step1"))
     for step in range(choices.tune_steps):
         (w0, w1), (g0, g1) = widths[-2:], values[-2:]
         if g1 == g0:
@@ -533,13 +568,22 @@ def gm0_at_tt(size, bias, design, folder):
     return result.gm0
 
 
-def tune_degeneration(size, bias, design, gm0, folder, second=1.2):
-    """Length of R_S that gives Gm0 at tt, by secant steps in log-log from the size's length and second times it."""
+def tune_degeneration(size, bias, design, gm0, folder, second=1.2, start=None):
+    """Length of R_S that gives Gm0 at tt, by secant steps in log-log from the size's length and second times it.
+
+    A committed length given as start is measured first and kept when it
+    lands on Gm0; otherwise the secant starts from it.
+    """
     choices = design.gm_in
     least, greatest = choices.degeneration_range
-    lengths = [size.degeneration_l, round(size.degeneration_l * second, 2)]
-    values = [gm0_at_tt(replace(size, degeneration_l=l), bias, design, Path(folder) / f"step{i}")
-              for i, l in enumerate(lengths)]
+    first = size.degeneration_l if start is None else round(start, 2)
+    lengths = [first]
+    values = [gm0_at_tt(replace(size, degeneration_l=first), bias, design, Path(folder) / "step0")]
+    if start is not None and kept(values[0], gm0, choices.tune_tolerance):
+        note(f"    the committed length {first:g} um of R_S is kept")
+        return replace(size, degeneration_l=first), values[0]
+    lengths.append(round(first * second, 2))
+    values.append(gm0_at_tt(replace(size, degeneration_l=lengths[1]), bias, design, Path(folder) / "step1"))
     for step in range(choices.tune_steps):
         (l0, l1), (g0, g1) = lengths[-2:], values[-2:]
         if g1 == g0:
@@ -572,12 +616,13 @@ def gm_in_corners(size, bias, design, folder, jobs=2):
         return {result.corner: result for result in pool.map(one, corners.read())}
 
 
-def size_gm_in(design, unit, bias, section, folder, jobs=2, tables="tables"):
+def size_gm_in(design, unit, bias, section, folder, jobs=2, tables="tables", committed=None):
     """Size gm_in by gm/ID for each pair choice in turn, R_S tuned to Gm0 at tt, and simulate it at every corner.
 
     Returns the first attempt that meets every design target, or, when none
     does, the one with the fewest misses and then the least noise, with
-    every attempt made.
+    every attempt made. The attempt that comes out as the committed size
+    starts the tune of R_S from its committed length.
     """
     folder = Path(folder)
     law = resistor_law(design, design.supply, design.operating.output_cm, folder / "law")
@@ -589,7 +634,10 @@ def size_gm_in(design, unit, bias, section, folder, jobs=2, tables="tables"):
         note(f"gm_in attempt {index + 1} of {len(design.gm_in.pair_choices)}: pair at gm/ID {gm_id:g}, L {length:g} um")
         work = folder / f"attempt{index}"
         first = gm_in_first(design, section, nfet, gm_id, length, unit, load_l, law)
-        size, _ = tune_degeneration(first, bias, design, section.gm0, work / "tune")
+        start = None
+        if committed is not None and replace(first, degeneration_l=committed.degeneration_l) == committed:
+            start = committed.degeneration_l
+        size, _ = tune_degeneration(first, bias, design, section.gm0, work / "tune", start=start)
         results = gm_in_corners(size, bias, design, work / "corners", jobs)
         verdicts = gminbench.verdicts(results, design.gm_in, section.gm0)
         attempt = GmInAttempt(gm_id, length, size, results, verdicts, first.degeneration_l)
