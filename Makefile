@@ -36,9 +36,18 @@ layout: venv
 signoff: netlists layout
 	$(SIGNOFF) run signoff/notch1m.toml
 
-test: tables netlists layout
-	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
-	$(SIGNOFF) run signoff/notch1m.toml
+# each phase of the test run prints its time on a line of its own
+define timed
+	@started=$$(date +%s); $(2); status=$$?; \
+	echo "time: $(1) took $$(( $$(date +%s) - started )) s"; exit $$status
+endef
+
+test: venv
+	$(call timed,make tables,$(MAKE) --no-print-directory tables)
+	$(call timed,make netlists,$(MAKE) --no-print-directory netlists)
+	$(call timed,make layout,$(MAKE) --no-print-directory layout)
+	$(call timed,pytest,PYTHONPATH=src $(VENV)/bin/python -m pytest -q)
+	$(call timed,signoff run,$(SIGNOFF) run signoff/notch1m.toml)
 
 clean:
 	rm -rf build
