@@ -348,8 +348,17 @@ def test_worst_refuses_garbled_values(values):
 # BOTH LOOPS ON THE REAL CELLS AT TT
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    return cmfbbench.run_loops(CHOSEN, SIZES, corners.by_name("tt"), tmp_path_factory.mktemp("cmfb") / "tt")
+def typical():
+    """The loops at tt as `make netlists` simulated them for the sizing report."""
+    folder = ROOT / "build" / "size" / CHOSEN.name / "cmfb" / "tt"
+    if not (folder / "ngspice.log").exists():
+        pytest.fail(f"no loop run in {folder}: run make netlists first")
+    return cmfbbench.read_loops(CHOSEN, SIZES, corners.by_name("tt"), folder)
+
+
+def test_a_folder_without_a_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="no run of the loop bench"):
+        cmfbbench.read_loops(CHOSEN, SIZES, corners.by_name("tt"), tmp_path)
 
 
 def test_loops_meet_their_targets_at_tt(typical):

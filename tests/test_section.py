@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vantage_notch import cmfbbench, corners, design, sectionbench
+from vantage_notch import corners, design, sectionbench
 from vantage_notch.biquad import BOLTZMANN, solve
 from vantage_notch.benchdeck import BenchError
 from vantage_notch.cli import main
@@ -205,8 +205,17 @@ def test_wrong_kit_is_refused(capsys):
 # THE SECTION CORE AT TT
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    return sectionbench.run(CHOSEN, SIZES, corners.by_name("tt"), tmp_path_factory.mktemp("section") / "tt")
+def typical():
+    """The section core at tt as `make netlists` simulated it for the noise budget."""
+    folder = ROOT / "build" / "size" / CHOSEN.name / "noise" / "tt"
+    if not (folder / "ngspice.log").exists():
+        pytest.fail(f"no section run in {folder}: run make netlists first")
+    return sectionbench.read(CHOSEN, SIZES, corners.by_name("tt"), folder)
+
+
+def test_a_folder_without_a_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="no run of the section bench"):
+        sectionbench.read(CHOSEN, SIZES, corners.by_name("tt"), tmp_path)
 
 
 def test_load_row_against_four_kt_over_r_p(typical):

@@ -225,11 +225,8 @@ def command_size(args):
         fresh = work / "sizes.toml"
         fresh.parent.mkdir(parents=True, exist_ok=True)
         fresh.write_text(text)
-        note("cmfb: both common-mode loops at every corner on the sized cells")
-        loops = cmfbbench.run_corners(chosen, fresh, work / "cmfb", jobs=args.jobs)
-        note("section core at every corner, for the noise budget")
-        noise = sectionbench.run_corners(chosen, fresh, work / "noise", [corner.name for corner in corners.read()],
-                                         args.jobs)
+        note("cmfb and the section core's noise budget: both common-mode loops and the core at every corner")
+        loops, noise = sizing.core_corners(chosen, fresh, work, args.jobs)
         report = sizing.report(attempt, attempts, chosen, generator, bias, points)
         parts = (sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section) + sizing.cmfb_report(loops, chosen, fresh)
                  + sectionbench.budget_report(noise, chosen))

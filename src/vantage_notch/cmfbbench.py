@@ -1,5 +1,4 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,7 +10,6 @@ from .benchdeck import (BENCHES, BenchError, Verdict, bias_placement, check_comm
 from .bias import read_bias_size, segments
 from .biquad import solve
 from .cmfb import NODES, cmfb_size, cmfb_spice, floating_cl, saturated
-from .output import note
 from .restore import restore
 from .transconductor import gm_unit_name, read_size
 
@@ -19,7 +17,7 @@ PROBES = ("out", "in")            # at the amplifier's output (vbp) and at its i
 SWEEP = (20, 10.0, 1e9)           # points per decade, first and last frequency
 STEP_AT = 2e-6                    # the X step; the Y step follows one window later
 WINDOW = 10e-6
-TIME_STEP = 25e-9          # 10 ns gave the same overshoot within 0.03 points
+TIME_STEP = 50e-9          # 10 ns gave the same overshoot within 0.05 points
 SETTLED_SHARE = 0.2               # the last fifth of a window must lie inside the settling band
 SENSE_V = 0.1
 QUANTITIES = ("id", "gm", "vds", "vdsat")
@@ -331,6 +329,21 @@ def run_loops(design, sizes, corner, folder, seed=1):
     folder = Path(folder)
     cells, bias, sized = loop_cells(design, sizes, folder / "cells")
     run = ngspice.run(deck(design, bias, corner, cells, sized, seed), folder)
+    return loops_of(design, corner, folder, run, sized)
+
+
+def read_loops(design, sizes, corner, folder):
+    """The figures of a run of run_loops that is already in its folder, such as the sizing's."""
+    folder = Path(folder)
+    log = folder / "ngspice.log"
+    if not log.exists():
+        raise BenchError(f"no run of the loop bench in {folder}")
+    gm_size, bias = read_size(sizes), read_bias_size(sizes)
+    sized = {node: cmfb_size(design.cmfb, gm_size, bias, node) for node in NODES}
+    return loops_of(design, corner, folder, ngspice.Run(folder, log.read_text()), sized)
+
+
+def loops_of(design, corner, folder, run, sized):
     nodes = {name: run.values(f"node_{name}") for name in ("xp", "xn", "yp", "yn", "vbpx", "vbpy", "vcm", "outp")}
     try:
         check_common_modes(nodes)
@@ -344,14 +357,3 @@ def run_loops(design, sizes, corner, folder, seed=1):
             raise BenchError(f"{folder}: the loop of {node} draws {value!r} A")
     return LoopsResult(corner.name, loops, steps, supply, run.values("sense_ohm"), nodes,
                        read_devices(run.values, sized))
-
-
-def run_corners(design, sizes, folder, names=None, jobs=2):
-    chosen = [corners.by_name(name) for name in names] if names else corners.read()
-
-    def one(corner):
-        note(f"cmfb loops at {corner.name}")
-        return run_loops(design, sizes, corner, Path(folder) / corner.name)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return {corner.name: result for corner, result in zip(chosen, pool.map(one, chosen))}

@@ -1,5 +1,4 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +12,6 @@ from .bias import read_bias_size
 from .biquad import BOLTZMANN, solve
 from .cmfb import NODES as LOOPS, cmfb_size, cmfb_spice, floating_cl
 from .gm_in import gm_in_devices, gm_in_spice, read_gm_in_size
-from .output import note
 from .restore import restore
 from .transconductor import gm_unit_name, read_size
 
@@ -153,6 +151,19 @@ def run(design, sizes, corner, folder, seed=1):
     folder = Path(folder)
     cells, bias, gm_in = section_cells(design, sizes, folder / "cells")
     done = ngspice.run(deck(design, bias, corner, cells, seed), folder)
+    return result_of(design, corner, folder, done, gm_in)
+
+
+def read(design, sizes, corner, folder):
+    """The figures of a run of run that is already in its folder, such as the sizing's."""
+    folder = Path(folder)
+    log = folder / "ngspice.log"
+    if not log.exists():
+        raise BenchError(f"no run of the section bench in {folder}")
+    return result_of(design, corner, folder, ngspice.Run(folder, log.read_text()), read_gm_in_size(sizes))
+
+
+def result_of(design, corner, folder, done, gm_in):
     error = done.values("cm_error")
     if not abs(error) <= CM_TOLERANCE:
         raise BenchError(f"{folder}: the input common mode is {error * 1e3:.2f} mV from the output's")
@@ -169,17 +180,6 @@ def run(design, sizes, corner, folder, seed=1):
         raise BenchError(f"{folder}: the section draws {supply!r} A")
     return SectionResult(corner.name, corner.temp, supply, nodes,
                          frequency, response, noise, total, design.study.noise_frequency)
-
-
-def run_corners(design, sizes, folder, names, jobs=2):
-    chosen = [corners.by_name(name) for name in names]
-
-    def one(corner):
-        note(f"section noise at {corner.name}")
-        return run(design, sizes, corner, Path(folder) / corner.name)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return {corner.name: result for corner, result in zip(chosen, pool.map(one, chosen))}
 
 
 # BUDGET

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from . import biasbench, cellbench, cmfbbench, corners, gminbench, gmid, ngspice, spread
+from . import biasbench, cellbench, cmfbbench, corners, gminbench, gmid, ngspice, sectionbench, spread
 from .benchdeck import THD_AMPLITUDE, THD_FREQUENCY, write_cells
 from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice, rail_margins, read_bias_size, worst
 from .biquad import solve
@@ -739,6 +739,33 @@ def gm_in_report(attempt, attempts, design, section):
                      + (f"misses {', '.join(item.misses)}" if item.misses else "meets every target")
                      + ("; kept" if item is attempt else ""))
     return lines
+
+
+# SECTION CORE
+
+def core_corners(design, sizes, folder, jobs=2):
+    """Both common-mode loops and the section core's noise at every corner, from one pool of runs.
+
+    The loop runs take about three times as long as the noise runs and go
+    first, so the short runs fill the processors at the end.
+    """
+    folder = Path(folder)
+    cases = [("cmfb", corner) for corner in corners.read()] + [("noise", corner) for corner in corners.read()]
+
+    def one(case):
+        bench, corner = case
+        if bench == "cmfb":
+            note(f"cmfb loops at {corner.name}")
+            return cmfbbench.run_loops(design, sizes, corner, folder / "cmfb" / corner.name)
+        note(f"section noise at {corner.name}")
+        return sectionbench.run(design, sizes, corner, folder / "noise" / corner.name)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, cases))
+    found = {"cmfb": {}, "noise": {}}
+    for (bench, corner), result in zip(cases, results):
+        found[bench][corner.name] = result
+    return found["cmfb"], found["noise"]
 
 
 # CMFB
