@@ -140,3 +140,48 @@ A second reading of the plan raised three cases. Each is kept here with what was
      - The share bench groups devices by instance nets, so the PMOS loads of Gm1 to Gm3, whose nets all belong to the section, count in the total but not in the share, which then reads low.
      - Not built yet: the ``share`` bench does not exist.
      - The pending row of ``biquad1m`` requires the bench to count every PMOS whose drain is on X or Y and whose gate is on that node's common-mode control net, and to fail on any device left unassigned.
+
+Review of the trim, CI budget and layout changes
+------------------------------------------------
+
+After ``bias``, ``gm_in`` and ``cmfb`` were built, the plan was revised for the DAC, the capacitor arrays, RC extraction, the area budget and the CI budget, and read again against the built cells at commit ``3a4dd11``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R21
+     - serious
+     - The CI budget rested on a model load time that the flow does not pay. What costs is the operating point and the THD transient, and about 58 section runs would take ``make test`` near two hours on two cores.
+     - The budget is set per phase from timed runs, with 60 s of CPU for one section run. The 32-code sweep serves the calibration's search, THD runs one coarse-stepped transient and noise runs at one frequency.
+     - ``make test`` prints the time of each phase and ``.ci/run`` gathers them. The phase times of the repair under ``taskset -c 0,1`` are given in its closing note. Step 6b: the time of one section run.
+   * - R22
+     - serious
+     - A reduced model library would leave ss_cold, ss_hot, ff_cold and ff_hot at nominal MiM and res_xhigh_po, and would drop the legacy files that define ``sky130_fd_pr__res_xhigh_po_0p69``.
+     - The reduced library is dropped. The benches load the kit's section files and exchange the passive parameter files for the corner's own.
+     - Nothing new to cover. ``test_restoration_follows_the_resistor_corner`` in ``tests/test_restore.py`` reads the high resistor corner through those files.
+   * - R23
+     - moderate
+     - Grading the trim from the coverage study's seven taps leaves 1.83 to 1.86 % between them at ff_cold.
+     - The steps are graded from a dense sweep of Gm against overdrive (1 mV) at all seven corners, aiming at 1.6 %.
+     - Step 6a: the 32-code sweep at every corner in the calibration study, and rows trim_step and trim_step_mc. Not built yet.
+   * - R24
+     - moderate
+     - Nodesets on inner nets of the section core (``xcx.cm``, ``xbias.rg1``) vanish on the flat extraction, where ngspice ignores them with a warning only.
+     - Nodesets and probes name nets in the netlist's own form, a nodeset on a missing node fails the run, and the zero-current check reads only nets of the top cell.
+     - Step 6b: the section bench's tests on a netlist with renamed nets. The benches that run on an extraction today (power-up and ``unitbench``) probe ports and bench nets only.
+   * - R25
+     - serious
+     - With the strings moved into ``dac5``, the sink at chain 2's diode gate would draw 0.23 uA at tt from a diode fed with 0.2 uA, so ``rg2`` collapses and the power-up rows break.
+     - Each graded 32-tap string stays in ``bias``. ``dac5`` holds the trees, the decoder and the filter capacitors.
+     - Step 6a: the power-up rows and headroom figures of ``bias`` with the graded strings.
+   * - R26
+     - moderate
+     - The plan's C_L sentence gave 2.682 pF for the floating array, against the right (5.864 − 0.250)/2 = 2.807 pF.
+     - The plan states (C_L − 0.250 pF)/2.
+     - ``test_floating_cl_takes_off_what_cmfb_y_adds`` in ``tests/test_cmfb.py``, and ``cmfb.floating_cl`` feeds the loop bench and the section bench. Step 8: the section's notch at its calibrated code with ``cl_array``.

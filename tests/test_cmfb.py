@@ -440,3 +440,22 @@ def test_missing_or_garbled_node_fails(node, value):
         del nodes[node]
     with pytest.raises(BenchError, match="not a voltage"):
         benchdeck.check_common_modes(nodes)
+
+
+def test_the_second_probe_runs_at_the_check_corner_only():
+    assert cmfbbench.probes_at(corners.by_name(cmfbbench.CHECK_CORNER)) == ("out", "in")
+    for corner in corners.read():
+        if corner.name != cmfbbench.CHECK_CORNER:
+            assert cmfbbench.probes_at(corner) == ("out",)
+
+
+def test_the_report_leaves_the_second_probe_blank_where_it_did_not_run():
+    checked = result()
+    single = result(name="ff_hot")
+    single.loops.pop(("x", "in"))
+    single.loops.pop(("y", "in"))
+    lines = sizing.cmfb_figures({"tt": checked, "ff_hot": single})
+    rows = [line.split() for line in lines if line.startswith("x ")]
+    assert [row[1] for row in rows] == ["tt", "ff_hot"]
+    assert rows[0].count("60.0") == 2 and rows[1].count("60.0") == 1
+    assert len(rows[1]) == len(rows[0]) - 1

@@ -14,6 +14,9 @@ from .restore import restore
 from .transconductor import gm_unit_name, read_size
 
 PROBES = ("out", "in")            # at the amplifier's output (vbp) and at its input (the sensing gate)
+# The probe at the input checks the one at the output by a second break of the loop. Each probe costs
+# an operating point per injection, so the check runs at this corner only.
+CHECK_CORNER = "tt"
 SWEEP = (20, 10.0, 1e9)           # points per decade, first and last frequency
 STEP_AT = 2e-6                    # the X step; the Y step follows one window later
 WINDOW = 10e-6
@@ -318,14 +321,19 @@ def deck(design, bias, corner, cells, loops, seed=1):
         "SENSE": restore("\n".join(sense) + "\n").rstrip(),
         "NODES": "\n".join(f"let node_{node} = v({node})\nprint node_{node}" for node in nodes),
         "SAVES": saves(loops),
-        "PROBES": "\n".join(probe_block(node, probe) for node in NODES for probe in PROBES),
+        "PROBES": "\n".join(probe_block(node, probe) for node in NODES for probe in probes_at(corner)),
         "TSTEP": f"{TIME_STEP:g}",
         "TSTOP": f"{STEP_AT + 2 * WINDOW:g}",
     })
 
 
+def probes_at(corner):
+    """The probes that the loop bench runs at a corner."""
+    return PROBES if corner.name == CHECK_CORNER else PROBES[:1]
+
+
 def run_loops(design, sizes, corner, folder, seed=1):
-    """One ngspice process at one corner: both loops at both probes, then both steps."""
+    """One ngspice process at one corner: both loops at their probes, then both steps."""
     folder = Path(folder)
     cells, bias, sized = loop_cells(design, sizes, folder / "cells")
     run = ngspice.run(deck(design, bias, corner, cells, sized, seed), folder)
@@ -349,7 +357,8 @@ def loops_of(design, corner, folder, run, sized):
         check_common_modes(nodes)
     except BenchError as error:
         raise BenchError(f"{folder}: {error}") from None
-    loops = {(node, probe): loop_figures(*read_loop(folder, node, probe)) for node in NODES for probe in PROBES}
+    loops = {(node, probe): loop_figures(*read_loop(folder, node, probe)) for node in NODES
+             for probe in probes_at(corner)}
     steps = read_steps(folder / "step.txt", design.cmfb.settle_pct)
     supply = {"x": run.values("supply_x"), "y": run.values("supply_y")}
     for node, value in supply.items():

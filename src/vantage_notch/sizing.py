@@ -839,10 +839,12 @@ def cmfb_figures(results):
              "overshoot (%)  settling to 1 % (us)  common mode (mV from vcm)"]
     for node in NODES:
         for name, result in results.items():
-            loop, inner, step = result.loops[(node, "out")], result.loops[(node, "in")], result.steps[node]
+            loop, step = result.loops[(node, "out")], result.steps[node]
+            inner = result.loops.get((node, "in"))
+            checked = f"{inner.margin_deg:18.1f}" if inner else f"{'':>18}"
             offset = (result.nodes[f"{node}p"] + result.nodes[f"{node}n"]) / 2 - result.nodes["vcm"]
             lines.append(f"{node:<5} {name:<9} {loop.dc_db:12.1f}  {loop.crossover_hz / 1e6:15.3f}  "
-                         f"{loop.margin_deg:18.1f}  {inner.margin_deg:18.1f}  {step.overshoot_pct:13.1f}  "
+                         f"{loop.margin_deg:18.1f}  {checked}  {step.overshoot_pct:13.1f}  "
                          f"{step.settle_s * 1e6:20.2f}  {offset * 1e3:+25.2f}")
     lines += ["", "corner    loop of X (uA)  loop of Y (uA)  together (uA)  sensing resistor (MOhm)"]
     for name, result in results.items():
@@ -881,8 +883,8 @@ def cmfb_report(results, design, sizes):
     gm_size, bias = read_size(sizes), read_bias_size(sizes)
     loops = {node: cmfb_size(choices, gm_size, bias, node) for node in NODES}
     lines = ["", "cmfb_x and cmfb_y: the common-mode loops of X and Y, on the sized gm_unit cells and bias cell with",
-             "C_F and C_L ideal, every res_xhigh_po restored; loop gain by Tian's probe at vbp and at the sensing gate,",
-             f"then a {choices.step_v * 1e3:g} mV step on each loop's vcm"]
+             "C_F and C_L ideal, every res_xhigh_po restored; loop gain by Tian's probe at vbp, and at the sensing gate",
+             f"at {cmfbbench.CHECK_CORNER} as a check, then a {choices.step_v * 1e3:g} mV step on each loop's vcm"]
     for node in NODES:
         lines += ["", f"cmfb_{node}"] + cmfb_device_lines(loops[node])
     lines += ["", "W and L of a capacitor are the sides of one square cap_mim_m3_1; W and L of a resistor are those of one body", ""]

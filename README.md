@@ -9,7 +9,7 @@ make          # creates .venv, writes the schematics and layouts, runs signoff o
 make test     # the same build, pytest, then signoff once
 ```
 
-CI runs `.ci/run`, which calls `make test`, fails if the build changed any committed file (a generated file that no longer matches its generator), and prints `signoff/pending`.
+`make test` prints a `time:` line after each phase (`make netlists`, `make layout`, `pytest`, `signoff run`). CI runs `.ci/run`, which calls `make test`, gathers those lines at the end, fails if the build changed any committed file (a generated file that no longer matches its generator), and prints `signoff/pending`. Some tests read the runs that `make netlists` leaves under `build/size/` instead of simulating again, so `pytest` on its own needs that build first.
 
 ## What the project needs
 
@@ -41,6 +41,8 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
 
 Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makefile does, so that a patched copy of the project runs its own code. `--help` after a command lists its options with their defaults. Long commands print a progress line per corner or per attempt on stderr.
+
+`size` starts the tune of M9 and M10 on the bias cell, and the tune of R_S for the pair choice that the sizes file holds, from the committed sizes file. A committed width or length is kept when it lands within a tenth of the tune's tolerance (0.2 % of the unit Gm or of Gm0), and otherwise the search goes on from it. Every other search starts from its first guess, and `--from-scratch` starts all of them there.
 
 `--jobs` sets the ngspice processes run at a time, 1 to 64, and defaults to the processors that the tool may run on, so `taskset` limits it too. The Makefile passes `JOBS` on when it is set (`make JOBS=4`). `--corners` of `noise` and `cmfb` takes one or more corners of the specification, each once, and `noise` always adds the corners of the budget.
 
@@ -221,7 +223,7 @@ Each replica chain copies a cell's degeneration midpoint. A follower drawn like 
 
 The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the unit segment of the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V.
 
-The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the voltage across chain 2's string from `vgate2` to its highest code tap, and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. Magic names its 0.69 um bodies `sky130_fd_pr__res_xhigh_po_0p69`, and `vantage_notch.restore` reads the kit's fixed-width names and restores them at their width. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
+The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the voltage across chain 2's string from `vgate2` to its highest code tap, and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. That extraction holds capacitance only, because one power-up run on its RC extraction takes minutes (see `signoff/pending`). Magic names its 0.69 um bodies `sky130_fd_pr__res_xhigh_po_0p69`, and `vantage_notch.restore` reads the kit's fixed-width names and restores them at their width. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
 
 ## Faults
 
