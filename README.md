@@ -229,7 +229,7 @@ The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml`
 
 Each fault of the specification is a patch under `tests/faults/`, planted by `signoff` in a copy of the project. `tests/test_faults.py` applies every patch to a copy of the tracked tree with `patch --dry-run`, so a change that moves the lines a patch rewrites fails the tests at once.
 
-Before it judges a `spec:` fault, `signoff` runs every row of the specification once more on the clean design in one process, so the power-up and cell benches run twice in each sign-off run.
+Before it judges a `spec:` fault, `signoff` runs every row of the specification once more on the clean design, one run at a time, so the power-up and cell benches run twice in each sign-off run.
 
 | fault | patch | caught by |
 |---|---|---|
