@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import gdstk
 import pytest
 
@@ -26,3 +28,11 @@ def helpers():
     h.overlap = overlap
     h.covered = covered
     return h
+
+
+def sizing_run(section, bench, corner):
+    """The folder of a bench run that `make netlists` left for the sizing report; a missing run fails the test."""
+    folder = Path(__file__).resolve().parents[1] / "build" / "size" / section / bench / corner
+    if not (folder / "ngspice.log").exists():
+        pytest.fail(f"no run in {folder}: run make netlists first")
+    return folder

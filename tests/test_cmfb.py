@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import sizing_run
 from vantage_notch import benchdeck, cmfbbench, corners, design, sizing
 from vantage_notch.benchdeck import BenchError
 from vantage_notch.cli import CELLS, main
@@ -350,9 +351,7 @@ def test_worst_refuses_garbled_values(values):
 @pytest.fixture(scope="module")
 def typical():
     """The loops at tt as `make netlists` simulated them for the sizing report."""
-    folder = ROOT / "build" / "size" / CHOSEN.name / "cmfb" / "tt"
-    if not (folder / "ngspice.log").exists():
-        pytest.fail(f"no loop run in {folder}: run make netlists first")
+    folder = sizing_run(CHOSEN.name, "cmfb", "tt")
     return cmfbbench.read_loops(CHOSEN, SIZES, corners.by_name("tt"), folder)
 
 

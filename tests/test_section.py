@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import sizing_run
 from vantage_notch import corners, design, sectionbench
 from vantage_notch.biquad import BOLTZMANN, solve
 from vantage_notch.benchdeck import BenchError
@@ -207,9 +208,7 @@ def test_wrong_kit_is_refused(capsys):
 @pytest.fixture(scope="module")
 def typical():
     """The section core at tt as `make netlists` simulated it for the noise budget."""
-    folder = ROOT / "build" / "size" / CHOSEN.name / "noise" / "tt"
-    if not (folder / "ngspice.log").exists():
-        pytest.fail(f"no section run in {folder}: run make netlists first")
+    folder = sizing_run(CHOSEN.name, "noise", "tt")
     return sectionbench.read(CHOSEN, SIZES, corners.by_name("tt"), folder)
 
 

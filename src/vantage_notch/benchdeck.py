@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .bias import bias_ports, bias_spice
 from .cmfb import NODES
 from .layout.cells import PairSize, pair_cc
@@ -28,6 +29,14 @@ RESTORE_PREFIX = re.compile(r"^r(restore|cancel)_(head|body)_")
 
 class BenchError(RuntimeError):
     pass
+
+
+def finished_run(folder, bench):
+    """A run of a bench that is already in its folder, such as one the sizing made, read back from its log."""
+    log = Path(folder) / "ngspice.log"
+    if not log.exists():
+        raise BenchError(f"no run of the {bench} in {folder}")
+    return ngspice.Run(Path(folder), log.read_text())
 
 
 # DECKS

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import corners, ngspice
 from .benchdeck import (BENCHES, BenchError, Verdict, bias_placement, check_common_modes, core_nodeset, fill,
-                        output_cm_field, read_wrdata, write_cells)
+                        finished_run, output_cm_field, read_wrdata, write_cells)
 from .bias import read_bias_size, segments
 from .biquad import solve
 from .cmfb import NODES, cmfb_size, cmfb_spice, floating_cl, saturated
@@ -342,13 +342,10 @@ def run_loops(design, sizes, corner, folder, seed=1):
 
 def read_loops(design, sizes, corner, folder):
     """The figures of a run of run_loops that is already in its folder, such as the sizing's."""
-    folder = Path(folder)
-    log = folder / "ngspice.log"
-    if not log.exists():
-        raise BenchError(f"no run of the loop bench in {folder}")
+    run = finished_run(folder, "loop bench")
     gm_size, bias = read_size(sizes), read_bias_size(sizes)
     sized = {node: cmfb_size(design.cmfb, gm_size, bias, node) for node in NODES}
-    return loops_of(design, corner, folder, ngspice.Run(folder, log.read_text()), sized)
+    return loops_of(design, corner, Path(folder), run, sized)
 
 
 def loops_of(design, corner, folder, run, sized):

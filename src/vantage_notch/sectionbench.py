@@ -6,8 +6,8 @@ import numpy as np
 
 from . import corners, ngspice
 from .benchdeck import (BENCHES, CM_PASSES, CM_TOLERANCE, NOISE_PREFIX, RESTORE_PREFIX, BenchError, bias_placement,
-                        check_common_modes, core_nodeset, fill, noise_parts, number, read_wrdata, split_noise,
-                        write_cells)
+                        check_common_modes, core_nodeset, fill, finished_run, noise_parts, number, read_wrdata,
+                        split_noise, write_cells)
 from .bias import read_bias_size
 from .biquad import BOLTZMANN, solve
 from .cmfb import NODES as LOOPS, cmfb_size, cmfb_spice, floating_cl
@@ -156,11 +156,8 @@ def run(design, sizes, corner, folder, seed=1):
 
 def read(design, sizes, corner, folder):
     """The figures of a run of run that is already in its folder, such as the sizing's."""
-    folder = Path(folder)
-    log = folder / "ngspice.log"
-    if not log.exists():
-        raise BenchError(f"no run of the section bench in {folder}")
-    return result_of(design, corner, folder, ngspice.Run(folder, log.read_text()), read_gm_in_size(sizes))
+    run = finished_run(folder, "section bench")
+    return result_of(design, corner, Path(folder), run, read_gm_in_size(sizes))
 
 
 def result_of(design, corner, folder, done, gm_in):
