@@ -39,6 +39,7 @@ print tail_a string_a string_v vcm_v supply_a branch_a resistor_v ocm_a
 {nodes}
 print {saves}"""
 RAMP = """\
+option method=gear
 tran {step:g} {stop:g} 0 {step:g} uic
 let string_span = {span}
 meas tran tail_i find i(Vtail) at={stop:g}
@@ -53,7 +54,9 @@ print tail_a string_v vcm_v"""
 FIGURES = ("tail_a", "string_v", "vcm_v")
 OCM_SOURCE = "MO1"        # the output common-mode replica's current
 SETTLE_S = 100e-6
-STEPS = 1000          # largest time step: the whole run over this many
+# Largest time step: the whole run over this many. Gear integration, because the trapezoidal rule at a
+# thousandth of the run stopped one mismatch sample with a time step too small and ran a 1 ms ramp for minutes.
+STEPS = 250
 CURRENT_LIMIT_PCT = 5.0
 VCM_LIMIT_MV = 10.0
 
