@@ -2,6 +2,7 @@ import dataclasses
 import math
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -101,11 +102,15 @@ def test_committed_values_need_the_corner(tmp_path):
         biasbench.committed(tmp_path / "none.toml", "tt")
 
 
-def test_power_up_outside_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+def test_power_up_by_hand_needs_a_corner(monkeypatch):
+    for name in sizing.cellbench.SIGNOFF_VARIABLES + ("SIGNOFF_SEED",):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(biasbench.PowerUpError, match="not run by signoff"):
-        biasbench.environment()
+    with pytest.raises(sizing.cellbench.BenchError, match="--corner is needed"):
+        sizing.cellbench.setting(SimpleNamespace(), ROOT / "cells" / "bias.spice", ROOT / "build" / "powerup")
+
+
+def test_power_up_errors_are_bench_errors():
+    assert issubclass(biasbench.PowerUpError, sizing.cellbench.BenchError)
 
 
 def test_ramp_deck_discharges_every_node():
@@ -266,8 +271,9 @@ def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
                         ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path / "run"))):
         monkeypatch.setenv(name, value)
     loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
+    setting = sizing.cellbench.setting(SimpleNamespace(), netlist, tmp_path)
     with pytest.raises(Exception) as failure:
-        biasbench.run(1e-6, SIZES, loads)
+        biasbench.run(1e-6, SIZES, loads, setting)
     assert isinstance(failure.value, (biasbench.PowerUpError, sizing.cellbench.ngspice.SimulationError))
 
 
@@ -360,7 +366,7 @@ def test_power_up_at_tt_stands_in_for_the_signoff_rows(netlist, tmp_path, monkey
                         ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(name, value)
     loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
-    figures = biasbench.run(1e-6, SIZES, loads)
+    figures = biasbench.run(1e-6, SIZES, loads, sizing.cellbench.setting(SimpleNamespace(), netlist, tmp_path))
     assert figures["tail_error_pct"] < 5 and figures["string_error_pct"] < 5 and figures["vcm_error_mv"] < 10
     assert figures["tail_a"] > 2e-6
 

@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from vantage_notch import cellbench
+from vantage_notch.cli import main
 
 
 def result(gm, noise_pa, thd, supply=7e-6):
@@ -46,3 +49,63 @@ def test_a_dead_run_fails(bad):
 def test_noise_outside_the_sweep_fails():
     with pytest.raises(cellbench.BenchError):
         cellbench.compare(result(25e-6, 1.7, -55.0), result(25e-6, 1.7, -55.0), 1e8)
+
+
+# RUN BY HAND OR BY SIGNOFF
+
+VARIABLES = cellbench.SIGNOFF_VARIABLES + ("SIGNOFF_SEED",)
+
+
+@pytest.fixture
+def by_hand(monkeypatch):
+    for name in VARIABLES:
+        monkeypatch.delenv(name, raising=False)
+
+
+def refused(argv, capsys, folder, *words):
+    assert main(argv) == 2
+    err = capsys.readouterr().err
+    assert len(err.strip().splitlines()) == 1, err
+    for word in words:
+        assert word in err
+    assert not Path(folder).exists()
+
+
+def test_defaults_by_hand_are_the_cells_schematic(by_hand):
+    options = SimpleNamespace(corner="ff_hot")
+    found = cellbench.setting(options, Path("cells/gm_unit_iso.spice"), Path("build/unitbench/gm_unit_iso"))
+    assert found.netlist == Path("cells/gm_unit_iso.spice")
+    assert found.folder == Path("build/unitbench/gm_unit_iso/ff_hot")
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["--corner", "slow"], ["'slow'"]),
+    (["--corner", "tt", "--vdd", "1.98"], ["corner tt is at 1.8 V"]),
+    (["--corner", "tt", "--seed", "x"], ["--seed", "'x'"]),
+    (["--corner", "tt", "--netlist", "build/none/gm_unit.spice"], ["build/none/gm_unit.spice"]),
+    (["--cell", "gm_unit_iso"], ["--corner"]),
+])
+def test_bad_options_fail_in_one_line(argv, words, by_hand, tmp_path, capsys):
+    work = tmp_path / "runs"
+    refused(["unitbench", "--work", str(work), *argv], capsys, work, *words)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "1.8 V"), ("SIGNOFF_CORNER", "TT"),
+                                         ("SIGNOFF_SEED", "1e3"), ("SIGNOFF_NETLIST", "/nowhere.spice")])
+def test_garbled_variables_fail_in_one_line(name, value, tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    for variable, text in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_SEED", ""),
+                           ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", "cells/gm_unit.spice"),
+                           ("SIGNOFF_DIR", str(tmp_path / "run"))):
+        monkeypatch.setenv(variable, text)
+    monkeypatch.setenv(name, value)
+    refused(["unitbench"], capsys, tmp_path / "run", name)
+
+
+def test_help_names_signoffs_variables(capsys):
+    with pytest.raises(SystemExit):
+        main(["unitbench", "--help"])
+    out = " ".join(capsys.readouterr().out.split())
+    for name in VARIABLES:
+        assert name in out

@@ -1,11 +1,13 @@
 import math
-import os
+import time
 import tomllib
 from pathlib import Path
 
 from . import corners, ngspice
 from .bias import (CHAINS, bias_ports, code_port, current_sources, device_kinds, headroom, read_bias_size, string_nodes,
                    string_source)
+from .cellbench import BenchError
+from .output import note
 from .restore import restore
 
 # the bias cell's loads as a section puts them: a tail copy at the pair's source voltage,
@@ -53,13 +55,30 @@ print tail_a string_v vcm_v"""
 FIGURES = ("tail_a", "string_v", "vcm_v")
 OCM_SOURCE = "MO1"        # the output common-mode replica's current
 SETTLE_S = 100e-6
-STEPS = 1000          # largest time step: the whole run over this many
+STEPS = 1000          # largest time step: the whole run over this many, up to LARGEST_STEP_S
+# With a largest step of 1.1 us, a mismatch sample at ss_cold (tests/cases/powerup_ss_cold_seed9014.toml)
+# stopped ngspice with "Timestep too small" at 0.736 ms of the 1 ms ramp, and Gear integration instead only moved
+# the failure to another sample. A quarter of that step finished every sample tried, on either rule.
+LARGEST_STEP_S = 250e-9
 CURRENT_LIMIT_PCT = 5.0
 VCM_LIMIT_MV = 10.0
+RAMP_LEAST_S = 1e-9
+RAMP_MOST_S = 10e-3
 
 
-class PowerUpError(RuntimeError):
+class PowerUpError(BenchError):
     pass
+
+
+def ramp_time(text):
+    """The rise time of vdd in seconds, refused outside RAMP_LEAST_S to RAMP_MOST_S."""
+    try:
+        ramp = float(text)
+    except (TypeError, ValueError):
+        raise PowerUpError(f"--ramp is {text!r}, not a number of seconds") from None
+    if not RAMP_LEAST_S <= ramp <= RAMP_MOST_S:
+        raise PowerUpError(f"--ramp is {text} s, outside {RAMP_LEAST_S:g} to {RAMP_MOST_S:g} s")
+    return ramp
 
 
 def loads_of(size, choices):
@@ -93,7 +112,7 @@ def vector(name, quantity, kind=None):
 
 def ramp_deck(header, netlist, vdd, ramp, loads, size):
     stop = ramp + SETTLE_S
-    step = stop / STEPS
+    step = min(stop / STEPS, LARGEST_STEP_S)
     supply = f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"
     return deck(f"power-up, vdd ramped in {ramp:g} s", header, netlist, supply,
                 RAMP.format(step=step, stop=stop, span=string_span(size)), loads, size)
@@ -168,26 +187,16 @@ def committed(sizes, corner):
     return values
 
 
-def environment():
-    """The corner, header and netlist that signoff hands a bench command."""
-    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise PowerUpError(f"not run by signoff: {', '.join(missing)} not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise PowerUpError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
-    return (os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_HEADER"]),
-            Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
-
-
-def run(ramp, sizes, loads):
-    """One power-up run as signoff asks for it; returns the printed figures."""
-    corner, vdd, header, netlist, folder = environment()
+def run(ramp, sizes, loads, setting):
+    """One power-up run at a corner or sample; returns the printed figures."""
     size = read_bias_size(sizes)
-    expected = committed(sizes, corner)
-    netlist = restored(netlist, folder / "ramp")
-    done = ngspice.run(ramp_deck(header.read_text(), netlist, vdd, ramp, loads, size), folder / "ramp")
+    expected = committed(sizes, setting.corner.name)
+    folder = setting.folder / f"ramp_{ramp:g}"
+    note(f"power-up of bias at {setting}, vdd ramped in {ramp:g} s, on {setting.netlist}")
+    netlist = restored(setting.netlist, folder)
+    started = time.monotonic()
+    note(f"ngspice started in {folder}")
+    done = ngspice.run(ramp_deck(setting.header_text(), netlist, setting.vdd, ramp, loads, size), folder)
+    note(f"done in {time.monotonic() - started:.1f} s")
     measured = {name: done.values(name) for name in FIGURES}
     return {**measured, **errors(measured, expected)}

@@ -1,5 +1,8 @@
+import argparse
 import math
+import os
 import re
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +10,7 @@ import numpy as np
 
 from . import corners, ngspice
 from .biquad import BOLTZMANN
+from .output import note
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 DEVICES = {"m3": "nfet", "m5": "pfet", "m7": "nfet", "m9": "nfet"}
@@ -16,6 +20,11 @@ THD_AMPLITUDE = 0.05          # volts peak, differential: 100 mVpp
 THD_PERIODS = (4, 12)         # settle, then analyse the rest
 THD_HARMONICS = range(2, 10)
 BIAS_SHARE = 4
+SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+SIGNOFF_HELP = ("Run by signoff, it takes SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_SEED, SIGNOFF_HEADER, SIGNOFF_NETLIST "
+                "and SIGNOFF_DIR from the environment, and --corner, --vdd, --seed, --netlist and --work must then be "
+                "left out.")
+SUPPLY_TOLERANCE_V = 1e-6
 
 
 class BenchError(RuntimeError):
@@ -57,6 +66,122 @@ class CellResult:
     def margins(self):
         """V_DS - V_DSAT of each recorded device, in volts."""
         return {name: abs(values["vds"]) - abs(values["vdsat"]) for name, values in self.devices.items()}
+
+
+# ONE RUN, FROM SIGNOFF OR BY HAND
+
+@dataclass(frozen=True)
+class Setting:
+    """The corner, supply, sample, models, netlist and folder of one bench run."""
+    corner: corners.Corner
+    vdd: float
+    seed: int | None          # a mismatch sample, or None for the corner's typical devices
+    netlist: Path
+    folder: Path
+    header: Path | None       # signoff's model lines; None takes the corner's from the kit
+
+    def __str__(self):
+        sample = f" sample {self.seed}" if self.seed is not None else ""
+        return f"{self.corner.name}{sample} at {self.vdd:g} V"
+
+    def header_text(self):
+        if self.header is not None:
+            return self.header.read_text()
+        return corners.header(self.corner, mismatch=self.seed is not None, seed=self.seed or 1)
+
+
+def setting(options, netlist, work, environment=None):
+    """One run's setting from signoff's variables when they are set, or else from the options.
+
+    options holds corner, vdd, seed, netlist and work as typed (None when
+    left out). netlist and work are the defaults of a run by hand, and
+    the run folder is then work/CORNER or work/CORNER_sample_SEED.
+    """
+    environment = os.environ if environment is None else environment
+    typed = {f"--{name}": getattr(options, name, None) for name in ("corner", "vdd", "seed", "netlist", "work")}
+    found = [name for name in SIGNOFF_VARIABLES + ("SIGNOFF_SEED",) if name in environment]
+    if found:
+        given = [name for name, value in typed.items() if value is not None]
+        if given:
+            raise BenchError(f"{found[0]} is set, so the run is signoff's and {', '.join(given)} cannot be given")
+        missing = [name for name in SIGNOFF_VARIABLES if not environment.get(name)]
+        if missing:
+            raise BenchError(f"signoff's variables are set in part: {', '.join(missing)} missing or empty")
+        source = {"corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "seed": "SIGNOFF_SEED",
+                  "netlist": "SIGNOFF_NETLIST"}
+        values = {key: environment.get(name) for key, name in source.items()}
+        values["seed"] = values["seed"] or None       # signoff leaves it empty outside a sample
+        header = Path(environment["SIGNOFF_HEADER"])
+        if not header.is_file():
+            raise BenchError(f"SIGNOFF_HEADER names {header}, which is not a file")
+    else:
+        if typed["--corner"] is None:
+            raise BenchError("--corner is needed when signoff's variables are not set")
+        source = {"corner": "--corner", "vdd": "--vdd", "seed": "--seed", "netlist": "--netlist"}
+        values = {key: typed[name] for key, name in source.items()}
+        values["netlist"] = values["netlist"] or str(netlist)
+        header = None
+    corner = corner_named(values["corner"], source["corner"])
+    vdd = supply(values["vdd"], source["vdd"], corner)
+    seed = sample(values["seed"], source["seed"])
+    path = Path(values["netlist"])
+    if not path.is_file():
+        raise BenchError(f"{source['netlist']} names {path}, which is not a file")
+    if found:
+        folder = Path(environment["SIGNOFF_DIR"])
+    else:
+        folder = Path(typed["--work"] or work) / (corner.name + (f"_sample_{seed}" if seed is not None else ""))
+    return Setting(corner, vdd, seed, path, folder, header)
+
+
+def run_options(parser, cell, work):
+    """Options of a bench command that signoff runs, for a run by hand."""
+    parser.epilog = SIGNOFF_HELP
+    options = (
+        ("--corner", "corner of the specification to run at"),
+        ("--vdd", "supply in volts, which must be the corner's (default: the corner's)"),
+        ("--seed", "mismatch sample of this seed, 1 or more (default: none)"),
+        ("--netlist", f"netlist of the cell (default: cells/{cell}.spice)"),
+        ("--work", f"folder of the runs (default: {work}); a run goes to CORNER or CORNER_sample_SEED inside it"),
+    )
+    # left out, an option stays off the namespace, so the help shows no default of None
+    for name, text in options:
+        parser.add_argument(name, default=argparse.SUPPRESS, help=text)
+
+
+def corner_named(name, source):
+    known = corners.read()
+    for corner in known:
+        if corner.name == name:
+            return corner
+    raise BenchError(f"{source} is {name!r}, not a corner of the specification "
+                     f"({', '.join(corner.name for corner in known)})")
+
+
+def supply(text, source, corner):
+    """The run's supply, which must be the corner's, because every reference value was taken there."""
+    if text is None:
+        return corner.vdd
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"{source} is {text!r}, not a number of volts") from None
+    if not math.isfinite(vdd) or abs(vdd - corner.vdd) > SUPPLY_TOLERANCE_V:
+        raise BenchError(f"{source} is {text} V, but corner {corner.name} is at {corner.vdd:g} V")
+    return vdd
+
+
+def sample(text, source):
+    """A mismatch seed of 1 or more, or None for no sample."""
+    if text is None:
+        return None
+    try:
+        seed = int(text)
+    except ValueError:
+        raise BenchError(f"{source} is {text!r}, not a whole number") from None
+    if seed < 1:
+        raise BenchError(f"{source} is {seed}, but a mismatch seed is 1 or more")
+    return seed
 
 
 def fill(template, values):
@@ -320,6 +445,26 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
 
 
 # GM_UNIT ON ITS EXTRACTION
+
+def run_extraction(size, design, setting, cell):
+    """The cell bench on the schematic and on the setting's netlist, with the same models."""
+    schematic = Path("cells") / f"{cell}.spice"
+    header = setting.header_text()
+    common_mode = design.operating.core_cm
+    note(f"{cell} at {setting}: {setting.netlist} against the schematic {schematic}, in {setting.folder}")
+    runs = {}
+    for label, source in (("reference", schematic), ("measured", setting.netlist)):
+        cells = setting.folder / label / "cells"
+        cells.mkdir(parents=True, exist_ok=True)
+        (cells / "pair_cc.spice").write_text(Path("cells/pair_cc.spice").read_text())
+        (cells / f"{cell}.spice").write_text(Path(source).read_text())
+        started = time.monotonic()
+        note(f"ngspice started on the {label} netlist")
+        runs[label] = run_gm_unit(size, design.bias, setting.corner, setting.folder / label, cells, common_mode,
+                                  common_mode, header=header, probe_devices=label == "reference", cell=cell)
+        note(f"done in {time.monotonic() - started:.1f} s")
+    return runs
+
 
 def compare(measured, reference, frequency):
     """The figures of one gm_unit run and how far they lie from the schematic's run at the same corner."""

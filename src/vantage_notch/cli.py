@@ -345,21 +345,8 @@ def command_unitbench(args):
     check_kit(args.kit)
     chosen = design.read(args.spec)
     sizes = sizes_path(args)
-    size = read_size(sizes)
-    name, vdd, header, netlist, folder = biasbench.environment()
-    corner = corners.by_name(name)
-    if abs(vdd - corner.vdd) > 1e-9:
-        raise UsageError(f"signoff asks for {vdd:g} V, but corner {name} is at {corner.vdd:g} V")
-    common_mode = chosen.operating.core_cm
-    runs = {}
-    for label, source in (("reference", Path("cells") / f"{args.cell}.spice"), ("measured", netlist)):
-        cells_folder = Path(folder) / label / "cells"
-        cells_folder.mkdir(parents=True, exist_ok=True)
-        (cells_folder / "pair_cc.spice").write_text(Path("cells/pair_cc.spice").read_text())
-        (cells_folder / f"{args.cell}.spice").write_text(Path(source).read_text())
-        runs[label] = cellbench.run_gm_unit(size, chosen.bias, corner, Path(folder) / label, cells_folder,
-                                            common_mode, common_mode, header=header.read_text(),
-                                            probe_devices=label == "reference", cell=args.cell)
+    setting = cellbench.setting(args, Path("cells") / f"{args.cell}.spice", Path("build/unitbench") / args.cell)
+    runs = cellbench.run_extraction(read_size(sizes), chosen, setting, args.cell)
     figures = cellbench.compare(runs["measured"], runs["reference"], chosen.study.noise_frequency)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
@@ -395,13 +382,13 @@ def command_mirror(args):
 
 
 def command_powerup(args):
+    ramp = biasbench.ramp_time(args.ramp)
     check_kit(args.kit)
-    if not args.ramp > 0:
-        raise UsageError(f"--ramp must be positive, got {args.ramp:g}")
     chosen = design.read(args.spec)
     sizes = sizes_path(args)
+    setting = cellbench.setting(args, Path("cells/bias.spice"), Path("build/powerup"))
     loads = biasbench.loads_of(read_size(sizes), chosen.bias_cell)
-    figures = biasbench.run(args.ramp, sizes, loads)
+    figures = biasbench.run(ramp, sizes, loads, setting)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -479,11 +466,12 @@ def parser():
                              "noise budget", command_noise)
     corner_options(noise, "build/noise")
 
-    unitbench = command("unitbench", "gm_unit's bench on the netlist that signoff hands it, against the "
-                                      "schematic at the same corner", command_unitbench)
+    unitbench = command("unitbench", "gm_unit's bench on a netlist of the cell, such as the extraction that "
+                                      "signoff hands it, against the schematic at the same corner", command_unitbench)
     section_options(unitbench)
     unitbench.add_argument("--cell", choices=("gm_unit", "gm_unit_iso"), default="gm_unit",
-                           help="the instance of the generator that signoff hands over")
+                           help="the instance of the generator whose netlist is measured")
+    cellbench.run_options(unitbench, "CELL", "build/unitbench/CELL")
 
     check = command("mirror", "capacitance of each net against its mirror in a cell's extraction", command_mirror)
     check.add_argument("cell", help="cell whose extraction signoff extract wrote")
@@ -494,10 +482,12 @@ def parser():
                             "corners", command_cmfb)
     corner_options(loops, "build/cmfb")
 
-    powerup = command("powerup", "power-up bench of the bias cell, run by signoff at one corner or sample",
-                      command_powerup)
-    powerup.add_argument("--ramp", type=float, required=True, help="rise time of vdd from 0 V, in seconds")
+    powerup = command("powerup", "power-up bench of the bias cell at one corner or sample, as signoff runs it or "
+                                  "by hand", command_powerup)
+    powerup.add_argument("--ramp", required=True, default=argparse.SUPPRESS, help=f"rise time of vdd from 0 V, {biasbench.RAMP_LEAST_S:g} to "
+                                                       f"{biasbench.RAMP_MOST_S:g} s")
     section_options(powerup)
+    cellbench.run_options(powerup, "bias", "build/powerup")
 
     tables = command("tables", "sweep nfet_01v8 and pfet_01v8 into gm/ID tables at every corner",
                      command_tables)

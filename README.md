@@ -30,17 +30,19 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 |---|---|
 | `vantage-notch tables` | sweeps nfet_01v8 and pfet_01v8 in ngspice at the seven corners of the specification into `tables/` |
 | `vantage-notch size specs/notch1m.toml [--json]` | solves equation (1) for the section's values and sizes `gm_unit`, `bias` and `gm_in`, runs both common-mode loops on the sized cells at every corner, then writes the ideal netlist `cells/notch1m_ideal.spice`, the sizes `cells/notch1m_sizes.toml` and the report `doc/notch1m_sizing.txt` |
-| `vantage-notch unitbench` | run by `signoff` at one corner: `gm_unit`'s bench on the netlist it hands over and on the schematic, with their differences |
+| `vantage-notch unitbench [--cell gm_unit_iso]` | `gm_unit`'s bench at one corner on a netlist of the cell and on its schematic, with their differences; `signoff` runs it on the extraction |
 | `vantage-notch mirror CELL` | the capacitance of each net of `build/extracted/CELL.spice` against its mirror by name (a/b, p/n), failing past 2 % |
 | `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
 | `vantage-notch gmin` | runs the `gm_in` cell bench at the seven corners on the `bias` cell from the committed sizes, and prints Gm0, the gain, the output noise by source, THD, every node voltage and saturation margin, and the design targets |
 | `vantage-notch noise` | the section core on the real cells (`gm_in`, the three `gm_unit` instances at the middle code taps, both common-mode loops and the `bias` cell, C_F and C_L ideal) at the seven corners: response, notch at the middle code, and the output noise at 100 kHz split into the rows of the noise budget, against the budget |
 | `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current and the sensing resistance, against the design targets of `[cmfb]` |
-| `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias`, run by `signoff` at one corner or mismatch sample |
+| `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias` at one corner or mismatch sample, for a ramp of 1 ns to 10 ms; `signoff` runs it on the extraction |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
 
 Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makefile does, so that a patched copy of the project runs its own code. `--help` after a command lists its options with their defaults. Long commands print a progress line per corner or per attempt on stderr.
+
+`signoff` runs `powerup` and `unitbench` with `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_SEED`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. By hand they take `--corner NAME` instead, with `--seed N` for a mismatch sample, `--netlist PATH` (the cell's schematic `cells/CELL.spice` by default), `--work DIR` and `--vdd V`, which must be the corner's supply because the committed values were taken there. An unknown corner, a garbled number or a missing file ends the command before ngspice starts.
 
 A command writes nothing until every step has succeeded, and then writes all its files together, so a failure or Ctrl-C leaves every file as it was and ends with one line on stderr (exit 2, or 130 for Ctrl-C). Files are named after the section, whose name must be a plain identifier.
 
@@ -212,7 +214,7 @@ Each replica chain copies a cell's degeneration midpoint. A follower drawn like 
 
 The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the unit segment of the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V.
 
-The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the voltage across chain 2's string from `vgate2` to its highest code tap, and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. Magic names its 0.69 um bodies `sky130_fd_pr__res_xhigh_po_0p69`, and `vantage_notch.restore` reads the kit's fixed-width names and restores them at their width. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check.
+The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the voltage across chain 2's string from `vgate2` to its highest code tap, and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. Magic names its 0.69 um bodies `sky130_fd_pr__res_xhigh_po_0p69`, and `vantage_notch.restore` reads the kit's fixed-width names and restores them at their width. `tests/test_bias.py` runs the 1 us ramp at tt as the project's own check, and `tests/test_powerup.py` the 1 ms ramp of a mismatch sample at ss_cold that once stopped ngspice.
 
 ## Faults
 
