@@ -138,9 +138,6 @@ Attempts
 
 These were scratch runs made before commit ``eb01c81``, with the same benches. The tail reference took three attempts before it met its targets.
 
-
-These were scratch runs made before commit ``eb01c81``, with the same benches. The tail reference took three attempts before it met its targets.
-
 - A pair of 8/8 um in the ratio 8 with a composite of 2/16 um gave 1.20 uA, and widening the composite to 4.2/16 um gave 2.88 uA but a temperature exponent of only 0.26.
 - The ratio 16 with a wide, stacked composite gave 2.71 uA at (T/T0)^0.48, but mismatch moved the tail by 5.5 % at ss_cold.
 - Stacked PMOS mirrors and a pair of 32/4 um brought the mismatch to 4.0 % at ss_cold. The first start-up, which sensed ``vbn``, then stayed at 5 nA after the 1 ms ramp, and the final start-up senses the pair's gate.
