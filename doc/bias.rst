@@ -3,7 +3,7 @@ Bias cell
 
 The bias cell gives every tail of the section its gate voltage ``vbn``, ``vcm`` for the common-mode loops of X and Y, and for each of the two replica chains ``vgate`` and the code taps of a stand-in string. Chain 1 serves Gm1 and chain 2 serves Gm2 and Gm3. Its layout, and the power-up benches on its extraction, are in ``doc/gm_unit_layout.rst``.
 
-Every figure below comes from commit ``2c77480``. The operating points are from ``vantage-notch size specs/notch1m.toml`` (``doc/notch1m_sizing.txt``), the spread figures from ``vantage-notch spread`` (``doc/gm_spread.rst``), and the power-up figures from ``signoff run signoff/notch1m.toml --only spec``. Every res_xhigh_po is restored in every one of these runs.
+Every figure below comes from commit ``2c77480``. The operating points are from ``vantage-notch size specs/notch1m.toml`` (``doc/notch1m_sizing.txt``), and the spread figures from ``vantage-notch spread`` (``doc/gm_spread.rst``). The power-up figures name their own runs. Every res_xhigh_po is restored in every one of these runs.
 
 Tail reference
 --------------
@@ -105,7 +105,7 @@ Operating point
 Power-up
 --------
 
-The benches ramp ``vdd`` from 0 V with every node discharged (``uic``) and compare each value 100 us after the ramp with the committed operating value of its corner. The string current is that of chain 2's string.
+The benches ramp ``vdd`` from 0 V with every node discharged (``uic``) and compare each value 100 us after the ramp with the committed operating value of its corner. The string figure is the voltage across chain 2's string. The rows run on the extraction of the layout, which holds capacitance only (see below). The table is from ``signoff run signoff/notch1m.toml`` at commit ``cca7d8e``, under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -117,27 +117,28 @@ The benches ramp ``vdd`` from 0 V with every node discharged (``uic``) and compa
      - string, mismatch
      - vcm, mismatch
    * - 1 us
-     - 0.86 %
-     - 4.41 %
-     - 0.05 %
-     - 1.60 %
-     - 1.96 mV
+     - 3.63 % (ss_hot)
+     - 2.23 %
+     - 2.11 % (ss_hot)
+     - 2.50 %
+     - 2.44 mV
    * - 1 ms
-     - 2.51 %
-     - 4.09 %
-     - 0.03 %
-     - 1.56 %
-     - 1.96 mV
+     - 2.71 % (ff_hot)
+     - 1.70 %
+     - 2.15 % (ss_hot)
+     - 2.52 %
+     - 2.45 mV
 
-Each figure is the worst over the seven corners, or over the 10 samples at tt and at ss_cold, against 5 % and 10 mV. At the corners ``vcm`` settles to within 0.001 mV. The tail settles more slowly than in part 1, because the tail reference's mirror now also feeds both chains and the string reference's start-up: at ss_hot the 1 ms ramp leaves it 2.5 % low 100 us after the ramp, and it reaches its operating value about 400 us later. In a scratch run of part 1 with the start-up branch taken out, the tail reference stayed at zero current for 200 us at every corner, so the bench does measure the start-up.
+The transient integrates by Gear with a largest step of a 250th of the run. On the trapezoidal rule at a thousandth of the run, the 1 ms ramp of a mismatch sample at ss_cold (seed 9014, on the schematic) stopped ngspice with a time step too small at 0.736 ms, near the body node of chain 2's diode copy of M9. Gear at that step stopped seed 9003 instead. At a 250th of the run, Gear finished all eleven samples tried (seeds 9001 to 9010 and 9014), with the same errors to three decimals as a 4000th of the run on either rule, in 11 to 20 s a run against 35 to 48 s. These were scratch runs of the bench's deck on the schematic at commit ``cca7d8e``, with the step and rule changed. A run that still stops with a time step too small is run once more at a 4000th of the run. ``tests/test_powerup.py`` runs seed 9014 by hand. It reads tail +0.22 %, string +0.23 % and ``vcm`` +0.90 mV against the committed values at ss_cold.
+
+The RC extraction of ``bias`` holds about 30,600 wire resistors. One 1 us ramp at tt on it, the deck that ``signoff run`` wrote at commit ``521fa31`` run again with ``.option klu``, took 154 s, and with ngspice's default solver it had not finished after 9 minutes. The same bench takes about 15 s on the capacitance extraction, so the cell keeps capacitance only and a 'tool:' row on ``signoff/pending`` says so. The RC run read tail +0.26 %, string −0.03 % and ``vcm`` −0.20 mV, against +0.60 %, +0.01 % and +0.00 mV from ``signoff sim signoff/notch1m.toml powerup_fast --corner tt`` on the capacitance extraction at commit ``ee964a8``, with the same bench.
+
+Each figure is the worst over the seven corners, or over the 10 samples at tt and at ss_cold, against 5 % and 10 mV. At the corners ``vcm`` settles to within 0.02 mV. The tail settles more slowly than in part 1, because the tail reference's mirror now also feeds both chains and the string reference's start-up: at ss_hot the 1 ms ramp leaves it 2.5 % low 100 us after the ramp, and it reaches its operating value about 400 us later. In a scratch run of part 1 with the start-up branch taken out, the tail reference stayed at zero current for 200 us at every corner, so the bench does measure the start-up.
 
 The string reference's first start-up pulled the pair's diode up through a small pfet_01v8 until the mirror ran. With the wider, stacked mirror of part 2 its gates hold about 44 pF, and the string current reached its operating value only about 300 us after a 1 us ramp (34 nA of 128 nA after 100 us at ss_cold). The start-up now pulls the mirror's gates down directly, through an nfet_01v8 whose gate a branch of the tail reference holds high until four copies of the pair's diode carry more than that branch. It costs 0.19 uA at tt.
 
 Attempts
 --------
-
-These were scratch runs made before commit ``eb01c81``, with the same benches. The tail reference took three attempts before it met its targets.
-
 
 These were scratch runs made before commit ``eb01c81``, with the same benches. The tail reference took three attempts before it met its targets.
 

@@ -135,7 +135,7 @@ A second reading of the plan raised three cases. Each is kept here with what was
    * - C2
      - No bench powers the section up, so a bias that stays at zero current after power-up could pass every row.
      - Held for the references and ``vcm``. The power-up benches ramp vdd from 0 V with every node discharged, in 1 us and 1 ms, and compare with the committed operating values (``doc/bias.rst``).
-     - Rows ``powerup_fast_*`` and ``powerup_slow_*`` of ``signoff/notch1m.toml`` at the seven corners and for 10 samples at tt and ss_cold; ``test_power_up_at_tt_stands_in_for_the_signoff_rows``. The common modes of X and Y come with ``cmfb``.
+     - Rows ``powerup_fast_*`` and ``powerup_slow_*`` of ``signoff/notch1m.toml`` at the seven corners and for 10 samples at tt and ss_cold; ``tests/test_powerup.py`` runs the 1 ms ramp of a sample at ss_cold that once stopped ngspice. The common modes of X and Y come with ``cmfb``.
    * - C3
      - The share bench groups devices by instance nets, so the PMOS loads of Gm1 to Gm3, whose nets all belong to the section, count in the total but not in the share, which then reads low.
      - Not built yet: the ``share`` bench does not exist.

@@ -2,6 +2,7 @@ import dataclasses
 import math
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -101,11 +102,15 @@ def test_committed_values_need_the_corner(tmp_path):
         biasbench.committed(tmp_path / "none.toml", "tt")
 
 
-def test_power_up_outside_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+def test_power_up_by_hand_needs_a_corner(monkeypatch):
+    for name in benchdeck.SIGNOFF_VARIABLES + ("SIGNOFF_SEED",):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(biasbench.PowerUpError, match="not run by signoff"):
-        biasbench.environment()
+    with pytest.raises(benchdeck.BenchError, match="--corner is needed"):
+        benchdeck.setting(SimpleNamespace(), ROOT / "cells" / "bias.spice", ROOT / "build" / "powerup")
+
+
+def test_power_up_errors_are_bench_errors():
+    assert issubclass(biasbench.PowerUpError, benchdeck.BenchError)
 
 
 def test_ramp_deck_discharges_every_node():
@@ -266,8 +271,9 @@ def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
                         ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path / "run"))):
         monkeypatch.setenv(name, value)
     loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
+    setting = benchdeck.setting(SimpleNamespace(), netlist, tmp_path)
     with pytest.raises(Exception) as failure:
-        biasbench.run(1e-6, SIZES, loads)
+        biasbench.run(1e-6, SIZES, loads, setting)
     assert isinstance(failure.value, (biasbench.PowerUpError, sizing.cellbench.ngspice.SimulationError))
 
 
@@ -350,19 +356,6 @@ def test_chain_nodes_clear_the_rail_at_ff_hot_and_1v62(hot_and_low):
 def test_every_current_source_has_headroom_at_ff_hot_and_1v62(hot_and_low):
     _, _, margins = hot_and_low
     assert bias.worst(margins)[1] > 0
-
-
-def test_power_up_at_tt_stands_in_for_the_signoff_rows(netlist, tmp_path, monkeypatch):
-    """Our own power-up check: a 1 us ramp at tt reaches the committed values."""
-    header = tmp_path / "header.spice"
-    header.write_text(corners.header(corners.by_name("tt")))
-    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_HEADER", str(header)),
-                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path))):
-        monkeypatch.setenv(name, value)
-    loads = biasbench.loads_of(read_size(SIZES), CHOSEN.bias_cell)
-    figures = biasbench.run(1e-6, SIZES, loads)
-    assert figures["tail_error_pct"] < 5 and figures["string_error_pct"] < 5 and figures["vcm_error_mv"] < 10
-    assert figures["tail_a"] > 2e-6
 
 
 def test_bias_sizes_missing_garbled_or_with_wrong_keys_fail(tmp_path):

@@ -1,11 +1,13 @@
+import argparse
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import corners, ngspice
 from .bias import bias_ports, bias_spice
 from .cmfb import NODES
 from .layout.cells import PairSize, pair_cc
@@ -25,6 +27,11 @@ NOISE_TOLERANCE = 1e-3     # the device parts must add up to the total within th
 NOISE_PREFIX = "onoise_"   # ngspice writes onoise_ before a resistor and onoise. before a MOS device
 PART_SUFFIXES = ("_thermal", "_1overf")    # a resistor's parts; a MOS device's parts follow a dot
 RESTORE_PREFIX = re.compile(r"^r(restore|cancel)_(head|body)_")
+SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+SIGNOFF_HELP = ("Run by signoff, it takes SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_SEED, SIGNOFF_HEADER, SIGNOFF_NETLIST "
+                "and SIGNOFF_DIR from the environment, and --corner, --vdd, --seed, --netlist and --work must then be "
+                "left out.")
+SUPPLY_TOLERANCE_V = 1e-6
 
 
 class BenchError(RuntimeError):
@@ -37,6 +44,122 @@ def finished_run(folder, bench):
     if not log.exists():
         raise BenchError(f"no run of the {bench} in {folder}")
     return ngspice.Run(Path(folder), log.read_text())
+
+
+# ONE RUN, FROM SIGNOFF OR BY HAND
+
+@dataclass(frozen=True)
+class Setting:
+    """The corner, supply, sample, models, netlist and folder of one bench run."""
+    corner: corners.Corner
+    vdd: float
+    seed: int | None          # a mismatch sample, or None for the corner's typical devices
+    netlist: Path
+    folder: Path
+    header: Path | None       # signoff's model lines; None takes the corner's from the kit
+
+    def __str__(self):
+        sample = f" sample {self.seed}" if self.seed is not None else ""
+        return f"{self.corner.name}{sample} at {self.vdd:g} V"
+
+    def header_text(self):
+        if self.header is not None:
+            return self.header.read_text()
+        return corners.header(self.corner, mismatch=self.seed is not None, seed=self.seed or 1)
+
+
+def setting(options, netlist, work, environment=None):
+    """One run's setting from signoff's variables when they are set, or else from the options.
+
+    options holds corner, vdd, seed, netlist and work as typed (None when
+    left out). netlist and work are the defaults of a run by hand, and
+    the run folder is then work/CORNER or work/CORNER_sample_SEED.
+    """
+    environment = os.environ if environment is None else environment
+    typed = {f"--{name}": getattr(options, name, None) for name in ("corner", "vdd", "seed", "netlist", "work")}
+    found = [name for name in SIGNOFF_VARIABLES + ("SIGNOFF_SEED",) if name in environment]
+    if found:
+        given = [name for name, value in typed.items() if value is not None]
+        if given:
+            raise BenchError(f"{found[0]} is set, so the run is signoff's and {', '.join(given)} cannot be given")
+        missing = [name for name in SIGNOFF_VARIABLES if not environment.get(name)]
+        if missing:
+            raise BenchError(f"signoff's variables are set in part: {', '.join(missing)} missing or empty")
+        source = {"corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "seed": "SIGNOFF_SEED",
+                  "netlist": "SIGNOFF_NETLIST"}
+        values = {key: environment.get(name) for key, name in source.items()}
+        values["seed"] = values["seed"] or None       # signoff leaves it empty outside a sample
+        header = Path(environment["SIGNOFF_HEADER"])
+        if not header.is_file():
+            raise BenchError(f"SIGNOFF_HEADER names {header}, which is not a file")
+    else:
+        if typed["--corner"] is None:
+            raise BenchError("--corner is needed when signoff's variables are not set")
+        source = {"corner": "--corner", "vdd": "--vdd", "seed": "--seed", "netlist": "--netlist"}
+        values = {key: typed[name] for key, name in source.items()}
+        values["netlist"] = values["netlist"] or str(netlist)
+        header = None
+    corner = corner_named(values["corner"], source["corner"])
+    vdd = supply(values["vdd"], source["vdd"], corner)
+    seed = sample(values["seed"], source["seed"])
+    path = Path(values["netlist"])
+    if not path.is_file():
+        raise BenchError(f"{source['netlist']} names {path}, which is not a file")
+    if found:
+        folder = Path(environment["SIGNOFF_DIR"])
+    else:
+        folder = Path(typed["--work"] or work) / (corner.name + (f"_sample_{seed}" if seed is not None else ""))
+    return Setting(corner, vdd, seed, path, folder, header)
+
+
+def run_options(parser, cell, work):
+    """Options of a bench command that signoff runs, for a run by hand."""
+    parser.epilog = SIGNOFF_HELP
+    options = (
+        ("--corner", "corner of the specification to run at"),
+        ("--vdd", "supply in volts, which must be the corner's (default: the corner's)"),
+        ("--seed", "mismatch sample of this seed, 1 or more (default: none)"),
+        ("--netlist", f"netlist of the cell (default: cells/{cell}.spice)"),
+        ("--work", f"folder of the runs (default: {work}); a run goes to CORNER or CORNER_sample_SEED inside it"),
+    )
+    # left out, an option stays off the namespace, so the help shows no default of None
+    for name, text in options:
+        parser.add_argument(name, default=argparse.SUPPRESS, help=text)
+
+
+def corner_named(name, source):
+    known = corners.read()
+    for corner in known:
+        if corner.name == name:
+            return corner
+    raise BenchError(f"{source} is {name!r}, not a corner of the specification "
+                     f"({', '.join(corner.name for corner in known)})")
+
+
+def supply(text, source, corner):
+    """The run's supply, which must be the corner's, because every reference value was taken there."""
+    if text is None:
+        return corner.vdd
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"{source} is {text!r}, not a number of volts") from None
+    if not math.isfinite(vdd) or abs(vdd - corner.vdd) > SUPPLY_TOLERANCE_V:
+        raise BenchError(f"{source} is {text} V, but corner {corner.name} is at {corner.vdd:g} V")
+    return vdd
+
+
+def sample(text, source):
+    """A mismatch seed of 1 or more, or None for no sample."""
+    if text is None:
+        return None
+    try:
+        seed = int(text)
+    except ValueError:
+        raise BenchError(f"{source} is {text!r}, not a whole number") from None
+    if seed < 1:
+        raise BenchError(f"{source} is {seed}, but a mismatch seed is 1 or more")
+    return seed
 
 
 # DECKS

@@ -1,4 +1,5 @@
 import math
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from . import corners, ngspice
 from .benchdeck import (BENCHES, THD_AMPLITUDE, THD_FREQUENCY, THD_PERIODS, THD_STEPS, BenchError, bias_placement,
                         fill, output_cm_field, thd_of)
 from .biquad import BOLTZMANN
+from .output import note
 
 DEVICES = {"m3": "nfet", "m5": "pfet", "m7": "nfet", "m9": "nfet"}
 QUANTITIES = ("id", "gm", "gmbs", "gds", "vgs", "vds", "vdsat", "vth")
@@ -237,6 +239,26 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
 
 
 # GM_UNIT ON ITS EXTRACTION
+
+def run_extraction(size, design, setting, cell):
+    """The cell bench on the schematic and on the setting's netlist, with the same models."""
+    schematic = Path("cells") / f"{cell}.spice"
+    header = setting.header_text()
+    common_mode = design.operating.core_cm
+    note(f"{cell} at {setting}: {setting.netlist} against the schematic {schematic}, in {setting.folder}")
+    runs = {}
+    for label, source in (("reference", schematic), ("measured", setting.netlist)):
+        cells = setting.folder / label / "cells"
+        cells.mkdir(parents=True, exist_ok=True)
+        (cells / "pair_cc.spice").write_text(Path("cells/pair_cc.spice").read_text())
+        (cells / f"{cell}.spice").write_text(Path(source).read_text())
+        started = time.monotonic()
+        note(f"ngspice started on the {label} netlist")
+        runs[label] = run_gm_unit(size, design.bias, setting.corner, setting.folder / label, cells, common_mode,
+                                  common_mode, header=header, probe_devices=label == "reference", cell=cell)
+        note(f"done in {time.monotonic() - started:.1f} s")
+    return runs
+
 
 def compare(measured, reference, frequency):
     """The figures of one gm_unit run and how far they lie from the schematic's run at the same corner."""
