@@ -184,3 +184,57 @@ def test_a_committed_degeneration_that_misses_still_searches(tmp_path, monkeypat
                                          tmp_path, start=48.08)
     assert calls[0] == 48.08 and len(calls) > 2
     assert size.degeneration_l == pytest.approx(40.0, abs=0.02)
+
+
+# GM_IN ATTEMPTS
+
+def fake_gm_in(monkeypatch, noise_by_choice, thd_by_choice):
+    """size_gm_in on stand-ins: each pair choice gives the noise and THD verdicts given for it."""
+    choices = list(CHOSEN.gm_in.pair_choices)
+    simulated = []
+    monkeypatch.setattr(sizing, "resistor_law", lambda *args: (0.0, 1.0))
+    monkeypatch.setattr(sizing, "resistor_length", lambda *args: 55.4)
+    monkeypatch.setattr(sizing.gmid, "load", lambda *args: None)
+    monkeypatch.setattr(sizing, "gm_in_first", lambda design, section, nfet, gm_id, length, *rest:
+                        dataclasses.replace(GM_IN, pair_l=length, pair_w=gm_id))
+    monkeypatch.setattr(sizing, "tune_degeneration", lambda first, *args, **kwargs: (first, GM0))
+    monkeypatch.setattr(sizing, "gm_in_cells", lambda *args: None)
+
+    def run(size, bias, corner, folder, cells, design):
+        simulated.append((size.pair_w, corner.name))
+        return SimpleNamespace(corner=corner.name, gm0=GM0, gm0_noise=1e-15, thd_dbc=-80.0, choice=size.pair_w)
+    monkeypatch.setattr(sizing.gminbench, "run", run)
+
+    def verdicts(results, gm_in, gm0):
+        choice = next(iter(results.values())).choice
+        index = [gm_id for gm_id, _ in choices].index(choice)
+        return {"noise": sizing.gminbench.Verdict(noise_by_choice[index], 7000, "ss_hot"),
+                "thd": sizing.gminbench.Verdict(thd_by_choice[index], -55, "ff_hot")}
+    monkeypatch.setattr(sizing.gminbench, "verdicts", verdicts)
+    return choices, simulated
+
+
+def test_every_pair_choice_runs_at_every_corner(monkeypatch, tmp_path):
+    choices, simulated = fake_gm_in(monkeypatch, [8551, 7361, 7400], [-80, -78, -79])
+    sizing.size_gm_in(CHOSEN, SIZE, None, SimpleNamespace(r_p=173.78e3, gm0=GM0), tmp_path, jobs=2)
+    names = [corner.name for corner in sizing.corners.read()]
+    assert sorted(simulated) == sorted((gm_id, name) for gm_id, _ in choices for name in names)
+
+
+@pytest.mark.parametrize("noise, kept", [([8551, 7361, 7400], 1), ([7400, 7361, 8551], 1), ([7361, 7400, 8551], 0)])
+def test_with_every_choice_missing_the_least_noise_is_kept(monkeypatch, tmp_path, noise, kept):
+    choices, _ = fake_gm_in(monkeypatch, noise, [-80, -80, -80])
+    attempt, attempts = sizing.size_gm_in(CHOSEN, SIZE, None, SimpleNamespace(r_p=173.78e3, gm0=GM0), tmp_path)
+    assert len(attempts) == len(choices) and attempt is attempts[kept]
+
+
+def test_fewer_misses_win_over_less_noise(monkeypatch, tmp_path):
+    fake_gm_in(monkeypatch, [7100, 7300, 7200], [-50, -80, -50])
+    attempt, attempts = sizing.size_gm_in(CHOSEN, SIZE, None, SimpleNamespace(r_p=173.78e3, gm0=GM0), tmp_path)
+    assert attempt is attempts[1]
+
+
+def test_the_first_choice_that_meets_every_target_ends_the_list(monkeypatch, tmp_path):
+    fake_gm_in(monkeypatch, [7100, 6900, 6800], [-80, -80, -80])
+    attempt, attempts = sizing.size_gm_in(CHOSEN, SIZE, None, SimpleNamespace(r_p=173.78e3, gm0=GM0), tmp_path)
+    assert len(attempts) == 2 and attempt is attempts[1] and attempt.accepted

@@ -623,26 +623,55 @@ def size_gm_in(design, unit, bias, section, folder, jobs=2, tables="tables", com
     does, the one with the fewest misses and then the least noise, with
     every attempt made. The attempt that comes out as the committed size
     starts the tune of R_S from its committed length.
+
+    Every tune, and then every corner of every attempt, runs from one pool,
+    so no processor waits at the end of an attempt. An attempt after the
+    first one that meets every target is simulated but not kept.
     """
     folder = Path(folder)
+    corners.by_name(design.gm_in.noise_corner)
     law = resistor_law(design, design.supply, design.operating.output_cm, folder / "law")
     load_l = resistor_length(section.r_p, law)
     note(f"    R_P of {section.r_p / 1e3:.5g} kOhm is {load_l:g} um of res_xhigh_po")
     nfet = gmid.load("nfet_01v8", "tt", tables)
-    attempts = []
-    for index, (gm_id, length) in enumerate(design.gm_in.pair_choices):
-        note(f"gm_in attempt {index + 1} of {len(design.gm_in.pair_choices)}: pair at gm/ID {gm_id:g}, L {length:g} um")
-        work = folder / f"attempt{index}"
+    choices = list(design.gm_in.pair_choices)
+
+    def tuned(index):
+        gm_id, length = choices[index]
         first = gm_in_first(design, section, nfet, gm_id, length, unit, load_l, law)
         start = None
         if committed is not None and replace(first, degeneration_l=committed.degeneration_l) == committed:
             start = committed.degeneration_l
-        size, _ = tune_degeneration(first, bias, design, section.gm0, work / "tune", start=start)
-        results = gm_in_corners(size, bias, design, work / "corners", jobs)
+        size, _ = tune_degeneration(first, bias, design, section.gm0, folder / f"attempt{index}" / "tune", start=start)
+        return first, size
+
+    note(f"gm_in: {len(choices)} pair choices, R_S of each tuned to Gm0 at tt")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        prepared = list(pool.map(tuned, range(len(choices))))
+    cells = [gm_in_cells(size, bias, folder / f"attempt{index}" / "corners" / "cells")
+             for index, (_, size) in enumerate(prepared)]
+    cases = [(index, corner) for index in range(len(choices)) for corner in corners.read()]
+
+    def one(case):
+        index, corner = case
+        result = gminbench.run(prepared[index][1], bias, corner, folder / f"attempt{index}" / "corners" / corner.name,
+                               cells[index], design)
+        note(f"    gm_in attempt {index + 1} at {corner.name}: Gm0 {result.gm0 * 1e6:.3f} uS, noise "
+             f"{result.gm0_noise * 1e18:.0f} nV^2/Hz, THD {result.thd_dbc:.1f} dBc")
+        return result
+
+    note("gm_in: every pair choice at every corner on the bias cell")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(one, cases))
+    attempts = []
+    for index, (gm_id, length) in enumerate(choices):
+        first, size = prepared[index]
+        results = {corner.name: result for (which, corner), result in zip(cases, runs) if which == index}
         verdicts = gminbench.verdicts(results, design.gm_in, section.gm0)
         attempt = GmInAttempt(gm_id, length, size, results, verdicts, first.degeneration_l)
         attempts.append(attempt)
-        note(f"    misses: {', '.join(attempt.misses) or 'none'}")
+        note(f"gm_in attempt {index + 1} of {len(choices)}, pair at gm/ID {gm_id:g} and L {length:g} um: "
+             f"misses {', '.join(attempt.misses) or 'none'}")
         if attempt.accepted:
             return attempt, attempts
     return min(attempts, key=lambda a: (len(a.misses), a.verdicts["noise"].figure)), attempts
