@@ -110,7 +110,7 @@ The benches bias the cell by the law that the bias cell must provide: a tail cur
 
 ## gm_in
 
-`gm_in` is Gm0 with its loads. Each source of the NMOS pair reaches one shared tail through its own R_S, so the tail's noise is common mode, and R_P runs from each output to `vdd`. Each device of the pair sits in its own p-well tied to its source, so the body effect does not multiply R_S. Every res_xhigh_po is 0.69 um wide and drawn as equal bodies of at most 60 um. The tail is seven branches of four tail devices in series on `vbn`, which carry 2 I0 (4.08 uA at tt), so the output sits at VDD − I0 R_P, where the bias cell's replica of that node sits. `vantage-notch size` takes R_P's length from two bodies simulated at tt, sizes the pair from the gm/ID tables for each choice of `[gm_in]` in turn, and tunes the length of R_S by simulation until Gm0 at tt is within 2 % of its value. The cell bench runs on the `bias` cell with every res_xhigh_po restored, and the input common mode is set equal to the output's. `doc/gm_in_cmfb.rst` gives the figures at every corner.
+`gm_in` is Gm0 with its loads. Each source of the NMOS pair reaches one shared tail through its own R_S, so the tail's noise is common mode, and R_P runs from each output to `vdd`. Each device of the pair sits in its own p-well tied to its source, so the body effect does not multiply R_S. Every res_xhigh_po is 0.69 um wide and drawn as equal bodies of at most 60 um. The tail is seven branches of four tail devices in series on `vbn`, which carry 2 I0 (4.08 uA at tt), so the output sits at VDD − I0 R_P, where the bias cell's replica of that node sits. `vantage-notch size` takes R_P's length from two bodies simulated at tt, sizes the pair from the gm/ID tables for each choice of `[gm_in]`, tunes the length of R_S by simulation until Gm0 at tt is within 2 % of its value. The cell bench runs on the `bias` cell with every res_xhigh_po restored, and the input common mode is set equal to the output's. `doc/gm_in_cmfb.rst` gives the figures at every corner.
 
 ## res_xhigh_po
 
