@@ -3,6 +3,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from vantage_notch.cli import main
 from vantage_notch.layout.layers import layer
 
 
@@ -36,3 +37,14 @@ def sizing_run(section, bench, corner):
     if not (folder / "ngspice.log").exists():
         pytest.fail(f"no run in {folder}: run make netlists first")
     return folder
+
+
+def refused(argv, capsys, folder, *words):
+    """The command ends in one line on stderr with exit 2, and leaves no run folder."""
+    assert main(argv) == 2
+    err = capsys.readouterr().err
+    assert len(err.strip().splitlines()) == 1, err
+    for word in words:
+        assert word in err
+    assert not Path(folder).exists()
+    return err

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from conftest import refused
 from vantage_notch import benchdeck, bias, biasbench, design
 from vantage_notch.cli import main
 from vantage_notch.transconductor import read_size
@@ -36,17 +37,6 @@ def signoff(tmp_path, monkeypatch):
 
 def options(**given):
     return SimpleNamespace(**given)
-
-
-def refused(argv, capsys, folder, *words):
-    """The command ends in one line on stderr with exit 2, and leaves no run folder."""
-    assert main(argv) == 2
-    err = capsys.readouterr().err
-    assert len(err.strip().splitlines()) == 1, err
-    for word in words:
-        assert word in err
-    assert not Path(folder).exists()
-    return err
 
 
 # RAMP

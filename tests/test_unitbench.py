@@ -5,8 +5,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from conftest import refused
 from vantage_notch import benchdeck, cellbench
-from vantage_notch.cli import main
 
 
 def result(gm, noise_pa, thd, supply=7e-6):
@@ -60,15 +60,6 @@ VARIABLES = benchdeck.SIGNOFF_VARIABLES + ("SIGNOFF_SEED",)
 def by_hand(monkeypatch):
     for name in VARIABLES:
         monkeypatch.delenv(name, raising=False)
-
-
-def refused(argv, capsys, folder, *words):
-    assert main(argv) == 2
-    err = capsys.readouterr().err
-    assert len(err.strip().splitlines()) == 1, err
-    for word in words:
-        assert word in err
-    assert not Path(folder).exists()
 
 
 def test_defaults_by_hand_are_the_cells_schematic(by_hand):
