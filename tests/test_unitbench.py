@@ -7,6 +7,7 @@ import pytest
 
 from conftest import refused
 from vantage_notch import benchdeck, cellbench
+from vantage_notch.cli import main
 
 
 def result(gm, noise_pa, thd, supply=7e-6):
