@@ -139,7 +139,7 @@ def test_any_other_failure_is_not_run_again(tmp_path, monkeypatch):
     assert steps_of(simulator.decks) == [250]
 
 
-# BY HAND
+# OUTSIDE SIGNOFF
 
 def test_defaults_by_hand():
     found = benchdeck.setting(options(corner="tt"), Path("cells/bias.spice"), Path("build/powerup"))
@@ -234,7 +234,7 @@ def test_help_names_signoffs_variables(capsys):
 
 @pytest.fixture(scope="module")
 def sample_run(tmp_path_factory):
-    """The one simulation of this file: the sample on the schematic, run by hand as a designer would."""
+    """The one simulation of this file: the sample on the schematic, run from the command's options."""
     work = tmp_path_factory.mktemp("sample")
     argv = ["powerup", "--ramp", f"{SAMPLE['ramp_s']:g}", "--corner", SAMPLE["corner"], "--seed",
             str(SAMPLE["seed"]), "--netlist", str(ROOT / SAMPLE["netlist"]), "--work", str(work)]

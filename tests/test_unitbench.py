@@ -52,7 +52,7 @@ def test_noise_outside_the_sweep_fails():
         cellbench.compare(result(25e-6, 1.7, -55.0), result(25e-6, 1.7, -55.0), 1e8)
 
 
-# RUN BY HAND OR BY SIGNOFF
+# RUN FROM OPTIONS OR BY SIGNOFF
 
 VARIABLES = benchdeck.SIGNOFF_VARIABLES + ("SIGNOFF_SEED",)
 

@@ -46,7 +46,7 @@ def finished_run(folder, bench):
     return ngspice.Run(Path(folder), log.read_text())
 
 
-# ONE RUN, FROM SIGNOFF OR BY HAND
+# ONE RUN, FROM SIGNOFF OR FROM OPTIONS
 
 @dataclass(frozen=True)
 class Setting:
@@ -72,7 +72,7 @@ def setting(options, netlist, work, environment=None):
     """One run's setting from signoff's variables when they are set, or else from the options.
 
     options holds corner, vdd, seed, netlist and work as typed (None when
-    left out). netlist and work are the defaults of a run by hand, and
+    left out). netlist and work are the defaults of a run outside signoff, and
     the run folder is then work/CORNER or work/CORNER_sample_SEED.
     """
     environment = os.environ if environment is None else environment
@@ -113,7 +113,7 @@ def setting(options, netlist, work, environment=None):
 
 
 def run_options(parser, cell, work):
-    """Options of a bench command that signoff runs, for a run by hand."""
+    """Options of a bench command that signoff runs, for a run outside signoff."""
     parser.epilog = SIGNOFF_HELP
     options = (
         ("--corner", "corner of the specification to run at"),

@@ -555,10 +555,10 @@ def parser():
                             "corners", command_cmfb)
     corner_options(loops, "build/cmfb")
 
-    powerup = command("powerup", "power-up bench of the bias cell at one corner or sample, as signoff runs it or "
-                                  "by hand", command_powerup)
-    powerup.add_argument("--ramp", required=True, default=argparse.SUPPRESS, help=f"rise time of vdd from 0 V, {biasbench.RAMP_LEAST_S:g} to "
-                                                       f"{biasbench.RAMP_MOST_S:g} s")
+    powerup = command("powerup", "power-up bench of the bias cell at one corner or sample, run by signoff or "
+                                  "from these options", command_powerup)
+    powerup.add_argument("--ramp", required=True, default=argparse.SUPPRESS,
+                         help=f"rise time of vdd from 0 V, {biasbench.RAMP_LEAST_S:g} to {biasbench.RAMP_MOST_S:g} s")
     section_options(powerup)
     benchdeck.run_options(powerup, "bias", "build/powerup")
 

@@ -46,7 +46,7 @@ Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makef
 
 `--jobs` sets the ngspice processes run at a time, 1 to 64, and defaults to the processors that the tool may run on, so `taskset` limits it too. The Makefile passes `JOBS` on when it is set (`make JOBS=4`). `--corners` of `noise` and `cmfb` takes one or more corners of the specification, each once, and `noise` always adds the corners of the budget.
 
-`signoff` runs `powerup` and `unitbench` with `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_SEED`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. By hand they take `--corner NAME` instead, with `--seed N` for a mismatch sample, `--netlist PATH` (the cell's schematic `cells/CELL.spice` by default), `--work DIR` and `--vdd V`, which must be the corner's supply because the committed values were taken there. An unknown corner, a garbled number or a missing file ends the command before ngspice starts.
+`signoff` runs `powerup` and `unitbench` with `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_SEED`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. Outside signoff they take `--corner NAME` instead, with `--seed N` for a mismatch sample, `--netlist PATH` (the cell's schematic `cells/CELL.spice` by default), `--work DIR` and `--vdd V`, which must be the corner's supply because the committed values were taken there. An unknown corner, a garbled number or a missing file ends the command before ngspice starts.
 
 A command writes nothing until every step has succeeded, and then writes all its files together. When one of them cannot be moved into place, the files already moved are put back, so a failure or Ctrl-C leaves every file as it was and ends with one line on stderr (exit 2, or 130 for Ctrl-C). Files are named after the section, whose name must be a plain identifier.
 
