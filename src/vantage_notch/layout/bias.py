@@ -3,9 +3,9 @@ from dataclasses import dataclass, field
 
 from ..bias import CHAINS, RESISTOR, bias_devices, bias_ports
 from .primitives import (
-    CONT, DIFF_ENCL_LICON, IMPLANT_ENCL, KINDS, LI_ENCL, LICON_SPACE, M1_ENCL_MCON, M1_ENCL_VIA1, M3_ENCL_VIA2,
-    MCON_SPACE, METAL_SPACE, NWELL_ENCL, SD_LEN, SD_STRIP, TAP_ENCL_LICON, VIA1, VIA1_SPACE, VIA2, VIA2_SPACE, Box,
-    Drawing, device_length, licon_column, mcon_column, mosfet, snap, tap_ring, via_stack,
+    CONT, DIFF_ENCL_LICON, IMPLANT_ENCL, KINDS, LI_ENCL, M1_ENCL_MCON, M1_ENCL_VIA1, M3_ENCL_VIA2,
+    MCON_SPACE, METAL_SPACE, NWELL_ENCL, SD_LEN, SD_STRIP, TAP_ENCL_LICON, TWO_CUT_W, VIA1, VIA1_SPACE, VIA2, VIA2_SPACE,
+    Box, Drawing, device_length, licon_column, mcon_column, mosfet, snap, tap_ring, via_stack,
 )
 from .resistor import draw_implants, res_xhigh_po
 
@@ -13,7 +13,6 @@ JOINT_CUTS = 2
 POSITION_GAP = 0.50     # diffusion to diffusion within a group
 BLOCK_GAP = 2.00        # between the groups of a row
 RES_GAP = 0.50          # body to body, where poly.2 asks 0.21
-TWO_CUT_W = 2 * CONT + LICON_SPACE + 2 * DIFF_ENCL_LICON   # narrowest diffusion with two licon in a column
 JOIN_RISE = 0.40        # diffusion top to the bar that joins the inner nodes of a folded stack
 
 # ROUTING
