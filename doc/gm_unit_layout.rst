@@ -248,4 +248,4 @@ With the layout in ``[library]``, the power-up rows run on the extracted netlist
      - 2.52 %
      - 2.45 mV
 
-Each figure is the worst over the seven corners, or over the 10 samples at tt and at ss_cold, against 5 % and 10 mV. The worst corners are the hot ones, and there the difference is not settling. Run 2 ms after the 1 us ramp at ss_hot, the extraction holds the tail copy at 2.963 uA and the string at 0.1927 V, against 2.872 uA and 0.1887 V committed from the schematic, 3.2 % and 2.1 % apart, while ``vcm`` agrees to 0.002 mV. The extraction gives every source and drain its junction area, which the generated schematic leaves out, and junction leakage at 125 °C in the branches of about 0.2 uA is the likely cause. We have not confirmed that cause by a run. The largest time step is a thousandth of the run. At ss_cold on the extraction the 1 us ramp gives a tail of 2.1646 uA with that step and 2.1656 uA with a step four times smaller, and the same string voltage to five digits.
+Each figure is the worst over the seven corners, or over the 10 samples at tt and at ss_cold, against 5 % and 10 mV. The worst corners are the hot ones, and there the difference is not settling. Run 2 ms after the 1 us ramp at ss_hot, the extraction holds the tail copy at 2.963 uA and the string at 0.1927 V, against 2.872 uA and 0.1887 V committed from the schematic, 3.2 % and 2.1 % apart, while ``vcm`` agrees to 0.002 mV. The extraction gives every source and drain its junction area, which the generated schematic leaves out, and junction leakage at 125 °C in the branches of about 0.2 uA is the likely cause. We have not confirmed that cause by a run. These runs took a largest time step of a thousandth of the run. At ss_cold on the extraction the 1 us ramp gave a tail of 2.1646 uA with that step and 2.1656 uA with a step four times smaller, and the same string voltage to five digits. The bench now integrates by Gear at a 250th of the run, and ``doc/bias.rst`` gives the power-up table on the extraction at commit ``cca7d8e``.
