@@ -29,7 +29,8 @@ E2n in2n vcm d 0 -0.5
 E3p in3p vcm d 0 0.5
 E3n in3n vcm d 0 -0.5
 
-* CODE: each control voltage follows the tap that vsel picks, as the DAC's tree would
+* CODE: each control voltage follows the tap that vsel picks, as the DAC's tree would, or an overdrive
+* of vsel above its chain's replica gate
 Vsel sel 0 0
 Bc1 vctrl1 0 V = @SELECT1@
 Bc2 vctrl2 0 V = @SELECT2@
@@ -71,7 +72,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* Gm of each instance at each code tap; i(V2p) is the current that Gm2 pushes into o2p
+* Gm of each instance at each setting of vsel; i(V2p) is the current that Gm2 pushes into o2p
 foreach code @CODES@
   alter Vsel dc = $code
   op

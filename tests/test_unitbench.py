@@ -14,7 +14,7 @@ def result(gm, noise_pa, thd, supply=7e-6):
     frequency = np.array([1e4, 1e5, 1e6])
     density = np.full(3, (noise_pa * 1e-12) ** 2)
     return cellbench.CellResult("tt", [0.1, 0.2, 0.3], [gm * 0.8, gm, gm * 1.2], [supply] * 3, supply, {}, {}, 0.0,
-                                frequency, density, thd)
+                                frequency, density, thd, 1)
 
 
 def test_compare_by_hand():

@@ -26,9 +26,10 @@ class BiasSize(BiasDevices):
     replica_w: float           # M9 of gm_unit
     replica_l: float
     ocm_l: float               # the output common-mode replica's resistor
-    unit_l: float              # one unit segment of a stand-in string
-    code_units: tuple          # units from the replica's gate to each code tap, rising
-    vgate_units: int           # units from the replica's gate to the vgate tap
+    unit_l: float              # one unit body of a string
+    code_halves: tuple         # half units from the replica's gate to each code tap, rising
+    vgate_halves: int          # half units from the replica's gate to the vgate tap
+    middle_code: int           # the code at which M9 is tuned and the section core is held before trim
 
     def check(self):
         for item in fields(self):
@@ -36,12 +37,15 @@ class BiasSize(BiasDevices):
             if item.name == "gm1_well":
                 if value not in ("isolated", "substrate"):
                     raise ValueError(f"gm1_well must be isolated or substrate, got {value!r}")
-            elif item.name == "code_units":
+            elif item.name == "code_halves":
                 if (not isinstance(value, (tuple, list)) or len(value) < 2
                         or any(isinstance(n, bool) or not isinstance(n, int) or n < 1 for n in value)
                         or any(b <= a for a, b in zip(value, value[1:]))):
-                    raise ValueError(f"code_units must be rising whole numbers of at least 1, got {value!r}")
-            elif item.name.endswith(("_stack", "_ratio", "_branches", "_units")):
+                    raise ValueError(f"code_halves must be rising whole numbers of at least 1, got {value!r}")
+            elif item.name == "middle_code":
+                if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < len(self.code_halves):
+                    raise ValueError(f"middle_code must be a code of the string, got {value!r}")
+            elif item.name.endswith(("_stack", "_ratio", "_branches", "_halves")):
                 if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                     raise ValueError(f"{item.name} must be a whole number of at least 1, got {value!r}")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
@@ -49,19 +53,23 @@ class BiasSize(BiasDevices):
         if min(self.mirror_w, self.pair_w, self.composite_w, self.diode_w, self.string_pair_w,
                self.string_mirror_w, self.follower_w, self.replica_w) < 0.42:
             raise ValueError("every MOS width must be at least 0.42 um")
-        if self.vgate_units in self.code_units:
+        if self.vgate_halves in self.code_halves:
             raise ValueError("the vgate tap must not be a code tap")
 
     @property
-    def top_units(self):
-        return max(max(self.code_units), self.vgate_units)
+    def top_halves(self):
+        return max(max(self.code_halves), self.vgate_halves)
+
+    @property
+    def codes(self):
+        return len(self.code_halves)
 
 
 def bias_ports(size):
     """Ports of the bias cell: the tail bias, vcm, and for each chain vgate and the code taps of its string."""
     ports = ["vbn", "vcm"]
     for chain in CHAINS:
-        ports += [f"vgate{chain}"] + [code_port(chain, index) for index in range(len(size.code_units))]
+        ports += [f"vgate{chain}"] + [code_port(chain, index) for index in range(size.codes)]
     return tuple(ports + ["vdd", "vss"])
 
 
@@ -72,12 +80,17 @@ def code_port(chain, index):
 def string_nodes(size, chain):
     """Nodes of one chain inside the cell: the replica's gate and source, vgate, each code tap and the string top."""
     nodes = {"rg": f"rg{chain}", "rs": f"rs{chain}", "vgate": f"vgate{chain}"}
-    taps = {units_: code_port(chain, index) for index, units_ in enumerate(size.code_units)}
-    taps[size.vgate_units] = f"vgate{chain}"
-    for index in range(len(size.code_units)):
+    for index in range(size.codes):
         nodes[f"code{index}"] = code_port(chain, index)
-    nodes["top"] = taps.get(size.top_units, f"top{chain}")
+    nodes["top"] = string_taps(size, chain)[size.top_halves]
     return nodes
+
+
+def string_taps(size, chain):
+    """The node at each tapped position of a chain's string, in half units from the replica's gate."""
+    taps = {halves: code_port(chain, index) for index, halves in enumerate(size.code_halves)}
+    taps[size.vgate_halves] = f"vgate{chain}"
+    return taps
 
 
 def stack(name, model, drain, gate, source, body, w, l, count):
@@ -177,7 +190,7 @@ def bias_devices(size):
 
 
 def replica_chain(size, chain, gate):
-    """A copy of a gm_unit's degeneration midpoint, with its stand-in string stacked on a copy of M9.
+    """A copy of a gm_unit's degeneration midpoint, with its DAC string stacked on a copy of M9.
 
     The follower is one finger of the pair at the pair's current density, its
     gate at the cell's input common mode. The diode copy of M9 takes one
@@ -207,20 +220,40 @@ def replica_chain(size, chain, gate):
     devices += units(f"MQ{chain}", NFET, gate_node, "spair", "vss", "vss", size.string_pair_w,
                      size.string_pair_l, 1)
     sources.append(f"MQ{chain}")
-    # stand-in string: equal unit segments from the diode's gate, with taps at vgate and at each code
-    taps = {units_: code_port(chain, index) for index, units_ in enumerate(size.code_units)}
-    taps[size.vgate_units] = f"vgate{chain}"
-    node = gate_node
-    for unit in range(1, size.top_units + 1):
-        upper = taps.get(unit, f"top{chain}" if unit == size.top_units else f"s{chain}_{unit}")
-        devices.append(Device(f"RS{chain}_{unit}", RESISTOR, (upper, node, "vss"),
-                              {"w": size.resistor_w, "l": size.unit_l}))
-        node = upper
+    devices += string_bodies(size, chain, gate_node)
+    node = string_taps(size, chain)[size.top_halves]
     source_stack = stack(f"MP{chain}", PFET, node, "sgate", "vdd", "vdd", size.string_mirror_w,
                          size.string_mirror_l, size.string_mirror_stack)
     devices += source_stack
     sources.append(drain_end(source_stack))
     return devices, sources
+
+
+def string_bodies(size, chain, bottom):
+    """A chain's DAC string from the diode's gate up: equal unit bodies in series, and between two taps
+    an odd number of half units ends in two bodies in parallel.
+
+    Each body is named RS{chain}_{index}, counted from the bottom, and the
+    two bodies of a pair share an index with the suffixes A and B.
+    """
+    taps = string_taps(size, chain)
+    positions = sorted(taps)
+    devices, node, index, made = [], bottom, 0, 0
+    for position in positions:
+        span = position - made
+        whole, half = divmod(span, 2)
+        for step in range(whole + half):
+            index += 1
+            last = step == whole + half - 1
+            upper = taps[position] if last else f"s{chain}_{index}"
+            params = {"w": size.resistor_w, "l": size.unit_l}
+            if half and last:
+                devices += [Device(f"RS{chain}_{index}{side}", RESISTOR, (upper, node, "vss"), params) for side in "AB"]
+            else:
+                devices.append(Device(f"RS{chain}_{index}", RESISTOR, (upper, node, "vss"), params))
+            node = upper
+        made = position
+    return devices
 
 
 def bias_spice(size, generator):
@@ -280,8 +313,8 @@ def worst(margins):
 def read_bias_size(path):
     """The bias size that `vantage-notch size` wrote into the sizes file."""
     def tuples(values):
-        if isinstance(values.get("code_units"), list):
-            values["code_units"] = tuple(values["code_units"])
+        if isinstance(values.get("code_halves"), list):
+            values["code_halves"] = tuple(values["code_halves"])
         return values
 
     return read_sized(path, "bias", BiasSize, tuples)

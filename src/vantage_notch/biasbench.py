@@ -103,7 +103,7 @@ def restored(netlist, folder, name="bias_restored.spice"):
 
 def string_span(size):
     """Chain 2's string from its vgate tap to its highest code tap, as an ngspice expression."""
-    return f"v({code_port('2', len(size.code_units) - 1)}) - v(vgate2)"
+    return f"v({code_port('2', size.codes - 1)}) - v(vgate2)"
 
 
 def vector(name, quantity, kind=None):

@@ -29,6 +29,7 @@ class CellResult:
     noise_frequency: np.ndarray
     noise_current: np.ndarray      # (i_outp - i_outn) density, A^2/Hz
     thd_dbc: float
+    middle_index: int              # the code of gm that the studies hold the cell at
     harmonics_dbc: dict = field(default_factory=dict)
     bias_supply: float = 0.0
 
@@ -39,7 +40,7 @@ class CellResult:
 
     @property
     def gm_middle(self):
-        return self.gm[len(self.gm) // 2]
+        return self.gm[self.middle_index]
 
     def noise_at(self, frequency):
         """Differential noise current (A/rtHz) at a frequency, interpolated in log-log."""
@@ -116,7 +117,7 @@ def run_gm_unit(size, law, corner, folder, cells, input_cm, output_cm, seed=1, r
     noise = np.real(ngspice.trace(raw, "onoise_spectrum")) ** 2
     thd, harmonics = thd_of(Path(folder) / "thd.txt", THD_FREQUENCY, THD_PERIODS)
     return CellResult(corner.name, bias["codes"], gm, idd, run.values("supply"), nodes, devices,
-                      run.values("gout"), frequency, noise, thd, harmonics, run.values("bias_supply"))
+                      run.values("gout"), frequency, noise, thd, law.middle_code, harmonics, run.values("bias_supply"))
 
 
 def fit_noise(frequency, density, gm, kelvin, band=(1e3, 10e6)):
@@ -151,12 +152,13 @@ class UnitsResult:
     gm3: list
     cap: float                  # one 10 um MiM unit at this corner, F
     bias_at_codes: list         # the bias cell's supply at each code, A
+    middle_index: int           # where in the lists the middle code lies
     middle: CellResult = None   # Gm2 at the middle code; None for a run of codes only
     nodes: dict = field(default_factory=dict)
 
     @property
     def gm_middle(self):
-        return self.gm2[len(self.gm2) // 2]
+        return self.gm2[self.middle_index]
 
 
 def selector(ports):
@@ -165,19 +167,29 @@ def selector(ports):
     return " + ".join(terms)
 
 
-def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatch=False, codes_only=False):
+def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatch=False, codes_only=False,
+                      overdrives=None, codes=None):
     """One ngspice process at one corner: the three instances on the bias cell, every res_xhigh_po restored.
 
     cells holds pair_cc, gm_unit, gm_unit_iso and the bias cell with its
     res_xhigh_po already restored. With codes_only, only the sweep over
-    the code taps runs, which is what a mismatch sample needs.
+    the code taps runs, which is what a mismatch sample needs. With
+    overdrives (V at T0), each vctrl sits that overdrive times T/T0 above
+    its chain's replica gate instead of on a tap, for the grading of the
+    strings, and only that sweep runs. codes limits the sweep over the
+    taps to those codes, which must hold the middle one.
     """
     from .bias import code_port
+    from .design import T0
     from .transconductor import gm_unit_name
 
     folder = Path(folder)
-    count = len(bias.code_units)
-    middle = count // 2
+    taps = list(range(bias.codes)) if codes is None else list(codes)
+    if bias.middle_code not in taps or any(not 0 <= code < bias.codes for code in taps):
+        raise BenchError(f"codes {taps} must be codes of the string and hold the middle one, {bias.middle_code}")
+    count = len(taps) if overdrives is None else len(overdrives)
+    codes_only = codes_only or overdrives is not None
+    middle = taps.index(bias.middle_code)
     isolated = bias.gm1_well == "isolated"
     saves = " ".join(f"@m.x2.x{name}.m{'sky130_fd_pr__' + kind}_01v8[{q}]"
                      for name, kind in DEVICES.items() for q in QUANTITIES)
@@ -195,16 +207,20 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
         "VDD": f"{corner.vdd:g}",
         "VBP0": f"{corner.vdd - 1.0:g}",
         "SERVO": "1e8",
-        "SELECT1": selector([code_port("1", index) for index in range(count)]),
-        "SELECT2": selector([code_port("2", index) for index in range(count)]),
-        "CODES": " ".join(str(index) for index in range(count)),
+        "SELECT1": selector([code_port("1", index) for index in range(bias.codes)]),
+        "SELECT2": selector([code_port("2", index) for index in range(bias.codes)]),
+        "CODES": " ".join(str(code) for code in taps),
+        **({} if overdrives is None else {
+            "SELECT1": f"v(xbias.rg1) + v(sel)*{corner.kelvin / T0:.8g}",
+            "SELECT2": f"v(xbias.rg2) + v(sel)*{corner.kelvin / T0:.8g}",
+            "CODES": " ".join(f"{value:.6g}" for value in overdrives)}),
         "FGM": "100k",
     }
     if codes_only:
         fields_["MIDDLE"] = ""
     else:
         fields_["MIDDLE"] = fill((BENCHES / "gm_units_bias_middle.sp").read_text(), {
-            "MIDDLE_INDEX": str(middle),
+            "MIDDLE_INDEX": str(bias.middle_code),
             "NODES": "\n".join(f"print v({node})" for node in nodes),
             "SAVES": f"{saves} {pair}",
             "FGM": "100k",
@@ -216,11 +232,11 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
     gm1, gm2, gm3 = (run.printed(f"code_gm{k}") for k in (1, 2, 3))
     caps, bias_supply = run.printed("cap_f"), run.printed("code_bias")
     if not all(len(values) == count for values in (gm1, gm2, gm3, caps, bias_supply)):
-        raise BenchError(f"{folder}: the bench printed {len(gm2)} Gm values for {count} code taps")
+        raise BenchError(f"{folder}: the bench printed {len(gm2)} Gm values for {count} settings of vctrl")
     for name, values in (("Gm1", gm1), ("Gm2", gm2), ("Gm3", gm3)):
         if not all(value > 0 for value in values):
             raise BenchError(f"{folder}: {name} is not positive at every code: {values}")
-    result = UnitsResult(corner.name, gm1, gm2, gm3, caps[0], bias_supply)
+    result = UnitsResult(corner.name, gm1, gm2, gm3, caps[0], bias_supply, middle)
     if codes_only:
         return result
     devices = {}
@@ -232,8 +248,8 @@ def run_units_on_bias(size, bias, corner, folder, cells, design, seed=1, mismatc
     noise = np.real(ngspice.trace(raw, "onoise_spectrum")) ** 2
     thd, harmonics = thd_of(folder / "thd.txt", THD_FREQUENCY, THD_PERIODS)
     result.nodes = {node: run.values(f"v({node})") for node in nodes}
-    result.middle = CellResult(corner.name, list(range(count)), gm2, run.printed("code_idd"), run.values("supply"),
-                               result.nodes, devices, run.values("gout"), frequency, noise, thd, harmonics,
+    result.middle = CellResult(corner.name, taps, gm2, run.printed("code_idd"), run.values("supply"),
+                               result.nodes, devices, run.values("gout"), frequency, noise, thd, middle, harmonics,
                                run.values("bias_supply"))
     return result
 

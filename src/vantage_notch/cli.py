@@ -11,8 +11,8 @@ from pathlib import Path
 
 import gdstk
 
-from . import (benchdeck, biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror,
-               ngspice, sectionbench, sizing, spread)
+from . import (benchdeck, biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, grading, kit,
+               mirror, ngspice, sectionbench, sizing, spread)
 from .benchdeck import BenchError
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cmfb import cmfb_size, cmfb_spice
@@ -325,6 +325,40 @@ def command_spread(args):
     return 1 if failed else 0
 
 
+def command_grade(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    sizes = args.sizes or chosen.outputs()["sizes"]
+    size, bias = read_size(sizes), read_bias_size(sizes)
+    work = Path(args.work) / chosen.name
+    cells_folder = benchdeck.write_cells(size, work / "cells", bias=bias)
+    law = chosen.bias
+    note(f"Gm against the overdrive of vctrl at every corner, from {spread.GRADING_SWEEP[0]:g} to "
+         f"{spread.GRADING_SWEEP[1]:g} V at T0 in steps of {spread.GRADING_SWEEP[2] * 1e3:g} mV")
+    grid, results = spread.run_grading(size, bias, cells_folder, work, chosen, args.jobs)
+    resolution = chosen.bias_cell.string_resolution
+    usable = [value for value in grid if abs(value / resolution - round(value / resolution)) < 1e-6]
+    kept = [grid.index(value) for value in usable]
+    first, last = law.codes[0], law.codes[-1]
+    graded = grading.grade(usable, {name: [r.gm2[i] for i in kept] for name, r in results.items()}, first, last,
+                           len(law.codes))
+    print(f"GRADING of {len(law.codes)} codes from {first:g} to {last:g} V (at T0) above the replica's gate, "
+          f"on a grid of {resolution * 1e3:g} mV, from Gm2 at every corner")
+    print("codes_v = [" + ", ".join(f"{value:.4f}" for value in graded.overdrives) + "]")
+    print(f"largest step {graded.largest_step:.3%} at {graded.steepest}, from code {graded.at_code} to "
+          f"{graded.at_code + 1}")
+    print("corner    Gm2 at code 0 and 31 (uS)   largest step   Gm1/Gm2 over the codes")
+    for name, result in results.items():
+        gm2 = [result.gm2[kept[index]] for index in graded.taps]
+        gm1 = [result.gm1[kept[index]] for index in graded.taps]
+        ratios = [a / b for a, b in zip(gm1, gm2)]
+        print(f"{name:<9} {gm2[0] * 1e6:8.2f} {gm2[-1] * 1e6:8.2f}            "
+              f"{max(grading.steps(gm2, range(len(gm2)))):10.3%}     {min(ratios):.3f} to {max(ratios):.3f}")
+    if law.codes != graded.overdrives:
+        print("the specification's codes_v differ from this grading")
+    return 0
+
+
 def print_corners(results, ratios, summary):
     print("corner    Gm2 (uS)  Gm1/Gm2 (middle)  noise (pA/rtHz)  supply (uA)  tail (uA)")
     for name, result in results.items():
@@ -526,6 +560,12 @@ def parser():
     study.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
     study.add_argument("--gm1-reference", choices=("own", "shared"), default="own",
                        help="Gm1's vctrl and vgate from its own replica, or from that of Gm2 and Gm3")
+
+    grade = command("grade", "Gm against the overdrive of vctrl at every corner, and the codes graded so that "
+                             "the largest step is least", command_grade)
+    section_options(grade)
+    grade.add_argument("--work", default="build/grade", help="folder of the simulation runs")
+    grade.add_argument("--jobs", type=jobs, default=processes, help=jobs_help)
 
     gmin = command("gmin", "gm_in's cell bench at the seven corners on the bias cell, with its design targets",
                    command_gmin)

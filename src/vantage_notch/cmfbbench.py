@@ -298,7 +298,7 @@ def loop_cells(design, sizes, folder):
 
 def deck(design, bias, corner, cells, loops, seed=1):
     section = solve(design.targets)
-    middle = len(bias.code_units) // 2
+    middle = bias.middle_code
     nodes = ("xp", "xn", "yp", "yn", "vbpx", "vbpy", "vcm", "outp")
     choices = design.cmfb
     sense = [device.line().replace(" vss ", " 0 ") for device in

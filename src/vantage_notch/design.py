@@ -15,6 +15,7 @@ WELLS = ("isolated", "substrate")   # where Gm1's triode devices, its replica an
 MOS_LEAST_W = 0.42         # um, nfet_01v8 and pfet_01v8
 RESISTOR_LEAST_W = 0.35    # um, res_xhigh_po
 GM_IN_ATTEMPTS = 3
+TRIM_CODES = 32            # the 5-bit trim
 
 # RANGES OF THE DESIGN CHOICES
 CURRENT_A = (1e-9, 1e-3)
@@ -78,11 +79,12 @@ class BiasLaw:
     tail_exponent: float
     replica_current: float
     fixed_overdrive: float     # vgate above the replica, at T0
-    codes: tuple               # vctrl overdrives at T0
+    codes: tuple               # vctrl overdrives at T0, one per code of the trim
+    middle_code: int           # where M9 is tuned to the unit Gm at tt, and where the studies hold the cell
 
     @property
     def middle(self):
-        return self.codes[len(self.codes) // 2]
+        return self.codes[self.middle_code]
 
     def at(self, kelvin):
         scale = kelvin / T0
@@ -148,8 +150,13 @@ class BiasChoices(BiasDevices):
     """The bias cell's chosen devices, and what its benches hold."""
     vcm_divider_l: float       # both halves together
     tail_drain: float          # V_DS of the tail copy in the bias benches
-    string_unit: float         # volts across one unit segment of a string at T0; every tap is a whole number of them
+    string_unit: float         # volts across one unit body of a string at T0
     rail_margin: float         # every vctrl, vgate and string top at least this far below VDD
+
+    @property
+    def string_resolution(self):
+        """The finest tap spacing: half a unit, from two bodies in parallel."""
+        return self.string_unit / 2
 
 
 @dataclass(frozen=True)
@@ -267,7 +274,7 @@ TABLES = {
     "operating": (Operating, {"core_cm_v": "core_cm", "output_cm_v": "output_cm"}),
     "bias": (BiasLaw, {"tail_current_a": "tail_current", "tail_exponent": "tail_exponent",
                        "replica_current_a": "replica_current", "fixed_overdrive_v": "fixed_overdrive",
-                       "codes_v": "codes"}),
+                       "codes_v": "codes", "middle_code": "middle_code"}),
     "sizing": (SizingChoices, {"pair_gm_id": "pair_gm_id", "pair_l_um": "pair_l", "pair_fingers": "pair_fingers",
                                "tail_l_um": "tail_l", "load_l_um": "load_l", "tune_l_um": "tune_l",
                                "fixed_w_um": "fixed_w", "fixed_l_um": "fixed_l",
@@ -352,14 +359,14 @@ def table(path, data, title):
     return kind(**values)
 
 
-def string_units(voltages, unit, path="", label="a tap"):
-    """Each tap voltage as a whole number of string units; a voltage between units fails."""
+def string_halves(voltages, unit, path="", label="a tap"):
+    """Each tap voltage as a whole number of half string units; a voltage between them fails."""
     found = []
     for voltage in voltages:
-        count = round(voltage / unit)
-        if count < 1 or abs(count * unit - voltage) > 1e-3 * unit:
+        count = round(2 * voltage / unit)
+        if count < 1 or abs(count * unit / 2 - voltage) > 1e-3 * unit:
             raise SpecError(f"{path}: {label} holds {voltage:g} V, which is not a whole number of "
-                            f"string units of {unit:g} V")
+                            f"half string units of {unit:g} V")
         found.append(count)
     return tuple(found)
 
@@ -400,9 +407,12 @@ def check(design):
         raise SpecError(f"{path}: fixed_overdrive_v must be positive, got {bias.fixed_overdrive:g}")
     if any(isinstance(code, tuple) for code in bias.codes):
         raise SpecError(f"{path}: codes_v must be a flat list of overdrives")
-    if len(bias.codes) % 2 == 0 or any(b <= a for a, b in zip(bias.codes, bias.codes[1:])) or bias.codes[0] <= 0:
-        raise SpecError(f"{path}: codes_v must be an odd number of rising positive overdrives, "
-                        "so that one code sits in the middle")
+    if len(bias.codes) != TRIM_CODES or any(b <= a for a, b in zip(bias.codes, bias.codes[1:])) \
+            or bias.codes[0] <= 0:
+        raise SpecError(f"{path}: codes_v must be {TRIM_CODES} rising positive overdrives, one per code of the trim")
+    if isinstance(bias.middle_code, bool) or not isinstance(bias.middle_code, int) \
+            or not 0 <= bias.middle_code < len(bias.codes):
+        raise SpecError(f"{path}: middle_code must be a code from 0 to {len(bias.codes) - 1}, got {bias.middle_code!r}")
 
     sizing = design.sizing
     if sizing.pair_fingers % 4:
@@ -421,8 +431,8 @@ def check(design):
         raise SpecError(f"{path}: gm1_well must be one of {', '.join(WELLS)}, got {cell.gm1_well!r}")
     if not cell.string_unit > 0:
         raise SpecError(f"{path}: string_unit_v must be positive, got {cell.string_unit:g}")
-    units = string_units(bias.codes, cell.string_unit, path, "codes_v")
-    fixed = string_units((bias.fixed_overdrive,), cell.string_unit, path, "fixed_overdrive_v")[0]
+    units = string_halves(bias.codes, cell.string_unit, path, "codes_v")
+    fixed = string_halves((bias.fixed_overdrive,), cell.string_unit, path, "fixed_overdrive_v")[0]
     if fixed in units:
         raise SpecError(f"{path}: fixed_overdrive_v lands on a code tap; vgate needs a tap of its own")
 

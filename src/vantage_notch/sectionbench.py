@@ -139,7 +139,7 @@ def deck(design, bias, corner, cells, seed=1):
         "CM_PASSES": str(CM_PASSES),
         "CF": f"{section.c_f:.6g}",
         "CL_FLOAT": f"{floating_cl(section, design.cmfb):.6g}",
-        "MIDDLE": str(len(bias.code_units) // 2),
+        "MIDDLE": str(bias.middle_code),
         "NODES": "print " + " ".join(f"v({node})" for node in NODES),
         "RESPONSE": "\n".join([sweep, "let h = mag(v(outp) - v(outn))", "wrdata response.txt h", "destroy all"]),
         "FNOISE": f"{design.study.noise_frequency:g}",

@@ -8,7 +8,7 @@ from .benchdeck import THD_AMPLITUDE, THD_FREQUENCY, write_cells
 from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice, rail_margins, read_bias_size, worst
 from .biquad import solve
 from .cmfb import NODES, added_c, cmfb_devices, cmfb_size, floating_cl, mim_side, saturated
-from .design import T0, string_units
+from .design import T0, string_halves
 from .gm_in import GmInSize, gm_in_spice, read_gm_in_size
 from .output import generated, note
 from .restore import restore
@@ -58,10 +58,11 @@ def committed_sizes(path):
 
 # BIAS CELL
 
-PLACEHOLDER_L = 20.0      # um, resistor lengths before the calibration at tt
+PLACEHOLDER_L = 20.0      # um, the output common-mode replica's length before the calibration at tt
+PLACEHOLDER_UNIT_L = 1.5  # um, a string's unit body before the calibration, near its calibrated length
 
 
-def bias_size(design, size, unit_l=PLACEHOLDER_L, ocm_l=PLACEHOLDER_L):
+def bias_size(design, size, unit_l=PLACEHOLDER_UNIT_L, ocm_l=PLACEHOLDER_L):
     """The bias cell's devices: the chosen ones, those copied from gm_unit, the vcm divider and the strings."""
     cell, law = design.bias_cell, design.bias
     lower = round(cell.vcm_divider_l * design.operating.core_cm / design.supply, 2)
@@ -71,8 +72,9 @@ def bias_size(design, size, unit_l=PLACEHOLDER_L, ocm_l=PLACEHOLDER_L):
                     follower_w=round(size.pair_w / size.pair_fingers, 4), follower_l=size.pair_l,
                     follower_stack=size.pair_fingers, replica_w=size.tune_w, replica_l=size.tune_l,
                     ocm_l=ocm_l, unit_l=unit_l,
-                    code_units=string_units(law.codes, cell.string_unit),
-                    vgate_units=string_units((law.fixed_overdrive,), cell.string_unit)[0])
+                    code_halves=string_halves(law.codes, cell.string_unit),
+                    vgate_halves=string_halves((law.fixed_overdrive,), cell.string_unit)[0],
+                    middle_code=law.middle_code)
 
 
 def calibrated_lengths(design, values, first):
@@ -81,9 +83,11 @@ def calibrated_lengths(design, values, first):
     The first cell has resistors of a placeholder length; a resistor's
     drop scales with its length at a fixed current, so each length is the
     placeholder times the drop it needs over the drop it shows. The unit
-    needs string_unit volts, the replica supply - output_cm.
+    needs string_unit volts, the replica supply - output_cm. The heads do
+    not scale with the length, which is why the unit's placeholder lies
+    near its result.
     """
-    unit = (values["c2_top"] - values["c2_rg"]) / first.top_units
+    unit = (values["c2_top"] - values["c2_rg"]) / (first.top_halves / 2)
     drop = design.supply - values["ocm"]
     for label, value in (("a unit segment's drop", unit), ("the output common-mode replica's drop", drop)):
         if not isinstance(value, (int, float)) or not value > 0:
@@ -98,7 +102,7 @@ def gm_on_bias(size, design, folder):
     bias = sized_bias(design, size, Path(folder) / "bias")
     cells = write_cells(size, Path(folder) / "cells", bias=bias)
     result = cellbench.run_units_on_bias(size, bias, corners.by_name("tt"), Path(folder) / "tt", cells, design,
-                                         codes_only=True)
+                                         codes_only=True, codes=[bias.middle_code])
     note(f"    M9 and M10 at {size.tune_w:g} um: Gm2 {result.gm_middle * 1e6:.3f} uS at tt on the bias cell")
     return result.gm_middle
 
@@ -158,7 +162,7 @@ def rail_nodes(size):
     found = []
     for chain in CHAINS:
         found += [f"c{chain}_vgate", f"c{chain}_top"]
-        found += [f"c{chain}_code{index}" for index in range(len(size.code_units))]
+        found += [f"c{chain}_code{index}" for index in range(size.codes)]
     return found
 
 
@@ -354,8 +358,8 @@ def bias_report(bias, points, law, rail_margin):
               "the string of Gm2 and Gm3; headroom: V_DS less the larger of 4 V_T and V_DSAT, for every current",
               f"source of the cell; rail margin: how far vgate, every code tap and the string top of each chain sit",
               f"below VDD less {rail_margin:g} V", ""]
-    codes = len(bias.code_units)
-    middle = codes // 2
+    codes = bias.codes
+    middle = bias.middle_code
     for chain, label in (("1", "chain 1 (Gm1), gate at the output common-mode replica"),
                          ("2", "chain 2 (Gm2 and Gm3), gate at vcm")):
         lines += [f"{label}: node voltages (V)", ""]

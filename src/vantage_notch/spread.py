@@ -242,3 +242,31 @@ def run_mismatch(size, bias, cells, folder, design, jobs=2, corner="tt", samples
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, range(1, samples + 1)))
+
+
+# GRADING OF THE STRINGS
+
+GRADING_SWEEP = (0.120, 0.250, 0.0005)     # V at T0: first, last and step of the dense sweep
+
+
+def grading_grid(sweep=GRADING_SWEEP):
+    first, last, step = sweep
+    count = round((last - first) / step)
+    return [round(first + index * step, 6) for index in range(count + 1)]
+
+
+def run_grading(size, bias, cells, folder, design, jobs=2, sweep=GRADING_SWEEP):
+    """Gm1, Gm2 and Gm3 against the overdrive of vctrl above each replica gate, at every corner."""
+    folder = Path(folder)
+    grid = grading_grid(sweep)
+
+    def one(corner):
+        result = cellbench.run_units_on_bias(size, bias, corner, folder / corner.name, cells, design,
+                                             overdrives=grid)
+        note(f"    {corner.name}: Gm2 {result.gm2[0] * 1e6:.2f} to {result.gm2[-1] * 1e6:.2f} uS over "
+             f"{grid[0]:g} to {grid[-1]:g} V")
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, corners.read()))
+    return grid, {result.corner: result for result in results}
