@@ -121,7 +121,7 @@ def test_ramp_deck_discharges_every_node():
     assert "\nop\n" not in text
     ports = " ".join("0" if port == "vss" else port for port in bias.bias_ports(size))
     assert f"\nXbias {ports} bias\n" in text
-    assert f"ctrl2_{len(size.code_units) - 1}" in ports and "istr" not in text
+    assert f"ctrl2_{size.codes - 1}" in ports and "istr" not in text
 
 
 # THE CELL
@@ -152,7 +152,9 @@ def test_every_res_xhigh_po_of_the_cell_is_restored():
     # RS, RU, RL and RO in bodies of at most SEGMENT_L, then one string per chain
     folded = sum(math.ceil(length / bias.SEGMENT_L - 1e-9) for length in
                  (size.string_resistor_l, size.vcm_upper_l, size.vcm_lower_l, size.ocm_l))
-    assert bodies == folded + 2 * size.top_units
+    # and each string: vgate and code 0 folded alike, then one body per step
+    strings = sum(math.ceil(length / bias.SEGMENT_L - 1e-9) for length in (size.vgate_l, size.code0_l))
+    assert bodies == folded + 2 * (strings + len(size.step_l))
     restored = restore(text)
     assert restored.count("\nRrestore_body_") == bodies
 
@@ -160,29 +162,29 @@ def test_every_res_xhigh_po_of_the_cell_is_restored():
 def test_bias_size_follows_the_tail_and_the_common_mode():
     size = read_size(SIZES)
     committed = bias.read_bias_size(SIZES)
-    found = sizing.bias_size(CHOSEN, size, committed.unit_l, committed.ocm_l)
+    found = sizing.bias_size(CHOSEN, size, (committed.vgate_l, committed.code0_l, committed.step_l), committed.ocm_l)
     assert (found.diode_w, found.diode_l) == (size.tail_w, size.tail_l)
     assert found.vcm_upper_l + found.vcm_lower_l == pytest.approx(CHOSEN.bias_cell.vcm_divider_l, abs=0.02)
-    assert found == dataclasses.replace(committed, code_units=tuple(committed.code_units))
+    assert found == dataclasses.replace(committed, step_l=tuple(committed.step_l))
 
 
 def test_bias_size_copies_gm_unit_and_the_law():
     size = read_size(SIZES)
     found = sizing.bias_size(CHOSEN, size)
-    assert (found.unit_l, found.ocm_l) == (sizing.PLACEHOLDER_L, sizing.PLACEHOLDER_L)
+    assert found.ocm_l == sizing.PLACEHOLDER_L
+    assert (found.vgate_l, found.code0_l, found.step_l) == sizing.string_lengths(CHOSEN, sizing.PLACEHOLDER_STRING_A,
+                                                                                 sizing.PLACEHOLDER_LAW)
     assert found.follower_w * found.follower_stack == pytest.approx(size.pair_w, abs=1e-3)
     assert (found.follower_l, found.follower_stack) == (size.pair_l, size.pair_fingers)
     assert (found.replica_w, found.replica_l) == (size.tune_w, size.tune_l)
-    unit = CHOSEN.bias_cell.string_unit
-    assert [count * unit for count in found.code_units] == pytest.approx(CHOSEN.bias.codes)
-    assert found.vgate_units * unit == pytest.approx(CHOSEN.bias.fixed_overdrive)
-    assert found.top_units == max(found.code_units + (found.vgate_units,))
+    assert found.codes == len(CHOSEN.bias.codes) and found.middle_code == CHOSEN.bias.middle_code
 
 
 def test_sizes_file_gives_back_the_bias_size():
     committed = bias.read_bias_size(SIZES)
-    assert isinstance(committed.code_units, tuple)
-    assert committed == sizing.bias_size(CHOSEN, read_size(SIZES), committed.unit_l, committed.ocm_l)
+    assert isinstance(committed.step_l, tuple)
+    assert committed == sizing.bias_size(CHOSEN, read_size(SIZES), (committed.vgate_l, committed.code0_l,
+                                                                     committed.step_l), committed.ocm_l)
     hash(committed)
 
 
@@ -193,21 +195,17 @@ def test_sizes_file_gives_back_the_bias_size():
     ("string_mirror_w", 0.3, "at least 0.42"),
     ("follower_w", 0.3, "at least 0.42"),
     ("gm1_well", "nokit", "gm1_well must be isolated or substrate"),
-    ("code_units", (12,), "code_units must be rising"),
-    ("code_units", (12, 12, 15), "code_units must be rising"),
-    ("code_units", (0, 12), "code_units must be rising"),
-    ("vgate_units", 0, "vgate_units must be a whole number"),
+    ("step_l", (), "step_l must be a list of positive lengths"),
+    ("step_l", (3.2, 0.0), "step_l must be a list of positive lengths"),
+    ("step_l", (3.2, "long"), "step_l must be a list of positive lengths"),
+    ("vgate_l", 0.0, "vgate_l must be positive"),
+    ("middle_code", 32, "middle_code must be a code of the string"),
+    ("middle_code", -1, "middle_code must be a code of the string"),
 ])
 def test_bad_bias_sizes_are_refused(field, value, message):
     size = bias.read_bias_size(SIZES)
     with pytest.raises(ValueError, match=message):
         bias.bias_spice(bias.BiasSize(**{**size.__dict__, field: value}), "a test")
-
-
-def test_vgate_on_a_code_tap_is_refused():
-    size = bias.read_bias_size(SIZES)
-    with pytest.raises(ValueError, match="vgate tap must not be a code tap"):
-        bias.bias_spice(dataclasses.replace(size, vgate_units=size.code_units[0]), "a test")
 
 
 @pytest.fixture(scope="module")
@@ -248,8 +246,7 @@ def test_string_current_against_ohms_law(typical):
     assert values["string_a"] == pytest.approx(hand, rel=0.10)
     assert values["string_v"] == pytest.approx(biasbench.committed(SIZES, "tt")["string_v"], rel=1e-4)
     # the span holds string_a across its units of like resistors
-    units = size.code_units[-1] - size.vgate_units
-    assert values["string_v"] == pytest.approx(units * CHOSEN.bias_cell.string_unit, rel=0.02)
+    assert values["string_v"] == pytest.approx(CHOSEN.bias.codes[-1] - CHOSEN.bias.fixed_overdrive, rel=0.02)
     # the resistor holds about V_T ln(K), a little more in this kit's models
     delta = bias.thermal_voltage(300.15) * math.log(size.string_pair_ratio)
     assert 1.0 < values["resistor_v"] / delta < 1.4
@@ -309,14 +306,15 @@ def test_taps_give_the_law_at_tt(typical):
 def test_committed_lengths_come_from_the_calibration(tmp_path):
     found = sizing.sized_bias(CHOSEN, read_size(SIZES), tmp_path)
     committed = bias.read_bias_size(SIZES)
-    assert (found.unit_l, found.ocm_l) == (committed.unit_l, committed.ocm_l)
+    assert (found.vgate_l, found.code0_l, found.step_l, found.ocm_l) == (committed.vgate_l, committed.code0_l,
+                                                                        committed.step_l, committed.ocm_l)
 
 
 def test_every_chain_node_clears_the_rail_at_tt(typical):
     values, _, _ = typical
     size = bias.read_bias_size(SIZES)
     labels = sizing.rail_nodes(size)
-    assert len(labels) == len(bias.CHAINS) * (2 + len(size.code_units))
+    assert len(labels) == len(bias.CHAINS) * (2 + size.codes)
     rails = bias.rail_margins({label: values[label] for label in labels}, 1.8, CHOSEN.bias_cell.rail_margin)
     assert bias.worst(rails)[1] > 0
 
@@ -360,7 +358,7 @@ def test_every_current_source_has_headroom_at_ff_hot_and_1v62(hot_and_low):
 
 def test_bias_sizes_missing_garbled_or_with_wrong_keys_fail(tmp_path):
     path = tmp_path / "sizes.toml"
-    assert isinstance(bias.read_bias_size(SIZES).code_units, tuple)
+    assert isinstance(bias.read_bias_size(SIZES).step_l, tuple)
     with pytest.raises(ValueError, match="cannot read bias sizes"):
         bias.read_bias_size(tmp_path / "none.toml")
     path.write_text("[bias\n")

@@ -45,17 +45,23 @@ def test_worst_rail_margin_in_both_orders(order):
 
 # STRING UNITS
 
-def test_taps_as_whole_units():
-    assert design.string_units((0.10, 0.12, 0.13, 0.21, 0.24), 0.01) == (10, 12, 13, 21, 24)
-    assert design.string_units(CHOSEN.bias.codes, CHOSEN.bias_cell.string_unit) == tuple(CELL.code_units)
-    # a thousandth of a unit is taken as rounding
-    assert design.string_units((0.12 + 5e-6,), 0.01) == (12,)
+def test_string_lengths_of_a_hand_case():
+    # 0.2 uA and 1 kOhm plus 3 kOhm per um: vgate 0.1 V is 500 kOhm, code 0 0.03 V more is 150 kOhm, and the
+    # steps of 2.3 and 6 mV are 11.5 and 30 kOhm
+    design = dataclasses.replace(CHOSEN, bias=dataclasses.replace(CHOSEN.bias, codes=(0.13, 0.1323, 0.1383),
+                                                                    middle_code=1))
+    vgate_l, code0_l, steps = sizing.string_lengths(design, 0.2e-6, (1000.0, 3000.0))
+    assert steps == (pytest.approx(10.5 / 3), pytest.approx(29 / 3))
+    assert vgate_l == pytest.approx((500e3 - 3 * 1000.0) / 3000.0, abs=0.01)
+    assert code0_l == pytest.approx((150e3 - 3 * 1000.0) / 3000.0, abs=0.01)
 
 
-@pytest.mark.parametrize("voltage", [0.125, 0.12 + 2e-5, 0.004, -0.1])
-def test_a_tap_between_units_is_refused(voltage):
-    with pytest.raises(design.SpecError, match="not a whole number of string units of 0.01 V"):
-        design.string_units((0.12, voltage), 0.01, "spec.toml", "codes_v")
+def test_a_step_too_short_for_its_heads_fails():
+    design = dataclasses.replace(CHOSEN, bias=dataclasses.replace(CHOSEN.bias, codes=(0.13, 0.1301), middle_code=1))
+    with pytest.raises(sizing.SizingError, match="shorter than"):
+        sizing.string_lengths(design, 0.2e-6, (1000.0, 3000.0))
+    with pytest.raises(sizing.SizingError, match="cannot set its taps"):
+        sizing.string_lengths(CHOSEN, 0.0, (1000.0, 3000.0))
 
 
 def spec_with(key, value):
@@ -66,12 +72,13 @@ def spec_with(key, value):
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("fixed_overdrive_v", f"{CHOSEN.bias.codes[0]:g}",
-     "fixed_overdrive_v lands on a code tap; vgate needs a tap of its own"),
+    ("fixed_overdrive_v", f"{CHOSEN.bias.codes[0]:g}", "fixed_overdrive_v must lie below code 0"),
     ("gm1_well", '"nokit"', "gm1_well must be one of isolated, substrate, got 'nokit'"),
-    ("codes_v", "[0.125, 0.15, 0.24]", "codes_v holds 0.125 V, which is not a whole number of string units of 0.01 V"),
-    ("fixed_overdrive_v", "0.105", "fixed_overdrive_v holds 0.105 V"),
-    ("string_unit_v", "0.0", "string_unit_v must be positive"),
+    ("codes_v", "[" + ", ".join(f"{code:g}" for code in CHOSEN.bias.codes[1:]) + "]",
+     "codes_v must be 32 rising positive overdrives"),
+    ("codes_v", "[" + ", ".join(f"{code:g}" for code in CHOSEN.bias.codes[:-1]) + ", 0.2339]",
+     "codes_v must be 32 rising positive overdrives"),
+    ("middle_code", "32", "middle_code must be a code from 0 to 31, got 32"),
     ("rail_margin_v", "-0.01", "rail_margin_v of -0.01 V is outside 0 V to 0.9 V"),
 ])
 def test_bad_bias_cell_choices_are_refused(tmp_path, key, value, message):
@@ -260,26 +267,16 @@ def test_garbled_ratio_inputs_fail(gm1, gm2):
 
 # CALIBRATION AND SUPPLY
 
-HAND_CELL = dataclasses.replace(CELL, code_units=(12, 13, 15, 16, 18, 21, 24), vgate_units=10)
-
-def test_calibrated_lengths_of_a_hand_case():
-    first = dataclasses.replace(HAND_CELL, unit_l=20.0, ocm_l=20.0)
-    # 0.48 V over 24 units is 20 mV a unit, twice the 10 mV wanted; 0.2 V on the replica where 0.35 V is wanted
-    values = {"c2_rg": 0.82, "c2_top": 1.30, "ocm": 1.60}
-    assert first.top_units == 24
-    assert sizing.calibrated_lengths(CHOSEN, values, first) == (10.0, 35.0)
+def test_calibrated_ocm_of_a_hand_case():
+    first = dataclasses.replace(CELL, ocm_l=20.0)
+    # 0.2 V on the replica where 0.35 V is wanted
+    assert sizing.calibrated_ocm(CHOSEN, {"ocm": 1.60}, first) == 35.0
 
 
-@pytest.mark.parametrize("values", [
-    {"c2_rg": 0.82, "c2_top": 0.82, "ocm": 1.60},
-    {"c2_rg": 0.82, "c2_top": 0.70, "ocm": 1.60},
-    {"c2_rg": 0.82, "c2_top": 1.30, "ocm": 1.80},
-    {"c2_rg": 0.82, "c2_top": 1.30, "ocm": 1.90},
-])
-def test_a_drop_that_is_not_positive_fails(values):
-    first = dataclasses.replace(HAND_CELL, unit_l=20.0, ocm_l=20.0)
+@pytest.mark.parametrize("ocm", [1.80, 1.90])
+def test_a_drop_that_is_not_positive_fails(ocm):
     with pytest.raises(sizing.SizingError, match="not a positive voltage"):
-        sizing.calibrated_lengths(CHOSEN, values, first)
+        sizing.calibrated_ocm(CHOSEN, {"ocm": ocm}, dataclasses.replace(CELL, ocm_l=20.0))
 
 
 def point(vdd, drive, corner="tt", gate=1.19):
@@ -318,7 +315,7 @@ def test_bias_points_cover_each_corner_at_each_supply(tmp_path, monkeypatch):
 
 # THE BENCH ON THE BIAS CELL
 
-CODES = len(CELL.code_units)
+CODES = CELL.codes
 
 
 def bench_log(count=CODES, gm2="2.5e-05", gm1="2.5e-05", skip=()):
@@ -395,30 +392,38 @@ def test_every_chain_has_its_ports():
     assert ports[:2] == ("vbn", "vcm") and ports[-2:] == ("vdd", "vss")
     for chain in bias.CHAINS:
         taps = [port for port in ports if port.startswith(f"ctrl{chain}_")]
-        assert taps == [f"ctrl{chain}_{index}" for index in range(len(CELL.code_units))]
+        assert taps == [f"ctrl{chain}_{index}" for index in range(CELL.codes)]
         assert ports.index(f"vgate{chain}") == ports.index(taps[0]) - 1
-    assert len(ports) == len(set(ports)) == 4 + len(bias.CHAINS) * (1 + len(CELL.code_units))
+    assert len(ports) == len(set(ports)) == 4 + len(bias.CHAINS) * (1 + CELL.codes)
     assert f"\n.subckt bias {' '.join(ports)}\n" in bias.bias_spice(CELL, "a test")
 
 
 @pytest.mark.parametrize("chain", bias.CHAINS)
-def test_each_string_is_a_series_of_unit_segments(chain):
+def test_each_string_runs_from_the_gate_through_vgate_and_every_code(chain):
     devices = {device.name: device for device in bias.bias_devices(CELL)[0]}
-    segments = [name for name in devices if name.startswith(f"RS{chain}_")]
-    assert len(segments) == CELL.top_units
-    lower = f"rg{chain}"
-    for unit in range(1, CELL.top_units + 1):
-        segment = devices[f"RS{chain}_{unit}"]
-        assert segment.nodes[1] == lower and segment.params == {"w": CELL.resistor_w, "l": CELL.unit_l}
-        lower = segment.nodes[0]
-        if unit == CELL.vgate_units:
-            assert lower == f"vgate{chain}"
-        if unit in CELL.code_units:
-            assert lower == f"ctrl{chain}_{CELL.code_units.index(unit)}"
+    bodies = [devices[name] for name in devices if name.startswith(f"RS{chain}_")]
+    assert {body.params["w"] for body in bodies} == {CELL.resistor_w}
+    nodes = [f"rg{chain}"]
+    for body in bodies:
+        assert body.nodes[1] == nodes[-1]
+        nodes.append(body.nodes[0])
+    taps = [node for node in nodes if node.startswith(("vgate", "ctrl"))]
+    assert taps == [f"vgate{chain}"] + [f"ctrl{chain}_{index}" for index in range(CELL.codes)]
+    steps = bodies[-(CELL.codes - 1):]
+    assert [body.params["l"] for body in steps] == list(CELL.step_l)
+    assert sum(body.params["l"] for body in bodies[:-(CELL.codes - 1)]) == pytest.approx(CELL.vgate_l + CELL.code0_l)
     source = bias.string_source(CELL, chain)
-    assert devices[source].nodes[0] == lower == bias.string_nodes(CELL, chain)["top"]
+    assert devices[source].nodes[0] == nodes[-1] == bias.string_nodes(CELL, chain)["top"]
     assert bias.device_kinds(CELL)[source] == "pfet"
     assert source in bias.current_sources(CELL)
+
+
+def test_a_hand_string():
+    size = dataclasses.replace(CELL, vgate_l=130.0, code0_l=20.0, step_l=(3.0, 4.5), middle_code=1)
+    found = [(body.name, body.nodes[1], body.nodes[0], body.params["l"]) for body in bias.string_bodies(size, "2", "rg2")]
+    assert found == [("RS2_V1", "rg2", "s2v_1", 43.3333), ("RS2_V2", "s2v_1", "s2v_2", 43.3333),
+                     ("RS2_V3", "s2v_2", "vgate2", 43.3333), ("RS2_C1", "vgate2", "ctrl2_0", 20.0),
+                     ("RS2_1", "ctrl2_0", "ctrl2_1", 3.0), ("RS2_2", "ctrl2_1", "ctrl2_2", 4.5)]
 
 
 @pytest.mark.parametrize("count, name", [(1, "MP2"), (2, "MP21"), (3, "MP21")])
@@ -431,9 +436,7 @@ def test_string_source_follows_the_stack(count, name):
 def test_string_nodes_of_a_chain():
     nodes = bias.string_nodes(CELL, "1")
     assert (nodes["rg"], nodes["rs"], nodes["vgate"], nodes["code0"]) == ("rg1", "rs1", "vgate1", "ctrl1_0")
-    assert CELL.vgate_units < max(CELL.code_units)
-    assert nodes["top"] == f"ctrl1_{len(CELL.code_units) - 1}"
-    assert bias.string_nodes(dataclasses.replace(CELL, vgate_units=30), "1")["top"] == "vgate1"
+    assert nodes["top"] == f"ctrl1_{CELL.codes - 1}"
 
 
 @pytest.mark.parametrize("well, body", [("isolated", "rs1"), ("substrate", "vss")])

@@ -8,9 +8,7 @@ from vantage_notch import design
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = (ROOT / "specs" / "notch1m.toml").read_text()
 KNOWN = "tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot"
-CODES = "[0.13, 0.14, 0.15, 0.16, 0.18, 0.21, {}]"
-# codes of whole string units of 0.1 V, for a unit at the top of its range
-COARSE = {("bias", "codes_v"): "[0.1, 0.2, 0.3]", ("bias", "fixed_overdrive_v"): "0.4"}
+CODES = "[" + ", ".join(f"{0.13 + 0.003 * index:g}" for index in range(31)) + ", {}]"
 
 
 def spec_with(changes):
@@ -40,7 +38,6 @@ RANGES = [
     ("study", "noise_frequency_hz", "10.0", "100e6", "9.99", "100.1e6", {}),
     ("sizing", "tune_steps", "1", "30", "0", "31", {}),
     ("gm_in", "tune_steps", "1", "30", "0", "31", {}),
-    ("bias_cell", "string_unit_v", "1e-3", "0.1", "0.999999e-3", "0.1000001", COARSE),
 ]
 
 
@@ -63,12 +60,13 @@ def test_just_past_each_bound_fails(tmp_path, title, key, least, greatest, below
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({("bias", "fixed_overdrive_v"): "1.0"}, None),
+    ({("bias", "fixed_overdrive_v"): "0.1299"}, None),
     ({("bias", "codes_v"): CODES.format("1.0")}, None),
+    ({("bias", "fixed_overdrive_v"): "0.13"}, "fixed_overdrive_v must lie below code 0"),
     ({("bias", "fixed_overdrive_v"): "1.01"}, "[bias] fixed_overdrive_v of 1.01 V is outside 0 V to 1 V"),
     ({("bias", "codes_v"): CODES.format("1.01")}, "[bias] codes_v of 1.01 V is outside 0 V to 1 V"),
     ({("bias", "fixed_overdrive_v"): "0.0"}, "fixed_overdrive_v must be positive"),
-    ({("bias", "codes_v"): "[-0.01, 0.14, 0.15]"}, "codes_v must be an odd number of rising positive overdrives"),
+    ({("bias", "codes_v"): "[-0.01, 0.14, 0.15]"}, "codes_v must be 32 rising positive overdrives"),
 ])
 def test_overdrives_are_bounded(tmp_path, changes, message):
     if message is None:

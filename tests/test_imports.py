@@ -8,7 +8,7 @@ PACKAGE = Path(__file__).resolve().parents[1] / "src" / "vantage_notch"
 # lowest first; a module imports only from its own layer or one below
 LAYERS = (
     ("plumbing", ("__init__", "kit", "corners", "ngspice", "restore", "output", "netlist", "compare", "mirror")),
-    ("design", ("design", "biquad", "gmid", "ideal")),
+    ("design", ("design", "biquad", "gmid", "ideal", "grading")),
     ("cells", ("transconductor", "gm_in", "cmfb", "bias", "layout", "layout.layers", "layout.primitives",
                "layout.resistor", "layout.cells", "layout.gm_unit", "layout.bias")),
     ("bench plumbing", ("benchdeck",)),

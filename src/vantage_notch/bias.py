@@ -26,9 +26,9 @@ class BiasSize(BiasDevices):
     replica_w: float           # M9 of gm_unit
     replica_l: float
     ocm_l: float               # the output common-mode replica's resistor
-    unit_l: float              # one unit body of a string
-    code_halves: tuple         # half units from the replica's gate to each code tap, rising
-    vgate_halves: int          # half units from the replica's gate to the vgate tap
+    vgate_l: float             # each string from the replica's gate to vgate, in bodies of at most SEGMENT_L
+    code0_l: float             # from vgate to code 0, likewise
+    step_l: tuple              # one body from each code to the next
     middle_code: int           # the code at which M9 is tuned and the section core is held before trim
 
     def check(self):
@@ -37,15 +37,14 @@ class BiasSize(BiasDevices):
             if item.name == "gm1_well":
                 if value not in ("isolated", "substrate"):
                     raise ValueError(f"gm1_well must be isolated or substrate, got {value!r}")
-            elif item.name == "code_halves":
-                if (not isinstance(value, (tuple, list)) or len(value) < 2
-                        or any(isinstance(n, bool) or not isinstance(n, int) or n < 1 for n in value)
-                        or any(b <= a for a, b in zip(value, value[1:]))):
-                    raise ValueError(f"code_halves must be rising whole numbers of at least 1, got {value!r}")
+            elif item.name == "step_l":
+                if (not isinstance(value, (tuple, list)) or not value
+                        or any(isinstance(l, bool) or not isinstance(l, (int, float)) or not l > 0 for l in value)):
+                    raise ValueError(f"step_l must be a list of positive lengths, got {value!r}")
             elif item.name == "middle_code":
-                if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < len(self.code_halves):
+                if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < len(self.step_l) + 1:
                     raise ValueError(f"middle_code must be a code of the string, got {value!r}")
-            elif item.name.endswith(("_stack", "_ratio", "_branches", "_halves")):
+            elif item.name.endswith(("_stack", "_ratio", "_branches")):
                 if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                     raise ValueError(f"{item.name} must be a whole number of at least 1, got {value!r}")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
@@ -53,16 +52,10 @@ class BiasSize(BiasDevices):
         if min(self.mirror_w, self.pair_w, self.composite_w, self.diode_w, self.string_pair_w,
                self.string_mirror_w, self.follower_w, self.replica_w) < 0.42:
             raise ValueError("every MOS width must be at least 0.42 um")
-        if self.vgate_halves in self.code_halves:
-            raise ValueError("the vgate tap must not be a code tap")
-
-    @property
-    def top_halves(self):
-        return max(max(self.code_halves), self.vgate_halves)
 
     @property
     def codes(self):
-        return len(self.code_halves)
+        return len(self.step_l) + 1
 
 
 def bias_ports(size):
@@ -82,15 +75,8 @@ def string_nodes(size, chain):
     nodes = {"rg": f"rg{chain}", "rs": f"rs{chain}", "vgate": f"vgate{chain}"}
     for index in range(size.codes):
         nodes[f"code{index}"] = code_port(chain, index)
-    nodes["top"] = string_taps(size, chain)[size.top_halves]
+    nodes["top"] = code_port(chain, size.codes - 1)
     return nodes
-
-
-def string_taps(size, chain):
-    """The node at each tapped position of a chain's string, in half units from the replica's gate."""
-    taps = {halves: code_port(chain, index) for index, halves in enumerate(size.code_halves)}
-    taps[size.vgate_halves] = f"vgate{chain}"
-    return taps
 
 
 def stack(name, model, drain, gate, source, body, w, l, count):
@@ -221,7 +207,7 @@ def replica_chain(size, chain, gate):
                      size.string_pair_l, 1)
     sources.append(f"MQ{chain}")
     devices += string_bodies(size, chain, gate_node)
-    node = string_taps(size, chain)[size.top_halves]
+    node = code_port(chain, size.codes - 1)
     source_stack = stack(f"MP{chain}", PFET, node, "sgate", "vdd", "vdd", size.string_mirror_w,
                          size.string_mirror_l, size.string_mirror_stack)
     devices += source_stack
@@ -230,29 +216,22 @@ def replica_chain(size, chain, gate):
 
 
 def string_bodies(size, chain, bottom):
-    """A chain's DAC string from the diode's gate up: equal unit bodies in series, and between two taps
-    an odd number of half units ends in two bodies in parallel.
+    """A chain's DAC string from the diode's gate up: vgate, code 0, then one body per step of the trim.
 
-    Each body is named RS{chain}_{index}, counted from the bottom, and the
-    two bodies of a pair share an index with the suffixes A and B.
+    The steps are graded, so each has its own length; the stretches below
+    code 0 are split into bodies of at most SEGMENT_L like the cell's other
+    resistors.
     """
-    taps = string_taps(size, chain)
-    positions = sorted(taps)
-    devices, node, index, made = [], bottom, 0, 0
-    for position in positions:
-        span = position - made
-        whole, half = divmod(span, 2)
-        for step in range(whole + half):
-            index += 1
-            last = step == whole + half - 1
-            upper = taps[position] if last else f"s{chain}_{index}"
-            params = {"w": size.resistor_w, "l": size.unit_l}
-            if half and last:
-                devices += [Device(f"RS{chain}_{index}{side}", RESISTOR, (upper, node, "vss"), params) for side in "AB"]
-            else:
-                devices.append(Device(f"RS{chain}_{index}", RESISTOR, (upper, node, "vss"), params))
-            node = upper
-        made = position
+    devices = []
+    for label, upper, lower, length in (("V", f"vgate{chain}", bottom, size.vgate_l),
+                                        ("C", code_port(chain, 0), f"vgate{chain}", size.code0_l)):
+        count = max(1, math.ceil(length / SEGMENT_L - 1e-9))
+        nodes = [lower] + [f"s{chain}{label.lower()}_{index}" for index in range(1, count)] + [upper]
+        devices += [Device(f"RS{chain}_{label}{index + 1}", RESISTOR, (nodes[index + 1], nodes[index], "vss"),
+                           {"w": size.resistor_w, "l": round(length / count, 4)}) for index in range(count)]
+    for step, length in enumerate(size.step_l, start=1):
+        devices.append(Device(f"RS{chain}_{step}", RESISTOR, (code_port(chain, step), code_port(chain, step - 1), "vss"),
+                              {"w": size.resistor_w, "l": length}))
     return devices
 
 
@@ -313,8 +292,8 @@ def worst(margins):
 def read_bias_size(path):
     """The bias size that `vantage-notch size` wrote into the sizes file."""
     def tuples(values):
-        if isinstance(values.get("code_halves"), list):
-            values["code_halves"] = tuple(values["code_halves"])
+        if isinstance(values.get("step_l"), list):
+            values["step_l"] = tuple(values["step_l"])
         return values
 
     return read_sized(path, "bias", BiasSize, tuples)

@@ -226,8 +226,9 @@ def command_size(args):
         fresh.parent.mkdir(parents=True, exist_ok=True)
         fresh.write_text(text)
         note("cmfb and the section core's noise budget: both common-mode loops and the core at every corner")
-        loops, noise = sizing.core_corners(chosen, fresh, work, args.jobs)
+        loops, noise, codes = sizing.core_corners(chosen, fresh, work, args.jobs)
         report = sizing.report(attempt, attempts, chosen, generator, bias, points)
+        report += "\n".join(sizing.code_report(codes, bias)) + "\n"
         parts = (sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section) + sizing.cmfb_report(loops, chosen, fresh)
                  + sectionbench.budget_report(noise, chosen))
         outputs.add(paths["report"], report + "\n".join(parts) + "\n")
@@ -280,7 +281,7 @@ def command_spread(args):
     middles = {name: result.middle for name, result in real.items()}
     summary = spread.summary_of(middles, study)
     print()
-    print(f"BIAS CELL of {sizes}: both replica chains and their stand-in strings, every res_xhigh_po restored; "
+    print(f"BIAS CELL of {sizes}: both replica chains and their DAC strings, every res_xhigh_po restored; "
           f"Gm1 ({bias.gm1_well} triode devices) at the output common mode of a stand-in of gm_in, "
           f"Gm2 and Gm3 at vcm")
     ratios = {name: [a / b for a, b in zip(result.gm1, result.gm2)] for name, result in real.items()}
@@ -336,25 +337,24 @@ def command_grade(args):
     note(f"Gm against the overdrive of vctrl at every corner, from {spread.GRADING_SWEEP[0]:g} to "
          f"{spread.GRADING_SWEEP[1]:g} V at T0 in steps of {spread.GRADING_SWEEP[2] * 1e3:g} mV")
     grid, results = spread.run_grading(size, bias, cells_folder, work, chosen, args.jobs)
-    resolution = chosen.bias_cell.string_resolution
-    usable = [value for value in grid if abs(value / resolution - round(value / resolution)) < 1e-6]
-    kept = [grid.index(value) for value in usable]
+    fine = spread.interpolated(grid, {name: result.gm2 for name, result in results.items()})
     first, last = law.codes[0], law.codes[-1]
-    graded = grading.grade(usable, {name: [r.gm2[i] for i in kept] for name, r in results.items()}, first, last,
-                           len(law.codes))
-    print(f"GRADING of {len(law.codes)} codes from {first:g} to {last:g} V (at T0) above the replica's gate, "
-          f"on a grid of {resolution * 1e3:g} mV, from Gm2 at every corner")
+    graded = grading.grade(fine.grid, fine.gm, first, last, len(law.codes))
+    print(f"GRADING of {len(law.codes)} codes from {first:g} to {last:g} V (at T0) above the replica's gate, from "
+          f"Gm2 at every corner, swept in steps of {spread.GRADING_SWEEP[2] * 1e3:g} mV and placed on a grid of "
+          f"{spread.GRADING_GRID * 1e3:g} mV")
     print("codes_v = [" + ", ".join(f"{value:.4f}" for value in graded.overdrives) + "]")
     print(f"largest step {graded.largest_step:.3%} at {graded.steepest}, from code {graded.at_code} to "
           f"{graded.at_code + 1}")
     print("corner    Gm2 at code 0 and 31 (uS)   largest step   Gm1/Gm2 over the codes")
-    for name, result in results.items():
-        gm2 = [result.gm2[kept[index]] for index in graded.taps]
-        gm1 = [result.gm1[kept[index]] for index in graded.taps]
+    gm1_fine = spread.interpolated(grid, {name: result.gm1 for name, result in results.items()}).gm
+    for name in results:
+        gm2 = [fine.gm[name][index] for index in graded.taps]
+        gm1 = [gm1_fine[name][index] for index in graded.taps]
         ratios = [a / b for a, b in zip(gm1, gm2)]
         print(f"{name:<9} {gm2[0] * 1e6:8.2f} {gm2[-1] * 1e6:8.2f}            "
               f"{max(grading.steps(gm2, range(len(gm2)))):10.3%}     {min(ratios):.3f} to {max(ratios):.3f}")
-    if law.codes != graded.overdrives:
+    if any(abs(a - b) > 1e-9 for a, b in zip(law.codes, graded.overdrives)):
         print("the specification's codes_v differ from this grading")
     return 0
 

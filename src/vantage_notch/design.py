@@ -21,7 +21,6 @@ TRIM_CODES = 32            # the 5-bit trim
 CURRENT_A = (1e-9, 1e-3)
 TAIL_EXPONENT = (-2.0, 2.0)
 OVERDRIVE_V = (0.0, 1.0)
-STRING_UNIT_V = (1e-3, 0.1)
 NOISE_FREQUENCY_HZ = (10.0, 100e6)
 TUNE_STEPS = (1, 30)       # simulations per tune, so a large count stalls the sizing
 RANGES = {
@@ -32,7 +31,6 @@ RANGES = {
     ("bias", "fixed_overdrive_v"): (OVERDRIVE_V, " V"),
     ("bias", "codes_v"): (OVERDRIVE_V, " V"),
     ("sizing", "tune_steps"): (TUNE_STEPS, ""),
-    ("bias_cell", "string_unit_v"): (STRING_UNIT_V, " V"),
     ("gm_in", "tune_steps"): (TUNE_STEPS, ""),
     ("study", "noise_frequency_hz"): (NOISE_FREQUENCY_HZ, " Hz"),
     ("study", "bias_current_a"): (CURRENT_A, " A"),
@@ -150,13 +148,7 @@ class BiasChoices(BiasDevices):
     """The bias cell's chosen devices, and what its benches hold."""
     vcm_divider_l: float       # both halves together
     tail_drain: float          # V_DS of the tail copy in the bias benches
-    string_unit: float         # volts across one unit body of a string at T0
     rail_margin: float         # every vctrl, vgate and string top at least this far below VDD
-
-    @property
-    def string_resolution(self):
-        """The finest tap spacing: half a unit, from two bodies in parallel."""
-        return self.string_unit / 2
 
 
 @dataclass(frozen=True)
@@ -292,7 +284,7 @@ TABLES = {
                                 "resistor_w_um": "resistor_w", "string_resistor_l_um": "string_resistor_l",
                                 "ocm_ratio": "ocm_ratio", "ocm_stack": "ocm_stack", "gm1_well": "gm1_well",
                                 "vcm_divider_l_um": "vcm_divider_l", "tail_drain_v": "tail_drain",
-                                "string_unit_v": "string_unit", "rail_margin_v": "rail_margin"}),
+                                "rail_margin_v": "rail_margin"}),
     "cmfb": (CmfbChoices, {"resistor_w_um": "resistor_w", "sense_l_um": "sense_l", "pmirror_w_um": "pmirror_w",
                            "pmirror_l_um": "pmirror_l", "nmirror_w_um": "nmirror_w", "nmirror_l_um": "nmirror_l",
                            "nmirror_stack": "nmirror_stack",
@@ -359,18 +351,6 @@ def table(path, data, title):
     return kind(**values)
 
 
-def string_halves(voltages, unit, path="", label="a tap"):
-    """Each tap voltage as a whole number of half string units; a voltage between them fails."""
-    found = []
-    for voltage in voltages:
-        count = round(2 * voltage / unit)
-        if count < 1 or abs(count * unit / 2 - voltage) > 1e-3 * unit:
-            raise SpecError(f"{path}: {label} holds {voltage:g} V, which is not a whole number of "
-                            f"half string units of {unit:g} V")
-        found.append(count)
-    return tuple(found)
-
-
 def within(path, label, value, bounds, unit=""):
     low, high = bounds
     if not low <= value <= high:
@@ -429,12 +409,6 @@ def check(design):
     within(path, "rail_margin_v", cell.rail_margin, (0.0, targets.supply_v / 2), " V")
     if cell.gm1_well not in WELLS:
         raise SpecError(f"{path}: gm1_well must be one of {', '.join(WELLS)}, got {cell.gm1_well!r}")
-    if not cell.string_unit > 0:
-        raise SpecError(f"{path}: string_unit_v must be positive, got {cell.string_unit:g}")
-    units = string_halves(bias.codes, cell.string_unit, path, "codes_v")
-    fixed = string_halves((bias.fixed_overdrive,), cell.string_unit, path, "fixed_overdrive_v")[0]
-    if fixed in units:
-        raise SpecError(f"{path}: fixed_overdrive_v lands on a code tap; vgate needs a tap of its own")
 
     gm_in = design.gm_in
     if (len(gm_in.pair_choices) > GM_IN_ATTEMPTS
@@ -469,6 +443,9 @@ def check(design):
             raise SpecError(f"{path}: the noise budget {label} must be positive, got {value:g}")
     check_cmfb(path, design.cmfb, targets.supply_v)
     check_ranges(design)
+    if not bias.fixed_overdrive < bias.codes[0]:
+        raise SpecError(f"{path}: fixed_overdrive_v must lie below code 0, because vgate sits below the codes "
+                        "on each string")
     return design
 
 

@@ -8,13 +8,14 @@ from .benchdeck import THD_AMPLITUDE, THD_FREQUENCY, write_cells
 from .bias import CHAINS, RESISTOR, SEGMENT_L, BiasDevices, BiasSize, bias_spice, rail_margins, read_bias_size, worst
 from .biquad import solve
 from .cmfb import NODES, added_c, cmfb_devices, cmfb_size, floating_cl, mim_side, saturated
-from .design import T0, string_halves
+from .design import T0
 from .gm_in import GmInSize, gm_in_spice, read_gm_in_size
 from .output import generated, note
 from .restore import restore
 from .transconductor import GmUnitSize, read_size
 
 SATURATED = ("m3", "m5", "pair")
+MIN_STEP_L = 1.0         # um, the shortest body of a string step, so that its heads stay a small part of it
 # A committed width or length is kept when it lands this close to its target, a tenth of the tune's
 # tolerance, which is about where a full secant search ends.
 KEPT_FRACTION = 0.1
@@ -58,43 +59,63 @@ def committed_sizes(path):
 
 # BIAS CELL
 
-PLACEHOLDER_L = 20.0      # um, the output common-mode replica's length before the calibration at tt
-PLACEHOLDER_UNIT_L = 1.5  # um, a string's unit body before the calibration, near its calibrated length
+PLACEHOLDER_L = 20.0         # um, the output common-mode replica's length before the calibration at tt
+PLACEHOLDER_STRING_A = 0.23e-6   # a string's current before the calibration at tt
+# a res_xhigh_po body 0.69 um wide as the kit's model states it at the nominal corner: two heads, and the
+# sheet over the effective width, with the length less 0.0592 um
+PLACEHOLDER_LAW = (2 * 188.2 / (0.69 - 0.056 + 1.41) - 2000.0 * 0.0592 / (0.69 - 0.056), 2000.0 / (0.69 - 0.056))
 
 
-def bias_size(design, size, unit_l=PLACEHOLDER_UNIT_L, ocm_l=PLACEHOLDER_L):
-    """The bias cell's devices: the chosen ones, those copied from gm_unit, the vcm divider and the strings."""
+def string_lengths(design, current, law):
+    """Lengths of each string: up to vgate, up to code 0, and one body for each step of the codes.
+
+    Every tap sits its overdrive at T0 above the replica's gate when the
+    string carries current; law is the offset and slope (Ohm, Ohm/um) of
+    one body against its length, so the heads count in each length.
+    """
+    offset, slope = law
+    codes, fixed = design.bias.codes, design.bias.fixed_overdrive
+    if not current > 0:
+        raise SizingError(f"a string current of {current!r} A cannot set its taps")
+    steps = []
+    for lower, upper in zip(codes, codes[1:]):
+        length = ((upper - lower) / current - offset) / slope
+        if not length >= MIN_STEP_L:
+            raise SizingError(f"the step from {lower:g} to {upper:g} V needs a body of {length:.3f} um, "
+                              f"shorter than {MIN_STEP_L:g} um")
+        steps.append(round(length, 2))
+    return (resistor_length(fixed / current, law), resistor_length((codes[0] - fixed) / current, law), tuple(steps))
+
+
+def bias_size(design, size, strings=None, ocm_l=PLACEHOLDER_L):
+    """The bias cell's devices: the chosen ones, those copied from gm_unit, the vcm divider and the strings.
+
+    strings holds the lengths of string_lengths; without them the strings
+    take the placeholder current and law.
+    """
     cell, law = design.bias_cell, design.bias
     lower = round(cell.vcm_divider_l * design.operating.core_cm / design.supply, 2)
     chosen = {item.name: getattr(cell, item.name) for item in fields(BiasDevices)}
+    vgate_l, code0_l, step_l = strings or string_lengths(design, PLACEHOLDER_STRING_A, PLACEHOLDER_LAW)
     return BiasSize(**chosen, diode_w=size.tail_w, diode_l=size.tail_l,
                     vcm_upper_l=round(cell.vcm_divider_l - lower, 2), vcm_lower_l=lower,
                     follower_w=round(size.pair_w / size.pair_fingers, 4), follower_l=size.pair_l,
                     follower_stack=size.pair_fingers, replica_w=size.tune_w, replica_l=size.tune_l,
-                    ocm_l=ocm_l, unit_l=unit_l,
-                    code_halves=string_halves(law.codes, cell.string_unit),
-                    vgate_halves=string_halves((law.fixed_overdrive,), cell.string_unit)[0],
-                    middle_code=law.middle_code)
+                    ocm_l=ocm_l, vgate_l=vgate_l, code0_l=code0_l, step_l=step_l, middle_code=law.middle_code)
 
 
-def calibrated_lengths(design, values, first):
-    """Unit segment and output common-mode replica lengths from one operating point at tt.
+def calibrated_ocm(design, values, first):
+    """The output common-mode replica's length from one operating point at tt.
 
-    The first cell has resistors of a placeholder length; a resistor's
-    drop scales with its length at a fixed current, so each length is the
-    placeholder times the drop it needs over the drop it shows. The unit
-    needs string_unit volts, the replica supply - output_cm. The heads do
-    not scale with the length, which is why the unit's placeholder lies
-    near its result.
+    The first cell has a replica of a placeholder length; its drop scales
+    with its length at a fixed current, so the length is the placeholder
+    times the drop it needs, supply - output_cm, over the drop it shows.
     """
-    unit = (values["c2_top"] - values["c2_rg"]) / (first.top_halves / 2)
     drop = design.supply - values["ocm"]
-    for label, value in (("a unit segment's drop", unit), ("the output common-mode replica's drop", drop)):
-        if not isinstance(value, (int, float)) or not value > 0:
-            raise SizingError(f"the calibration at tt gave {label} of {value!r} V, not a positive voltage")
-    unit_l = first.unit_l * design.bias_cell.string_unit / unit
-    ocm_l = first.ocm_l * (design.supply - design.operating.output_cm) / drop
-    return round(unit_l, 2), round(ocm_l, 2)
+    if not isinstance(drop, (int, float)) or not drop > 0:
+        raise SizingError(f"the calibration at tt gave the output common-mode replica's drop of {drop!r} V, "
+                          "not a positive voltage")
+    return round(first.ocm_l * (design.supply - design.operating.output_cm) / drop, 2)
 
 
 def gm_on_bias(size, design, folder):
@@ -131,16 +152,26 @@ def retuned(attempt, design, folder, jobs=2, start=None):
 
 
 def sized_bias(design, size, folder):
-    """The bias cell with its strings and output common-mode replica calibrated at tt, 27 C."""
+    """The bias cell with its strings and output common-mode replica calibrated at tt, 27 C.
+
+    One operating point of a placeholder cell gives the string current and
+    the replica's drop; a body's law against its length is measured at the
+    voltage where chain 2's string sits.
+    """
     first = bias_size(design, size)
-    netlist = Path(folder) / "calibration" / "bias_schematic.spice"
+    folder = Path(folder) / "calibration"
+    netlist = folder / "bias_schematic.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(bias_spice(first, "vantage-notch size"))
     loads = biasbench.loads_of(size, design.bias_cell)
-    values, _, _ = biasbench.operating(first, loads, corners.by_name("tt"), netlist, netlist.parent / "tt")
-    unit_l, ocm_l = calibrated_lengths(design, values, first)
-    note(f"    string unit {unit_l:g} um, output common-mode replica {ocm_l:g} um")
-    return bias_size(design, size, unit_l, ocm_l)
+    values, _, _ = biasbench.operating(first, loads, corners.by_name("tt"), netlist, folder / "tt")
+    current = values["string_a"]
+    law = resistor_law(design, values["c2_top"], values["c2_top"] - 0.004, folder / "law", width=first.resistor_w)
+    strings = string_lengths(design, current, law)
+    ocm_l = calibrated_ocm(design, values, first)
+    note(f"    string current {current * 1e9:.1f} nA at tt: steps of {min(strings[2]):g} to {max(strings[2]):g} um, "
+         f"output common-mode replica {ocm_l:g} um")
+    return bias_size(design, size, strings, ocm_l)
 
 
 @dataclass
@@ -344,7 +375,7 @@ def operating_lines(points):
 def bias_report(bias, points, law, rail_margin):
     """The bias cell's part of the sizing report."""
     lines = ["", "bias cell: tail reference with no resistor, string reference over res_xhigh_po, vcm divider,",
-             "output common-mode replica, and two replica chains with their stand-in strings", ""]
+             "output common-mode replica, and two replica chains with their graded 32-tap DAC strings", ""]
     lines.append("corner    vdd (V)  tail (uA)  string (uA)  vcm (V)  supply (uA)  least headroom (mV)"
                  "   least rail margin (mV)")
     for point in points:
@@ -358,24 +389,24 @@ def bias_report(bias, points, law, rail_margin):
               "the string of Gm2 and Gm3; headroom: V_DS less the larger of 4 V_T and V_DSAT, for every current",
               f"source of the cell; rail margin: how far vgate, every code tap and the string top of each chain sit",
               f"below VDD less {rail_margin:g} V", ""]
-    codes = bias.codes
     middle = bias.middle_code
+    nominal = [point for point in points if point.nominal]
     for chain, label in (("1", "chain 1 (Gm1), gate at the output common-mode replica"),
                          ("2", "chain 2 (Gm2 and Gm3), gate at vcm")):
         lines += [f"{label}: node voltages (V)", ""]
-        header = "corner    vdd (V)  gate    rs      rg      vgate   " + "  ".join(
-            f"code{index}" for index in range(codes)) + "   top     code overdrives (mV), middle/T (uV/K)"
-        lines.append(header)
+        lines.append("corner    vdd (V)  gate    rs      rg      vgate   code0   code31  middle/T (uV/K)")
         for point in points:
             values = point.values
             gate = values["ocm"] if chain == "1" else values["vcm_v"]
-            taps = "  ".join(f"{values[f'c{chain}_code{index}']:.3f}" for index in range(codes))
-            drives = " ".join(f"{overdrive(point, chain, index) * 1e3:.0f}" for index in range(codes))
             kelvin = corners.by_name(point.corner).kelvin
             lines.append(f"{point.corner:<9} {point.vdd:7.2f}  {gate:.3f}  {values[f'c{chain}_rs']:.3f}  "
-                         f"{values[f'c{chain}_rg']:.3f}  {values[f'c{chain}_vgate']:.3f}  {taps}  "
-                         f"{values[f'c{chain}_top']:.3f}   {drives}, "
-                         f"{overdrive(point, chain, middle) / kelvin * 1e6:.1f}")
+                         f"{values[f'c{chain}_rg']:.3f}  {values[f'c{chain}_vgate']:.3f}  "
+                         f"{values[f'c{chain}_code0']:.3f}  {values[f'c{chain}_code{bias.codes - 1}']:.3f}  "
+                         f"{overdrive(point, chain, middle) / kelvin * 1e6:15.1f}")
+        lines += ["", f"{label}: each code tap above the replica's gate at the corner's supply (mV)", ""]
+        lines.append("code  " + "".join(f"{point.corner:>9}" for point in nominal))
+        for index in range(bias.codes):
+            lines.append(f"{index:4d}  " + "".join(f"{overdrive(point, chain, index) * 1e3:9.2f}" for point in nominal))
         lines.append("")
     for chain in CHAINS:
         try:
@@ -489,9 +520,12 @@ def gm_in_current(design, section):
     return (design.supply - design.operating.output_cm) / section.r_p
 
 
-def resistor_law(design, top, bottom, folder, corner="tt"):
-    """Offset and slope (Ohm, Ohm/um) of one res_xhigh_po body against its length, small-signal, restored."""
-    width = design.gm_in.resistor_w
+def resistor_law(design, top, bottom, folder, corner="tt", width=None):
+    """Offset and slope (Ohm, Ohm/um) of one res_xhigh_po body against its length, small-signal, restored.
+
+    The width is gm_in's unless given.
+    """
+    width = design.gm_in.resistor_w if width is None else width
     resistors, prints = [], []
     for index, length in enumerate(LAW_LENGTHS):
         resistors += [f"XR{index} top b{index} 0 {RESISTOR} w={width:g} l={length:g}", f"Vb{index} b{index} 0 {bottom:g}"]
@@ -776,29 +810,65 @@ def gm_in_report(attempt, attempts, design, section):
 
 # SECTION CORE
 
+CODE_CORNERS = ("tt", "ss_cold", "ff_hot")    # where the report gives Gm1 and Gm2 at every code
+
+
 def core_corners(design, sizes, folder, jobs=2):
-    """Both common-mode loops and the section core's noise at every corner, from one pool of runs.
+    """Both common-mode loops and the section core's noise at every corner, and the three instances at every
+    code at CODE_CORNERS, from one pool of runs.
 
     The loop runs take about three times as long as the noise runs and go
     first, so the short runs fill the processors at the end.
     """
     folder = Path(folder)
     cases = [("cmfb", corner) for corner in corners.read()] + [("noise", corner) for corner in corners.read()]
+    cases += [("codes", corners.by_name(name)) for name in CODE_CORNERS]
+    bias = read_bias_size(sizes)
+    cells = write_cells(read_size(sizes), folder / "codes" / "cells", bias=bias)
 
     def one(case):
         bench, corner = case
         if bench == "cmfb":
             note(f"cmfb loops at {corner.name}")
             return cmfbbench.run_loops(design, sizes, corner, folder / "cmfb" / corner.name)
+        if bench == "codes":
+            note(f"Gm1 to Gm3 at every code at {corner.name}")
+            return cellbench.run_units_on_bias(read_size(sizes), bias, corner, folder / "codes" / corner.name, cells,
+                                               design, codes_only=True)
         note(f"section noise at {corner.name}")
         return sectionbench.run(design, sizes, corner, folder / "noise" / corner.name)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, cases))
-    found = {"cmfb": {}, "noise": {}}
+    found = {"cmfb": {}, "noise": {}, "codes": {}}
     for (bench, corner), result in zip(cases, results):
         found[bench][corner.name] = result
-    return found["cmfb"], found["noise"]
+    return found["cmfb"], found["noise"], found["codes"]
+
+
+def code_report(results, bias):
+    """Gm2 and Gm1 at every code, with each step of Gm2, at the corners of the code runs."""
+    names = list(results)
+    lines = ["", "Gm2 and Gm1 on the bias cell at every code (uS), each step of Gm2 over the code below (%), "
+                 "vctrl from each chain's tap", ""]
+    lines.append("code  " + "".join(f"{name + ' Gm2':>13} {'step':>6} {'Gm1':>7}" for name in names))
+    for code in range(bias.codes):
+        row = f"{code:4d}  "
+        for name in names:
+            gm2, gm1 = results[name].gm2, results[name].gm1
+            step = f"{(gm2[code] / gm2[code - 1] - 1) * 100:6.2f}" if code else f"{'':>6}"
+            row += f"{gm2[code] * 1e6:13.3f} {step} {gm1[code] * 1e6:7.3f}"
+        lines.append(row)
+    lines.append("")
+    for name in names:
+        gm2, gm1 = results[name].gm2, results[name].gm1
+        steps = [b / a - 1 for a, b in zip(gm2, gm2[1:])]
+        largest = max(range(len(steps)), key=lambda index: steps[index])
+        ratios = [a / b for a, b in zip(gm1, gm2)]
+        lines.append(f"{name}: largest step of Gm2 {steps[largest] * 100:.2f} % from code {largest} to {largest + 1}"
+                     f"{'' if min(steps) > 0 else ', and Gm2 does not rise at every code'}; "
+                     f"Gm1/Gm2 {min(ratios):.3f} to {max(ratios):.3f}")
+    return lines
 
 
 # CMFB

@@ -4,6 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import cellbench, corners
 from .output import note
 
@@ -247,12 +249,33 @@ def run_mismatch(size, bias, cells, folder, design, jobs=2, corner="tt", samples
 # GRADING OF THE STRINGS
 
 GRADING_SWEEP = (0.120, 0.250, 0.0005)     # V at T0: first, last and step of the dense sweep
+GRADING_GRID = 0.0001                       # V, where the grading may place a code, between the sweep's points
 
 
 def grading_grid(sweep=GRADING_SWEEP):
     first, last, step = sweep
     count = round((last - first) / step)
     return [round(first + index * step, 6) for index in range(count + 1)]
+
+
+@dataclass
+class Curves:
+    grid: list
+    gm: dict                 # corner -> Gm at each point of the grid
+
+
+def interpolated(sweep, gm, step=GRADING_GRID):
+    """Gm of each corner on a finer grid, by a cubic spline of ln Gm through the sweep."""
+    from scipy.interpolate import CubicSpline
+
+    count = round((sweep[-1] - sweep[0]) / step)
+    grid = [round(sweep[0] + index * step, 7) for index in range(count + 1)]
+    found = {}
+    for name, values in gm.items():
+        if len(values) != len(sweep) or not all(positive(value) for value in values):
+            raise StudyError(f"{name}: {len(values)} Gm values for {len(sweep)} overdrives, or one is not positive")
+        found[name] = [float(value) for value in np.exp(CubicSpline(sweep, np.log(values))(grid))]
+    return Curves(grid, found)
 
 
 def run_grading(size, bias, cells, folder, design, jobs=2, sweep=GRADING_SWEEP):

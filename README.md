@@ -78,7 +78,6 @@ Targets and derived values are refused, with a message naming the value and its 
 | currents of `[bias]`, `[study]` and `[cmfb]` | 1 nA to 1 mA |
 | `tail_exponent` of `[bias]` | −2 to 2 |
 | overdrives of `[bias]` | 0 to 1 V |
-| `string_unit_v` of `[bias_cell]` | 1 mV to 0.1 V |
 | `noise_frequency_hz` of `[study]` | 10 Hz to 100 MHz |
 | `tune_steps` of `[sizing]` and `[gm_in]` | 1 to 30 |
 | `noise_corner` of `[gm_in]` | a corner of `signoff/notch1m.limits.toml` |
