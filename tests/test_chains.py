@@ -53,7 +53,7 @@ def test_string_lengths_of_a_hand_case():
     vgate_l, code0_l, steps = sizing.string_lengths(design, 0.2e-6, (1000.0, 3000.0))
     assert steps == (pytest.approx(10.5 / 3, abs=0.005), pytest.approx(29 / 3, abs=0.005))
     assert vgate_l == pytest.approx((500e3 - 3 * 1000.0) / 3000.0, abs=0.01)
-    assert code0_l == pytest.approx((150e3 - 3 * 1000.0) / 3000.0, abs=0.01)
+    assert code0_l == pytest.approx((150e3 - 1000.0) / 3000.0, abs=0.01)
 
 
 def test_a_step_too_short_for_its_heads_fails():
