@@ -1,14 +1,16 @@
 from collections import Counter
+from dataclasses import replace
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from vantage_notch.bias import RESISTOR, bias_devices, bias_ports, read_bias_size
-from vantage_notch.layout.bias import draw_bias
+from vantage_notch.bias import RESISTOR, bias_devices, bias_ports, read_bias_size, string_bodies, string_taps
+from vantage_notch.layout.bias import chain_steps, draw_bias, fold, folded_string, plan, resistor_group, row_width
 from vantage_notch.layout.cells import centroid
 from vantage_notch.layout.layers import LAYERS
-from vantage_notch.layout.primitives import GRID, snap
+from vantage_notch.layout.primitives import GRID, Box, snap
+from vantage_notch.layout.resistor import head_length
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZE = read_bias_size(ROOT / "cells" / "notch1m_sizes.toml")
@@ -61,36 +63,183 @@ def test_drawn_gates_and_bodies_are_the_recorded_ones(helpers, drawn):
 
 
 def test_schematic_counts_by_size(drawn):
-    # 48 string units, 45 folded bodies, and the transistors by W/L
+    # 45 folded bodies, the unit bodies of the strings, and the transistors by W/L
     devices, _ = bias_devices(SIZE)
     kinds = Counter((d.model.split("__")[1], d.params["w"], d.params["l"]) for d in devices
                     if d.model != RESISTOR)
     assert kinds[("nfet_01v8", 20, 2)] == 32 and kinds[("nfet_01v8", 32, 4)] == 19
     assert kinds[("pfet_01v8", 3, 20)] == 27 and kinds[("pfet_01v8", 32, 20)] == 8
-    assert sum(1 for d in devices if d.model == RESISTOR and d.params["l"] == SIZE.unit_l) == 48
-    assert len(drawn.bodies) == 93
+    strings = [d for d in devices if d.name.startswith(("RS1_", "RS2_"))]
+    assert all((d.params["w"], d.params["l"]) == (SIZE.resistor_w, SIZE.unit_l) for d in strings)
+    for chain in ("1", "2"):
+        # a body alone is two half units, a parallel pair one
+        steps = chain_steps([d for d in strings if d.name.startswith(f"RS{chain}_")])
+        assert sum(2 // step.columns for step in steps) == SIZE.top_halves
+    assert len(drawn.bodies) == 45 + len(strings)
 
 
-def test_each_resistor_group_has_a_dummy_at_each_end(drawn):
+def test_every_row_of_a_resistor_group_ends_in_dummies(drawn):
     assert set(drawn.groups) == {"folded", "string1", "string2"}
-    for name, members in drawn.groups.items():
-        assert members[0] is None and members[-1] is None, name
-        assert None not in members[1:-1], name
-        dummies = drawn.dummies[name]
-        assert len(dummies) == 2
-        bodies = [drawn.bodies[member] for member in members[1:-1]]
-        assert dummies[0].x1 < min(body.x0 for body in bodies)
-        assert dummies[1].x0 > max(body.x1 for body in bodies)
-        # each dummy is as wide and as long as its neighbour
-        assert size_of(dummies[0], True) == size_of(bodies[0], True)
-        assert size_of(dummies[1], True) == size_of(bodies[-1], True)
+    for name, rows in drawn.groups.items():
+        dummies = iter(drawn.dummies[name])
+        for row in rows:
+            named = [index for index, member in enumerate(row) if member is not None]
+            first, last = named[0], named[-1]
+            assert first >= 1 and last <= len(row) - 2, name
+            assert named == list(range(first, last + 1)), name
+            boxes = [drawn.bodies[row[index]] if row[index] else next(dummies) for index in range(len(row))]
+            assert all(left.x1 < right.x0 for left, right in zip(boxes, boxes[1:])), name
+            # each dummy is as wide and as long as the body nearest to it
+            for index in range(len(row)):
+                nearest = first if index < first else last if index > last else index
+                assert size_of(boxes[index], True) == size_of(boxes[nearest], True), name
+        assert next(dummies, None) is None
 
 
 def test_strings_are_their_own_groups(drawn):
+    devices, _ = bias_devices(SIZE)
     for chain in ("1", "2"):
-        members = drawn.groups[f"string{chain}"][1:-1]
-        assert len(members) == SIZE.top_units
-        assert all(name.startswith(f"RS{chain}_") for name in members)
+        rows = drawn.groups[f"string{chain}"]
+        members = [member for row in rows for member in row if member]
+        assert sorted(members) == sorted(d.name for d in devices if d.name.startswith(f"RS{chain}_"))
+        assert len(rows) > 1
+    assert drawn.groups["string2"] == [[name.replace("RS1_", "RS2_") if name else None for name in row]
+                                       for row in drawn.groups["string1"]]
+
+
+def test_the_folded_strings_keep_the_resistor_row_within_the_widest_row():
+    devices, _ = bias_devices(SIZE)
+    widths = [row_width(blocks) for blocks, _ in plan(SIZE, devices)]
+    assert widths[-1] <= max(widths[:-1])
+
+
+def heads(body, w):
+    """Lower and upper head of a drawn body."""
+    head = head_length(w)
+    return Box(body.x0, body.y0 - head, body.x1, body.y0), Box(body.x0, body.y1, body.x1, body.y1 + head)
+
+
+def centre(box):
+    return tuple(sum(pair) / 2 for pair in ((box.x0, box.x1), (box.y0, box.y1)))
+
+
+def cuts_in(centres, box):
+    return sum(box.x0 < x < box.x1 and box.y0 < y < box.y1 for x, y in centres)
+
+
+def assert_pairs_strapped(helpers, cell, bodies, pairs, w):
+    """Both heads of each pair's bodies lie under one met1 strap each, with two licon and two mcon per head."""
+    metal = gdstk.boolean(helpers.shapes(cell, "met1"), [], "or")
+    cuts = {name: [tuple(sum(v) / 2 for v in zip(*shape.bounding_box())) for shape in helpers.shapes(cell, name)]
+            for name in ("licon1", "mcon")}
+    for first, second in pairs:
+        for end in (0, 1):
+            a, b = heads(bodies[first], w)[end], heads(bodies[second], w)[end]
+            strap = [piece for piece in metal if piece.contain(centre(a))]
+            assert len(strap) == 1 and strap[0].contain(centre(b)), (first, second, end)
+            for head in (a, b):
+                assert cuts_in(cuts["licon1"], head) >= 2 and cuts_in(cuts["mcon"], head) >= 2, (first, end)
+
+
+def pairs_of(devices):
+    names = {device.name for device in devices}
+    return [(name, name[:-1] + "B") for name in sorted(names) if name.endswith("A") and name[:-1] + "B" in names]
+
+
+def test_every_parallel_pair_of_the_strings_is_strapped_at_both_heads(helpers, drawn):
+    devices, _ = bias_devices(SIZE)
+    strings = [d for d in devices if d.name.startswith(("RS1_", "RS2_"))]
+    assert_pairs_strapped(helpers, drawn.drawing.cell, drawn.bodies, pairs_of(strings), SIZE.resistor_w)
+
+
+# a short string with a pair in four of its five spans, folded over two rows
+SHORT = replace(SIZE, code_halves=(5, 6, 9, 12), vgate_halves=3, middle_code=1)
+
+
+@pytest.fixture(scope="module")
+def short():
+    chain = string_bodies(SHORT, "1", "rg1")
+    taps = string_taps(SHORT, "1")
+    top = taps[max(taps)]
+    block = resistor_group("short", [chain], {"rg1", top, "vss"}, set(taps.values()), "vss", 2)
+    return chain, set(taps.values()), block
+
+
+def test_a_parallel_pair_is_two_bodies_strapped_at_both_heads(helpers, short):
+    chain, _, block = short
+    pairs = pairs_of(chain)
+    assert len(pairs) == 4 and len(block.groups["short"]) == 2
+    assert_pairs_strapped(helpers, block.drawing.cell, block.bodies, pairs, SHORT.resistor_w)
+    for first, second in pairs:
+        a, b = block.bodies[first], block.bodies[second]
+        assert (a.y0, a.y1) == (b.y0, b.y1)
+        assert max(a.x0, b.x0) - min(a.x1, b.x1) == pytest.approx(0.5)
+
+
+def test_every_tap_of_a_short_string_has_its_pin(helpers, short):
+    chain, taps, block = short
+    top = max(string_taps(SHORT, "1").items())[1]
+    routed = {pin.net for pin in block.pins}
+    assert routed == {"rg1", top, "vss"}
+    assert set(block.labels) == taps - {top}
+    assert_labels_on_their_heads(helpers, block.drawing.cell, block.bodies, chain, block.labels, SHORT.resistor_w)
+
+
+def assert_labels_on_their_heads(helpers, cell, bodies, chain, labels, w):
+    """The met1 under each label joins exactly one head of every body that ends on its node."""
+    metal = gdstk.boolean(helpers.shapes(cell, "met1"), [], "or")
+    every = [(device, head) for device in chain for head in heads(bodies[device.name], w)]
+    for node, box in labels.items():
+        piece = [p for p in metal if p.contain(centre(box))]
+        assert len(piece) == 1, node
+        touching = [device.name for device, head in every if piece[0].contain(centre(head))]
+        expected = sorted(device.name for device in chain if node in device.nodes[:2])
+        assert sorted(touching) == expected, node
+
+
+def test_every_tap_of_the_strings_has_its_pin(helpers, drawn):
+    devices, _ = bias_devices(SIZE)
+    for chain in ("1", "2"):
+        string = [d for d in devices if d.name.startswith(f"RS{chain}_")]
+        taps = set(string_taps(SIZE, chain).values())
+        top = string_taps(SIZE, chain)[SIZE.top_halves]
+        assert set(name for name in drawn.labels if name in taps) == taps - {top}
+        assert top in {pin.net for pin in drawn.pins}
+        assert_labels_on_their_heads(helpers, drawn.drawing.cell, drawn.bodies, string,
+                                     {node: drawn.labels[node] for node in taps - {top}}, SIZE.resistor_w)
+
+
+def test_fold_ends_every_row_on_an_odd_count():
+    chain = string_bodies(SHORT, "1", "rg1")
+    steps = chain_steps(chain)
+    for rows in (2, 4):
+        runs = fold(steps, rows)
+        assert [step for run in runs for step in run] == steps
+        assert all(len(run) % 2 == 1 for run in runs)
+    # a count of the other parity cannot end every row upwards
+    for rows in (1, 3, len(steps) + 2):
+        with pytest.raises(ValueError, match="do not fold"):
+            fold(steps, rows)
+
+
+def test_a_string_takes_the_fewest_rows_that_fit_its_room():
+    chain = string_bodies(SHORT, "1", "rg1")
+    two = resistor_group("short", [chain], {"rg1", "ctrl1_3", "vss"}, set(), "vss", 2).drawing.bbox().width
+    routed = {"rg1", "ctrl1_3", "vss"}
+    assert len(folded_string("short", chain, routed, set(), two).groups["short"]) == 2
+    assert len(folded_string("short", chain, routed, set(), two - GRID).groups["short"]) == 4
+
+
+def test_garbled_chains_are_refused():
+    chain = string_bodies(SHORT, "1", "rg1")
+    with pytest.raises(ValueError, match="third body in parallel"):
+        chain_steps(chain[:2] + [replace(chain[1], name="RS1_2C")] + chain[2:])
+    with pytest.raises(ValueError, match="does not continue"):
+        chain_steps(chain[:1] + chain[3:])
+    # a node that a transistor reaches must lie on the top or bottom row
+    inner = chain_steps(chain)[len(chain_steps(chain)) // 2].start
+    with pytest.raises(ValueError, match="no head on the top or bottom row"):
+        resistor_group("short", [chain], {"rg1", "ctrl1_3", "vss", inner}, set(), "vss", 4)
 
 
 def test_every_port_is_labelled_on_metal(helpers, drawn):

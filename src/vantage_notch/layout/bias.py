@@ -7,12 +7,12 @@ from .primitives import (
     MCON_SPACE, METAL_SPACE, NWELL_ENCL, SD_LEN, SD_STRIP, TAP_ENCL_LICON, TWO_CUT_W, VIA1, VIA1_SPACE, VIA2, VIA2_SPACE,
     Box, Drawing, device_length, licon_column, mcon_column, mosfet, snap, tap_ring, via_stack,
 )
-from .resistor import draw_implants, res_xhigh_po
+from .resistor import draw_implants, head_length, res_xhigh_po
 
 JOINT_CUTS = 2
 POSITION_GAP = 0.50     # diffusion to diffusion within a group
 BLOCK_GAP = 2.00        # between the groups of a row
-RES_GAP = 0.50          # body to body, where poly.2 asks 0.21
+RES_GAP = 0.50          # body to body and head to head, where poly.2 asks 0.21
 JOIN_RISE = 0.40        # diffusion top to the bar that joins the inner nodes of a folded stack
 
 # ROUTING
@@ -72,6 +72,7 @@ class Block:
     groups: dict = field(default_factory=dict)      # resistor group to its bodies, dummies as None
     dummies: dict = field(default_factory=dict)     # resistor group to its dummy bodies
     dummy_gates: list = field(default_factory=list)
+    labels: dict = field(default_factory=dict)      # port that nothing but its resistors reach, to its label
 
     def add(self, other):
         self.pins += other.pins
@@ -80,6 +81,7 @@ class Block:
         self.groups.update(other.groups)
         self.dummies.update(other.dummies)
         self.dummy_gates += other.dummy_gates
+        self.labels.update(other.labels)
 
 
 # DEVICE GROUPS
@@ -198,68 +200,234 @@ def mos_block(name, kind, stacks):
     return block
 
 
-def chain_nodes(devices):
-    """Nodes of resistors in series, from the end that the first one does not share."""
-    if len(devices) == 1:
-        return list(devices[0].nodes[:2])
-    first, second = devices[0].nodes[:2], devices[1].nodes[:2]
-    start = first[0] if first[0] not in second else first[1]
-    nodes = [start]
+@dataclass
+class Step:
+    """One body of a chain, or two in parallel, between two of its nodes."""
+    devices: list
+    start: str
+    end: str
+
+    @property
+    def columns(self):
+        return len(self.devices)
+
+
+def chain_steps(devices):
+    """Steps of resistors in series, from the end that the first step does not share."""
+    groups = []
     for device in devices:
-        a, b = device.nodes[:2]
-        if nodes[-1] not in (a, b):
-            raise ValueError(f"{device.name} does not continue the chain at {nodes[-1]}")
-        nodes.append(b if a == nodes[-1] else a)
-    return nodes
+        if groups and set(device.nodes[:2]) == set(groups[-1][0].nodes[:2]):
+            if len(groups[-1]) == 2:
+                raise ValueError(f"{device.name} is a third body in parallel with {groups[-1][0].name}")
+            groups[-1].append(device)
+        else:
+            groups.append([device])
+    first = groups[0][0].nodes[:2]
+    following = groups[1][0].nodes[:2] if len(groups) > 1 else ()
+    node = first[1] if first[0] in following else first[0]
+    steps = []
+    for group in groups:
+        a, b = group[0].nodes[:2]
+        if node not in (a, b):
+            raise ValueError(f"{group[0].name} does not continue the chain at {node}")
+        end = b if a == node else a
+        steps.append(Step(group, node, end))
+        node = end
+    return steps
 
 
-def resistor_group(name, chains, outer, supply):
-    """Chains of res_xhigh_po side by side, each folded body to body, with a dummy at each end.
+def fold(steps, rows):
+    """Split steps into rows of an odd count each, every row ending as near its share of the columns as that allows.
 
-    Body i of a chain runs up from node i when i is even and down to it
-    when i is odd, so that neighbours meet at alternate ends. Nodes that
-    reach outside the group get a pin, up from an upper head or down from
-    a lower one.
+    An odd count ends each row on an upper head, right under the first
+    body of the next row, so the rows join without crossing a body.
+    """
+    if not 1 <= rows <= len(steps) or (len(steps) - rows) % 2:
+        raise ValueError(f"{len(steps)} steps do not fold into {rows} rows of an odd count each")
+    total = sum(step.columns for step in steps)
+    runs, begin, done = [], 0, 0
+    for row in range(rows - 1):
+        target = (row + 1) * total / rows
+        best, columns = None, done
+        for end in range(begin + 1, len(steps) - (rows - row - 1) + 1):
+            columns += steps[end - 1].columns
+            if (end - begin) % 2 == 1 and (best is None or abs(columns - target) < abs(best[1] - target)):
+                best = (end, columns)
+        runs.append(steps[begin:best[0]])
+        begin, done = best
+    runs.append(steps[begin:])
+    return runs
+
+
+@dataclass
+class Placed:
+    row: int
+    column: int
+    device: object          # None for a dummy
+    lower: str              # node of the lower head
+    upper: str
+
+
+def arrange(chains, rows):
+    """Columns of every body: chains side by side in one row, or one chain folded back and forth over rows.
+
+    Within a row, body i of a run rises from its start node when i is even
+    and falls to it when i is odd, so that neighbours meet at alternate ends.
+    """
+    if rows == 1:
+        runs = [(0, chain_steps(chain)) for chain in chains]
+    elif len(chains) == 1:
+        runs = list(enumerate(fold(chain_steps(chains[0]), rows)))
+    else:
+        raise ValueError(f"only one chain folds over {rows} rows, got {len(chains)}")
+    placed, column, direction = [], 0, 1
+    for number, (row, steps) in enumerate(runs):
+        if rows > 1 and number:
+            column, direction = placed[-1].column, -direction
+        for index, step in enumerate(steps):
+            rising = index % 2 == 0
+            lower, upper = (step.start, step.end) if rising else (step.end, step.start)
+            for device in step.devices:
+                placed.append(Placed(row, column, device, lower, upper))
+                column += direction
+    least = min(body.column for body in placed)
+    for body in placed:
+        body.column += 1 - least
+    return placed
+
+
+@dataclass
+class Strap:
+    """Heads of one node side by side in a row, under one piece of met1."""
+    node: str
+    row: int
+    face: int               # 0 for lower heads, 1 for upper ones
+    columns: list
+    box: Box
+
+
+def resistor_group(name, chains, routed, ports, supply, rows=1):
+    """Chains of res_xhigh_po as columns of bodies, in rows, with dummies on supply filling each row to its ends.
+
+    A node in routed gets a pin up from an upper head of the top row or
+    down from a lower head of the bottom row, one for each piece of met1
+    that it is drawn in. A port that nothing else reaches is labelled on
+    one of its heads instead.
     """
     block = Block(Drawing(name))
     drawing = block.drawing
     w = chains[0][0].params["w"]
     pitch = w + RES_GAP
-    entries = [None] + [device for chain in chains for device in chain] + [None]
-    lengths = [snap(device.params["l"]) if device else None for device in entries]
-    lengths[0], lengths[-1] = lengths[1], lengths[-2]
-    drawn = []
-    for index, (device, l) in enumerate(zip(entries, lengths)):
-        resistor = res_xhigh_po(drawing, w, l, index * pitch, 0.0, implants=False)
-        drawn.append(resistor)
-        if device is None:
-            block.dummies.setdefault(name, []).append(resistor.body)
-            for pad, up in ((resistor.pads[0], False), (resistor.pads[1], True)):
-                block.pins.append(Pin(supply, snap(pad.center[0]), pad.center[1], up))
-        else:
-            block.bodies[device.name] = resistor.body
-    block.groups[name] = [device.name if device else None for device in entries]
+    placed = arrange(chains, rows)
+    columns = max(body.column for body in placed) + 2
+    bodies = {(body.row, body.column): body for body in placed}
+    for row in range(rows):
+        for column in range(columns):
+            if (row, column) not in bodies:
+                placed.append(Placed(row, column, None, supply, supply))
+    placed.sort(key=lambda body: (body.row, body.column))
 
-    # chains, with a jumper at every junction
-    position = 1
-    for chain in chains:
-        nodes = chain_nodes(chain)
-        for index in range(len(chain) + 1):
-            body = position + min(index, len(chain) - 1)
-            end = 1 if index % 2 == 1 else 0      # upper head when the node follows an even body
-            if 0 < index < len(chain):
-                drawing.box("met1", drawn[body - 1].pads[end].union(drawn[body].pads[end]))
-                body -= 1
-            node = nodes[index]
-            if node in outer:
-                pad = drawn[body].pads[end]
-                block.pins.append(Pin(node, snap(pad.center[0]), pad.center[1], up=end == 1))
-        position += len(chain)
-    poly = drawn[0].outline
-    for resistor in drawn[1:]:
-        poly = poly.union(resistor.outline)
+    # a dummy is as long as the nearest body of its row
+    lengths = {key: snap(body.device.params["l"]) for key, body in bodies.items()}
+    if rows > 1 and len(set(lengths.values())) > 1:
+        raise ValueError(f"the bodies of {name} differ in length, so its rows cannot be stacked")
+    for body in placed:
+        if body.device is None:
+            nearest = min((key for key in bodies if key[0] == body.row), key=lambda key: abs(key[1] - body.column))
+            lengths[(body.row, body.column)] = lengths[nearest]
+    row_pitch = max(lengths.values()) + 2 * head_length(w) + RES_GAP
+
+    # BODIES
+    heads = {}                  # (row, column, face) to node and met1
+    poly = None
+    for body in placed:
+        resistor = res_xhigh_po(drawing, w, lengths[(body.row, body.column)], body.column * pitch,
+                                body.row * row_pitch, implants=False)
+        heads[(body.row, body.column, 0)] = (body.lower, resistor.pads[0])
+        heads[(body.row, body.column, 1)] = (body.upper, resistor.pads[1])
+        poly = resistor.outline if poly is None else poly.union(resistor.outline)
+        if body.device is None:
+            block.dummies.setdefault(name, []).append(resistor.body)
+        else:
+            block.bodies[body.device.name] = resistor.body
+    block.groups[name] = [[body.device.name if body.device else None for body in placed if body.row == row]
+                          for row in range(rows)]
+
+    # STRAPS
+    # Neighbouring heads of one node share a strap, so a parallel pair is strapped at both ends.
+    straps = []
+    for row, column, face in sorted(heads, key=lambda key: (key[0], key[2], key[1])):
+        node, pad = heads[(row, column, face)]
+        last = straps[-1] if straps else None
+        if last and (last.node, last.row, last.face) == (node, row, face) and last.columns[-1] == column - 1:
+            last.columns.append(column)
+            last.box = last.box.union(pad)
+        else:
+            straps.append(Strap(node, row, face, [column], pad))
+    for strap in straps:
+        if len(strap.columns) > 1:
+            drawing.box("met1", strap.box)
+    owner = {(strap.row, column, strap.face): index for index, strap in enumerate(straps) for column in strap.columns}
+    parent = list(range(len(straps)))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    def join(first, second):
+        parent[root(owner[first])] = root(owner[second])
+
+    # a node that ends a row goes straight up to the first body of the next
+    for (row, column), body in bodies.items():
+        above = bodies.get((row + 1, column))
+        if above is not None and above.lower == body.upper:
+            lower, upper = heads[(row, column, 1)][1], heads[(row + 1, column, 0)][1]
+            drawing.rect("met1", lower.x0, lower.y1, lower.x1, upper.y0)
+            join((row, column, 1), (row + 1, column, 0))
+
+    # met1 over the dummies of each end column joins all their heads
+    for column in (0, columns - 1):
+        drawing.box("met1", heads[(0, column, 0)][1].union(heads[(rows - 1, column, 1)][1]))
+        for row in range(rows):
+            join((row, column, 0), (row, column, 1))
+            if row:
+                join((row - 1, column, 1), (row, column, 0))
+
+    # PINS AND LABELS
+    pieces = {}
+    for index, strap in enumerate(straps):
+        pieces.setdefault(strap.node, {}).setdefault(root(index), []).append(strap)
+    for node, found in pieces.items():
+        if node in routed or node == supply:
+            for piece in found.values():
+                outer = [(strap.face, column, strap.row) for strap in piece for column in strap.columns
+                         if (strap.row, strap.face) in ((0, 0), (rows - 1, 1))]
+                if not outer:
+                    raise ValueError(f"{node} of {name} has no head on the top or bottom row to take its pin")
+                face, column, row = min(outer)
+                pad = heads[(row, column, face)][1]
+                block.pins.append(Pin(node, snap(pad.center[0]), pad.center[1], up=face == 1))
+        elif len(found) > 1:
+            raise ValueError(f"{node} of {name} is drawn in {len(found)} pieces that nothing joins")
+        elif node in ports:
+            strap = min(next(iter(found.values())), key=lambda strap: (strap.row, strap.face))
+            x, y = heads[(strap.row, strap.columns[0], strap.face)][1].center
+            block.labels[node] = Box(snap(x - 0.1), snap(y - 0.1), snap(x + 0.1), snap(y + 0.1))
+
     draw_implants(drawing, poly)
     return block
+
+
+def folded_string(name, chain, routed, ports, room):
+    """A string in the fewest rows, of the parity of its steps, that make it at most room wide."""
+    steps = len(chain_steps(chain))
+    rows = 2 - steps % 2
+    while True:
+        block = resistor_group(name, [chain], routed, ports, "vss", rows)
+        if block.drawing.bbox().width <= room or rows + 2 > steps:
+            return block
+        rows += 2
 
 
 def isolated_block(device, supply):
@@ -375,18 +543,31 @@ def plan(size, devices):
     chains = resistor_chains(resistors)
     strings = {chain: [c for c in chains if c[0].name.startswith(f"RS{chain}_")] for chain in CHAINS}
     folded = [c for c in chains if not any(c in group for group in strings.values())]
-    outer = outer_nodes(devices, bias_ports(size))
+    routed = routed_nodes(devices, chains)
+    ports = set(bias_ports(size))
 
-    return [
+    rows = [
         ([mos_block("mirror", "pfet", mirror)], True),
         ([mos_block("string_mirror", "pfet", string_mirror), mos_block("kick", "pfet", [kick])], True),
         ([mos_block("pair", "nfet", pair), mos_block("string_pair", "nfet", string_pair),
           mos_block("composite", "nfet", [composite])], False),
-        ([resistor_group("folded", folded, outer, "vss")]
-         + [resistor_group(f"string{chain}", strings[chain], outer, "vss") for chain in CHAINS]
-         + [mos_block("tails", "nfet", tails), mos_block("small", "nfet", small)]
-         + [isolated_block(device, "vdd") for device in isolated], False),
     ]
+    others = [mos_block("tails", "nfet", tails), mos_block("small", "nfet", small)]
+    others += [isolated_block(device, "vdd") for device in isolated]
+    folded_block = resistor_group("folded", folded, routed, ports, "vss")
+
+    # Each string takes the fewest rows that keep the resistor row within the widest row above it.
+    for chain in CHAINS:
+        if len(strings[chain]) != 1:
+            raise ValueError(f"string {chain} is drawn in {len(strings[chain])} chains, not one")
+    room = max(row_width(blocks) for blocks, _ in rows) - row_width([folded_block] + others)
+    room = (room - len(CHAINS) * BLOCK_GAP) / len(CHAINS)
+    string_blocks = [folded_string(f"string{chain}", strings[chain][0], routed, ports, room) for chain in CHAINS]
+    return rows + [([folded_block] + string_blocks + others, False)]
+
+
+def row_width(blocks):
+    return sum(block.drawing.bbox().width for block in blocks) + (len(blocks) - 1) * BLOCK_GAP
 
 
 def resistor_chains(resistors):
@@ -401,14 +582,18 @@ def resistor_chains(resistors):
     return chains
 
 
-def outer_nodes(devices, ports):
-    """Nodes that reach a port or more than two terminals, so that a resistor group must give them a pin."""
-    uses = {}
+def routed_nodes(devices, chains):
+    """Nodes that a resistor group must bring out to a channel: a transistor's, and those that two chains share."""
+    owners = {}
+    for index, chain in enumerate(chains):
+        for device in chain:
+            for node in device.nodes[:2]:
+                owners.setdefault(node, set()).add(index)
+    routed = {node for node, found in owners.items() if len(found) > 1}
     for device in devices:
-        terminals = device.nodes[:2] if device.model == RESISTOR else device.nodes[:3]
-        for node in terminals:
-            uses[node] = uses.get(node, 0) + 1
-    return {node for node, count in uses.items() if count > 2 or node in ports}
+        if device.model != RESISTOR:
+            routed.update(device.nodes[:3])
+    return routed
 
 
 # ROUTING
@@ -537,7 +722,8 @@ def place(top, block, dx, dy):
                  {name: [moved(box) for box in boxes] for name, boxes in block.gates.items()},
                  {name: moved(box) for name, box in block.bodies.items()}, dict(block.groups),
                  {name: [moved(box) for box in boxes] for name, boxes in block.dummies.items()},
-                 [moved(box) for box in block.dummy_gates])
+                 [moved(box) for box in block.dummy_gates],
+                 {name: moved(box) for name, box in block.labels.items()})
 
 
 def draw_bias(size):
@@ -610,7 +796,12 @@ def draw_bias(size):
 
     # PORTS
     for port in ports:
-        channel = next(c for c in channels if port in c.tracks)
+        channel = next((c for c in channels if port in c.tracks), None)
+        if channel is None:
+            if port not in cell.labels:
+                raise ValueError(f"port {port} has neither a track nor a head to be labelled on")
+            top.label("met1", port, cell.labels[port])
+            continue
         y = channel.tracks[port]
         xs = [pin.x for pin in channel.pins if pin.net == port]
         x = min(xs)
