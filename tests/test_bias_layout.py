@@ -5,8 +5,12 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from vantage_notch.bias import RESISTOR, bias_devices, bias_ports, read_bias_size, string_bodies, string_taps
-from vantage_notch.layout.bias import chain_steps, draw_bias, fold, folded_string, plan, resistor_group, row_width
+from vantage_notch.bias import (
+    RESISTOR, SEGMENT_L, bias_devices, bias_ports, code_port, read_bias_size, string_bodies,
+)
+from vantage_notch.layout.bias import (
+    chain_links, chain_nodes, draw_bias, fold, folded_string, plan, resistor_group, row_width,
+)
 from vantage_notch.layout.cells import centroid
 from vantage_notch.layout.layers import LAYERS
 from vantage_notch.layout.primitives import GRID, Box, snap
@@ -63,18 +67,22 @@ def test_drawn_gates_and_bodies_are_the_recorded_ones(helpers, drawn):
 
 
 def test_schematic_counts_by_size(drawn):
-    # 45 folded bodies, the unit bodies of the strings, and the transistors by W/L
+    # 45 folded bodies, the strings, and the transistors by W/L
     devices, _ = bias_devices(SIZE)
     kinds = Counter((d.model.split("__")[1], d.params["w"], d.params["l"]) for d in devices
                     if d.model != RESISTOR)
     assert kinds[("nfet_01v8", 20, 2)] == 32 and kinds[("nfet_01v8", 32, 4)] == 19
     assert kinds[("pfet_01v8", 3, 20)] == 27 and kinds[("pfet_01v8", 32, 20)] == 8
     strings = [d for d in devices if d.name.startswith(("RS1_", "RS2_"))]
-    assert all((d.params["w"], d.params["l"]) == (SIZE.resistor_w, SIZE.unit_l) for d in strings)
+    assert all(d.params["w"] == SIZE.resistor_w for d in strings)
     for chain in ("1", "2"):
-        # a body alone is two half units, a parallel pair one
-        steps = chain_steps([d for d in strings if d.name.startswith(f"RS{chain}_")])
-        assert sum(2 // step.columns for step in steps) == SIZE.top_halves
+        string = {d.name[len(f"RS{chain}_"):]: d.params["l"] for d in strings if d.name.startswith(f"RS{chain}_")}
+        below = {name: l for name, l in string.items() if name[0] in "VC"}
+        assert sum(l for name, l in below.items() if name[0] == "V") == pytest.approx(SIZE.vgate_l, abs=1e-3)
+        assert sum(l for name, l in below.items() if name[0] == "C") == pytest.approx(SIZE.code0_l, abs=1e-3)
+        assert max(below.values()) <= SEGMENT_L
+        assert [string[str(step)] for step in range(1, SIZE.codes)] == list(SIZE.step_l)
+        assert len(string) == len(below) + SIZE.codes - 1
     assert len(drawn.bodies) == 45 + len(strings)
 
 
@@ -89,25 +97,31 @@ def test_every_row_of_a_resistor_group_ends_in_dummies(drawn):
             assert named == list(range(first, last + 1)), name
             boxes = [drawn.bodies[row[index]] if row[index] else next(dummies) for index in range(len(row))]
             assert all(left.x1 < right.x0 for left, right in zip(boxes, boxes[1:])), name
-            # each dummy is as wide and as long as the body nearest to it
+            # each dummy is as wide, as long and as high as the body nearest to it
             for index in range(len(row)):
                 nearest = first if index < first else last if index > last else index
                 assert size_of(boxes[index], True) == size_of(boxes[nearest], True), name
+                assert boxes[index].y0 == boxes[nearest].y0, name
         assert next(dummies, None) is None
 
 
-def test_strings_are_their_own_groups(drawn):
+def test_strings_are_their_own_groups_and_drawn_alike(drawn):
     devices, _ = bias_devices(SIZE)
     for chain in ("1", "2"):
         rows = drawn.groups[f"string{chain}"]
         members = [member for row in rows for member in row if member]
         assert sorted(members) == sorted(d.name for d in devices if d.name.startswith(f"RS{chain}_"))
-        assert len(rows) > 1
     assert drawn.groups["string2"] == [[name.replace("RS1_", "RS2_") if name else None for name in row]
                                        for row in drawn.groups["string1"]]
+    first, second = drawn.bodies["RS1_V1"], drawn.bodies["RS2_V1"]
+    for name, body in drawn.bodies.items():
+        if name.startswith("RS1_"):
+            twin = drawn.bodies[name.replace("RS1_", "RS2_")]
+            assert (snap(body.x0 - first.x0), snap(body.y0 - first.y0), size_of(body, True)) == \
+                (snap(twin.x0 - second.x0), snap(twin.y0 - second.y0), size_of(twin, True)), name
 
 
-def test_the_folded_strings_keep_the_resistor_row_within_the_widest_row():
+def test_the_strings_keep_the_resistor_row_within_the_widest_row():
     devices, _ = bias_devices(SIZE)
     widths = [row_width(blocks) for blocks, _ in plan(SIZE, devices)]
     assert widths[-1] <= max(widths[:-1])
@@ -127,61 +141,78 @@ def cuts_in(centres, box):
     return sum(box.x0 < x < box.x1 and box.y0 < y < box.y1 for x, y in centres)
 
 
-def assert_pairs_strapped(helpers, cell, bodies, pairs, w):
-    """Both heads of each pair's bodies lie under one met1 strap each, with two licon and two mcon per head."""
+def assert_joints_level_and_strapped(helpers, cell, bodies, chain, w):
+    """Each joint of a chain is one met1 strap over a head of each body, with two licon and two mcon per head.
+
+    Bodies side by side meet on level heads; a joint between rows runs
+    from an upper head straight up to a lower head.
+    """
     metal = gdstk.boolean(helpers.shapes(cell, "met1"), [], "or")
     cuts = {name: [tuple(sum(v) / 2 for v in zip(*shape.bounding_box())) for shape in helpers.shapes(cell, name)]
             for name in ("licon1", "mcon")}
-    for first, second in pairs:
-        for end in (0, 1):
-            a, b = heads(bodies[first], w)[end], heads(bodies[second], w)[end]
-            strap = [piece for piece in metal if piece.contain(centre(a))]
-            assert len(strap) == 1 and strap[0].contain(centre(b)), (first, second, end)
-            for head in (a, b):
-                assert cuts_in(cuts["licon1"], head) >= 2 and cuts_in(cuts["mcon"], head) >= 2, (first, end)
+
+    def piece(head):
+        found = [index for index, shape in enumerate(metal) if shape.contain(centre(head))]
+        assert len(found) == 1
+        return found[0]
+
+    for first, second in zip(chain, chain[1:]):
+        a, b = heads(bodies[first.name], w), heads(bodies[second.name], w)
+        joined = [(end, other) for end in (0, 1) for other in (0, 1) if piece(a[end]) == piece(b[other])]
+        assert len(joined) == 1, (first.name, second.name)
+        end, other = joined[0]
+        if end == other:
+            assert (a[end].y0, a[end].y1) == (b[other].y0, b[other].y1), (first.name, second.name)
+        else:
+            assert (end, other) == (1, 0) and a[1].x0 == b[0].x0 and a[1].y1 < b[0].y0, (first.name, second.name)
+        for head in (a[end], b[other]):
+            assert cuts_in(cuts["licon1"], head) >= 2 and cuts_in(cuts["mcon"], head) >= 2, (first.name, end)
 
 
-def pairs_of(devices):
-    names = {device.name for device in devices}
-    return [(name, name[:-1] + "B") for name in sorted(names) if name.endswith("A") and name[:-1] + "B" in names]
+def strings_of(devices):
+    return {chain: [d for d in devices if d.name.startswith(f"RS{chain}_")] for chain in ("1", "2")}
 
 
-def test_every_parallel_pair_of_the_strings_is_strapped_at_both_heads(helpers, drawn):
+def test_every_joint_of_the_strings_is_level_and_strapped(helpers, drawn):
     devices, _ = bias_devices(SIZE)
-    strings = [d for d in devices if d.name.startswith(("RS1_", "RS2_"))]
-    assert_pairs_strapped(helpers, drawn.drawing.cell, drawn.bodies, pairs_of(strings), SIZE.resistor_w)
+    for string in strings_of(devices).values():
+        assert len({d.params["l"] for d in string}) > 2
+        assert_joints_level_and_strapped(helpers, drawn.drawing.cell, drawn.bodies, string, SIZE.resistor_w)
 
 
-# a short string with a pair in four of its five spans, folded over two rows
-SHORT = replace(SIZE, code_halves=(5, 6, 9, 12), vgate_halves=3, middle_code=1)
+# a short string whose upper joints meet both a shorter body (code 0 to step 1) and a longer one
+SHORT = replace(SIZE, vgate_l=100.0, code0_l=30.0, step_l=(3.2, 3.5, 4.0, 5.0, 6.5), middle_code=1)
+SHORT_TAPS = {"vgate1"} | {code_port("1", index) for index in range(SHORT.codes)}
+SHORT_TOP = code_port("1", SHORT.codes - 1)
+SHORT_ROUTED = {"rg1", SHORT_TOP, "vss"}
 
 
-@pytest.fixture(scope="module")
-def short():
+def short_chain(order):
     chain = string_bodies(SHORT, "1", "rg1")
-    taps = string_taps(SHORT, "1")
-    top = taps[max(taps)]
-    block = resistor_group("short", [chain], {"rg1", top, "vss"}, set(taps.values()), "vss", 2)
-    return chain, set(taps.values()), block
+    return chain if order == "rising" else chain[::-1]
 
 
-def test_a_parallel_pair_is_two_bodies_strapped_at_both_heads(helpers, short):
-    chain, _, block = short
-    pairs = pairs_of(chain)
-    assert len(pairs) == 4 and len(block.groups["short"]) == 2
-    assert_pairs_strapped(helpers, block.drawing.cell, block.bodies, pairs, SHORT.resistor_w)
-    for first, second in pairs:
-        a, b = block.bodies[first], block.bodies[second]
-        assert (a.y0, a.y1) == (b.y0, b.y1)
-        assert max(a.x0, b.x0) - min(a.x1, b.x1) == pytest.approx(0.5)
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_bodies_of_different_lengths_meet_on_level_heads(helpers, order, rows):
+    chain = short_chain(order)
+    block = resistor_group("short", [chain], SHORT_ROUTED, SHORT_TAPS, "vss", rows)
+    assert len(block.groups["short"]) == rows
+    assert_joints_level_and_strapped(helpers, block.drawing.cell, block.bodies, chain, SHORT.resistor_w)
+
+    # the lowest body of each row sits on the row's foot, and each row clears the one below
+    rows_of = [[block.bodies[name] for name in row if name] for row in block.groups["short"]]
+    feet = [min(body.y0 for body in row) for row in rows_of]
+    head = head_length(SHORT.resistor_w)
+    for below, above, foot in zip(rows_of, rows_of[1:], feet[1:]):
+        assert foot - head - max(body.y1 for body in below) - head == pytest.approx(0.5)
 
 
-def test_every_tap_of_a_short_string_has_its_pin(helpers, short):
-    chain, taps, block = short
-    top = max(string_taps(SHORT, "1").items())[1]
-    routed = {pin.net for pin in block.pins}
-    assert routed == {"rg1", top, "vss"}
-    assert set(block.labels) == taps - {top}
+def test_every_tap_of_a_short_string_has_its_pin(helpers):
+    chain = short_chain("rising")
+    block = resistor_group("short", [chain], SHORT_ROUTED, SHORT_TAPS, "vss", 2)
+    assert {pin.net for pin in block.pins} == SHORT_ROUTED
+    assert set(block.labels) == SHORT_TAPS - {SHORT_TOP}
     assert_labels_on_their_heads(helpers, block.drawing.cell, block.bodies, chain, block.labels, SHORT.resistor_w)
 
 
@@ -199,10 +230,9 @@ def assert_labels_on_their_heads(helpers, cell, bodies, chain, labels, w):
 
 def test_every_tap_of_the_strings_has_its_pin(helpers, drawn):
     devices, _ = bias_devices(SIZE)
-    for chain in ("1", "2"):
-        string = [d for d in devices if d.name.startswith(f"RS{chain}_")]
-        taps = set(string_taps(SIZE, chain).values())
-        top = string_taps(SIZE, chain)[SIZE.top_halves]
+    for chain, string in strings_of(devices).items():
+        taps = {f"vgate{chain}"} | {code_port(chain, index) for index in range(SIZE.codes)}
+        top = code_port(chain, SIZE.codes - 1)
         assert set(name for name in drawn.labels if name in taps) == taps - {top}
         assert top in {pin.net for pin in drawn.pins}
         assert_labels_on_their_heads(helpers, drawn.drawing.cell, drawn.bodies, string,
@@ -210,36 +240,34 @@ def test_every_tap_of_the_strings_has_its_pin(helpers, drawn):
 
 
 def test_fold_ends_every_row_on_an_odd_count():
-    chain = string_bodies(SHORT, "1", "rg1")
-    steps = chain_steps(chain)
-    for rows in (2, 4):
-        runs = fold(steps, rows)
-        assert [step for run in runs for step in run] == steps
-        assert all(len(run) % 2 == 1 for run in runs)
+    links = chain_links(short_chain("rising"))
+    for rows, counts in ((2, [5, 3]), (4, [3, 3, 1, 1]), (8, [1] * 8)):
+        runs = fold(links, rows)
+        assert [link for run in runs for link in run] == links
+        assert list(map(len, runs)) == counts
     # a count of the other parity cannot end every row upwards
-    for rows in (1, 3, len(steps) + 2):
+    for rows in (1, 3, len(links) + 2):
         with pytest.raises(ValueError, match="do not fold"):
-            fold(steps, rows)
+            fold(links, rows)
 
 
 def test_a_string_takes_the_fewest_rows_that_fit_its_room():
-    chain = string_bodies(SHORT, "1", "rg1")
-    two = resistor_group("short", [chain], {"rg1", "ctrl1_3", "vss"}, set(), "vss", 2).drawing.bbox().width
-    routed = {"rg1", "ctrl1_3", "vss"}
-    assert len(folded_string("short", chain, routed, set(), two).groups["short"]) == 2
-    assert len(folded_string("short", chain, routed, set(), two - GRID).groups["short"]) == 4
+    chain = short_chain("rising")
+    two = resistor_group("short", [chain], SHORT_ROUTED, set(), "vss", 2).drawing.bbox().width
+    assert len(folded_string("short", chain, SHORT_ROUTED, set(), two).groups["short"]) == 2
+    assert len(folded_string("short", chain, SHORT_ROUTED, set(), two - GRID).groups["short"]) == 4
 
 
 def test_garbled_chains_are_refused():
-    chain = string_bodies(SHORT, "1", "rg1")
-    with pytest.raises(ValueError, match="third body in parallel"):
-        chain_steps(chain[:2] + [replace(chain[1], name="RS1_2C")] + chain[2:])
+    chain = short_chain("rising")
+    with pytest.raises(ValueError, match="returns the chain to"):
+        chain_nodes(chain[:2] + [replace(chain[1], name="RS1_V2B")] + chain[2:])
     with pytest.raises(ValueError, match="does not continue"):
-        chain_steps(chain[:1] + chain[3:])
+        chain_nodes(chain[:1] + chain[3:])
     # a node that a transistor reaches must lie on the top or bottom row
-    inner = chain_steps(chain)[len(chain_steps(chain)) // 2].start
+    inner = chain_links(chain)[4].start
     with pytest.raises(ValueError, match="no head on the top or bottom row"):
-        resistor_group("short", [chain], {"rg1", "ctrl1_3", "vss", inner}, set(), "vss", 4)
+        resistor_group("short", [chain], SHORT_ROUTED | {inner}, set(), "vss", 4)
 
 
 def test_every_port_is_labelled_on_metal(helpers, drawn):

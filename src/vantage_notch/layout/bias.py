@@ -200,62 +200,54 @@ def mos_block(name, kind, stacks):
     return block
 
 
+def chain_nodes(devices):
+    """Nodes of resistors in series, from the end that the first one does not share."""
+    if len(devices) == 1:
+        return list(devices[0].nodes[:2])
+    first, second = devices[0].nodes[:2], devices[1].nodes[:2]
+    start = first[0] if first[0] not in second else first[1]
+    nodes = [start]
+    for device in devices:
+        a, b = device.nodes[:2]
+        if nodes[-1] not in (a, b):
+            raise ValueError(f"{device.name} does not continue the chain at {nodes[-1]}")
+        following = b if a == nodes[-1] else a
+        if following in nodes:
+            raise ValueError(f"{device.name} returns the chain to {following}")
+        nodes.append(following)
+    return nodes
+
+
 @dataclass
-class Step:
-    """One body of a chain, or two in parallel, between two of its nodes."""
-    devices: list
+class Link:
+    """One body of a chain, with the node it starts from and the node it ends on."""
+    device: object
     start: str
     end: str
 
-    @property
-    def columns(self):
-        return len(self.devices)
+
+def chain_links(devices):
+    nodes = chain_nodes(devices)
+    return [Link(device, start, end) for device, start, end in zip(devices, nodes, nodes[1:])]
 
 
-def chain_steps(devices):
-    """Steps of resistors in series, from the end that the first step does not share."""
-    groups = []
-    for device in devices:
-        if groups and set(device.nodes[:2]) == set(groups[-1][0].nodes[:2]):
-            if len(groups[-1]) == 2:
-                raise ValueError(f"{device.name} is a third body in parallel with {groups[-1][0].name}")
-            groups[-1].append(device)
-        else:
-            groups.append([device])
-    first = groups[0][0].nodes[:2]
-    following = groups[1][0].nodes[:2] if len(groups) > 1 else ()
-    node = first[1] if first[0] in following else first[0]
-    steps = []
-    for group in groups:
-        a, b = group[0].nodes[:2]
-        if node not in (a, b):
-            raise ValueError(f"{group[0].name} does not continue the chain at {node}")
-        end = b if a == node else a
-        steps.append(Step(group, node, end))
-        node = end
-    return steps
-
-
-def fold(steps, rows):
-    """Split steps into rows of an odd count each, every row ending as near its share of the columns as that allows.
+def fold(links, rows):
+    """Split a chain into rows of an odd count each, none longer than the fewest columns that take it.
 
     An odd count ends each row on an upper head, right under the first
-    body of the next row, so the rows join without crossing a body.
+    body of the next row, so the rows join without crossing a body. Rows
+    of one count run back and forth over the same columns, and any short
+    rows come last, so the chain stays within those columns.
     """
-    if not 1 <= rows <= len(steps) or (len(steps) - rows) % 2:
-        raise ValueError(f"{len(steps)} steps do not fold into {rows} rows of an odd count each")
-    total = sum(step.columns for step in steps)
-    runs, begin, done = [], 0, 0
-    for row in range(rows - 1):
-        target = (row + 1) * total / rows
-        best, columns = None, done
-        for end in range(begin + 1, len(steps) - (rows - row - 1) + 1):
-            columns += steps[end - 1].columns
-            if (end - begin) % 2 == 1 and (best is None or abs(columns - target) < abs(best[1] - target)):
-                best = (end, columns)
-        runs.append(steps[begin:best[0]])
-        begin, done = best
-    runs.append(steps[begin:])
+    if not 1 <= rows <= len(links) or (len(links) - rows) % 2:
+        raise ValueError(f"{len(links)} bodies do not fold into {rows} rows of an odd count each")
+    longest = math.ceil(len(links) / rows)
+    longest += 1 - longest % 2
+    runs, begin = [], 0
+    for row in range(rows):
+        count = min(longest, len(links) - begin - (rows - row - 1))
+        runs.append(links[begin:begin + count])
+        begin += count
     return runs
 
 
@@ -266,6 +258,8 @@ class Placed:
     device: object          # None for a dummy
     lower: str              # node of the lower head
     upper: str
+    length: float
+    rise: float = 0.0       # lower end of the body above that of the lowest body of its run
 
 
 def arrange(chains, rows):
@@ -273,23 +267,32 @@ def arrange(chains, rows):
 
     Within a row, body i of a run rises from its start node when i is even
     and falls to it when i is odd, so that neighbours meet at alternate ends.
+    Bodies differ in length, so each one is raised or lowered until the
+    head that it shares with the previous one is level with that head.
     """
     if rows == 1:
-        runs = [(0, chain_steps(chain)) for chain in chains]
+        runs = [(0, chain_links(chain)) for chain in chains]
     elif len(chains) == 1:
-        runs = list(enumerate(fold(chain_steps(chains[0]), rows)))
+        runs = list(enumerate(fold(chain_links(chains[0]), rows)))
     else:
         raise ValueError(f"only one chain folds over {rows} rows, got {len(chains)}")
     placed, column, direction = [], 0, 1
-    for number, (row, steps) in enumerate(runs):
+    for number, (row, links) in enumerate(runs):
         if rows > 1 and number:
             column, direction = placed[-1].column, -direction
-        for index, step in enumerate(steps):
+        run = []
+        for index, link in enumerate(links):
             rising = index % 2 == 0
-            lower, upper = (step.start, step.end) if rising else (step.end, step.start)
-            for device in step.devices:
-                placed.append(Placed(row, column, device, lower, upper))
-                column += direction
+            lower, upper = (link.start, link.end) if rising else (link.end, link.start)
+            body = Placed(row, column, link.device, lower, upper, snap(link.device.params["l"]))
+            if run:
+                body.rise = run[-1].rise if rising else snap(run[-1].rise + run[-1].length - body.length)
+            run.append(body)
+            column += direction
+        lowest = min(body.rise for body in run)
+        for body in run:
+            body.rise = snap(body.rise - lowest)
+        placed += run
     least = min(body.column for body in placed)
     for body in placed:
         body.column += 1 - least
@@ -318,31 +321,30 @@ def resistor_group(name, chains, routed, ports, supply, rows=1):
     drawing = block.drawing
     w = chains[0][0].params["w"]
     pitch = w + RES_GAP
+    head = head_length(w)
     placed = arrange(chains, rows)
     columns = max(body.column for body in placed) + 2
     bodies = {(body.row, body.column): body for body in placed}
+
+    # a dummy is as long and as high as the nearest body of its row
     for row in range(rows):
         for column in range(columns):
             if (row, column) not in bodies:
-                placed.append(Placed(row, column, None, supply, supply))
+                nearest = min((key for key in bodies if key[0] == row), key=lambda key: abs(key[1] - column))
+                twin = bodies[nearest]
+                placed.append(Placed(row, column, None, supply, supply, twin.length, twin.rise))
     placed.sort(key=lambda body: (body.row, body.column))
-
-    # a dummy is as long as the nearest body of its row
-    lengths = {key: snap(body.device.params["l"]) for key, body in bodies.items()}
-    if rows > 1 and len(set(lengths.values())) > 1:
-        raise ValueError(f"the bodies of {name} differ in length, so its rows cannot be stacked")
-    for body in placed:
-        if body.device is None:
-            nearest = min((key for key in bodies if key[0] == body.row), key=lambda key: abs(key[1] - body.column))
-            lengths[(body.row, body.column)] = lengths[nearest]
-    row_pitch = max(lengths.values()) + 2 * head_length(w) + RES_GAP
+    bases = [0.0]
+    for row in range(rows - 1):
+        height = max(body.rise + body.length for body in placed if body.row == row)
+        bases.append(snap(bases[-1] + height + 2 * head + RES_GAP))
 
     # BODIES
     heads = {}                  # (row, column, face) to node and met1
     poly = None
     for body in placed:
-        resistor = res_xhigh_po(drawing, w, lengths[(body.row, body.column)], body.column * pitch,
-                                body.row * row_pitch, implants=False)
+        resistor = res_xhigh_po(drawing, w, body.length, body.column * pitch, bases[body.row] + body.rise,
+                                implants=False)
         heads[(body.row, body.column, 0)] = (body.lower, resistor.pads[0])
         heads[(body.row, body.column, 1)] = (body.upper, resistor.pads[1])
         poly = resistor.outline if poly is None else poly.union(resistor.outline)
@@ -354,7 +356,7 @@ def resistor_group(name, chains, routed, ports, supply, rows=1):
                           for row in range(rows)]
 
     # STRAPS
-    # Neighbouring heads of one node share a strap, so a parallel pair is strapped at both ends.
+    # neighbouring heads of one node share a strap
     straps = []
     for row, column, face in sorted(heads, key=lambda key: (key[0], key[2], key[1])):
         node, pad = heads[(row, column, face)]
@@ -420,12 +422,11 @@ def resistor_group(name, chains, routed, ports, supply, rows=1):
 
 
 def folded_string(name, chain, routed, ports, room):
-    """A string in the fewest rows, of the parity of its steps, that make it at most room wide."""
-    steps = len(chain_steps(chain))
-    rows = 2 - steps % 2
+    """A string in the fewest rows, of the parity of its bodies, that make it at most room wide."""
+    rows = 2 - len(chain) % 2
     while True:
         block = resistor_group(name, [chain], routed, ports, "vss", rows)
-        if block.drawing.bbox().width <= room or rows + 2 > steps:
+        if block.drawing.bbox().width <= room or rows + 2 > len(chain):
             return block
         rows += 2
 

@@ -185,14 +185,15 @@ The pair is symmetric under a half turn, not about the axis, so its outermost bu
 | 1, n-well | tail mirror: MR1, MPC, MPVA, MPT, MPVB, MPN, MPVC, MSU and MR2, 3/20 stacks of three |
 | 2, n-well | MP1, MPS, MPR and MP2, each 32/20 stack of two folded into four fingers of 16 um, then MS1 |
 | 3 | tail pair (MN2 amid the MN1 units, between MT1 and MT2), string pair (MNR amid the MNS units, with MSN, MQ1, MQ2 and MNC), and the composite MCT and MCB as one diffusion |
-| 4 | folded resistor bodies (RS, then RU and RL, then RO), string 1 and string 2 each folded over rows of unit bodies, the tail stacks MD, MO, MK1 and MK2, the start-up devices and followers, and MC1 in its own well |
+| 4 | folded resistor bodies (RS, then RU and RL, then RO), string 1, string 2, the tail stacks MD, MO, MK1 and MK2, the start-up devices and followers, and MC1 in its own well |
 
 - Each pass along the tail mirror row holds one device of every branch, in the order of the table, with the middle pass reversed. The three vbn branches then share the row's centroid.
 - The reference pairs are common-centroid, with MN2 and MNR in the middle of their groups.
 - The mirror and pair groups end in a dummy on each side tied to the rail. Every row of a resistor group is filled out to a dummy body at each end, tied to vss, and met1 over the dummies of each end column ties both their heads. signoff drops shorted dummies, so the schematic does not list them.
-- Neighbouring bodies of a resistor chain meet at alternate ends on a met1 jumper over both heads. The two bodies of a parallel pair (half a unit of a string) stand side by side and share a strap at each end, which is also the jumper to the next body. Each head holds two licon slots and its own mcon, so every strap that carries a body's current has at least two cuts at every head. A body is drawn at its length rounded to the 5 nm grid (44.335 um for RS1 to RS3), well within the 1 % of LVS.
-- A DAC string of about 280 unit bodies is far longer than the cell is wide, so each string is folded back and forth over the fewest rows that keep the resistor row within the width of the tail mirror row. Every row holds an odd number of steps (one body or a pair), so it ends on an upper head right under the first body of the next row, and a short met1 strap joins the two. The number of rows therefore has the parity of the string's steps. All bodies of a string have the same width, length and orientation, and both strings are drawn alike.
-- The foot of each string (rg1, rg2) leaves the bottom row for the channel below and its top (ctrl1_31, ctrl2_31) leaves the top row for the channel above. No other device reaches vgate and the other code taps, so each is labelled on the met1 of one of its heads and takes no track.
+- Neighbouring bodies of a resistor chain meet at alternate ends on a met1 jumper over both heads. Each head holds two licon slots and its own mcon, so every jumper has at least two cuts at every head. A body is drawn at its length rounded to the 5 nm grid (44.335 um for RS1 to RS3), well within the 1 % of LVS.
+- Each string is one chain of 35 bodies in one row, all 0.69 um wide and upright. From the left they are the three bodies from rg to vgate, the body from vgate to code 0 and the 31 graded steps. Where neighbours differ in length, the later body is raised or lowered until the two heads of their jumper are level, so every jumper is two heads side by side. The steps therefore sit above the foot of the long bodies, by 4.6 um at code 0 and by 2.4 um at the top. Both strings are drawn alike.
+- A string that is wider than its share of the resistor row folds back and forth over more rows, each holding an odd number of bodies, so that a row ends on an upper head right under the first body of the next row. A row stands clear of the tallest body below it. At the present sizes the strings take one row each.
+- The foot of each string (rg1, rg2) leaves the row for the channel below and its top (ctrl1_31, ctrl2_31) leaves it for the channel above. No other device reaches vgate and the other code taps, so each is labelled on the met1 of one of its heads and takes no track.
 - Gate contacts hold two licon and two mcon, centred on a finger. A diffusion 0.42 um wide (MS2 and MSD) takes a second licon column beyond each terminal, so every terminal has two cuts.
 - MC1 sits in a p-well over deep n-well, tied to rs1 by a p+ tap beside it. An n-well ring over the edge of the deep n-well closes the well. Its n+ tap on vdd runs along the left side only, so the wires leaving the well cross bare n-well.
 - Magic's latch-up rules want every diffusion within 15 um of a tap contact. The guard ring and the n+ ring therefore carry tap bars across the cell inside the channels, one piece with the ring. A bar has licon and li1 but no metal, so the channel's met1 wires cross it.
@@ -204,7 +205,7 @@ The pair is symmetric under a half turn, not about the axis, so its outermost bu
 | Magic's nwell.5a | 0.4 um | n-well beyond the deep n-well, drawn 0.45 um |
 | difftap.9 | 0.34 um | n+ diffusion to n-well, drawn 0.6 um in MC1's well |
 
-The cell is about 618 um by 153 um (94,600 um²) with strings of 282 bodies in four rows of 75 columns. Its width is that of the tail mirror row, 27 fingers of L = 20 um, and most of its height is the resistor row, whose longest bodies are 67 um long with their heads. The folded strings are 43 um high, so they fit beside them.
+The cell is about 618 um by 153 um (94,600 um²). Its width is that of the tail mirror row, 27 fingers of L = 20 um, and most of its height is the resistor row, whose longest bodies are 67 um long with their heads. Each string is 44 um wide and 56 um high, so it fits beside them.
 
 GDS, waveforms and extraction output are built, never committed.
 
