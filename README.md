@@ -189,8 +189,11 @@ The pair is symmetric under a half turn, not about the axis, so its outermost bu
 
 - Each pass along the tail mirror row holds one device of every branch, in the order of the table, with the middle pass reversed. The three vbn branches then share the row's centroid.
 - The reference pairs are common-centroid, with MN2 and MNR in the middle of their groups.
-- The mirror and pair groups end in a dummy on each side tied to the rail, and each resistor group ends in a dummy body on each side tied to vss. signoff drops shorted dummies, so the schematic does not list them.
-- Neighbouring bodies of a resistor chain meet at alternate ends on a met1 jumper over both heads. A body is drawn at its length rounded to the 5 nm grid (44.335 um for RS1 to RS3), well within the 1 % of LVS.
+- The mirror and pair groups end in a dummy on each side tied to the rail. Every row of a resistor group is filled out to a dummy body at each end, tied to vss, and met1 over the dummies of each end column ties both their heads. signoff drops shorted dummies, so the schematic does not list them.
+- Neighbouring bodies of a resistor chain meet at alternate ends on a met1 jumper over both heads. Each head holds two licon slots and its own mcon, so every jumper has at least two cuts at every head. A body is drawn at its length rounded to the 5 nm grid (44.335 um for RS1 to RS3), well within the 1 % of LVS.
+- Each string is one chain of 35 bodies in one row, all 0.69 um wide and upright. From the left they are the three bodies from rg to vgate, the body from vgate to code 0 and the 31 graded steps. Where neighbours differ in length, the later body is raised or lowered until the two heads of their jumper are level, so every jumper is two heads side by side. The steps therefore sit above the foot of the long bodies, by 4.6 um at code 0 and by 2.4 um at the top. Both strings are drawn alike.
+- A string that is wider than its share of the resistor row folds back and forth over more rows, each holding an odd number of bodies, so that a row ends on an upper head right under the first body of the next row. A row stands clear of the tallest body below it. At the present sizes the strings take one row each.
+- The foot of each string (rg1, rg2) leaves the row for the channel below and its top (ctrl1_31, ctrl2_31) leaves it for the channel above. No other device reaches vgate and the other code taps, so each is labelled on the met1 of one of its heads and takes no track.
 - Gate contacts hold two licon and two mcon, centred on a finger. A diffusion 0.42 um wide (MS2 and MSD) takes a second licon column beyond each terminal, so every terminal has two cuts.
 - MC1 sits in a p-well over deep n-well, tied to rs1 by a p+ tap beside it. An n-well ring over the edge of the deep n-well closes the well. Its n+ tap on vdd runs along the left side only, so the wires leaving the well cross bare n-well.
 - Magic's latch-up rules want every diffusion within 15 um of a tap contact. The guard ring and the n+ ring therefore carry tap bars across the cell inside the channels, one piece with the ring. A bar has licon and li1 but no metal, so the channel's met1 wires cross it.
@@ -202,7 +205,7 @@ The pair is symmetric under a half turn, not about the axis, so its outermost bu
 | Magic's nwell.5a | 0.4 um | n-well beyond the deep n-well, drawn 0.45 um |
 | difftap.9 | 0.34 um | n+ diffusion to n-well, drawn 0.6 um in MC1's well |
 
-The cell is about 617 um by 160 um (98,900 um²). Its width is that of the tail mirror row, 27 fingers of L = 20 um, and most of its height is the resistor row, whose longest bodies are 67 um long with their heads.
+The cell is about 618 um by 153 um (94,600 um²). Its width is that of the tail mirror row, 27 fingers of L = 20 um, and most of its height is the resistor row, whose longest bodies are 67 um long with their heads. Each string is 44 um wide and 56 um high, so it fits beside them.
 
 GDS, waveforms and extraction output are built, never committed.
 
