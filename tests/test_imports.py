@@ -11,8 +11,8 @@ LAYERS = (
     ("design", ("design", "biquad", "gmid", "ideal")),
     ("cells", ("transconductor", "gm_in", "cmfb", "bias", "layout", "layout.layers", "layout.primitives",
                "layout.resistor", "layout.cells", "layout.gm_unit", "layout.bias")),
-    ("bench plumbing", ("benchdeck",)),
-    ("benches", ("cellbench", "gminbench", "cmfbbench", "biasbench", "sectionbench", "spread")),
+    ("bench plumbing", ("benchdeck", "trim")),
+    ("benches", ("cellbench", "gminbench", "cmfbbench", "biasbench", "sectionbench", "spread", "trimbench")),
     ("flow", ("sizing",)),
     ("command", ("cli", "__main__")),
 )

@@ -1,13 +1,23 @@
 import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from vantage_notch import trim
+from conftest import refused
+from vantage_notch import corners, design, ngspice, trim, trimbench
 from vantage_notch.benchdeck import BenchError
+from vantage_notch.bias import read_bias_size
+from vantage_notch.biquad import solve
+from vantage_notch.cmfb import floating_cl, mim_side
 
-CASES = Path(__file__).resolve().parent / "cases" / "trim"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "trim"
+SPEC = ROOT / "specs" / "notch1m.toml"
+SIZES = ROOT / "cells" / "notch1m_sizes.toml"
+DAC5 = ROOT / "cells" / "dac5.spice"
 NAN = float("nan")
 
 # the 1 MHz section's pole against its notch, with a zero of finite Q
@@ -369,3 +379,150 @@ def test_an_empty_file_fails(sweep):
     trim.fine_file(sweep, 7).write_text("")
     with pytest.raises(BenchError, match="fine7.txt"):
         trim.read_sweep(sweep)
+
+
+# THE BENCH
+
+@pytest.mark.parametrize("code, bits", [(0, "00000"), (1, "00001"), (16, "10000"), (21, "10101"), (31, "11111")])
+def test_trim4_is_the_msb(code, bits):
+    found = trimbench.levels(code, 1.8)
+    assert "".join("1" if level == 1.8 else "0" for level in reversed(found)) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_a_code_outside_the_range_is_refused(code):
+    with pytest.raises(BenchError, match=f"code {code}"):
+        trimbench.levels(code, 1.8)
+
+
+def test_the_deck_fills_every_field(tmp_path):
+    chosen = design.read(SPEC)
+    bench = trimbench.Bench(chosen, tmp_path, read_bias_size(SIZES), SIZES)
+    deck = bench.deck(corners.by_name("ss_cold"), 5, 5)
+    assert "\nVtrim0 trim0 0 1.8\nVtrim1 trim1 0 0\nVtrim2 trim2 0 1.8\nVtrim3 trim3 0 0\nVtrim4 trim4 0 0\n" in deck
+    dac = next(line.split() for line in deck.splitlines() if line.startswith("Xdac "))
+    assert len(dac) == 1 + 5 + 2 * trim.CODES + 4 + 1 and dac[-3:] == ["vdd", "0", "dac5"]
+    section = solve(chosen.targets)
+    half = mim_side(floating_cl(section, chosen.cmfb) / 2)
+    assert f"XCLa yp yn sky130_fd_pr__cap_mim_m3_1 w={half:g} l={half:g}" in deck
+    assert f"XCLb yn yp sky130_fd_pr__cap_mim_m3_1 w={half:g} l={half:g}" in deck
+    assert f"XCFp xp outp sky130_fd_pr__cap_mim_m3_1 w={mim_side(section.c_f):g}" in deck
+    assert "let code = 5\nlet centre = 0\nwhile code <= 5\n" in deck
+
+
+def printed_run(tmp_path, supply=3.9e-6, xp=1.245, codes=(0, 1, 2), vbn=(0.8687, 0.8687, 0.8687)):
+    lines = [f"supply = 2.5e-05", f"bias_supply = {supply:.6e}", f"v(xp) = {xp}", "v(xn) = 1.245", "v(yp) = 1.247",
+             "v(yn) = 1.247", "v(vcm) = 1.25", "v(vbn) = 0.8687"]
+    for code, value in zip(codes, vbn):
+        lines += [f"trim_code = {code:.8e}", f"sensed_vbn = {value:.8e}"]
+    return ngspice.Run(tmp_path, "\n".join(lines) + "\n")
+
+
+def test_a_run_at_its_operating_point_passes(tmp_path):
+    trimbench.check_points(printed_run(tmp_path), range(3), 3.87e-6, tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"supply": 1.9e-6}, "zero-current state"),
+    ({"supply": 2e-12}, "zero-current state"),
+    ({"xp": 1.45}, "loop is not holding"),
+    ({"vbn": (0.8687, 0.8576, 0.8687)}, "at code 1 vbn sits at 0.8576"),
+    ({"vbn": (0.8687, 0.8687, 0.0)}, "at code 2 vbn sits at 0.0000"),
+    ({"codes": (0, 2, 1)}, "measured codes"),
+    ({"codes": (0, 1), "vbn": (0.8687, 0.8687)}, "measured codes"),
+])
+def test_a_run_off_its_operating_point_fails(tmp_path, change, message):
+    with pytest.raises(BenchError, match=message):
+        trimbench.check_points(printed_run(tmp_path, **change), range(3), 3.87e-6, tmp_path)
+
+
+def test_a_supply_just_inside_the_floor_passes(tmp_path):
+    trimbench.check_points(printed_run(tmp_path, supply=3.87e-6 * 0.501), range(3), 3.87e-6, tmp_path)
+    with pytest.raises(BenchError, match="zero-current state"):
+        trimbench.check_points(printed_run(tmp_path, supply=3.87e-6 * 0.499), range(3), 3.87e-6, tmp_path)
+
+
+def test_the_committed_supply_is_read(tmp_path):
+    assert trimbench.committed_supply(SIZES, "ss_cold") > 0
+    with pytest.raises(BenchError, match="no bias supply at corner nocorner"):
+        trimbench.committed_supply(SIZES, "nocorner")
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("[operating.tt]\nsupply_a = -1e-6\n")
+    with pytest.raises(BenchError, match="no bias supply at corner tt"):
+        trimbench.committed_supply(garbled, "tt")
+    garbled.write_text("[operating.tt\n")
+    with pytest.raises(BenchError, match="cannot read"):
+        trimbench.committed_supply(garbled, "tt")
+    with pytest.raises(BenchError, match="cannot read"):
+        trimbench.committed_supply(tmp_path / "none.toml", "tt")
+
+
+def test_a_missing_dac5_is_refused_before_ngspice(tmp_path, capsys):
+    refused(["trim", "--corner", "tt", "--dac5", str(tmp_path / "dac5.spice"), "--work", str(tmp_path / "work")],
+            capsys, tmp_path / "work", "no dac5 netlist")
+
+
+def test_a_netlist_without_dac5_is_refused(tmp_path, capsys):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt dac4 a b\n.ends\n")
+    refused(["trim", "--corner", "tt", "--dac5", str(other), "--work", str(tmp_path / "work")],
+            capsys, tmp_path / "work", "holds no subcircuit dac5")
+
+
+def test_a_bias_cell_without_32_taps_is_refused(tmp_path, capsys):
+    dac5 = tmp_path / "dac5.spice"
+    dac5.write_text(".subckt dac5 a b\n.ends dac5\n")
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(SIZES.read_text().replace("code_units = [", "code_units = [1, 2, "))
+    taps = len(read_bias_size(sizes).code_units)
+    refused(["trim", "--corner", "tt", "--dac5", str(dac5), "--sizes", str(sizes), "--work", str(tmp_path / "work")],
+            capsys, tmp_path / "work", f"has {taps} code taps, the trim needs 32")
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["--corner", "nowhere"], ("--corner", "nowhere")),
+    (["--corner", "tt", "--seed", "0"], ("--seed", "1 or more")),
+    (["--corner", "tt", "--seed", "many"], ("--seed", "many")),
+    (["--corner", "tt", "--kit", "nokit"], ("nokit",)),
+])
+def test_bad_options_are_refused_in_one_line(tmp_path, capsys, argv, words):
+    refused(["trim", *argv, "--work", str(tmp_path / "work")], capsys, tmp_path / "work", *words)
+
+
+# THE SECTION CORE, FRESH RUNS AGAINST THE SWEEP
+
+SIMULATED = ("tt", "ss_cold", "ff_hot")
+PROCESSES = 3
+
+
+def timed(job, *args):
+    started = time.monotonic()
+    return job(*args), time.monotonic() - started
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """The search on fresh runs and the sweep at each corner, the sweeps started first, with their times."""
+    chosen = design.read(SPEC)
+    work = tmp_path_factory.mktemp("trim")
+    bench = trimbench.prepare(chosen, SIZES, DAC5, work / "cells")
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        sweeps = {name: pool.submit(timed, bench.sweep, corners.by_name(name), work / name / "sweep")
+                  for name in SIMULATED}
+        fresh = {name: pool.submit(timed, bench.fresh, corners.by_name(name), work / name / "fresh",
+                                   chosen.targets.notch_hz)
+                 for name in SIMULATED}
+        return chosen.targets.notch_hz, {name: (fresh[name].result(), sweeps[name].result()) for name in SIMULATED}
+
+
+@pytest.mark.simulation
+@pytest.mark.parametrize("corner", SIMULATED)
+def test_fresh_runs_and_the_sweep_choose_the_same_code(simulated, corner):
+    target, runs = simulated
+    ((found, notches), fresh_time), (sweep, sweep_time) = runs[corner]
+    print(f"{corner}: fresh search {fresh_time:.0f} s over {len(found.tried)} codes, sweep {sweep_time:.0f} s")
+    from_sweep = trim.search_sweep([notch.frequency for notch in sweep], target)
+    assert (from_sweep.code, from_sweep.out_of_range) == (found.code, found.out_of_range)
+    assert [code for code, _ in from_sweep.tried] == [code for code, _ in found.tried]
+    for code, value in found.tried:
+        assert value == pytest.approx(sweep[code].frequency, rel=1e-4)

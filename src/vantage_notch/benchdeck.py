@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, ngspice
-from .bias import bias_ports, bias_spice
-from .cmfb import NODES
+from .bias import bias_ports, bias_spice, read_bias_size
+from .cmfb import NODES, cmfb_size, cmfb_spice
+from .gm_in import gm_in_spice, read_gm_in_size
 from .layout.cells import PairSize, pair_cc
 from .restore import restore
-from .transconductor import gm_unit_spice
+from .transconductor import gm_unit_spice, read_size
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 THD_FREQUENCY = 100e3
@@ -236,6 +237,17 @@ def write_cells(size, folder, generator="vantage-notch size", bias=None):
         (folder / "bias_schematic.spice").write_text(schematic)
         (folder / "bias.spice").write_text(restore(schematic))
     return folder
+
+
+def section_cells(design, sizes, folder):
+    """Every cell of the section core with its res_xhigh_po restored, in one folder."""
+    gm_size, bias, gm_in = read_size(sizes), read_bias_size(sizes), read_gm_in_size(sizes)
+    folder = write_cells(gm_size, folder, bias=bias)
+    (folder / "gm_in.spice").write_text(restore(gm_in_spice(gm_in, "vantage-notch size")))
+    loops = "".join(cmfb_spice(cmfb_size(design.cmfb, gm_size, bias, node), "vantage-notch size", node)
+                    for node in NODES)
+    (folder / "cmfb.spice").write_text(restore(loops))
+    return folder, bias, gm_in
 
 
 # RESULTS

@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from . import (benchdeck, biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror,
-               ngspice, sectionbench, sizing, spread)
+               ngspice, sectionbench, sizing, spread, trim, trimbench)
 from .benchdeck import BenchError
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cmfb import cmfb_size, cmfb_spice
@@ -391,6 +391,45 @@ def command_unitbench(args):
         print(f"{key} = {value:.6g}")
 
 
+def command_trim(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    corner = benchdeck.corner_named(args.corner, "--corner")
+    seed = benchdeck.sample(getattr(args, "seed", None), "--seed")
+    sizes = sizes_path(args)
+    folder = Path(args.work) / (corner.name + (f"_sample_{seed}" if seed is not None else ""))
+    target = chosen.targets.notch_hz
+    bench = trimbench.prepare(chosen, sizes, args.dac5, folder / "cells")
+    where = f"{corner.name}" + (f" sample {seed}" if seed is not None else "")
+    note(f"trim at {where}: the search on fresh runs and the 32-code sweep, {min(args.jobs, 2)} at a time")
+    with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+        fresh = pool.submit(bench.fresh, corner, folder / "fresh", target, seed)
+        swept = pool.submit(bench.sweep, corner, folder / "sweep", seed)
+        (found, notches), sweep = fresh.result(), swept.result()
+    from_sweep = trim.search_sweep([notch.frequency for notch in sweep], target)
+    steps = trim.sweep_steps([notch.frequency for notch in sweep])
+
+    print(f"TRIM of the section core of {sizes} with {args.dac5} at {where}, target {target / 1e3:g} kHz, "
+          "one ngspice process per code tried")
+    print("code  notch (kHz)  abs(H) there (dB)")
+    for code, _ in found.tried:
+        print(f"{code:4d}  {notches[code].frequency / 1e3:11.3f}  {sectionbench.decibels(notches[code].depth):17.1f}")
+    off = (found.notch / target - 1) * 100
+    if found.in_range:
+        print(f"code {found.code}, notch {found.notch / 1e3:.3f} kHz, {off:+.2f} % from the target")
+    else:
+        print(f"code {found.code}, notch {found.notch / 1e3:.3f} kHz, {off:+.2f} % from the target: OUT OF RANGE, "
+              f"the target lies {found.out_of_range} the notch of code {found.code}")
+    print(f"32-code sweep in one process: largest step {steps.largest:.2f} % from code {steps.largest_at} to "
+          f"{steps.largest_at + 1}, " + ("the notch rises with every code" if steps.rising
+                                         else "the notch does NOT rise with every code")
+          + f"; the search over the sweep gives code {from_sweep.code}")
+    agree = (from_sweep.code, from_sweep.out_of_range) == (found.code, found.out_of_range)
+    if not agree:
+        print(f"MISMATCH: the fresh runs give code {found.code}, the sweep code {from_sweep.code}")
+    return 0 if found.in_range and agree else 1
+
+
 def command_cmfb(args):
     check_kit(args.kit)
     chosen = design.read(args.spec)
@@ -561,6 +600,20 @@ def parser():
                          help=f"rise time of vdd from 0 V, {biasbench.RAMP_LEAST_S:g} to {biasbench.RAMP_MOST_S:g} s")
     section_options(powerup)
     benchdeck.run_options(powerup, "bias", "build/powerup")
+
+    calibration = command("trim", "the trim code of the section core at one corner or mismatch sample, by the search "
+                                   "on fresh runs, and the 32-code sweep with its largest step", command_trim)
+    section_options(calibration)
+    calibration.add_argument("--corner", required=True, default=argparse.SUPPRESS,
+                             help="corner of the specification to run at")
+    calibration.add_argument("--seed", default=argparse.SUPPRESS,
+                             help="mismatch sample of this seed, 1 or more (default: none)")
+    calibration.add_argument("--dac5", default="cells/dac5.spice", help="netlist of dac5")
+    calibration.add_argument("--work", default="build/trim",
+                             help="folder of the runs; a run goes to CORNER or CORNER_sample_SEED inside it")
+    calibration.add_argument("--jobs", type=jobs, default=processes,
+                             help="ngspice processes at a time; the fresh search and the sweep run side by side "
+                                  "from 2")
 
     tables = command("tables", "sweep nfet_01v8 and pfet_01v8 into gm/ID tables at every corner",
                      command_tables)

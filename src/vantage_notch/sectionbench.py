@@ -7,13 +7,11 @@ import numpy as np
 from . import corners, ngspice
 from .benchdeck import (BENCHES, CM_PASSES, CM_TOLERANCE, NOISE_PREFIX, RESTORE_PREFIX, BenchError, bias_placement,
                         check_common_modes, core_nodeset, fill, finished_run, noise_parts, number, read_wrdata,
-                        split_noise, write_cells)
-from .bias import read_bias_size
+                        section_cells, split_noise)
 from .biquad import BOLTZMANN, solve
-from .cmfb import NODES as LOOPS, cmfb_size, cmfb_spice, floating_cl
-from .gm_in import gm_in_devices, gm_in_spice, read_gm_in_size
-from .restore import restore
-from .transconductor import gm_unit_name, read_size
+from .cmfb import floating_cl
+from .gm_in import gm_in_devices, read_gm_in_size
+from .transconductor import gm_unit_name
 
 # budget rows in the order of the plan, and the instances or gm_in groups each one takes
 ROWS = ("r_p", "gm0", "gm0_tail", "gm2", "rest")
@@ -113,17 +111,6 @@ def load_noise_by_hand(result, r_p, gm0):
 
 
 # THE BENCH
-
-def section_cells(design, sizes, folder):
-    """Every cell of the section core with its res_xhigh_po restored, in one folder."""
-    gm_size, bias, gm_in = read_size(sizes), read_bias_size(sizes), read_gm_in_size(sizes)
-    folder = write_cells(gm_size, folder, bias=bias)
-    (folder / "gm_in.spice").write_text(restore(gm_in_spice(gm_in, "vantage-notch size")))
-    loops = "".join(cmfb_spice(cmfb_size(design.cmfb, gm_size, bias, node), "vantage-notch size", node)
-                    for node in LOOPS)
-    (folder / "cmfb.spice").write_text(restore(loops))
-    return folder, bias, gm_in
-
 
 def deck(design, bias, corner, cells, seed=1):
     section = solve(design.targets)

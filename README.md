@@ -37,6 +37,7 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | `vantage-notch noise` | the section core on the real cells (`gm_in`, the three `gm_unit` instances at the middle code taps, both common-mode loops and the `bias` cell, C_F and C_L ideal) at the seven corners: response, notch at the middle code, and the output noise at 100 kHz split into the rows of the noise budget, against the budget |
 | `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current and the sensing resistance, against the design targets of `[cmfb]` |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias` at one corner or mismatch sample, for a ramp of 1 ns to 10 ms; `signoff` runs it on the extraction |
+| `vantage-notch trim --corner NAME` | the trim code of the section core (`gm_in`, Gm1 to Gm3, both loops, `bias` and `dac5`, C_F and C_L on cap_mim_m3_1) at one corner or mismatch sample: the search on one ngspice process per code tried, and the 32-code sweep in a second process with its largest step and the code its notches give |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
 
