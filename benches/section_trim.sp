@@ -54,7 +54,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* Plain Newton fails on this core after 100 iterations, and gmin stepping then finds the same operating point.
+* Go straight to gmin stepping. Plain Newton fails on this core after 100 iterations, and the gmin
+* stepping that follows finds the same operating point.
 option noopiter
 save all @SENSE@
 

@@ -198,6 +198,17 @@ def test_a_fine_minimum_at_an_end_fails(notch):
         trim.fitted_notch(window(1e6), biquad(window(1e6), notch))
 
 
+def test_a_fine_minimum_next_to_an_end_is_fitted():
+    frequency = window(1e6)
+    for index, fails in ((1, False), (0, True), (trim.FINE_POINTS - 2, False), (trim.FINE_POINTS - 1, True)):
+        magnitude = np.abs(np.log(frequency / frequency[index])) + 0.01
+        if fails:
+            with pytest.raises(BenchError, match="an end of the window"):
+                trim.fitted_notch(frequency, magnitude)
+        else:
+            assert trim.fitted_notch(frequency, magnitude).frequency == pytest.approx(frequency[index], rel=2e-3)
+
+
 def test_a_parabola_that_opens_downwards_fails():
     magnitude = np.ones(trim.FINE_POINTS)
     magnitude[7:14] = np.sqrt([1.0, 1.9, 2.0, 0.5, 2.0, 1.9, 1.0])
@@ -434,6 +445,14 @@ def test_a_run_at_its_operating_point_passes(tmp_path):
 def test_a_run_off_its_operating_point_fails(tmp_path, change, message):
     with pytest.raises(BenchError, match=message):
         trimbench.check_points(printed_run(tmp_path, **change), range(3), 3.87e-6, tmp_path)
+
+
+def test_a_vbn_just_inside_its_tolerance_passes(tmp_path):
+    trimbench.check_points(printed_run(tmp_path, vbn=(0.8687, 0.8588, 0.8786)), range(3), 3.87e-6, tmp_path)
+    with pytest.raises(BenchError, match="at code 1 vbn"):
+        trimbench.check_points(printed_run(tmp_path, vbn=(0.8687, 0.8586, 0.8687)), range(3), 3.87e-6, tmp_path)
+    with pytest.raises(BenchError, match="at code 2 vbn"):
+        trimbench.check_points(printed_run(tmp_path, vbn=(0.8687, 0.8687, 0.8788)), range(3), 3.87e-6, tmp_path)
 
 
 def test_a_supply_just_inside_the_floor_passes(tmp_path):
