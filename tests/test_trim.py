@@ -492,8 +492,8 @@ def test_a_bias_cell_without_32_taps_is_refused(tmp_path, capsys):
     dac5 = tmp_path / "dac5.spice"
     dac5.write_text(".subckt dac5 a b\n.ends dac5\n")
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text(SIZES.read_text().replace("code_units = [", "code_units = [1, 2, "))
-    taps = len(read_bias_size(sizes).code_units)
+    sizes.write_text(SIZES.read_text().replace("step_l = [", "step_l = [1.5, 2.5, "))
+    taps = read_bias_size(sizes).codes
     refused(["trim", "--corner", "tt", "--dac5", str(dac5), "--sizes", str(sizes), "--work", str(tmp_path / "work")],
             capsys, tmp_path / "work", f"has {taps} code taps, the trim needs 32")
 

@@ -122,7 +122,7 @@ def prepare(design, sizes, dac5, folder):
     text = dac5.read_text()
     if not any(line.lower().split()[:2] == [".subckt", "dac5"] for line in text.splitlines() if line.strip()):
         raise BenchError(f"{dac5} holds no subcircuit dac5")
-    taps = len(read_bias_size(sizes).code_units)
+    taps = read_bias_size(sizes).codes
     if taps != trim.CODES:
         raise BenchError(f"the bias cell of {sizes} has {taps} code taps, the trim needs {trim.CODES}")
     cells, bias, _ = section_cells(design, sizes, folder)
