@@ -1,9 +1,9 @@
 Bias cell
 =========
 
-The bias cell gives every tail of the section its gate voltage ``vbn``, ``vcm`` for the common-mode loops of X and Y, and for each of the two replica chains ``vgate`` and the code taps of a stand-in string. Chain 1 serves Gm1 and chain 2 serves Gm2 and Gm3. Its layout, and the power-up benches on its extraction, are in ``doc/gm_unit_layout.rst``.
+The bias cell gives every tail of the section its gate voltage ``vbn``, ``vcm`` for the common-mode loops of X and Y, and for each of the two replica chains ``vgate`` and the 32 code taps of its DAC string. Chain 1 serves Gm1 and chain 2 serves Gm2 and Gm3. Its layout, and the power-up benches on its extraction, are in ``doc/gm_unit_layout.rst``.
 
-Every figure below comes from commit ``2c77480``. The operating points are from ``vantage-notch size specs/notch1m.toml`` (``doc/notch1m_sizing.txt``), and the spread figures from ``vantage-notch spread`` (``doc/gm_spread.rst``). The power-up figures name their own runs. Every res_xhigh_po is restored in every one of these runs.
+The operating points below come from ``vantage-notch size specs/notch1m.toml`` at commit ``99a37f0`` (``doc/notch1m_sizing.txt``), and the spread figures from ``vantage-notch spread`` at commit ``2c77480`` (``doc/gm_spread.rst``). The power-up figures name their own runs. Every res_xhigh_po is restored in every one of these runs.
 
 Tail reference
 --------------
@@ -28,10 +28,10 @@ Each chain copies a ``gm_unit``'s degeneration midpoint and stacks a string on i
 
 - A follower drawn like one finger of the pair (1.96/2 um) has its gate at the cell's input common mode and its source held at one finger's current by eight tail devices in series, so its source sits where the cell's sources sit.
 - A diode copy of M9 (2.52/1 um) sits on that source and takes one branch of the tail reference. A copy of the tail reference's diode (32/4 um) returns that branch at the follower's source.
-- The string, equal unit segments of res_xhigh_po 0.69 um wide, hangs on the diode's gate. It is fed from a copy of the string mirror, and a copy of the string reference's diode takes its current back at the diode's gate, so neither current changes the follower's density. One unit is 10 mV at tt, 27 °C, and the taps sit at 10 units (``vgate``) and at 13, 14, 15, 16, 18, 21 and 24 units (the codes).
+- The string, res_xhigh_po 0.69 um wide, hangs on the diode's gate. It is fed from a copy of the string mirror, and a copy of the string reference's diode takes its current back at the diode's gate, so neither current changes the follower's density. Three bodies of 46.4 um reach ``vgate`` (0.10 V at T0), one of 41.7 um reaches code 0 (0.13 V), and one body per step, 3.2 to 8.35 um long, reaches each following code up to code 31 (0.24 V). Its design and grading are in ``doc/trim.rst``.
 - Chain 2's follower takes ``vcm``. Chain 1's follower takes a replica of the output common mode, VDD − I0 R_P, built as res_xhigh_po of 8 R_P (487.84 um) carrying I0/8 from ten tail devices in series, so it follows the corner and temperature coefficient of R_P. Chain 1's diode sits in a p-well tied to its source, as Gm1's triode devices do in ``gm_unit_iso``.
 
-``vantage-notch size`` calibrates the unit segment and the output common-mode replica at tt from one operating point of the cell with placeholder lengths. At tt the code taps read 130 to 241 mV above the diode's gate for 130 to 240 mV asked, and the replica reads 1.451 V for 1.45 V.
+``vantage-notch size`` calibrates the strings and the output common-mode replica at tt from one operating point of the cell with placeholder lengths. The string current there (229.1 nA) and a body's resistance against its length give each body its length, heads included. At tt chain 2's code taps read their overdrives within 0.02 mV. Chain 1's read within 0.49 mV (0.2 %), because its string source works at another drain voltage than chain 2's, whose current sets the lengths. The replica reads 1.451 V for 1.45 V.
 
 Operating point
 ---------------
@@ -52,55 +52,55 @@ Operating point
      - 1.2502
      - 3.87
      - +131
-     - +165
+     - +166
    * - tt_cold
      - 2.179
      - 0.149
-     - 1.2503
+     - 1.2502
      - 3.19
      - +115
-     - +221
+     - +222
    * - tt_hot
      - 2.912
      - 0.394
-     - 1.2502
+     - 1.2501
      - 5.02
-     - +44
-     - +76
+     - +45
+     - +77
    * - ss_cold
      - 2.146
      - 0.128
-     - 1.2503
+     - 1.2502
      - 3.03
      - +123
      - +262
    * - ss_hot
      - 2.872
      - 0.348
-     - 1.2502
+     - 1.2501
      - 4.74
-     - +70
-     - +101
+     - +71
+     - +102
    * - ff_cold
      - 2.212
      - 0.178
-     - 1.2503
+     - 1.2502
      - 3.41
      - +107
-     - +180
+     - +181
    * - ff_hot
      - 2.951
      - 0.457
-     - 1.2502
+     - 1.2501
      - 5.38
-     - +18
-     - +52
+     - +19
+     - +53
 
-- The headroom is V_DS less the larger of 4 V_T and V_DSAT, over every current source of the cell at 1.8 V, and for a stack it is taken on the stack's first device. The least is the first device of chain 1's string source at the hot corners and the cascoded wide side of the string reference at the others. At 1.62 V and ff_hot chain 1's string source is 10 mV short, a case for the crossings study.
+- The headroom is V_DS less the larger of 4 V_T and V_DSAT, over every current source of the cell at 1.8 V, and for a stack it is taken on the stack's first device. The least is the first device of chain 1's string source at the hot corners and the cascoded wide side of the string reference at the others. At 1.62 V and ff_hot chain 1's string source is 9 mV short, a case for the crossings study.
 - The rail margin is how far ``vgate``, every code tap and the top of each string sit below VDD less 0.15 V. The least is always chain 1's top tap.
 - The cell draws 3.87 uA at tt with both chains and strings, against 5 uA, and 5.38 uA at ff_hot.
 - The middle code's overdrive moves by +0.72 % (chain 1) and +0.85 % (chain 2) from 1.62 V to 1.98 V at tt. The tail copy moves by −2.5 % at 1.62 V and +2.1 % at 1.98 V, because the tail mirrors have no cascode.
-- The middle code's overdrive over absolute temperature stays within 4.1 % over the seven corners (525 to 547 uV/K for chain 2), and within 3 % over temperature at tt.
+- The middle code's overdrive over absolute temperature stays within 4.1 % over the seven corners (526 to 547 uV/K for chain 2 at code 12, the middle code), and within 3 % over temperature at tt.
 
 Power-up
 --------

@@ -349,7 +349,7 @@ def test_chain_nodes_clear_the_rail_at_ff_hot_and_1v62(hot_and_low):
     assert bias.worst(rails)[1] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="design: MP11, chain 1's string source, has -10 mV of headroom at ff_hot, "
+@pytest.mark.xfail(strict=True, reason="design: MP11, chain 1's string source, has -9 mV of headroom at ff_hot, "
                                        "1.62 V (doc/notch1m_sizing.txt, least headroom column)")
 def test_every_current_source_has_headroom_at_ff_hot_and_1v62(hot_and_low):
     _, _, margins = hot_and_low
