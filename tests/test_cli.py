@@ -136,7 +136,7 @@ def one_line_error(capsys, argv):
     return error[0]
 
 
-JOBS_COMMANDS = [["size", "specs/notch1m.toml"], ["spread"], ["gmin"], ["noise"], ["cmfb"], ["tables"]]
+JOBS_COMMANDS = [["size", "specs/notch1m.toml"], ["spread"], ["gmin"], ["noise"], ["cmfb"], ["dac5"], ["tables"]]
 
 
 @pytest.mark.parametrize("command", JOBS_COMMANDS)
@@ -181,12 +181,12 @@ def test_mirror_runs_with_a_tolerance_of_one(capsys):
 KNOWN = "known: tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot"
 
 
-@pytest.mark.parametrize("command", ["cmfb", "noise"])
+@pytest.mark.parametrize("command", ["cmfb", "noise", "dac5"])
 def test_corners_need_a_name(capsys, command):
     assert "--corners: expected at least one argument" in one_line_error(capsys, [command, "--corners"])
 
 
-@pytest.mark.parametrize("command", ["cmfb", "noise"])
+@pytest.mark.parametrize("command", ["cmfb", "noise", "dac5"])
 @pytest.mark.parametrize("names, message", [
     (["tt", "tt"], "vantage-notch: --corners names tt more than once"),
     (["tt", "ss_hot", "tt", "ss_hot"], "vantage-notch: --corners names tt, ss_hot more than once"),

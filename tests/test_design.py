@@ -41,6 +41,15 @@ RANGES = [
     ("sizing", "tune_steps", "1", "30", "0", "31", {}),
     ("gm_in", "tune_steps", "1", "30", "0", "31", {}),
     ("bias_cell", "string_unit_v", "1e-3", "0.1", "0.999999e-3", "0.1000001", COARSE),
+    *[("dac5", f"{device}_w_um", "0.42", "20.0", "0.419", "20.01", {})
+      for device in ("pass_n", "pass_p", "inverter_n", "inverter_p")],
+    *[("dac5", f"{device}_l_um", "0.15", "4.0", "0.149", "4.01", {})
+      for device in ("pass_n", "pass_p", "inverter_n", "inverter_p")],
+    ("dac5", "filter_c_f", "0.1e-12", "10e-12", "0.0999e-12", "10.01e-12", {}),
+    ("dac5", "error_share", "1e-3", "0.5", "0.999e-3", "0.501", {}),
+    ("dac5", "path_share", "1e-3", "0.5", "0.999e-3", "0.501", {}),
+    ("dac5", "settle_s", "1e-9", "1e-3", "0.999e-9", "1.001e-3", {}),
+    ("dac5", "leakage_a", "1e-12", "1e-6", "0.999e-12", "1.001e-6", {}),
 ]
 
 
@@ -101,3 +110,33 @@ def test_an_unknown_noise_corner_names_gm_in_and_the_corners(tmp_path, value):
 def test_a_wrong_type_names_its_table(tmp_path):
     with pytest.raises(design.SpecError, match=re.escape("[gm_in] tune_steps must be a whole number of at least 1")):
         read_with(tmp_path, {("gm_in", "tune_steps"): "2.5"})
+
+
+def test_the_dac5_table_is_read():
+    chosen = design.read(ROOT / "specs" / "notch1m.toml").dac5
+    assert (chosen.pass_p_w, chosen.pass_p_l, chosen.filter_c) == (1.0, 0.15, 1.0e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("settle_s = 20.0e-6", "[dac5] lacks settle_s"),
+    ("filter_c_f = 1.0e-12", "[dac5] lacks filter_c_f"),
+])
+def test_a_missing_dac5_key_fails(tmp_path, text, message):
+    path = tmp_path / "notch1m.toml"
+    assert text in GOOD
+    path.write_text(GOOD.replace(text, ""))
+    with pytest.raises(design.SpecError, match=re.escape(message)):
+        design.read(path)
+
+
+def test_an_unknown_dac5_key_fails(tmp_path):
+    path = tmp_path / "notch1m.toml"
+    path.write_text(GOOD.replace("filter_c_f = 1.0e-12", "filter_c_f = 1.0e-12\nfilter_r_ohm = 1e3"))
+    with pytest.raises(design.SpecError, match=re.escape("unknown key filter_r_ohm in [dac5]")):
+        design.read(path)
+
+
+@pytest.mark.parametrize("value", ['"1p"', "true", "[1.0]", "nan"])
+def test_a_dac5_value_that_is_no_number_fails(tmp_path, value):
+    with pytest.raises(design.SpecError, match=re.escape("[dac5] filter_c_f must be a number")):
+        read_with(tmp_path, {("dac5", "filter_c_f"): value})

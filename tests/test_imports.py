@@ -9,10 +9,10 @@ PACKAGE = Path(__file__).resolve().parents[1] / "src" / "vantage_notch"
 LAYERS = (
     ("plumbing", ("__init__", "kit", "corners", "ngspice", "restore", "output", "netlist", "compare", "mirror")),
     ("design", ("design", "biquad", "gmid", "ideal")),
-    ("cells", ("transconductor", "gm_in", "cmfb", "bias", "layout", "layout.layers", "layout.primitives",
+    ("cells", ("transconductor", "gm_in", "cmfb", "bias", "dac5", "layout", "layout.layers", "layout.primitives",
                "layout.resistor", "layout.cells", "layout.gm_unit", "layout.bias")),
     ("bench plumbing", ("benchdeck",)),
-    ("benches", ("cellbench", "gminbench", "cmfbbench", "biasbench", "sectionbench", "spread")),
+    ("benches", ("cellbench", "gminbench", "cmfbbench", "biasbench", "sectionbench", "spread", "dac5bench")),
     ("flow", ("sizing",)),
     ("command", ("cli", "__main__")),
 )

@@ -11,11 +11,12 @@ from pathlib import Path
 
 import gdstk
 
-from . import (benchdeck, biasbench, biquad, cellbench, cmfbbench, corners, design, gminbench, gmid, kit, mirror,
-               ngspice, sectionbench, sizing, spread)
+from . import (benchdeck, biasbench, biquad, cellbench, cmfbbench, corners, dac5bench, design, gminbench, gmid, kit,
+               mirror, ngspice, sectionbench, sizing, spread)
 from .benchdeck import BenchError
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cmfb import cmfb_size, cmfb_spice
+from .dac5 import dac5_spice
 from .gm_in import gm_in_lines, gm_in_spice, read_gm_in_size
 from .kit import UsageError, check_kit
 from .layout import cells
@@ -70,6 +71,10 @@ def cmfb_cell(sizes, spec, node):
     return Schematic(f"cmfb_{node}", cmfb_spice(size, f"vantage-notch netlists from {Path(sizes).name}", node))
 
 
+def dac5_cell(spec):
+    return Schematic("dac5", dac5_spice(design.read(spec).dac5, f"vantage-notch netlists from {Path(spec).name}"))
+
+
 # every cell and the generator that writes it, from the section's sizes and its specification
 CELLS = {
     "pair_cc": lambda sizes, spec=SPEC: sized_pair(sizes),
@@ -82,6 +87,7 @@ CELLS = {
     "gm_in": lambda sizes, spec=SPEC: gm_in_cell(sizes),
     "cmfb_x": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "x"),
     "cmfb_y": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "y"),
+    "dac5": lambda sizes, spec=SPEC: dac5_cell(spec),
 }
 
 
@@ -413,6 +419,32 @@ def command_cmfb(args):
     return 1 if found else 0
 
 
+def command_dac5(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    targets = chosen.dac5
+    sizes = sizes_path(args)
+    for label, path in (("--bias", args.bias), ("--netlist", args.netlist)):
+        if not Path(path).is_file():
+            raise UsageError(f"{label} names {path}, which is not a file")
+    results = each_corner("dac5 pass bench", corner_names(args.corners),
+                          lambda corner, folder: dac5bench.run(chosen, sizes, args.bias, args.netlist, corner, folder),
+                          Path(args.work) / chosen.name, args.jobs)
+    print(f"DAC5 of {args.netlist} on the bias cell of {args.bias}, every res_xhigh_po restored: both trees at "
+          f"every code, vctrl against its tap at DC, the selected path and the tap's own resistance at "
+          f"{dac5bench.PROBE_HZ[0]:g} Hz, and vctrl's capacitance at {dac5bench.PROBE_HZ[1]:g} Hz")
+    print(dac5bench.HEADING)
+    for result in results.values():
+        print("\n".join(dac5bench.corner_rows(result, targets)))
+    print(dac5bench.leakage_line(results))
+    verdicts = dac5bench.verdicts(results, targets)
+    print("design targets:")
+    print("\n".join(dac5bench.target_lines(verdicts)))
+    missed = [name for name, verdict in verdicts.items() if not verdict.met]
+    print("every design target met" if not missed else f"missed: {', '.join(missed)}")
+    return 1 if missed else 0
+
+
 def command_mirror(args):
     rows, passed = mirror.check(Path(args.extracted) / f"{args.cell}.spice", args.tolerance)
     print(f"{args.cell}: capacitance of each net against its mirror, at most {args.tolerance:.0%} apart")
@@ -554,6 +586,12 @@ def parser():
     loops = command("cmfb", "loop gain, phase margin and vcm step of the common-mode loops of X and Y at the "
                             "corners", command_cmfb)
     corner_options(loops, "build/cmfb")
+
+    dac5 = command("dac5", "both trees of dac5 at every code on the bias cell at the corners: vctrl against its tap, "
+                           "the selected path and the settling, against the design targets of [dac5]", command_dac5)
+    corner_options(dac5, "build/dac5")
+    dac5.add_argument("--bias", default="cells/bias.spice", help="schematic or extraction of the bias cell")
+    dac5.add_argument("--netlist", default="cells/dac5.spice", help="netlist of dac5")
 
     powerup = command("powerup", "power-up bench of the bias cell at one corner or sample, run by signoff or "
                                   "from these options", command_powerup)

@@ -23,6 +23,12 @@ OVERDRIVE_V = (0.0, 1.0)
 STRING_UNIT_V = (1e-3, 0.1)
 NOISE_FREQUENCY_HZ = (10.0, 100e6)
 TUNE_STEPS = (1, 30)       # simulations per tune, so a large count stalls the sizing
+SWITCH_W_UM = (MOS_LEAST_W, 20.0)
+SWITCH_L_UM = (0.15, 4.0)
+FILTER_F = (0.1e-12, 10e-12)
+SHARE = (1e-3, 0.5)
+SETTLE_S = (1e-9, 1e-3)
+LEAKAGE_A = (1e-12, 1e-6)
 RANGES = {
     # table, key: range, unit
     ("bias", "tail_current_a"): (CURRENT_A, " A"),
@@ -36,6 +42,14 @@ RANGES = {
     ("study", "noise_frequency_hz"): (NOISE_FREQUENCY_HZ, " Hz"),
     ("study", "bias_current_a"): (CURRENT_A, " A"),
     ("cmfb", "current_a"): (CURRENT_A, " A"),
+    **{("dac5", f"{device}_{side}_um"): (bounds, " um")
+       for device in ("pass_n", "pass_p", "inverter_n", "inverter_p")
+       for side, bounds in (("w", SWITCH_W_UM), ("l", SWITCH_L_UM))},
+    ("dac5", "filter_c_f"): (FILTER_F, " F"),
+    ("dac5", "error_share"): (SHARE, ""),
+    ("dac5", "path_share"): (SHARE, ""),
+    ("dac5", "settle_s"): (SETTLE_S, " s"),
+    ("dac5", "leakage_a"): (LEAKAGE_A, " A"),
 }
 
 
@@ -221,6 +235,24 @@ class CmfbChoices:
 
 
 @dataclass(frozen=True)
+class Dac5Choices:
+    """The trim DAC's transmission gates, decoder and filters, and the design targets of its pass bench."""
+    pass_n_w: float            # nfet_01v8 of each transmission gate, um
+    pass_n_l: float
+    pass_p_w: float            # pfet_01v8 of each transmission gate
+    pass_p_l: float
+    inverter_n_w: float        # the decoder's inverter of each bit
+    inverter_n_l: float
+    inverter_p_w: float
+    inverter_p_l: float
+    filter_c: float            # MiM on each vctrl, F
+    error_share: float         # vctrl less its tap at DC, against the least step of the string
+    path_share: float          # the selected path against the tap's own resistance
+    settle_s: float            # a code change from one end of the string to the other settles within this
+    leakage_a: float           # static supply at every code
+
+
+@dataclass(frozen=True)
 class NoiseBudget:
     """Differential output noise of the section at the study's frequency, nV^2/Hz per row, besides Gm0's own."""
     r_p: float                 # both sides
@@ -240,6 +272,7 @@ class Design:
     cmfb: CmfbChoices
     gm_in: GmInChoices
     noise_budget: NoiseBudget
+    dac5: Dac5Choices
 
     @property
     def name(self):
@@ -306,6 +339,12 @@ TABLES = {
                       "gm2_noise_pa": "gm2_noise_pa", "supply_growth": "supply_growth",
                       "gm1_tolerance": "gm1_tolerance", "bias_current_a": "bias_current"}),
     "noise_budget": (NoiseBudget, {"r_p_nv2": "r_p", "gm2_nv2": "gm2", "rest_nv2": "rest"}),
+    "dac5": (Dac5Choices, {"pass_n_w_um": "pass_n_w", "pass_n_l_um": "pass_n_l", "pass_p_w_um": "pass_p_w",
+                           "pass_p_l_um": "pass_p_l", "inverter_n_w_um": "inverter_n_w",
+                           "inverter_n_l_um": "inverter_n_l", "inverter_p_w_um": "inverter_p_w",
+                           "inverter_p_l_um": "inverter_p_l", "filter_c_f": "filter_c",
+                           "error_share": "error_share", "path_share": "path_share", "settle_s": "settle_s",
+                           "leakage_a": "leakage_a"}),
 }
 
 
@@ -518,7 +557,7 @@ def read(path):
     if unknown:
         raise SpecError(f"{path}: unknown table {', '.join(unknown)}")
     return check(Design(path, parts["section"], parts["operating"], parts["bias"], parts["sizing"], parts["study"],
-                        parts["bias_cell"], parts["cmfb"], parts["gm_in"], parts["noise_budget"]))
+                        parts["bias_cell"], parts["cmfb"], parts["gm_in"], parts["noise_budget"], parts["dac5"]))
 
 
 def check_section(design, section):

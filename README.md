@@ -36,6 +36,7 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | `vantage-notch gmin` | runs the `gm_in` cell bench at the seven corners on the `bias` cell from the committed sizes, and prints Gm0, the gain, the output noise by source, THD, every node voltage and saturation margin, and the design targets |
 | `vantage-notch noise` | the section core on the real cells (`gm_in`, the three `gm_unit` instances at the middle code taps, both common-mode loops and the `bias` cell, C_F and C_L ideal) at the seven corners: response, notch at the middle code, and the output noise at 100 kHz split into the rows of the noise budget, against the budget |
 | `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current and the sensing resistance, against the design targets of `[cmfb]` |
+| `vantage-notch dac5` | both trees of `dac5` on the `bias` cell at the seven corners, every code in one ngspice run per corner: `vctrl` against its tap at DC, the resistance of the selected path and of the tap itself, and the settling across the string, against the design targets of `[dac5]` |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias` at one corner or mismatch sample, for a ramp of 1 ns to 10 ms; `signoff` runs it on the extraction |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
@@ -44,7 +45,7 @@ Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makef
 
 `size` starts the tune of M9 and M10 on the bias cell, and the tune of R_S for the pair choice that the sizes file holds, from the committed sizes file. A committed width or length is kept when it lands within a tenth of the tune's tolerance (0.2 % of the unit Gm or of Gm0), and otherwise the search goes on from it. Every other search starts from its first guess, and `--from-scratch` starts all of them there.
 
-`--jobs` sets the ngspice processes run at a time, 1 to 64, and defaults to the processors that the tool may run on, so `taskset` limits it too. The Makefile passes `JOBS` on when it is set (`make JOBS=4`). `--corners` of `noise` and `cmfb` takes one or more corners of the specification, each once, and `noise` always adds the corners of the budget.
+`--jobs` sets the ngspice processes run at a time, 1 to 64, and defaults to the processors that the tool may run on, so `taskset` limits it too. The Makefile passes `JOBS` on when it is set (`make JOBS=4`). `--corners` of `noise`, `cmfb` and `dac5` takes one or more corners of the specification, each once, and `noise` always adds the corners of the budget.
 
 `signoff` runs `powerup` and `unitbench` with `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_SEED`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. Outside signoff they take `--corner NAME` instead, with `--seed N` for a mismatch sample, `--netlist PATH` (the cell's schematic `cells/CELL.spice` by default), `--work DIR` and `--vdd V`, which must be the corner's supply because the committed values were taken there. An unknown corner, a garbled number or a missing file ends the command before ngspice starts.
 
@@ -63,6 +64,7 @@ A command writes nothing until every step has succeeded, and then writes all its
 | `[gm_in]` | the pair's gm/ID and length choices in order, its well, the resistor width, the tail's branches and stack, the tune of R_S and the design targets of `gm_in` |
 | `[study]` | the MiM spread and the design targets of the spread study |
 | `[cmfb]` | devices and compensation of the common-mode loops of X and Y, and the design targets of their bench |
+| `[dac5]` | the transmission gates, the decoder's inverters and the filter capacitance of `dac5`, and the design targets of its pass bench |
 | `[noise_budget]` | the noise budget of the section's output at 100 kHz for R_P, Gm2 and the rest; Gm0's own row is the noise target of `[gm_in]` |
 
 Targets and derived values are refused, with a message naming the value and its range, when the kit cannot build them. Currents, frequencies, overdrives and step counts of the design choices are refused outside the range a designer would pick, with a message naming the table as well. The ranges live in `kit.py` and `design.py`.
@@ -81,6 +83,10 @@ Targets and derived values are refused, with a message naming the value and its 
 | `string_unit_v` of `[bias_cell]` | 1 mV to 0.1 V |
 | `noise_frequency_hz` of `[study]` | 10 Hz to 100 MHz |
 | `tune_steps` of `[sizing]` and `[gm_in]` | 1 to 30 |
+| widths and lengths of `[dac5]` | 0.42 to 20 um and 0.15 to 4 um |
+| `filter_c_f` of `[dac5]` | 0.1 to 10 pF |
+| `error_share` and `path_share` of `[dac5]` | 0.001 to 0.5 |
+| `settle_s` and `leakage_a` of `[dac5]` | 1 ns to 1 ms and 1 pA to 1 uA |
 | `noise_corner` of `[gm_in]` | a corner of `signoff/notch1m.limits.toml` |
 
 ## The section's values
@@ -114,7 +120,7 @@ The benches bias the cell by the law that the bias cell must provide: a tail cur
 
 ## res_xhigh_po
 
-The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the power-up bench (on the netlist that `signoff` hands it), the bench of the three `gm_unit` instances on `bias`, the `gm_in` cell bench and the bench of the common-mode loops.
+The kit's ngspice model of res_xhigh_po has no body noise and ignores its temperature coefficient. `vantage_notch.restore` adds across every instance a noisy resistor of the nominal value scaled by the model card's tc1 and tc2, and a noiseless resistor of minus the nominal value, both with the heads included. Every coefficient and expression is read from the kit's model file, and the corner's sheet resistance stays a parameter, so one restored netlist holds at every corner. Every bench that simulates res_xhigh_po runs its netlist through this step: the `bias` operating point, the power-up bench (on the netlist that `signoff` hands it), the bench of the three `gm_unit` instances on `bias`, the `gm_in` cell bench, the bench of the common-mode loops and the pass bench of `dac5`.
 
 ## Cells
 
@@ -129,6 +135,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, in four rows inside a p+ guard ring | see below |
 | `gm_in` | Gm0, schematic only: an NMOS pair, R_S from each source to one shared tail, R_P from each output to `vdd`, and a tail of parallel stacks of tail devices on `vbn` | `inp inn outp outn vbn vdd vss` |
 | `cmfb_x`, `cmfb_y` | common-mode loops of X and of Y from one generator, schematics only (`doc/gm_in_cmfb.rst`) | `inp inn vcm vbp vbn vdd vss` |
+| `dac5` | the selecting half of the trim DAC, schematic only: a five-level tree of transmission gates on each chain's string of `bias`, one decoder for both trees and a MiM filter on each `vctrl` | `trim0` … `trim4`, `ctrl1_0` … `ctrl1_31`, `ctrl2_0` … `ctrl2_31`, `vctrl1 vctrl2 vdd vss` |
 
 The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, about one unit segment of the bias cell's strings.
 
@@ -226,6 +233,21 @@ Each replica chain copies a cell's degeneration midpoint. A follower drawn like 
 The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the unit segment of the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V.
 
 The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the voltage across chain 2's string from `vgate2` to its highest code tap, and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. That extraction holds capacitance only, because one power-up run on its RC extraction takes minutes (see `signoff/pending`). Magic names its 0.69 um bodies `sky130_fd_pr__res_xhigh_po_0p69`, and `vantage_notch.restore` reads the kit's fixed-width names and restores them at their width. `tests/test_powerup.py` runs the 1 ms ramp of a mismatch sample at ss_cold that once stopped ngspice.
+
+## dac5
+
+`dac5` selects one code tap of each chain's string in `bias` onto that chain's `vctrl`. Each string has its own tree of transmission gates, five levels and 62 gates deep, and level b of both trees switches on bit b of the code. `trim0` therefore picks between adjacent taps at the leaves, and `trim4` picks the half of the string at `vctrl`. One inverter per bit gives the complement, and the true level drives the gates straight from the input. A square cap_mim_m3_1 of about 1 pF from each `vctrl` to `vss` filters the string's noise and the switching. A gate is named after its chain, level and index, so `M1L0_7N` and `M1L0_7P` join tap 7 of chain 1 to the node above it, and the decoder's inverters are `MD0N`/`MD0P` to `MD4N`/`MD4P`.
+
+The taps sit 1.3 to 1.6 V above `vss`, where the nfet_01v8 of a gate hardly conducts and the pfet_01v8 carries the path. `vctrl` drives only the gates of M9 and M10, so the tree carries no DC current. The decoder's devices are 0.5 um long, because an off pfet_01v8 of 0.15 um leaks about 0.1 uA at ff_hot.
+
+`vantage-notch dac5` runs `bias`, every res_xhigh_po restored, together with `dac5` in one ngspice run per corner and steps the 32 codes with `alter` on the trim sources. Each `vctrl` carries, as a capacitor, the gates of M9 and M10 of the instances on its chain. At each code the bench records `vctrl` less the selected tap at the operating point. An AC current into each `vctrl` returns through the selected path and the tap, and gives the resistance of each at 10 Hz and the capacitance on `vctrl` at 1 GHz. The design targets of `[dac5]` are these:
+
+- `error_share` bounds the DC error at every code against the least step of that string at that corner.
+- `path_share` bounds the selected path against the tap's own resistance, so that the tree never sets the settling.
+- `settle_s` is the time in which a jump from one end of the string to the other must shrink to `error_share` of the least step, with the path and the tap's own resistance charging the capacitance on `vctrl`.
+- `leakage_a` bounds the static supply of `dac5` at every code.
+
+Each operating point starts with gmin stepping and a relative tolerance of 1e-6. Newton from the nodeset alone found states of `bias` with a string reversed across volts at some codes, and the default tolerance left the taps 0.3 mV apart between two ways into the same state. The bench also requires `vgate` of each chain to read the same at every code within 10 uV, because a code whose operating point found another state would otherwise pass unseen.
 
 ## Faults
 
