@@ -396,10 +396,10 @@ def test_vgate_just_inside_its_spread_is_read(tmp_path):
 
 def test_a_bias_cell_of_seven_taps_is_refused_before_ngspice(tmp_path):
     text = SIZES.read_text()
-    units = list(read_bias_size(SIZES).code_units)
+    steps = list(read_bias_size(SIZES).step_l)
     seven = tmp_path / "sizes.toml"
-    seven.write_text(text.replace(f"code_units = {units!r}", f"code_units = {units[:7]!r}"))
-    assert read_bias_size(seven).code_units == tuple(units[:7])
+    seven.write_text(text.replace(f"step_l = {steps!r}", f"step_l = {steps[:6]!r}"))
+    assert read_bias_size(seven).codes == 7
     with pytest.raises(BenchError, match="has 7 code taps on each string, and dac5 selects among 32"):
         dac5bench.run(CHOSEN, seven, ROOT / "cells" / "bias.spice", NETLIST, corners.by_name("tt"), tmp_path / "run")
     assert not (tmp_path / "run").exists()

@@ -93,8 +93,8 @@ def load(unit, chain):
 
 def deck(design, sizes, bias_netlist, dac5_netlist, corner):
     bias = read_bias_size(sizes)
-    if len(bias.code_units) != TAPS:
-        raise BenchError(f"the bias cell of {sizes} has {len(bias.code_units)} code taps on each string, "
+    if bias.codes != TAPS:
+        raise BenchError(f"the bias cell of {sizes} has {bias.codes} code taps on each string, "
                          f"and dac5 selects among {TAPS}")
     unit = read_size(sizes)
     values = {
