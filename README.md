@@ -33,6 +33,7 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | `vantage-notch unitbench [--cell gm_unit_iso]` | `gm_unit`'s bench at one corner on a netlist of the cell and on its schematic, with their differences; `signoff` runs it on the extraction |
 | `vantage-notch mirror CELL` | the capacitance of each net of `build/extracted/CELL.spice` against its mirror by name (a/b, p/n), summing the pieces of a net that RC extraction splits, and failing past 2 % or the fraction given by `--tolerance` (above 0 and at most 1) |
 | `vantage-notch spread [SPEC]` | runs the `gm_unit` cell bench at the seven corners on the ideal bias law, then Gm1, Gm2 and Gm3 on the `bias` cell at every code tap with 30 mismatch samples at tt, and prints the Gm spread at the middle code, the noise current, the supply, Gm1/Gm2 and whether the code range covers every corner |
+| `vantage-notch grade` | Gm1, Gm2 and Gm3 on the `bias` cell against the overdrive of `vctrl` above each replica gate, 0.12 to 0.25 V at T0 in 0.5 mV steps at the seven corners, and the 32 codes from code 0 to code 31 of `codes_v` placed so that the largest step of Gm2 over the corners is least; it prints the codes in the form of `codes_v` and says when the specification's differ |
 | `vantage-notch gmin` | runs the `gm_in` cell bench at the seven corners on the `bias` cell from the committed sizes, and prints Gm0, the gain, the output noise by source, THD, every node voltage and saturation margin, and the design targets |
 | `vantage-notch noise` | the section core on the real cells (`gm_in`, the three `gm_unit` instances at the middle code taps, both common-mode loops and the `bias` cell, C_F and C_L ideal) at the seven corners: response, notch at the middle code, and the output noise at 100 kHz split into the rows of the noise budget, against the budget |
 | `vantage-notch cmfb` | both common-mode loops on the real `gm_unit` cells and `bias` cell at the seven corners: loop gain, crossover and phase margin, a step on each loop's `vcm`, and the loops' current and the sensing resistance, against the design targets of `[cmfb]` |
@@ -110,7 +111,7 @@ The ideal netlist maps the half circuit onto the differential section: a transco
 
 ## gm_unit
 
-`gm_unit` is the transconductor of Fig. 14(a): the pair `pair_cc`, a tail per side, M9 and M10 at `vctrl` in series between the sources with M7 and M8 at `vgate` in parallel, and PMOS loads whose gate comes from the common-mode loop. `vantage-notch size` sizes it for Gm2 first. The widths come from the gm/ID tables at tt, 27 °C, trying the current sources from the quietest up, and the width of M9 and M10 is then tuned by simulation to 25 uS at the middle code, within 2 %. A size is accepted when every saturated device keeps 0.1 V of V_DS − V_DSAT at all seven corners. `doc/notch1m_sizing.txt` is the report of that run.
+`gm_unit` is the transconductor of Fig. 14(a): the pair `pair_cc`, a tail per side, M9 and M10 at `vctrl` in series between the sources with M7 and M8 at `vgate` in parallel, and PMOS loads whose gate comes from the common-mode loop. `vantage-notch size` sizes it for Gm2 first. The widths come from the gm/ID tables at tt, 27 °C, trying the current sources from the quietest up, and the width of M9 and M10 is then tuned by simulation to 25 uS at the middle code, within 2 %. The middle code is `middle_code` of `[bias]`, code 12 at 0.1608 V, where the studies hold the cell and the section core sits before trim. A size is accepted when every saturated device keeps 0.1 V of V_DS − V_DSAT at all seven corners. `doc/notch1m_sizing.txt` is the report of that run.
 
 The benches bias the cell by the law that the bias cell must provide: a tail current proportional to absolute temperature, and `vctrl` and `vgate` an overdrive, also proportional to absolute temperature, above a replica of M9 whose source is held at the cell's own degeneration midpoint. `doc/gm_spread.rst` gives the spread, noise and supply over the corners.
 
@@ -132,12 +133,12 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `iso_nfet` | test cell of the deep n-well primitive, one nfet_01v8 (W = 2 um, L = 1 um, two fingers) in an isolated p-well whose p+ ring ties the body to the source, the n-well ring of the deep n-well with its n+ tap, and a p+ substrate ring | `d g s vdd vss` |
 | `gm_unit` | the transconductor of Fig. 14(a), drawn around an instance of `pair_cc` | `inp inn outp outn vctrl vgate vbn vbp vmid vdd vss` |
 | `gm_unit_iso` | `gm_unit` for Gm1, with M7 to M10 in a p-well over a deep n-well, tied to `vmid` | as `gm_unit` |
-| `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with stand-in strings, in four rows inside a p+ guard ring | see below |
+| `bias` | tail reference, string reference, `vcm`, output common-mode replica and two replica chains with their graded 32-tap DAC strings, in four rows inside a p+ guard ring | see below |
 | `gm_in` | Gm0, schematic only: an NMOS pair, R_S from each source to one shared tail, R_P from each output to `vdd`, and a tail of parallel stacks of tail devices on `vbn` | `inp inn outp outn vbn vdd vss` |
 | `cmfb_x`, `cmfb_y` | common-mode loops of X and of Y from one generator, schematics only (`doc/gm_in_cmfb.rst`) | `inp inn vcm vbp vbn vdd vss` |
 | `dac5` | the selecting half of the trim DAC, schematic only: a five-level tree of transmission gates on each chain's string of `bias`, one decoder for both trees and a MiM filter on each `vctrl` | `trim0` … `trim4`, `ctrl1_0` … `ctrl1_31`, `ctrl2_0` … `ctrl2_31`, `vctrl1 vctrl2 vdd vss` |
 
-The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, about one unit segment of the bias cell's strings.
+The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, the width of every res_xhigh_po of the bias cell.
 
 ## Layout
 
@@ -226,14 +227,14 @@ GDS, waveforms and extraction output are built, never committed.
 | `vbn` | out | gate of every tail (the three `gm_unit` and Gm0), from a diode of tail devices in series |
 | `vcm` | out | reference of the common-mode loops of X and Y, 1.25 V at 1.8 V from a res_xhigh_po divider, so it follows `vdd` by 0.69 V/V |
 | `vgate1`, `vgate2` | out | gate of M7 and M8 of each chain's cells, a tap of the chain's string |
-| `ctrl1_0` … `ctrl1_6`, `ctrl2_0` … `ctrl2_6` | out | the code taps of each chain's stand-in string, at the overdrives of `codes_v`, for the spread study until `dac5` exists |
+| `ctrl1_0` … `ctrl1_31`, `ctrl2_0` … `ctrl2_31` | out | the 32 code taps of each chain's DAC string, at the overdrives of `codes_v`, which `dac5` selects from |
 | `vdd`, `vss` | supply | 1.8 V and ground |
 
 The tail reference has no resistor. A weak-inversion pair with a ratio of 16 puts V_T ln 16 across the lower half of a self-cascode composite, so the current goes as μC_ox V_T² (about (T/T0)^0.54) and follows no resistor corner. The string reference is a ΔV_GS reference over res_xhigh_po of the strings' width, so every voltage on a string is V_PTAT times a ratio of like resistors. Each reference has a start-up branch that carries no current once the reference runs.
 
 Each replica chain copies a cell's degeneration midpoint. A follower drawn like one finger of the pair, at one finger's current and with its gate at the cell's input common mode, holds the source of a diode copy of M9. The diode takes one branch of the tail reference, which a copy of that reference's diode returns at the follower's source. The string hangs on the diode's gate, fed from a copy of the string reference's mirror, and a copy of the string reference's diode takes its current back at the bottom, so neither current changes the follower's density. Chain 2's follower takes `vcm`. Chain 1's takes a replica of the output common mode, res_xhigh_po of 8 R_P carrying I0/8 from ten tail devices in series, and its diode sits in a p-well tied to its source, as Gm1's triode devices do in `gm_unit_iso`.
 
-The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the unit segment of the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V.
+The device choices are in `[bias_cell]` of the specification file. `vantage-notch size` derives the `vbn` diode from the tail, the follower and the diode from `gm_unit`, and the divider from the common mode. It calibrates the strings and the output common-mode replica at tt, tunes M9 and M10 again so that Gm2 on the bias cell meets 25 uS at the middle code, and writes the operating values of every corner into `cells/notch1m_sizes.toml`. The sizing report prints every chain voltage, each code tap above its replica gate, the margin of every `vctrl`, `vgate` and string top to 0.15 V below VDD, and the headroom of every current source, at every corner at 1.8 V and at 1.62 V, and Gm1 and Gm2 at every code at tt, ss_cold and ff_hot.
 
 The power-up benches `powerup_fast` and `powerup_slow` of `signoff/notch1m.toml` ramp `vdd` from 0 V with every node discharged, in 1 us and in 1 ms, and compare the tail copy current, the voltage across chain 2's string from `vgate2` to its highest code tap, and `vcm` 100 us after the ramp with those committed values. They run at the seven corners and for 10 mismatch samples at tt and ss_cold. Their rows are the project's own, and they run on the extraction of `bias`. That extraction holds capacitance only, because one power-up run on its RC extraction takes minutes (see `signoff/pending`). Magic names its 0.69 um bodies `sky130_fd_pr__res_xhigh_po_0p69`, and `vantage_notch.restore` reads the kit's fixed-width names and restores them at their width. `tests/test_powerup.py` runs the 1 ms ramp of a mismatch sample at ss_cold that once stopped ngspice.
 
