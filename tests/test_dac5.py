@@ -398,7 +398,8 @@ def test_a_bias_cell_of_seven_taps_is_refused_before_ngspice(tmp_path):
     text = SIZES.read_text()
     steps = list(read_bias_size(SIZES).step_l)
     seven = tmp_path / "sizes.toml"
-    seven.write_text(text.replace(f"step_l = {steps!r}", f"step_l = {steps[:6]!r}"))
+    seven.write_text(text.replace(f"step_l = {steps!r}", f"step_l = {steps[:6]!r}").replace("middle_code = 12",
+                                                                                          "middle_code = 3"))
     assert read_bias_size(seven).codes == 7
     with pytest.raises(BenchError, match="has 7 code taps on each string, and dac5 selects among 32"):
         dac5bench.run(CHOSEN, seven, ROOT / "cells" / "bias.spice", NETLIST, corners.by_name("tt"), tmp_path / "run")
