@@ -257,7 +257,7 @@ def budget_report(results, design):
     lines.append(f"{'total':<27} {total:7.0f}" + "".join(f" {results[name].noise_total * 1e18:8.0f}" for name in names))
     lines.append(f"{'total (nV/rtHz)':<27} {math.sqrt(total):7.1f}"
                  + "".join(f" {math.sqrt(results[name].noise_total * 1e18):8.1f}" for name in names))
-    lines.append("the bias cell stands for dac5, which is not built; its taps feed Gm1 to Gm3 directly")
+    lines.append("the bias cell's middle code taps feed Gm1 to Gm3 directly, and its row stands for dac5 as well")
 
     typical = results.get("tt")
     if typical is None:
