@@ -28,7 +28,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - serious
      - A string graded at tt reached 2.54% per code at ss_cold.
      - Grade at the steepest corner and check step and span at all seven corners.
-     - Step 6: the 32-code sweep (rows trim_step and trim_step_mc).
+     - ``vantage-notch grade`` grades the codes over all seven corners, and the 32-code sweep of ``vantage-notch trim`` gives the largest step at each corner: at most 1.56 % at commit ``a728cb6`` (``doc/trim.rst``). Step 6b: rows trim_step and trim_step_mc in signoff.
    * - R4
      - serious
      - ``vctrl`` followed VDD and lost 131 mV at 1.62 V.
@@ -78,7 +78,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - moderate
      - The trim search probed code 32 and fitted a parabola on an edge slope.
      - Codes 0 and 31 first, a clamp at 31, an edge minimum is no notch.
-     - Step 6: tests of the routine at both ends and with no notch.
+     - ``tests/test_trim.py``: the search with the target below code 0, above code 31, at a code, between codes in both orders of closeness, with no notch, never past code 31, and the same code on fresh runs and on the sweep at tt, ss_cold and ff_hot.
    * - R14
      - moderate
      - A wildcard pending row hid a met row that regressed.
@@ -108,7 +108,7 @@ Build steps are numbered as in the plan: 1 first cells and CI, 2 equations and s
      - moderate
      - The M9 copies of the two replica chains sit 0.16 to 0.24 V apart, so one string cannot serve both.
      - ``dac5`` holds two strings and two trees under one decoder, and the bias budget of 5 uA includes both strings.
-     - Bias part 2 at commit ``2c77480``: each chain has its own stand-in string, the M9 copies sit 0.006 to 0.099 V apart at 1.8 V with Gm1's in an isolated p-well, and the cell draws 3.87 uA at tt with both strings (sizing report and ``vantage-notch spread``). The two trees come with ``dac5``.
+     - Bias part 2 at commit ``2c77480``: each chain has its own stand-in string, the M9 copies sit 0.006 to 0.099 V apart at 1.8 V with Gm1's in an isolated p-well, and the cell draws 3.87 uA at tt with both strings (sizing report and ``vantage-notch spread``). ``dac5`` holds the two trees under one decoder (``doc/trim.rst``), and the graded strings keep 3.87 uA at tt at commit ``99a37f0``.
    * - R20
      - moderate
      - A power-up bench that compares with its own run's operating point passes in the zero-current state, and a 1 % supply rule on Gm1's ``vctrl`` fails by design because its M9 copy follows VDD.
@@ -169,7 +169,7 @@ After ``bias``, ``gm_in`` and ``cmfb`` were built, the plan was revised for the 
      - moderate
      - Grading the trim from the coverage study's seven taps leaves 1.83 to 1.86 % between them at ff_cold.
      - The steps are graded from a dense sweep of Gm against overdrive (1 mV) at all seven corners, aiming at 1.6 %.
-     - Step 6a: the 32-code sweep at every corner in the calibration study, and rows trim_step and trim_step_mc. Not built yet.
+     - ``vantage-notch grade`` sweeps Gm in 0.5 mV steps at the seven corners and grades to a largest step of 1.673 % on the ideal overdrives. The calibration study's 32-code sweeps give at most 1.56 % at every corner (``doc/trim.rst``). Step 6b: rows trim_step and trim_step_mc.
    * - R24
      - moderate
      - Nodesets on inner nets of the section core (``xcx.cm``, ``xbias.rg1``) vanish on the flat extraction, where ngspice ignores them with a warning only.
@@ -179,7 +179,7 @@ After ``bias``, ``gm_in`` and ``cmfb`` were built, the plan was revised for the 
      - serious
      - With the strings moved into ``dac5``, the sink at chain 2's diode gate would draw 0.23 uA at tt from a diode fed with 0.2 uA, so ``rg2`` collapses and the power-up rows break.
      - Each graded 32-tap string stays in ``bias``. ``dac5`` holds the trees, the decoder and the filter capacitors.
-     - Step 6a: the power-up rows and headroom figures of ``bias`` with the graded strings.
+     - The strings stay in ``bias``. Its headroom and rail figures with the graded strings are in the sizing report at commit ``99a37f0``, and the power-up rows run in signoff on its extraction.
    * - R26
      - moderate
      - The plan's C_L sentence gave 2.682 pF for the floating array, against the right (5.864 − 0.250)/2 = 2.807 pF.

@@ -680,7 +680,7 @@ The benches take 2 min 18 s for the seven corners with four processes at a time,
 Noise budget
 ------------
 
-The section core bench (``benches/section_noise.sp``) places every cell that reaches the output together: ``gm_in``, Gm1 (``gm_unit_iso``), Gm2 and Gm3 (``gm_unit``) at the middle code taps of the bias cell's stand-in strings, ``cmfb_x``, ``cmfb_y`` and the bias cell. C_F is 2.6997 pF per side and the floating C_L is 2.8071 pF, both ideal until the MiM arrays are drawn. Every res_xhigh_po is restored. One ngspice process runs each corner.
+The section core bench (``benches/section_noise.sp``) places every cell that reaches the output together: ``gm_in``, Gm1 (``gm_unit_iso``), Gm2 and Gm3 (``gm_unit``) at the middle code taps of the bias cell's strings, ``cmfb_x``, ``cmfb_y`` and the bias cell. C_F is 2.6997 pF per side and the floating C_L is 2.8071 pF, both ideal until the MiM arrays are drawn. Every res_xhigh_po is restored. One ngspice process runs each corner.
 
 - The input common mode is set equal to the output's as on the ``gm_in`` bench.
 - X, Y and the sensed midpoints of both loops start at 1.25 V. The voltage coefficient of the kit's res_xhigh_po turns a body's resistance negative beyond a few hundred volts (386 V for a body of 58 um), and in a DC sweep a restored body of 60 um passed no current near 75 kV. An operating point with a sensed midpoint that far away and its loop open is therefore also a solution. With the earlier sensing of 660 um the simulator found that state once at tt, with a sensed midpoint at 75.8 kV and X at 1.71 V. The bench fails when the common mode of X or Y lies more than 50 mV from ``vcm``, and so does the loop bench.
