@@ -1,3 +1,4 @@
+import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -511,7 +512,7 @@ def test_bad_options_are_refused_in_one_line(tmp_path, capsys, argv, words):
 # THE SECTION CORE, FRESH RUNS AGAINST THE SWEEP
 
 SIMULATED = ("tt", "ss_cold", "ff_hot")
-PROCESSES = 3
+PROCESSES = min(3, len(os.sched_getaffinity(0)))
 
 
 def timed(job, *args):
