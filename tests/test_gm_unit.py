@@ -91,7 +91,7 @@ def test_sizes_round_trip(tmp_path, sized):
 
 def test_bias_law_scales_with_temperature():
     law = BiasLaw(tail_current=2e-6, tail_exponent=0.5, replica_current=0.2e-6, fixed_overdrive=0.2,
-                  codes=(0.1, 0.2, 0.3))
+                  codes=(0.1, 0.2, 0.3), middle_code=1)
     hot = law.at(2 * 300.15)
     assert hot["tail_current"] == pytest.approx(2e-6 * math.sqrt(2))
     assert hot["codes"] == pytest.approx([0.2, 0.4, 0.6])
