@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from . import (benchdeck, biasbench, biquad, cellbench, cmfbbench, corners, dac5bench, design, gminbench, gmid,
-               grading, kit, mirror, ngspice, sectionbench, sizing, spread, trim, trimbench)
+               grading, kit, mirror, ngspice, sectionbench, sectionrun, sizing, spread, trim, trimbench)
 from .benchdeck import BenchError
 from .bias import bias_lines, bias_spice, read_bias_size
 from .cmfb import cmfb_size, cmfb_spice
@@ -24,6 +24,7 @@ from .layout.bias import draw_bias
 from .layout.gm_unit import gm_unit
 from .netlist import Schematic, ideal_section
 from .ngspice import SimulationError
+from .section import biquad1m_spice
 from .output import Outputs, note, writable
 from .transconductor import read_size, size_text
 
@@ -71,6 +72,11 @@ def cmfb_cell(sizes, spec, node):
     return Schematic(f"cmfb_{node}", cmfb_spice(size, f"vantage-notch netlists from {Path(sizes).name}", node))
 
 
+def biquad1m_cell(sizes, spec):
+    return Schematic("biquad1m", biquad1m_spice(design.read(spec), read_bias_size(sizes),
+                                                f"vantage-notch netlists from {Path(sizes).name} and {Path(spec).name}"))
+
+
 def dac5_cell(spec):
     return Schematic("dac5", dac5_spice(design.read(spec).dac5, f"vantage-notch netlists from {Path(spec).name}"))
 
@@ -88,6 +94,7 @@ CELLS = {
     "cmfb_x": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "x"),
     "cmfb_y": lambda sizes, spec=SPEC: cmfb_cell(sizes, spec, "y"),
     "dac5": lambda sizes, spec=SPEC: dac5_cell(spec),
+    "biquad1m": lambda sizes, spec=SPEC: biquad1m_cell(sizes, spec),
 }
 
 
@@ -225,7 +232,6 @@ def command_size(args):
                                                   committed=gm_in_size)
         text = size_text(attempt.size, generator) + "\n".join(
             bias_lines(bias) + gm_in_lines(gm_in.size) + sizing.operating_lines(points)) + "\n"
-        outputs.add(paths["sizes"], text)
 
         # the benches below read the sizes from a file, and the tree's copy is written only at the commit
         fresh = work / "sizes.toml"
@@ -233,6 +239,7 @@ def command_size(args):
         fresh.write_text(text)
         note("cmfb and the section core's noise budget: both common-mode loops and the core at every corner")
         loops, noise, codes = sizing.core_corners(chosen, fresh, work, args.jobs)
+        outputs.add(paths["sizes"], text + "\n".join(sizing.core_lines(noise)) + "\n")
         report = sizing.report(attempt, attempts, chosen, generator, bias, points)
         report += "\n".join(sizing.code_report(codes, bias)) + "\n"
         parts = (sizing.gm_in_report(gm_in, gm_in_attempts, chosen, section) + sizing.cmfb_report(loops, chosen, fresh)
@@ -470,6 +477,21 @@ def command_trim(args):
     return 0 if found.in_range and agree else 1
 
 
+def command_section(args):
+    check_kit(args.kit)
+    chosen = design.read(args.spec)
+    sizes = sizes_path(args)
+    setting = benchdeck.setting(args, Path("cells/biquad1m.spice"), Path("build/section"))
+    started = time.monotonic()
+    result = sectionrun.run(setting, chosen, sizes)
+    sectionrun.plot(result, setting.folder, str(setting))
+    note(f"section at {setting}: done in {time.monotonic() - started:.0f} s; plots in {setting.folder}")
+    if result.out_of_range:
+        note(f"the target lies {result.out_of_range} the notch of code {result.code}: OUT OF RANGE")
+    for key, value in result.figures().items():
+        print(f"{key} = {value:.6g}")
+
+
 def command_cmfb(args):
     check_kit(args.kit)
     chosen = design.read(args.spec)
@@ -678,6 +700,12 @@ def parser():
                          help=f"rise time of vdd from 0 V, {biasbench.RAMP_LEAST_S:g} to {biasbench.RAMP_MOST_S:g} s")
     section_options(powerup)
     benchdeck.run_options(powerup, "bias", "build/powerup")
+
+    bench = command("section", "the section bench of biquad1m at one corner or sample, run by signoff or from "
+                               "these options: the 32-code sweep, the trim code, and every binding figure there",
+                    command_section)
+    section_options(bench)
+    benchdeck.run_options(bench, "biquad1m", "build/section")
 
     calibration = command("trim", "the trim code of the section core at one corner or mismatch sample, by the search "
                                    "on fresh runs, and the 32-code sweep with its largest step", command_trim)

@@ -372,6 +372,21 @@ def operating_lines(points):
     return lines
 
 
+def core_lines(results):
+    """The section core's X, Y and load gates at each corner, as the sizes file holds them for the section bench.
+
+    The section bench starts Newton's method from these nets, which each
+    common-mode loop holds within millivolts at every code and sample.
+    """
+    lines = []
+    for corner, result in results.items():
+        nodes = result.nodes
+        lines += ["", f"[core_operating.{corner}]"]
+        lines += [f"x_v = {(nodes['xp'] + nodes['xn']) / 2:.7g}", f"y_v = {(nodes['yp'] + nodes['yn']) / 2:.7g}",
+                  f"vbpx_v = {nodes['vbpx']:.7g}", f"vbpy_v = {nodes['vbpy']:.7g}"]
+    return lines
+
+
 def bias_report(bias, points, law, rail_margin):
     """The bias cell's part of the sizing report."""
     lines = ["", "bias cell: tail reference with no resistor, string reference over res_xhigh_po, vcm divider,",
