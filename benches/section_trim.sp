@@ -14,7 +14,6 @@ Vddb vddb 0 @VDD@
 
 * BIAS CELL
 Xbias @BIAS_NODES@ bias
-.nodeset @NODESET@
 
 * TRIM BITS, set for each code by the control block
 @TRIM_SOURCES@
@@ -44,19 +43,20 @@ X1 outp outn xn xp vctrl1 vgate1 vbn vbpx vmid1 vdd 0 @GM1_CELL@
 X3 yp yn xn xp vctrl2 vgate2 vbn vbpx vmid3 vdd 0 gm_unit
 X2 xp xn yp yn vctrl2 vgate2 vbn vbpy vmid2 vdd 0 gm_unit
 
-* COMMON-MODE LOOPS, started at the core's common mode to avoid a second solution with a loop open
+* COMMON-MODE LOOPS
 Xcx xp xn vcm vbpx vbn vdd 0 cmfb_x
 Xcy yp yn vcm vbpy vbn vdd 0 cmfb_y
-.nodeset @CORE_NODESET@
+
+* Newton's method starts from where the sizes file puts X, Y, the load gates, vbn and the references' gates at
+* this corner, and the loops' sensed midpoints at X and Y, away from the kit's second solution with a loop
+* open. From there it needs about 50 iterations at each code, and gmin stepping from zero 130 to 600.
+.nodeset @NODESET@
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* Go straight to gmin stepping. Plain Newton fails on this core after 100 iterations, and the gmin
-* stepping that follows finds the same operating point.
-option noopiter
 save all @SENSE@
 
 * OPERATING POINT at the first code

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from vantage_notch import design, sectionrun, trim
-from vantage_notch.benchdeck import BenchError
+from vantage_notch.benchdeck import NODESETS, BenchError, Committed, committed
 from vantage_notch.section import PORTS, array, arrays
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,8 +38,8 @@ def test_the_schematic_keeps_its_hierarchy_in_nodesets_and_probes():
 
 def test_a_flat_netlist_with_renamed_inner_nets_gets_them_with_underscores():
     cells = cells_of(CASES / "flat.spice")
-    assert [sectionrun.net_name(cells, net) for net, _ in sectionrun.NODESETS] == [
-        "xdut.xp", "xdut.xn", "xdut.yp", "xdut.yn", "xdut.vbpx", "xdut.vbpy", "xdut.xcx_cm", "xdut.xcy_cm"]
+    assert [sectionrun.net_name(cells, net) for net, _ in NODESETS] == [
+        "xdut.xp", "xdut.xn", "xdut.yp", "xdut.yn", "xdut.vbpx", "xdut.vbpy", "xdut.xcx_cm", "xdut.xcy_cm", "xdut.vbn", "xdut.xbias_rg1", "xdut.xbias_rg2"]
 
 
 def test_a_nodeset_on_a_net_that_the_netlist_lacks_fails():
@@ -102,7 +102,7 @@ def test_a_capacitance_under_half_a_unit_fails():
 
 def test_the_sizes_file_gives_every_corner_where_x_y_and_the_load_gates_sit():
     for corner in ("tt", "ss_cold", "ff_hot"):
-        values = sectionrun.committed(SIZES, corner)
+        values = committed(SIZES, corner)
         assert 1.2 < values.nodes["x_v"] < 1.3 and 1.2 < values.nodes["y_v"] < 1.3
         assert 0.1 < values.nodes["vbpx_v"] < 1.0 and values.tail > 1e-6
 
@@ -112,21 +112,22 @@ def test_a_sizes_file_without_the_core_or_with_a_bad_value_fails(tmp_path):
     missing = tmp_path / "missing.toml"
     missing.write_text(text.replace("[core_operating.tt]", "[core_elsewhere.tt]"))
     with pytest.raises(BenchError, match="no operating values"):
-        sectionrun.committed(missing, "tt")
+        committed(missing, "tt")
     bad = tmp_path / "bad.toml"
     start = text.index("[core_operating.tt]")
     line = text.index("vbpx_v", start)
     bad.write_text(text[:line] + "vbpx_v = -0.4\n" + text[text.index("\n", line) + 1:])
     with pytest.raises(BenchError, match="vbpx_v at tt"):
-        sectionrun.committed(bad, "tt")
+        committed(bad, "tt")
     with pytest.raises(BenchError, match="cannot read"):
-        sectionrun.committed(tmp_path / "none.toml", "tt")
+        committed(tmp_path / "none.toml", "tt")
 
 
 # THE OPERATING POINT CHECK
 
 def point():
-    return sectionrun.Committed({"x_v": 1.245, "y_v": 1.247, "vbpx_v": 0.41, "vbpy_v": 0.41}, 2.5e-6, 3.9e-6)
+    return Committed({"x_v": 1.245, "y_v": 1.247, "vbpx_v": 0.41, "vbpy_v": 0.41, "vbn_v": 0.87,
+                                 "rg1_v": 1.24, "rg2_v": 1.19}, 2.5e-6, 3.9e-6)
 
 
 def test_the_zero_current_state_fails_and_the_designs_supply_passes():
@@ -183,3 +184,37 @@ def test_noise_vectors_group_by_the_instance_they_sit_in():
     parts = sectionrun.noise_by_instance({"onoise.xdut.x2.m1": 2.0, "onoise.xdut.x2.m1.id": 1.0,
                                           "onoise.xdut.x0.m1": 1.0})
     assert parts == {"x2": 4.0, "x0": 1.0}
+
+
+# HAND CHECKS
+
+def finished(depth_fit, least, bode_first=1.0):
+    """A result whose depth comes from a fitted vertex and whose window's least point is given."""
+    bode = np.array([[10.0, bode_first, 0.0], [1e6, 0.01, -90.0]])
+    steps = trim.sweep_steps([900e3 * 1.01 ** code for code in range(trim.CODES)])
+    return sectionrun.Result(13, 1e6, None, [], steps, 25e-6, {}, bode, depth_fit, least, 110e-9, {}, -70.0, {})
+
+
+def test_the_fitted_depth_may_only_undercut_the_windows_least_point_and_by_at_most_3_db():
+    least = 0.01
+    for below_db in (0.0, 2.99):
+        fitted, read = sectionrun.depth_check(finished(least * 10 ** (-below_db / 20), least))
+        assert read == pytest.approx(40.0) and fitted == pytest.approx(40.0 + below_db)
+    for below_db in (3.01, -0.01, -6.02):
+        with pytest.raises(BenchError, match="from the fit"):
+            sectionrun.depth_check(finished(least * 10 ** (-below_db / 20), least))
+
+
+def test_the_supply_estimate_sums_the_cells_at_tt():
+    # by hand at tt: 6 x 2.5014 uA of tails, 3.871 uA of the bias cell, 2 x (1.8 - 1.4454) V / 173.78 kOhm of
+    # R_P, and 2.286 uA of both loops, 25.25 uA in all
+    values = Committed({}, 2.501398e-6, 3.871002e-6)
+    total = sectionrun.supply_estimate(values, 1.8, 1.4454, 173.78e3, 2.286e-6)
+    assert total == pytest.approx(15.008e-6 + 3.871e-6 + 4.081e-6 + 2.286e-6, rel=1e-3)
+
+
+def test_the_notch_estimate_is_the_gyrators_resonance():
+    # 25 uS against 2.7 pF and 5.8642 pF, the plan's values, give its 1 MHz
+    assert sectionrun.notch_estimate(25e-6, 25e-6, 2.6997e-12, 5.8642e-12) == pytest.approx(1e6, rel=2e-3)
+    with pytest.raises(BenchError, match="C_L"):
+        sectionrun.notch_estimate(25e-6, 25e-6, 2.6997e-12, 0.0)

@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,6 +34,12 @@ SIGNOFF_HELP = ("Run by signoff, it takes SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_S
                 "and SIGNOFF_DIR from the environment, and --corner, --vdd, --seed, --netlist and --work must then be "
                 "left out.")
 SUPPLY_TOLERANCE_V = 1e-6
+# The section's nets where Newton's method starts, each with its key in the sizes file: X, Y, the load gates,
+# the tail bias and the references' gates; the loops' sensed midpoints start at X and Y. Without the bias
+# cell's three, Newton's method fell back to gmin stepping at every code at tt_cold.
+NODESETS = (("xp", "x_v"), ("xn", "x_v"), ("yp", "y_v"), ("yn", "y_v"), ("vbpx", "vbpx_v"), ("vbpy", "vbpy_v"),
+            ("xcx.cm", "x_v"), ("xcy.cm", "y_v"), ("vbn", "vbn_v"), ("xbias.rg1", "rg1_v"), ("xbias.rg2", "rg2_v"))
+CORE_KEYS = ("x_v", "y_v", "vbpx_v", "vbpy_v", "vbn_v", "rg1_v", "rg2_v")
 
 
 class BenchError(RuntimeError):
@@ -217,6 +224,36 @@ def core_nodeset(design, midpoints):
     with a sensed midpoint that far away and its loop open also solves.
     """
     return " ".join(f"v({node})={design.operating.core_cm:g}" for node in ("xp", "xn", "yp", "yn", *midpoints))
+
+
+# THE SIZES FILE'S OPERATING POINT
+
+@dataclass(frozen=True)
+class Committed:
+    """What the sizes file gives at a corner: where the nets of NODESETS sit, and the currents."""
+    nodes: dict                # CORE_KEYS
+    tail: float                # A, one tail of a gm_unit
+    bias_supply: float         # A
+
+
+def committed(sizes, corner):
+    try:
+        data = tomllib.loads(Path(sizes).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read {sizes}: {error}") from None
+    core = data.get("core_operating", {}).get(corner)
+    point = data.get("operating", {}).get(corner)
+    if not isinstance(core, dict) or not isinstance(point, dict):
+        raise BenchError(f"{sizes} holds no operating values of the section core and bias cell at {corner}")
+    values = {}
+    for key, table in [(key, core) for key in CORE_KEYS] + [("tail_a", point), ("supply_a", point)]:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not value > 0:
+            raise BenchError(f"{sizes}: {key} at {corner} is {value!r}")
+        values[key] = float(value)
+    return Committed({key: values[key] for key in CORE_KEYS}, values["tail_a"], values["supply_a"])
+
 
 
 # CELL FILES

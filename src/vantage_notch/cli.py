@@ -481,10 +481,15 @@ def command_section(args):
     check_kit(args.kit)
     chosen = design.read(args.spec)
     sizes = sizes_path(args)
+    settle, stop = args.thd_periods
+    if not stop > settle:
+        raise UsageError(f"--thd-periods {settle} {stop}: the tone must stop after it has settled")
     setting = benchdeck.setting(args, Path("cells/biquad1m.spice"), Path("build/section"))
     started = time.monotonic()
-    result = sectionrun.run(setting, chosen, sizes)
+    result = sectionrun.run(setting, chosen, sizes, periods=tuple(args.thd_periods))
     sectionrun.plot(result, setting.folder, str(setting))
+    fitted, read = sectionrun.depth_check(result)
+    note(f"depth {fitted:.2f} dB from the fit, {read:.2f} dB from the window's least point")
     note(f"section at {setting}: done in {time.monotonic() - started:.0f} s; plots in {setting.folder}")
     if result.out_of_range:
         note(f"the target lies {result.out_of_range} the notch of code {result.code}: OUT OF RANGE")
@@ -585,6 +590,16 @@ def jobs(text):
 def default_jobs():
     """The processors that this process may run on, at most JOBS_LIMIT."""
     return min(len(os.sched_getaffinity(0)), JOBS_LIMIT)
+
+
+def periods(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of periods") from None
+    if not 1 <= value <= 20:
+        raise argparse.ArgumentTypeError(f"must lie from 1 to 20 periods, got {value}")
+    return value
 
 
 def tolerance(text):
@@ -705,6 +720,9 @@ def parser():
                                "these options: the 32-code sweep, the trim code, and every binding figure there",
                     command_section)
     section_options(bench)
+    bench.add_argument("--thd-periods", nargs=2, type=periods, default=list(sectionrun.THD_PERIODS),
+                       metavar=("SETTLE", "STOP"),
+                       help="whole periods of the THD tone to settle, and to stop after; the FFT takes those between")
     benchdeck.run_options(bench, "biquad1m", "build/section")
 
     calibration = command("trim", "the trim code of the section core at one corner or mismatch sample, by the search "

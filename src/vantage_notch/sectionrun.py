@@ -9,14 +9,14 @@ nodeset and probe names its net in the form of the netlist at hand.
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import corners, ngspice, trim
-from .benchdeck import BENCHES, BenchError, fill, is_part, noise_parts, read_wrdata, thd_of
+from .benchdeck import (BENCHES, NODESETS, BenchError, Committed, committed, fill, is_part, noise_parts, read_wrdata,
+                        thd_of)
 from .output import note
 from .restore import restore
 
@@ -32,10 +32,8 @@ NOISE_FREQUENCY = 100e3
 BODE = (20, 10.0, 10e6)         # points per decade, first and last frequency
 CM_BAND = 0.05                  # V, the common mode of X and of Y against the sizes file's value
 SUPPLY_FLOOR = 0.5              # of the tails and bias cell that the sizes file gives at the corner
-# X, Y and the load gates, from the sizes file; the loops' sensed midpoints start at X and Y
-NODESETS = (("xp", "x_v"), ("xn", "x_v"), ("yp", "y_v"), ("yn", "y_v"), ("vbpx", "vbpx_v"), ("vbpy", "vbpy_v"),
-            ("xcx.cm", "x_v"), ("xcy.cm", "y_v"))
 PROBES = ("xp", "xn", "yp", "yn")
+DEPTH_FIT_DB = 3.0              # the fit's vertex lies below the window's least point by at most this
 # ngspice only warns about these, and each would leave a figure that is not what it claims
 LOG_FAULTS = (("nodeset on non-existent node", "a nodeset names a node that the netlist lacks"),
               ("transient op started", "the operating point came from ngspice's transient fallback"))
@@ -136,35 +134,6 @@ def net_name(cells, net):
 
 # THE RUN
 
-@dataclass(frozen=True)
-class Committed:
-    """What the sizes file gives at a corner: where X, Y and the load gates sit, and the currents."""
-    nodes: dict                # x_v, y_v, vbpx_v, vbpy_v
-    tail: float                # A, one tail of a gm_unit
-    bias_supply: float         # A
-
-
-def committed(sizes, corner):
-    try:
-        data = tomllib.loads(Path(sizes).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read {sizes}: {error}") from None
-    core = data.get("core_operating", {}).get(corner)
-    point = data.get("operating", {}).get(corner)
-    if not isinstance(core, dict) or not isinstance(point, dict):
-        raise BenchError(f"{sizes} holds no operating values of the section core and bias cell at {corner}")
-    values = {}
-    for key, table in [("x_v", core), ("y_v", core), ("vbpx_v", core), ("vbpy_v", core),
-                       ("tail_a", point), ("supply_a", point)]:
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or not value > 0:
-            raise BenchError(f"{sizes}: {key} at {corner} is {value!r}")
-        values[key] = float(value)
-    return Committed({key: values[key] for key in ("x_v", "y_v", "vbpx_v", "vbpy_v")}, values["tail_a"],
-                     values["supply_a"])
-
-
 def bit_lines(vdd):
     """Control lines that set every trim bit from the vector code."""
     lines = []
@@ -198,10 +167,10 @@ def prepare(setting, cells_folder="cells"):
     return paths, found
 
 
-def deck(setting, design, values, paths, found, python):
+def deck(setting, design, values, paths, found, python, periods=THD_PERIODS):
     corner = setting.corner
     nodeset = " ".join(f"v({net_name(found, net)})={values.nodes[key]:.6g}" for net, key in NODESETS)
-    probes = "print " + " ".join(f"v({net_name(found, net)})" for net in PROBES)
+    probes = "print v(outp) v(outn) " + " ".join(f"v({net_name(found, net)})" for net in PROBES)
     points, low, high = trim.COARSE
     period = 1 / THD_FREQUENCY
     source = Path(__file__).resolve().parents[1]
@@ -227,7 +196,7 @@ def deck(setting, design, values, paths, found, python):
         "BODE": f"{BODE[0]} {BODE[1]:g} {BODE[2]:g}",
         "FNOISE": f"{NOISE_FREQUENCY:g}",
         "TSTEP": f"{period / THD_STEPS:.6g}",
-        "TSTOP": f"{THD_PERIODS[1] * period:.6g}",
+        "TSTOP": f"{periods[1] * period:.6g}",
     })
 
 
@@ -260,6 +229,7 @@ class Result:
     nodes: dict                # probe -> V
     bode: np.ndarray           # frequency, abs(H), phase in degrees
     depth: float               # abs(H) at the fitted notch of the chosen code
+    least: float               # the least abs(H) of the chosen code's window
     noise: float               # V/rtHz at NOISE_FREQUENCY
     noise_parts: dict          # instance -> V^2/Hz
     thd: float                 # dBc
@@ -318,7 +288,7 @@ def noise_by_instance(contributions):
     return found
 
 
-def read_result(folder, done, values, target):
+def read_result(folder, done, values, target, periods=THD_PERIODS):
     folder = Path(folder)
     notches = trim.read_sweep(folder)
     frequencies = [notch.frequency for notch in notches]
@@ -332,15 +302,18 @@ def read_result(folder, done, values, target):
     steps = trim.sweep_steps(frequencies)
     supply = done.values("supply")
     nodes = {net: done.values(f"v({INSTANCE}.{net})") for net in PROBES}
+    nodes.update({net: done.values(f"v({net})") for net in ("outp", "outn")})
     check_point(supply, nodes, values)
     bode = read_wrdata(folder / "bode.txt", 3, "frequency, abs(H) and phase")
     contributions, total = noise_parts(folder / "noise.raw")
-    thd, harmonics = thd_of(folder / "thd.txt", THD_FREQUENCY, THD_PERIODS)
+    thd, harmonics = thd_of(folder / "thd.txt", THD_FREQUENCY, periods)
+    window = trim.read_response(trim.fine_file(folder, found.code), trim.FINE_POINTS)[1]
     return Result(found.code, found.notch, found.out_of_range, frequencies, steps, supply, nodes, bode,
-                  notches[found.code].depth, total, noise_by_instance(contributions), thd, harmonics)
+                  notches[found.code].depth, float(window.min()), total, noise_by_instance(contributions), thd,
+                  harmonics)
 
 
-def run(setting, design, sizes, python=sys.executable):
+def run(setting, design, sizes, python=sys.executable, periods=THD_PERIODS):
     """One section run; the figures, or a failure that names what went wrong."""
     values = committed(sizes, setting.corner.name)
     folder = Path(setting.folder)
@@ -348,7 +321,7 @@ def run(setting, design, sizes, python=sys.executable):
     for stale in [*folder.glob("coarse*.txt"), *folder.glob("fine*.txt"), folder / "chosen.raw"]:
         stale.unlink(missing_ok=True)
     paths, found = prepare(setting)
-    text = deck(setting, design, values, paths, found, python)
+    text = deck(setting, design, values, paths, found, python, periods)
     note(f"section at {setting}: ngspice started in {folder}")
     try:
         done = ngspice.run(text, folder)
@@ -358,12 +331,39 @@ def run(setting, design, sizes, python=sys.executable):
             trim.search_sweep([notch.frequency for notch in trim.read_sweep(folder)], design.targets.notch_hz)
         raise BenchError(str(error)) from None
     check_log(done.log)
-    result = read_result(folder, done, values, design.targets.notch_hz)
+    result = read_result(folder, done, values, design.targets.notch_hz, periods)
     if not result.steps.rising:
         falls = [code for code, step in enumerate(result.steps.steps) if not step > 0]
         raise BenchError(f"the notch does not rise with every code: it falls or stays from code {falls[0]} to "
                          f"{falls[0] + 1} ({result.steps.steps[falls[0]]:+.3f} %)")
     return result
+
+
+# HAND CHECKS, each kind of figure once against a second reading or a sum
+
+def depth_check(result):
+    """The depth from two gains read as they are, abs(H) at the first point of the response and the least point
+    of the chosen code's window, which the fitted vertex can only undercut, and by at most DEPTH_FIT_DB."""
+    fitted = result.figures()["depth_db"]
+    read = 20 * math.log10(result.bode[0, 1] / result.least)
+    if not read <= fitted + 1e-9 <= read + DEPTH_FIT_DB:
+        raise BenchError(f"the depth is {fitted:.2f} dB from the fit but {read:.2f} dB from the window's least "
+                         f"point; the fit may lower it by 0 to {DEPTH_FIT_DB:g} dB")
+    return fitted, read
+
+
+def supply_estimate(values, vdd, output_cm, r_p, loops):
+    """The section's supply as the sum of its cells' currents: two tails of each gm_unit and the bias cell as the
+    sizes file has them, gm_in's two loads carrying (vdd - output) / R_P, and both loops' current."""
+    return 6 * values.tail + values.bias_supply + 2 * (vdd - output_cm) / r_p + loops
+
+
+def notch_estimate(gm2, gm3, c_f, c_l):
+    """f_z = sqrt(Gm2 Gm3 / (C_F C_L)) / 2 pi, with C_L per half circuit."""
+    for name, value in (("Gm2", gm2), ("Gm3", gm3), ("C_F", c_f), ("C_L", c_l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise BenchError(f"{name} is {value!r}")
+    return math.sqrt(gm2 * gm3 / (c_f * c_l)) / (2 * math.pi)
 
 
 # PLOTS

@@ -373,17 +373,19 @@ def operating_lines(points):
 
 
 def core_lines(results):
-    """The section core's X, Y and load gates at each corner, as the sizes file holds them for the section bench.
+    """The section core's X, Y, load gates, tail bias and the bias cell's reference gates at each corner, as the
+    sizes file holds them for the section bench.
 
-    The section bench starts Newton's method from these nets, which each
-    common-mode loop holds within millivolts at every code and sample.
+    The section bench starts Newton's method from these nets, which no code
+    moves by more than millivolts.
     """
     lines = []
     for corner, result in results.items():
         nodes = result.nodes
         lines += ["", f"[core_operating.{corner}]"]
         lines += [f"x_v = {(nodes['xp'] + nodes['xn']) / 2:.7g}", f"y_v = {(nodes['yp'] + nodes['yn']) / 2:.7g}",
-                  f"vbpx_v = {nodes['vbpx']:.7g}", f"vbpy_v = {nodes['vbpy']:.7g}"]
+                  f"vbpx_v = {nodes['vbpx']:.7g}", f"vbpy_v = {nodes['vbpy']:.7g}", f"vbn_v = {nodes['vbn']:.7g}",
+                  f"rg1_v = {nodes['xbias.rg1']:.7g}", f"rg2_v = {nodes['xbias.rg2']:.7g}"]
     return lines
 
 

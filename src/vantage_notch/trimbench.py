@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, ngspice, trim
-from .benchdeck import BENCHES, BenchError, bias_placement, check_common_modes, core_nodeset, fill, section_cells
+from .benchdeck import (BENCHES, NODESETS, BenchError, bias_placement, check_common_modes, committed, fill,
+                        section_cells)
 from .bias import read_bias_size
 from .biquad import solve
 from .cmfb import floating_cl, mim_side
@@ -61,11 +62,12 @@ class Bench:
             "CELLS": str(Path(self.cells).resolve()),
             "GM1_CELL": gm_unit_name(self.bias.gm1_well == "isolated"),
             "VDD": f"{corner.vdd:g}",
-            **bias_placement(self.design, self.bias),
+            "BIAS_NODES": bias_placement(self.design, self.bias)["BIAS_NODES"],
             "TRIM_SOURCES": "\n".join(f"Vtrim{bit} trim{bit} 0 {level:g}"
                                       for bit, level in enumerate(levels(first, corner.vdd))),
             "DAC_NODES": dac,
-            "CORE_NODESET": core_nodeset(self.design, ("xcx.cm", "xcy.cm")),
+            "NODESET": " ".join(f"v({net})={committed(self.sizes, corner.name).nodes[key]:.6g}"
+                                for net, key in NODESETS),
             "ICM": f"{self.design.operating.output_cm:g}",
             "CF_SIDE": f"{mim_side(section.c_f):g}",
             "CL_SIDE": f"{mim_side(floating_cl(section, self.design.cmfb) / 2):g}",
