@@ -24,13 +24,19 @@ option numdgt=8
 
 * EACH CODE
 * A code without a centre gets a coarse sweep, and every code a fine window around the last notch. A fine
-* minimum at an end of a window that followed the last code sends that code back to a coarse sweep.
+* minimum at an end of a window that followed the last code sends that code back to a coarse sweep. Each
+* window's operating point is read back; one that draws a supply outside @SUPPLY_LEAST@ to @SUPPLY_MOST@ A is
+* not the section's, and the code runs again from gmin stepping, which the rest of the sweep keeps.
+option keepopinfo
 let code = 0
 let centre = 0
+let fallbacks = 0
 while code <= @LAST@
   @BITS@
   let coarse = 0
   let placed = 0
+  let retried = 0
+  let start = centre
   while placed = 0
     if centre = 0
       ac dec @COARSE@
@@ -62,13 +68,34 @@ while code <= @LAST@
         let placed = 0
       end
     end
+    setplot previous
+    let code_supply = -i(Vdd)
+    let code_x = (v(@XP@) + v(@XN@)) / 2
+    let code_y = (v(@YP@) + v(@YN@)) / 2
+    let wrong = 0
+    if code_supply < @SUPPLY_LEAST@
+      let wrong = 1
+    end
+    if code_supply > @SUPPLY_MOST@
+      let wrong = 1
+    end
+    if wrong = 1
+      if retried = 0
+        option noopiter
+        let retried = 1
+        let fallbacks = fallbacks + 1
+        let centre = start
+        let placed = 0
+      end
+    end
     if placed = 1
-      print trim_code
+      print trim_code code_supply code_x code_y
     end
     destroy all
   end
   let code = code + 1
 end
+print fallbacks
 
 * THE CODE that vantage_notch.trim chooses from the sweep's notches
 shell @CHOOSE@

@@ -9,6 +9,7 @@ from .benchdeck import (BENCHES, CM_PASSES, CM_TOLERANCE, NOISE_PREFIX, RESTORE_
                         check_common_modes, core_nodeset, fill, finished_run, noise_parts, number, read_wrdata,
                         section_cells, split_noise)
 from .biquad import BOLTZMANN, solve
+from .bias import read_bias_size
 from .cmfb import floating_cl
 from .gm_in import gm_in_devices, read_gm_in_size
 from .transconductor import gm_unit_name
@@ -127,10 +128,16 @@ def deck(design, bias, corner, cells, seed=1):
         "CF": f"{section.c_f:.6g}",
         "CL_FLOAT": f"{floating_cl(section, design.cmfb):.6g}",
         "MIDDLE": str(bias.middle_code),
-        "NODES": "print " + " ".join(f"v({node})" for node in NODES),
+        "NODES": "print " + " ".join(f"v({node})" for node in NODES) + " " + " ".join(
+            f"v({tap})" for tap in middle_taps(bias.middle_code)),
         "RESPONSE": "\n".join([sweep, "let h = mag(v(outp) - v(outn))", "wrdata response.txt h", "destroy all"]),
         "FNOISE": f"{design.study.noise_frequency:g}",
     })
+
+
+def middle_taps(middle):
+    """The middle code's tap of each chain, which drives that chain's vctrl in the core."""
+    return (f"ctrl1_{middle}", f"ctrl2_{middle}")
 
 
 def run(design, sizes, corner, folder, seed=1):
@@ -138,20 +145,21 @@ def run(design, sizes, corner, folder, seed=1):
     folder = Path(folder)
     cells, bias, gm_in = section_cells(design, sizes, folder / "cells")
     done = ngspice.run(deck(design, bias, corner, cells, seed), folder)
-    return result_of(design, corner, folder, done, gm_in)
+    return result_of(design, corner, folder, done, gm_in, bias.middle_code)
 
 
 def read(design, sizes, corner, folder):
     """The figures of a run of run that is already in its folder, such as the sizing's."""
     run = finished_run(folder, "section bench")
-    return result_of(design, corner, Path(folder), run, read_gm_in_size(sizes))
+    return result_of(design, corner, Path(folder), run, read_gm_in_size(sizes), read_bias_size(sizes).middle_code)
 
 
-def result_of(design, corner, folder, done, gm_in):
+def result_of(design, corner, folder, done, gm_in, middle):
     error = done.values("cm_error")
     if not abs(error) <= CM_TOLERANCE:
         raise BenchError(f"{folder}: the input common mode is {error * 1e3:.2f} mV from the output's")
     nodes = {node: done.values(f"v({node})") for node in NODES}
+    nodes.update({f"vctrl{chain}": done.values(f"v({tap})") for chain, tap in zip("12", middle_taps(middle))})
     try:
         check_common_modes(nodes)
     except BenchError as error:

@@ -32,6 +32,7 @@ NOISE_FREQUENCY = 100e3
 BODE = (20, 10.0, 10e6)         # points per decade, first and last frequency
 CM_BAND = 0.05                  # V, the common mode of X and of Y against the sizes file's value
 SUPPLY_FLOOR = 0.5              # of the tails and bias cell that the sizes file gives at the corner
+SUPPLY_CEILING = 3.0            # of the same
 PROBES = ("xp", "xn", "yp", "yn")
 DEPTH_FIT_DB = 3.0              # the fit's vertex lies below the window's least point by at most this
 # ngspice only warns about these, and each would leave a figure that is not what it claims
@@ -192,6 +193,9 @@ def deck(setting, design, values, paths, found, python, periods=THD_PERIODS):
         "FINE_LOW": f"{1 - trim.FINE_SPAN:g}",
         "FINE_HIGH": f"{1 + trim.FINE_SPAN:g}",
         "CHOOSE": choose,
+        "SUPPLY_LEAST": f"{supply_band(values)[0]:.6g}",
+        "SUPPLY_MOST": f"{supply_band(values)[1]:.6g}",
+        **{net.upper(): net_name(found, net) for net in PROBES},
         "PROBES": probes,
         "BODE": f"{BODE[0]} {BODE[1]:g} {BODE[2]:g}",
         "FNOISE": f"{NOISE_FREQUENCY:g}",
@@ -234,6 +238,7 @@ class Result:
     noise_parts: dict          # instance -> V^2/Hz
     thd: float                 # dBc
     harmonics: dict
+    fallbacks: int = 0         # codes that needed gmin stepping after a wrong operating point
 
     def figures(self):
         return {
@@ -254,17 +259,48 @@ def check_log(log):
             raise BenchError(f"ngspice: {meaning} ('{text}')")
 
 
+def supply_band(values):
+    """The least and greatest supply of an operating point of the section: half and three times what its tails
+    and bias cell draw at the corner by the sizes file."""
+    drawn = 6 * values.tail + values.bias_supply
+    return SUPPLY_FLOOR * drawn, SUPPLY_CEILING * drawn
+
+
+def check_supply(supply, values, where="the section"):
+    least, most = supply_band(values)
+    if not supply >= least:
+        raise BenchError(f"{where} draws {supply * 1e6:.4g} uA, under {least * 1e6:.3g} uA, half of what its "
+                         "tails and bias cell draw at this corner, so it sits in its zero-current state")
+    if not supply <= most:
+        raise BenchError(f"{where} draws {supply * 1e6:.4g} uA, over {most * 1e6:.3g} uA, three times what its "
+                         "tails and bias cell draw at this corner, so it is not the section's operating point")
+
+
+def check_common(pair, common, values, where="the section"):
+    key = f"{pair}_v"
+    if not abs(common - values.nodes[key]) <= CM_BAND:
+        raise BenchError(f"in {where} the common mode of {pair.upper()} sits at {common:.4f} V, more than "
+                         f"{CM_BAND * 1e3:g} mV from {values.nodes[key]:.4f} V where its loop holds it")
+
+
 def check_point(supply, nodes, values):
     """The operating point at the chosen code: not the zero-current state, the loops holding X and Y."""
-    least = SUPPLY_FLOOR * (6 * values.tail + values.bias_supply)
-    if not supply >= least:
-        raise BenchError(f"the section draws {supply * 1e6:.3g} uA, under {least * 1e6:.3g} uA, half of what its "
-                         "tails and bias cell draw at this corner, so it sits in its zero-current state")
-    for pair, key in (("x", "x_v"), ("y", "y_v")):
-        common = (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2
-        if not abs(common - values.nodes[key]) <= CM_BAND:
-            raise BenchError(f"the common mode of {pair.upper()} sits at {common:.4f} V, more than "
-                             f"{CM_BAND * 1e3:g} mV from {values.nodes[key]:.4f} V where its loop holds it")
+    check_supply(supply, values)
+    for pair in ("x", "y"):
+        check_common(pair, (nodes[f"{pair}p"] + nodes[f"{pair}n"]) / 2, values)
+
+
+def check_sweep_points(done, values):
+    """Every code's operating point, as the deck read it back from its window's analysis."""
+    supplies, xs, ys = (done.printed(name) for name in ("code_supply", "code_x", "code_y"))
+    if not len(supplies) == len(xs) == len(ys) == trim.CODES:
+        raise BenchError(f"the deck read back {len(supplies)} operating points for {trim.CODES} codes")
+    for code, (supply, x, y) in enumerate(zip(supplies, xs, ys)):
+        where = f"the section at code {code}"
+        check_supply(supply, values, where)
+        check_common("x", x, values, where)
+        check_common("y", y, values, where)
+    return done.values("fallbacks")
 
 
 def instance_of(name):
@@ -299,6 +335,7 @@ def read_result(folder, done, values, target, periods=THD_PERIODS):
     visited = done.printed("trim_code")
     if visited != [float(code) for code in range(trim.CODES)]:
         raise BenchError(f"the sweep measured codes {[int(code) for code in visited]}, not 0 to {trim.LAST}")
+    fallbacks = int(check_sweep_points(done, values))
     steps = trim.sweep_steps(frequencies)
     supply = done.values("supply")
     nodes = {net: done.values(f"v({INSTANCE}.{net})") for net in PROBES}
@@ -310,7 +347,7 @@ def read_result(folder, done, values, target, periods=THD_PERIODS):
     window = trim.read_response(trim.fine_file(folder, found.code), trim.FINE_POINTS)[1]
     return Result(found.code, found.notch, found.out_of_range, frequencies, steps, supply, nodes, bode,
                   notches[found.code].depth, float(window.min()), total, noise_by_instance(contributions), thd,
-                  harmonics)
+                  harmonics, fallbacks)
 
 
 def run(setting, design, sizes, python=sys.executable, periods=THD_PERIODS):

@@ -22,7 +22,7 @@ make test     # the same build, pytest, then signoff once
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/notch1m.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the list of what is not built or not met yet.
 
-Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk and spicelib, with pytest and lcapy for the tests. All of them are served by the package index under those names. lcapy solves a netlist of the half circuit in the s-domain, and a test checks that its V(out)/V(in) equals the nodal analysis of equation (1) in `biquad.py` symbolically.
+Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk, spicelib and matplotlib (the section bench's plots), with pytest and lcapy for the tests. All of them are served by the package index under those names. lcapy solves a netlist of the half circuit in the s-domain, and a test checks that its V(out)/V(in) equals the nodal analysis of equation (1) in `biquad.py` symbolically.
 
 ## Commands
 
@@ -40,6 +40,7 @@ Python packages, installed into `.venv` by `make`: numpy, scipy, sympy, gdstk an
 | `vantage-notch dac5` | both trees of `dac5` on the `bias` cell at the seven corners, every code in one ngspice run per corner: `vctrl` against its tap at DC, the resistance of the selected path and of the tap itself, and the settling across the string, against the design targets of `[dac5]` |
 | `vantage-notch powerup --ramp SECONDS` | the power-up bench of `bias` at one corner or mismatch sample, for a ramp of 1 ns to 10 ms; `signoff` runs it on the extraction |
 | `vantage-notch trim --corner NAME` | the trim code of the section core (`gm_in`, Gm1 to Gm3, both loops, `bias` and `dac5`, C_F and C_L on cap_mim_m3_1) at one corner or mismatch sample: the search on one ngspice process per code tried, and the 32-code sweep in a second process with its largest step and the code its notches give |
+| `vantage-notch section --corner NAME` | the section bench of `biquad1m` at one corner or mismatch sample, in one ngspice process: the 32-code sweep, the code that `vantage_notch.trim` chooses from its notches, and at that code the supply, the response, the output noise at 100 kHz and THD; it prints every figure of the section rows and writes `bode.png`, `noise.png` and `sweep.png` into its run folder; `signoff` runs it as the bench `section` |
 | `vantage-notch layout [CELL ...]` | writes `build/gds/CELL.gds` |
 | `vantage-notch netlists [CELL ...]` | writes the schematics `cells/CELL.spice`, from the same generator and parameters as the layout and the sizes in `cells/notch1m_sizes.toml` |
 
@@ -49,7 +50,7 @@ Run them as `PYTHONPATH=src .venv/bin/python -m vantage_notch ...`, as the Makef
 
 `--jobs` sets the ngspice processes run at a time, 1 to 64, and defaults to the processors that the tool may run on, so `taskset` limits it too. The Makefile passes `JOBS` on when it is set (`make JOBS=4`). `--corners` of `noise`, `cmfb` and `dac5` takes one or more corners of the specification, each once, and `noise` always adds the corners of the budget.
 
-`signoff` runs `powerup` and `unitbench` with `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_SEED`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. Outside signoff they take `--corner NAME` instead, with `--seed N` for a mismatch sample, `--netlist PATH` (the cell's schematic `cells/CELL.spice` by default), `--work DIR` and `--vdd V`, which must be the corner's supply because the committed values were taken there. An unknown corner, a garbled number or a missing file ends the command before ngspice starts.
+`signoff` runs `powerup`, `unitbench` and `section` with `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_SEED`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` set. Outside signoff they take `--corner NAME` instead, with `--seed N` for a mismatch sample, `--netlist PATH` (the cell's schematic `cells/CELL.spice` by default), `--work DIR` and `--vdd V`, which must be the corner's supply because the committed values were taken there. An unknown corner, a garbled number or a missing file ends the command before ngspice starts.
 
 A command writes nothing until every step has succeeded, and then writes all its files together. When one of them cannot be moved into place, the files already moved are put back, so a failure or Ctrl-C leaves every file as it was and ends with one line on stderr (exit 2, or 130 for Ctrl-C). Files are named after the section, whose name must be a plain identifier.
 
@@ -137,6 +138,7 @@ The kit's ngspice model of res_xhigh_po has no body noise and ignores its temper
 | `gm_in` | Gm0, schematic only: an NMOS pair, R_S from each source to one shared tail, R_P from each output to `vdd`, and a tail of parallel stacks of tail devices on `vbn` | `inp inn outp outn vbn vdd vss` |
 | `cmfb_x`, `cmfb_y` | common-mode loops of X and of Y from one generator, schematics only (`doc/gm_in_cmfb.rst`) | `inp inn vcm vbp vbn vdd vss` |
 | `dac5` | the selecting half of the trim DAC, schematic only: a five-level tree of transmission gates on each chain's string of `bias`, one decoder for both trees and a MiM filter on each `vctrl` | `trim0` … `trim4`, `ctrl1_0` … `ctrl1_31`, `ctrl2_0` … `ctrl2_31`, `vctrl1 vctrl2 vdd vss` |
+| `biquad1m` | the section, schematic only: `gm_in`, Gm1 (`gm_unit_iso`), Gm2 and Gm3 (`gm_unit`), `cmfb_x`, `cmfb_y`, `bias` and `dac5`, with C_F and each half of C_L as cap_mim_m3_1 arrays of one square unit (`doc/section.rst`) | `inp inn outp outn trim0 trim1 trim2 trim3 trim4 vdd vss` |
 
 The sources of the pair stay separate because the degeneration of Fig. 14(a) sits between them. `pair_cc` is drawn at the size in `cells/notch1m_sizes.toml`, `pfet_pair` at W = 4 um and L = 1 um per device in four fingers, and `res_pair` at w = 0.69 um and l = 14 um per body, the width of every res_xhigh_po of the bias cell.
 
