@@ -72,21 +72,24 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* Gm of each instance at each setting of vsel; i(V2p) is the current that Gm2 pushes into o2p
+* Gm of each instance at each setting of vsel; i(V2p) is the current that Gm2 pushes into o2p. The AC
+* analysis keeps its operating point as a plot of its own, which gives the supplies without a second one.
+option keepopinfo
 foreach code @CODES@
   alter Vsel dc = $code
-  op
-  let code_idd = -i(Vdd2)
-  let code_bias = -i(Vddb)
-  print code_idd code_bias
   ac lin 1 @FGM@ @FGM@
   let code_gm1 = 2*real(i(V1p))
   let code_gm2 = 2*real(i(V2p))
   let code_gm3 = 2*real(i(V3p))
   let cap_f = -imag(i(Vcap))/(2*pi*@FGM@)
   print code_gm1 code_gm2 code_gm3 cap_f
+  setplot previous
+  let code_idd = -i(Vdd2)
+  let code_bias = -i(Vddb)
+  print code_idd code_bias
   destroy all
 end
+option keepopinfo=0
 @MIDDLE@
 .endc
 .end

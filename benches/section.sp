@@ -1,4 +1,4 @@
-* biquad1m: the 32-code sweep, the trim code, then supply, response, noise and THD at that code
+* biquad1m: the 32-code sweep, the trim code, then response, supply, noise and THD at that code
 @HEADER@
 @INCLUDES@
 
@@ -26,7 +26,7 @@ option numdgt=8
 * A code without a centre gets a coarse sweep, and every code a fine window around the last notch. A fine
 * minimum at an end of a window that followed the last code sends that code back to a coarse sweep. Each
 * window's operating point is read back; one that draws a supply outside @SUPPLY_LEAST@ to @SUPPLY_MOST@ A is
-* not the section's, and the code runs again from gmin stepping, which the rest of the sweep keeps.
+* not the section's, and that code runs once more from gmin stepping.
 option keepopinfo
 let code = 0
 let centre = 0
@@ -55,7 +55,6 @@ while code <= @LAST@
     wrdata fine{$&code}.txt h
     let first = real(frequency[0])
     let last = real(frequency[length(frequency) - 1])
-    let trim_code = code
     let centre = fine_min
     let placed = 1
     if coarse = 0
@@ -69,6 +68,7 @@ while code <= @LAST@
       end
     end
     setplot previous
+    let trim_code = code
     let code_supply = -i(Vdd)
     let code_x = (v(@XP@) + v(@XN@)) / 2
     let code_y = (v(@YP@) + v(@YN@)) / 2
@@ -81,6 +81,9 @@ while code <= @LAST@
     end
     if wrong = 1
       if retried = 0
+        let wrong_code = code
+        let wrong_supply = code_supply
+        print wrong_code wrong_supply
         option noopiter
         let retried = 1
         let fallbacks = fallbacks + 1
@@ -92,6 +95,9 @@ while code <= @LAST@
       print trim_code code_supply code_x code_y
     end
     destroy all
+  end
+  if retried = 1
+    option noopiter=0
   end
   let code = code + 1
 end
@@ -105,18 +111,15 @@ print chosen
 @BITS@
 destroy all
 
-* OPERATING POINT at that code
-op
-let supply = -i(Vdd)
-print supply
-@PROBES@
-destroy all
-
-* RESPONSE from the passband to past the notch
+* RESPONSE from the passband to past the notch, and the operating point it ran at
 ac dec @BODE@
 let h = mag(v(outp) - v(outn))
 let p = 180 / pi * cph(v(outp) - v(outn))
 wrdata bode.txt h p
+setplot previous
+let supply = -i(Vdd)
+print supply
+@PROBES@
 destroy all
 
 * OUTPUT NOISE at one frequency, every device's part

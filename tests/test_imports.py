@@ -9,11 +9,11 @@ PACKAGE = Path(__file__).resolve().parents[1] / "src" / "vantage_notch"
 LAYERS = (
     ("plumbing", ("__init__", "kit", "corners", "ngspice", "restore", "output", "netlist", "compare", "mirror")),
     ("design", ("design", "biquad", "gmid", "ideal", "grading")),
-    ("cells", ("transconductor", "gm_in", "cmfb", "bias", "dac5", "layout", "layout.layers", "layout.primitives",
+    ("cells", ("transconductor", "gm_in", "cmfb", "bias", "dac5", "section", "layout", "layout.layers", "layout.primitives",
                "layout.resistor", "layout.cells", "layout.gm_unit", "layout.bias")),
     ("bench plumbing", ("benchdeck", "trim")),
     ("benches", ("cellbench", "gminbench", "cmfbbench", "biasbench", "sectionbench", "spread", "trimbench",
-                 "dac5bench")),
+                 "dac5bench", "sectionrun")),
     ("flow", ("sizing",)),
     ("command", ("cli", "__main__")),
 )

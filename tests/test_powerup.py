@@ -79,10 +79,11 @@ def largest_step(ramp, steps=biasbench.STEPS[0]):
 
 
 @pytest.mark.parametrize("ramp, stop", [(1e-6, 101e-6), (1e-3, 1.1e-3)])
-def test_each_ramp_takes_a_250th_and_then_a_4000th_of_the_run(ramp, stop):
-    assert biasbench.STEPS == (250, 4000)
+def test_each_ramp_takes_a_125th_then_a_250th_and_then_a_4000th_of_the_run(ramp, stop):
+    assert biasbench.STEPS == (125, 250, 4000)
     step, found = largest_step(ramp)
-    assert found == pytest.approx(stop) and step == pytest.approx(stop / 250)
+    assert found == pytest.approx(stop) and step == pytest.approx(stop / 125)
+    assert largest_step(ramp, 250)[0] == pytest.approx(stop / 250)
     assert largest_step(ramp, 4000)[0] == pytest.approx(stop / 4000)
 
 
@@ -116,13 +117,13 @@ def test_a_run_that_stops_with_a_small_step_runs_again_finer(tmp_path, monkeypat
     found = biasbench.run(1e-3, SIZES, {"tail_w": 1, "tail_l": 1, "tail_drain": 0.5},
                           benchdeck.setting(options(corner="tt", work=str(tmp_path)), ROOT / "cells" / "bias.spice",
                                             tmp_path))
-    assert steps_of(simulator.decks) == [250, 4000]
+    assert steps_of(simulator.decks) == [125, 250]
     assert found["tail_error_pct"] == pytest.approx(0, abs=1e-9)
 
 
-def test_a_run_that_stops_twice_fails(tmp_path, monkeypatch):
+def test_a_run_that_stops_at_every_step_fails(tmp_path, monkeypatch):
     stopped = "ngspice failed on deck.sp: Timestep too small; time = 0.000736"
-    monkeypatch.setattr(biasbench.ngspice, "run", Simulator([stopped, stopped], committed_log()))
+    monkeypatch.setattr(biasbench.ngspice, "run", Simulator([stopped, stopped, stopped], committed_log()))
     with pytest.raises(biasbench.ngspice.SimulationError, match="Timestep too small"):
         biasbench.run(1e-3, SIZES, {"tail_w": 1, "tail_l": 1, "tail_drain": 0.5},
                       benchdeck.setting(options(corner="tt", work=str(tmp_path)), ROOT / "cells" / "bias.spice",
@@ -136,7 +137,7 @@ def test_any_other_failure_is_not_run_again(tmp_path, monkeypatch):
         biasbench.run(1e-3, SIZES, {"tail_w": 1, "tail_l": 1, "tail_drain": 0.5},
                       benchdeck.setting(options(corner="tt", work=str(tmp_path)), ROOT / "cells" / "bias.spice",
                                         tmp_path))
-    assert steps_of(simulator.decks) == [250]
+    assert steps_of(simulator.decks) == [125]
 
 
 # OUTSIDE SIGNOFF

@@ -57,10 +57,13 @@ FIGURES = ("tail_a", "string_v", "vcm_v")
 OCM_SOURCE = "MO1"        # the output common-mode replica's current
 SETTLE_S = 100e-6
 # Largest time step: the whole run over the first of these, with Gear integration. A run that stops with a time
-# step too small is run once more over the second. On the trapezoidal rule at a thousandth of the run, one
+# step too small is run once more over the next. On the trapezoidal rule at a thousandth of the run, one
 # mismatch sample at ss_cold (tests/cases/powerup_ss_cold_seed9014.toml) stopped at 0.736 ms of the 1 ms ramp,
-# and Gear at that step stopped another; a 250th finished all eleven samples tried and a 4000th as well.
-STEPS = (250, 4000)
+# and Gear at that step stopped another; a 250th finished all eleven samples tried and a 4000th as well. With the
+# graded strings a 250th crawls through a few microseconds of the 1 ms ramp near 0.14 V of supply at tt and
+# ss_hot, 220 to 440 s a run, while a 125th took 14 to 25 s at every corner and sample and moved the figures by
+# at most 0.18 % of tail current.
+STEPS = (125, 250, 4000)
 STOPPED = "timestep too small"
 CURRENT_LIMIT_PCT = 5.0
 VCM_LIMIT_MV = 10.0

@@ -490,8 +490,9 @@ def command_section(args):
     sectionrun.plot(result, setting.folder, str(setting))
     fitted, read = sectionrun.depth_check(result)
     note(f"depth {fitted:.2f} dB from the fit, {read:.2f} dB from the window's least point")
-    if result.fallbacks:
-        note(f"a wrong operating point at a code sent the sweep to gmin stepping from there on")
+    for code, supply in result.fallbacks:
+        note(f"code {code} found an operating point that draws {supply * 1e6:.4g} uA first, and ran again from gmin "
+             "stepping")
     note(f"section at {setting}: done in {time.monotonic() - started:.0f} s; plots in {setting.folder}")
     if result.out_of_range:
         note(f"the target lies {result.out_of_range} the notch of code {result.code}: OUT OF RANGE")

@@ -238,7 +238,7 @@ class Result:
     noise_parts: dict          # instance -> V^2/Hz
     thd: float                 # dBc
     harmonics: dict
-    fallbacks: int = 0         # codes that needed gmin stepping after a wrong operating point
+    fallbacks: tuple = ()      # (code, supply) of each code whose first operating point was wrong
 
     def figures(self):
         return {
@@ -300,7 +300,10 @@ def check_sweep_points(done, values):
         check_supply(supply, values, where)
         check_common("x", x, values, where)
         check_common("y", y, values, where)
-    return done.values("fallbacks")
+    wrong = tuple(zip((int(code) for code in done.printed("wrong_code")), done.printed("wrong_supply")))
+    if len(wrong) != done.values("fallbacks"):
+        raise BenchError(f"the deck counted {done.values('fallbacks'):g} codes run again, and named {len(wrong)}")
+    return wrong
 
 
 def instance_of(name):
@@ -335,7 +338,7 @@ def read_result(folder, done, values, target, periods=THD_PERIODS):
     visited = done.printed("trim_code")
     if visited != [float(code) for code in range(trim.CODES)]:
         raise BenchError(f"the sweep measured codes {[int(code) for code in visited]}, not 0 to {trim.LAST}")
-    fallbacks = int(check_sweep_points(done, values))
+    fallbacks = check_sweep_points(done, values)
     steps = trim.sweep_steps(frequencies)
     supply = done.values("supply")
     nodes = {net: done.values(f"v({INSTANCE}.{net})") for net in PROBES}

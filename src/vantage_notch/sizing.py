@@ -386,7 +386,9 @@ def core_lines(results):
         lines += [f"x_v = {(nodes['xp'] + nodes['xn']) / 2:.7g}", f"y_v = {(nodes['yp'] + nodes['yn']) / 2:.7g}",
                   f"vbpx_v = {nodes['vbpx']:.7g}", f"vbpy_v = {nodes['vbpy']:.7g}", f"vbn_v = {nodes['vbn']:.7g}",
                   f"rg1_v = {nodes['xbias.rg1']:.7g}", f"rg2_v = {nodes['xbias.rg2']:.7g}",
-                  f"vctrl1_v = {nodes['vctrl1']:.7g}", f"vctrl2_v = {nodes['vctrl2']:.7g}"]
+                  f"vctrl1_v = {nodes['vctrl1']:.7g}", f"vctrl2_v = {nodes['vctrl2']:.7g}",
+                  f"x_sources_v = {(nodes['xcx.sa'] + nodes['xcx.sb']) / 2:.7g}",
+                  f"y_sources_v = {(nodes['xcy.sa'] + nodes['xcy.sb']) / 2:.7g}"]
     return lines
 
 
