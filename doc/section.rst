@@ -41,3 +41,32 @@ All three arrays use one square unit. The side is picked on a 0.05 um grid from 
      - 2.807 pF (+0.54 %)
 
 Each array is one instance with ``m`` set to its count, as LVS compares it, and ``mult`` set alike so that the kit's mismatch term takes the whole area of the array. The plan's 10 um unit would need 13 and 2 × 7 units, 0.8 % under C_F and 2.8 % over C_L.
+
+The section bench
+-----------------
+
+``vantage-notch section`` runs the bench at one corner or mismatch sample, and signoff runs the same command as the bench ``section`` of ``signoff/notch1m.toml``. It writes the netlist at hand and the cells it instantiates into its run folder with every res_xhigh_po restored, and runs one ngspice process (``benches/section.sp``):
+
+1. The 32-code sweep. Code 0 gets an AC sweep of 40 points per decade from 300 kHz to 3 MHz, and every code a window of 21 points over ±4 % around the previous code's notch. A window whose least point lies at an end sends its code back to the wide sweep.
+2. The code. Through ngspice's ``shell`` command the deck hands the sweep's files to ``vantage_notch.trim``, which fits each notch and runs the search of the plan's section Trim over them (R21), and loads the code it chooses.
+3. At that code, an AC sweep from 10 Hz to 10 MHz at 20 points per decade (the Bode plot and the DC gain), the operating point it ran at, the output noise at 100 kHz with every device's part, and THD.
+
+THD is one transient of two periods of a 100 kHz tone of 100 mVpp differential, at a fiftieth of a microsecond (a 200th of the period) at most. The first period settles, and the FFT of the second, interpolated onto an even grid, gives harmonics 2 to 9. The slowest mode the tone excites is the pole pair at about 430 kHz with a Q of 0.78, which decays by e in 0.6 us, so a period leaves it more than 140 dB down.
+
+The bench prints the figures of the plan's table under their names (``notch_khz``, ``code``, ``step_max_pct``, ``depth_db``, ``idd_per_gm_ua``, ``out_100k_nv``, ``thd_dbc``) and writes ``bode.png``, ``noise.png`` (the output noise at 100 kHz by instance) and ``sweep.png`` (the notch at every code) into its run folder, ``build/section/CORNER`` by hand or ``build/signoff/notch1m/spec/section/CORNER`` under signoff. The plots are not committed.
+
+The depth is the DC gain (abs(H) at 10 Hz) less abs(H) at the fitted notch of the chosen code. The step is the largest of the 31 steps in % of the lower notch, and a sweep whose notch falls or stays from one code to the next fails the run, because the search assumes that the notch rises.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The zero-current state of the bias cell also solves the DC equations, and the kit's res_xhigh_po allows a second solution at some kilovolts. Each AC analysis keeps its operating point (``option keepopinfo``), and the deck reads from it the supply current and the common modes of X and Y at every code. The run fails unless every code draws between half and three times what the sizes file gives for the six tails and the bias cell at the corner, and X and Y sit within 50 mV of where their loops held them in the sizing. These are the supply and nets of the top cell, so the check holds on the extraction as well.
+
+Gmin stepping from zero takes 130 to 600 Newton iterations for one operating point of the section, at about 11 ms each, and the sweep needs 33 of them. The bench therefore starts Newton's method from nodesets at the values that ``vantage-notch size`` writes into ``[core_operating.CORNER]`` of the sizes file from its run of the section core at the middle code: X and Y, both load gates, ``vbn``, the references' gates ``xbias.rg1`` and ``xbias.rg2``, each ``vctrl`` and ``vgate``, the loops' sensed midpoints and the sources of their error amplifiers. From there one operating point takes about 50 iterations. Each set was added where a corner needed it:
+
+- without the bias cell's gates, every code at tt_cold fell back to gmin stepping;
+- without the two ``vctrl``, Newton's method found at ff_cold, code 20, a state with string taps at −0.19 and 2.39 V that draws −117 mA;
+- without the two ``vgate``, it still found such states at one or two codes of most corners, such as chain 1's string lifted to 7.2 V at ss_cold, code 9;
+- without the amplifiers' sources, every code at the hot corners fell back to gmin stepping.
+
+A code whose operating point draws a supply outside the band runs once more from gmin stepping, and the run names it. Each nodeset and probe names its net in the form of the netlist at hand: ``xdut.xcx.cm`` on the schematic, ``xdut.xcx_cm`` on a flat extraction. A net that neither form has fails the run before ngspice starts, and the log's warning of a nodeset on a missing node or of ngspice's transient fallback for the operating point fails it after. ``tests/cases/section`` holds a flat netlist with renamed inner nets and one without a net that a nodeset names.

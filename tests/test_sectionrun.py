@@ -40,7 +40,8 @@ def test_the_schematic_keeps_its_hierarchy_in_nodesets_and_probes():
 def test_a_flat_netlist_with_renamed_inner_nets_gets_them_with_underscores():
     cells = cells_of(CASES / "flat.spice")
     assert [sectionrun.net_name(cells, net) for net, _ in NODESETS] == [
-        "xdut.xp", "xdut.xn", "xdut.yp", "xdut.yn", "xdut.vbpx", "xdut.vbpy", "xdut.xcx_cm", "xdut.xcy_cm", "xdut.vbn", "xdut.xbias_rg1", "xdut.xbias_rg2", "xdut.vctrl1", "xdut.vctrl2", "xdut.xcx_sa", "xdut.xcx_sb", "xdut.xcy_sa", "xdut.xcy_sb"]
+        "xdut.xp", "xdut.xn", "xdut.yp", "xdut.yn", "xdut.vbpx", "xdut.vbpy", "xdut.xcx_cm", "xdut.xcy_cm", "xdut.vbn", "xdut.xbias_rg1", "xdut.xbias_rg2", "xdut.vctrl1", "xdut.vctrl2", "xdut.xcx_sa", "xdut.xcx_sb", "xdut.xcy_sa", "xdut.xcy_sb",
+        "xdut.vgate1", "xdut.vgate2"]
 
 
 def test_a_nodeset_on_a_net_that_the_netlist_lacks_fails():
@@ -129,7 +130,7 @@ def test_a_sizes_file_without_the_core_or_with_a_bad_value_fails(tmp_path):
 def point():
     return Committed({"x_v": 1.245, "y_v": 1.247, "vbpx_v": 0.41, "vbpy_v": 0.41, "vbn_v": 0.87,
                                  "rg1_v": 1.24, "rg2_v": 1.19, "vctrl1_v": 1.4, "vctrl2_v": 1.35,
-                      "x_sources_v": 0.6, "y_sources_v": 0.6}, 2.5e-6, 3.9e-6)
+                      "x_sources_v": 0.6, "y_sources_v": 0.6, "vgate1_v": 1.35, "vgate2_v": 1.3}, 2.5e-6, 3.9e-6)
 
 
 def test_the_zero_current_state_fails_and_the_designs_supply_passes():

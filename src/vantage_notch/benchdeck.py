@@ -35,17 +35,17 @@ SIGNOFF_HELP = ("Run by signoff, it takes SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_S
                 "left out.")
 SUPPLY_TOLERANCE_V = 1e-6
 # The section's nets where Newton's method starts, each with its key in the sizes file: X, Y, the load gates,
-# the tail bias, the references' gates, each vctrl at the middle code and the sources of the loops' error
-# amplifiers; the loops' sensed midpoints start at X and Y. Without the bias cell's three, Newton's method fell
-# back to gmin stepping at every code at tt_cold, without the vctrl pair it found at ff_cold, code 20, a state
-# with taps beyond the rails that draws -117 mA, and without the amplifiers' sources it fell back at every code
-# at the hot corners.
+# the tail bias, the references' gates, each vctrl at the middle code, each vgate and the sources of the loops'
+# error amplifiers; the loops' sensed midpoints start at X and Y. Without the bias cell's three, Newton's method
+# fell back to gmin stepping at every code at tt_cold; without the vctrl pair it found at ff_cold, code 20, a
+# state with taps beyond the rails that draws -117 mA, and without the vgate pair such states at one or two
+# codes of most corners; without the amplifiers' sources it fell back at every code at the hot corners.
 NODESETS = (("xp", "x_v"), ("xn", "x_v"), ("yp", "y_v"), ("yn", "y_v"), ("vbpx", "vbpx_v"), ("vbpy", "vbpy_v"),
             ("xcx.cm", "x_v"), ("xcy.cm", "y_v"), ("vbn", "vbn_v"), ("xbias.rg1", "rg1_v"), ("xbias.rg2", "rg2_v"),
             ("vctrl1", "vctrl1_v"), ("vctrl2", "vctrl2_v"), ("xcx.sa", "x_sources_v"), ("xcx.sb", "x_sources_v"),
-            ("xcy.sa", "y_sources_v"), ("xcy.sb", "y_sources_v"))
+            ("xcy.sa", "y_sources_v"), ("xcy.sb", "y_sources_v"), ("vgate1", "vgate1_v"), ("vgate2", "vgate2_v"))
 CORE_KEYS = ("x_v", "y_v", "vbpx_v", "vbpy_v", "vbn_v", "rg1_v", "rg2_v", "vctrl1_v", "vctrl2_v", "x_sources_v",
-             "y_sources_v")
+             "y_sources_v", "vgate1_v", "vgate2_v")
 
 
 class BenchError(RuntimeError):

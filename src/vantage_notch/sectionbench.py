@@ -27,7 +27,7 @@ GM_IN_ROWS = {"load": "r_p", "pair": "gm0", "degeneration": "gm0", "tail": "gm0_
 INSTANCE_ROWS = {"x2": "gm2", "x1": "rest", "x3": "rest", "xcx": "rest", "xcy": "rest", "xbias": "rest"}
 GM_IN = "x0"
 NODES = ("outp", "outn", "xp", "xn", "yp", "yn", "vcm", "vbpx", "vbpy", "vbn", "xbias.rg1", "xbias.rg2", "xcx.sa",
-         "xcx.sb", "xcy.sa", "xcy.sb")
+         "xcx.sb", "xcy.sa", "xcy.sb", "vgate1", "vgate2")
 SWEEP = (200, 10.0, 10e6)      # points per decade, first and last frequency of the response
 
 

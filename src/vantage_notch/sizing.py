@@ -388,7 +388,8 @@ def core_lines(results):
                   f"rg1_v = {nodes['xbias.rg1']:.7g}", f"rg2_v = {nodes['xbias.rg2']:.7g}",
                   f"vctrl1_v = {nodes['vctrl1']:.7g}", f"vctrl2_v = {nodes['vctrl2']:.7g}",
                   f"x_sources_v = {(nodes['xcx.sa'] + nodes['xcx.sb']) / 2:.7g}",
-                  f"y_sources_v = {(nodes['xcy.sa'] + nodes['xcy.sb']) / 2:.7g}"]
+                  f"y_sources_v = {(nodes['xcy.sa'] + nodes['xcy.sb']) / 2:.7g}",
+                  f"vgate1_v = {nodes['vgate1']:.7g}", f"vgate2_v = {nodes['vgate2']:.7g}"]
     return lines
 
 

@@ -10,6 +10,7 @@ X5 vbpx vbpy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 X6 vbn xbias_rg1 xbias_rg2 vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X7 vctrl1 vctrl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X8 xcx_sa xcx_sb xcy_sa xcy_sb sky130_fd_pr__nfet_01v8 w=1 l=1
+X9 vgate1 vgate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 C1 xp__1 vss 1f
 R1 xp xp__1 1
 .ends biquad1m
