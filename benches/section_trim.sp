@@ -59,8 +59,15 @@ set wr_vecnames
 option numdgt=8
 save all @SENSE@
 
-* OPERATING POINT at the first code
+* OPERATING POINT at the first code, run again from gmin stepping if it draws less than the bias cell should
 op
+let bias_supply = -i(Vddb)
+if bias_supply < @BIAS_LEAST@
+  destroy all
+  option noopiter
+  op
+  option noopiter=0
+end
 let supply = -i(Vdd) - i(Vddb)
 let bias_supply = -i(Vddb)
 print supply bias_supply
@@ -69,13 +76,19 @@ destroy all
 
 * EACH CODE
 * A code without a centre gets a coarse sweep, and every code a fine window around the last notch. A fine
-* minimum at an end of a window that followed the last code sends that code back to a coarse sweep.
+* minimum at an end of a window that followed the last code sends that code back to a coarse sweep. Each
+* window's operating point is read back, and one whose bias cell draws less than it should runs once more from
+* gmin stepping.
+option keepopinfo
 let code = @FIRST@
 let centre = 0
+let seen_vbn = 0
 while code <= @LAST@
   @BITS@
   let coarse = 0
   let placed = 0
+  let retried = 0
+  let start = centre
   while placed = 0
     if centre = 0
       ac dec @COARSE@
@@ -95,8 +108,7 @@ while code <= @LAST@
     let first = real(frequency[0])
     let last = real(frequency[length(frequency) - 1])
     let sensed = @SENSE@
-    let trim_code = code
-    let sensed_vbn = real(sensed[0])
+    let seen_vbn = real(sensed[0])
     let centre = fine_min
     let placed = 1
     if coarse = 0
@@ -109,10 +121,25 @@ while code <= @LAST@
         let placed = 0
       end
     end
+    setplot previous
+    let code_bias = -i(Vddb)
+    if code_bias < @BIAS_LEAST@
+      if retried = 0
+        option noopiter
+        let retried = 1
+        let centre = start
+        let placed = 0
+      end
+    end
     if placed = 1
-      print trim_code sensed_vbn
+      let trim_code = code
+      let sensed_vbn = seen_vbn
+      print trim_code sensed_vbn code_bias
     end
     destroy all
+  end
+  if retried = 1
+    option noopiter=0
   end
   let code = code + 1
 end

@@ -419,14 +419,16 @@ def test_the_deck_fills_every_field(tmp_path):
     assert f"XCLa yp yn sky130_fd_pr__cap_mim_m3_1 w={half:g} l={half:g}" in deck
     assert f"XCLb yn yp sky130_fd_pr__cap_mim_m3_1 w={half:g} l={half:g}" in deck
     assert f"XCFp xp outp sky130_fd_pr__cap_mim_m3_1 w={mim_side(section.c_f):g}" in deck
-    assert "let code = 5\nlet centre = 0\nwhile code <= 5\n" in deck
+    assert "let code = 5\nlet centre = 0\nlet seen_vbn = 0\nwhile code <= 5\n" in deck
+    assert "if code_bias < " in deck and "option noopiter=0" in deck
 
 
-def printed_run(tmp_path, supply=3.9e-6, xp=1.245, codes=(0, 1, 2), vbn=(0.8687, 0.8687, 0.8687)):
+def printed_run(tmp_path, supply=3.9e-6, xp=1.245, codes=(0, 1, 2), vbn=(0.8687, 0.8687, 0.8687),
+                drawn=(3.9e-6, 3.9e-6, 3.9e-6)):
     lines = [f"supply = 2.5e-05", f"bias_supply = {supply:.6e}", f"v(xp) = {xp}", "v(xn) = 1.245", "v(yp) = 1.247",
              "v(yn) = 1.247", "v(vcm) = 1.25", "v(vbn) = 0.8687"]
-    for code, value in zip(codes, vbn):
-        lines += [f"trim_code = {code:.8e}", f"sensed_vbn = {value:.8e}"]
+    for code, value, bias in zip(codes, vbn, drawn):
+        lines += [f"trim_code = {code:.8e}", f"sensed_vbn = {value:.8e}", f"code_bias = {bias:.8e}"]
     return ngspice.Run(tmp_path, "\n".join(lines) + "\n")
 
 
@@ -442,6 +444,8 @@ def test_a_run_at_its_operating_point_passes(tmp_path):
     ({"vbn": (0.8687, 0.8687, 0.0)}, "at code 2 vbn sits at 0.0000"),
     ({"codes": (0, 2, 1)}, "measured codes"),
     ({"codes": (0, 1), "vbn": (0.8687, 0.8687)}, "measured codes"),
+    ({"drawn": (3.9e-6, -3.3e-5, 3.9e-6)}, "at code 1 the bias cell draws -33"),
+    ({"drawn": (3.9e-6, 3.9e-6, 1.93e-6)}, "at code 2 the bias cell draws 1.93"),
 ])
 def test_a_run_off_its_operating_point_fails(tmp_path, change, message):
     with pytest.raises(BenchError, match=message):

@@ -80,6 +80,7 @@ class Bench:
             "FINE_POINTS": str(trim.FINE_POINTS),
             "FINE_LOW": f"{1 - trim.FINE_SPAN:g}",
             "FINE_HIGH": f"{1 + trim.FINE_SPAN:g}",
+            "BIAS_LEAST": f"{SUPPLY_FLOOR * committed_supply(self.sizes, corner.name):.6g}",
         })
 
     def run(self, corner, folder, first, last, seed=None):
@@ -165,6 +166,13 @@ def check_points(done, codes, bias_supply, folder):
     sensed = done.printed("sensed_vbn")
     if len(sensed) != len(codes):
         raise BenchError(f"{folder}: ngspice printed vbn {len(sensed)} times for {len(codes)} codes")
+    drawn_at = done.printed("code_bias")
+    if len(drawn_at) != len(codes):
+        raise BenchError(f"{folder}: ngspice printed the bias cell's supply {len(drawn_at)} times for {len(codes)} codes")
+    for code, value in zip(codes, drawn_at):
+        if not value >= SUPPLY_FLOOR * bias_supply:
+            raise BenchError(f"{folder}: at code {code} the bias cell draws {value * 1e6:.3g} uA, under "
+                             f"{SUPPLY_FLOOR:.0%} of its committed {bias_supply * 1e6:.3g} uA")
     for code, value in zip(codes, sensed):
         if not abs(value - nodes["vbn"]) <= VBN_TOLERANCE:
             raise BenchError(f"{folder}: at code {code} vbn sits at {value:.4f} V against {nodes['vbn']:.4f} V at "
