@@ -21,12 +21,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+* KLU solves the sweep's operating points in two thirds of Sparse's time, nodesets included; the noise
+* analysis runs on Sparse, because ngspice's noise does not take KLU. From the nodesets Newton's method needs 35
+* iterations at tt and up to 110 at ff_cold, so it gets 300 before gmin stepping takes over.
+option klu
+option itl1=300
 
 * EACH CODE
 * A code without a centre gets a coarse sweep, and every code a fine window around the last notch. A fine
 * minimum at an end of a window that followed the last code sends that code back to a coarse sweep. Each
 * window's operating point is read back; one that draws a supply outside @SUPPLY_LEAST@ to @SUPPLY_MOST@ A is
-* not the section's, and that code runs once more from gmin stepping.
+* not the section's, and that code runs once more from gmin stepping, its wide sweep too if it had one.
 option keepopinfo
 let code = 0
 let centre = 0
@@ -45,56 +50,82 @@ while code <= @LAST@
       wrdata coarse{$&code}.txt h
       let centre = coarse_min
       let coarse = 1
+      setplot previous
+      let code_supply = -i(Vdd)
+      let wrong = 0
+      if code_supply < @SUPPLY_LEAST@
+        let wrong = 1
+      end
+      if code_supply > @SUPPLY_MOST@
+        let wrong = 1
+      end
+      if wrong = 1
+        if retried = 0
+          let wrong_code = code
+          let wrong_supply = code_supply
+          print wrong_code wrong_supply
+          option noopiter
+          let retried = 1
+          let fallbacks = fallbacks + 1
+          let centre = 0
+        end
+      end
       destroy all
     end
-    let low = centre * @FINE_LOW@
-    let high = centre * @FINE_HIGH@
-    ac lin @FINE_POINTS@ $&low $&high
-    let h = mag(v(outp) - v(outn))
-    meas ac fine_min min_at h
-    wrdata fine{$&code}.txt h
-    let first = real(frequency[0])
-    let last = real(frequency[length(frequency) - 1])
-    let centre = fine_min
-    let placed = 1
-    if coarse = 0
-      if fine_min < first * 1.0001
-        let centre = 0
-        let placed = 0
+    if centre > 0
+      let low = centre * @FINE_LOW@
+      let high = centre * @FINE_HIGH@
+      ac lin @FINE_POINTS@ $&low $&high
+      let h = mag(v(outp) - v(outn))
+      meas ac fine_min min_at h
+      wrdata fine{$&code}.txt h
+      let first = real(frequency[0])
+      let last = real(frequency[length(frequency) - 1])
+      let centre = fine_min
+      let placed = 1
+      if coarse = 0
+        if fine_min < first * 1.0001
+          let centre = 0
+          let placed = 0
+        end
+        if fine_min > last * 0.9999
+          let centre = 0
+          let placed = 0
+        end
       end
-      if fine_min > last * 0.9999
-        let centre = 0
-        let placed = 0
+      setplot previous
+      let trim_code = code
+      let code_supply = -i(Vdd)
+      let code_x = (v(@XP@) + v(@XN@)) / 2
+      let code_y = (v(@YP@) + v(@YN@)) / 2
+      let wrong = 0
+      if code_supply < @SUPPLY_LEAST@
+        let wrong = 1
       end
-    end
-    setplot previous
-    let trim_code = code
-    let code_supply = -i(Vdd)
-    let code_x = (v(@XP@) + v(@XN@)) / 2
-    let code_y = (v(@YP@) + v(@YN@)) / 2
-    let wrong = 0
-    if code_supply < @SUPPLY_LEAST@
-      let wrong = 1
-    end
-    if code_supply > @SUPPLY_MOST@
-      let wrong = 1
-    end
-    if wrong = 1
-      if retried = 0
-        let wrong_code = code
-        let wrong_supply = code_supply
-        print wrong_code wrong_supply
-        option noopiter
-        let retried = 1
-        let fallbacks = fallbacks + 1
-        let centre = start
-        let placed = 0
+      if code_supply > @SUPPLY_MOST@
+        let wrong = 1
       end
+      if wrong = 1
+        if retried = 0
+          let wrong_code = code
+          let wrong_supply = code_supply
+          print wrong_code wrong_supply
+          option noopiter
+          let retried = 1
+          let fallbacks = fallbacks + 1
+          let centre = start
+          if coarse = 1
+            let centre = 0
+            let coarse = 0
+          end
+          let placed = 0
+        end
+      end
+      if placed = 1
+        print trim_code code_supply code_x code_y
+      end
+      destroy all
     end
-    if placed = 1
-      print trim_code code_supply code_x code_y
-    end
-    destroy all
   end
   if retried = 1
     option noopiter=0
@@ -123,12 +154,14 @@ print supply
 destroy all
 
 * OUTPUT NOISE at one frequency, every device's part
+option sparse
 noise v(outp,outn) Vin lin 1 @FNOISE@ @FNOISE@ 1
 set filetype=ascii
 write noise.raw
 destroy all
 
 * THD: settle, then whole periods on an even time grid
+option klu
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 let vod = v(outp) - v(outn)
 linearize vod
