@@ -159,7 +159,7 @@ After ``bias``, ``gm_in`` and ``cmfb`` were built, the plan was revised for the 
      - serious
      - The CI budget rested on a model load time that the flow does not pay. What costs is the operating point and the THD transient, and about 58 section runs would take ``make test`` near two hours on two cores.
      - The budget is set per phase from timed runs, with 60 s of CPU for one section run. The 32-code sweep serves the calibration's search, THD runs one coarse-stepped transient and noise runs at one frequency.
-     - ``make test`` prints the time of each phase and ``.ci/run`` gathers them. The phase times of the repair under ``taskset -c 0,1`` are given in its closing note. Step 6b: the time of one section run.
+     - ``make test`` prints the time of each phase and ``.ci/run`` gathers them. The phase times of the repair under ``taskset -c 0,1`` are given in its closing note. One section run takes about 55 s of CPU at tt and up to five minutes where Newton's method struggles (``doc/section.rst``); the sweep's operating points, not the model load, set that time.
    * - R22
      - serious
      - A reduced model library would leave ss_cold, ss_hot, ff_cold and ff_hot at nominal MiM and res_xhigh_po, and would drop the legacy files that define ``sky130_fd_pr__res_xhigh_po_0p69``.
@@ -169,12 +169,12 @@ After ``bias``, ``gm_in`` and ``cmfb`` were built, the plan was revised for the 
      - moderate
      - Grading the trim from the coverage study's seven taps leaves 1.83 to 1.86 % between them at ff_cold.
      - The steps are graded from a dense sweep of Gm against overdrive (1 mV) at all seven corners, aiming at 1.6 %.
-     - ``vantage-notch grade`` sweeps Gm in 0.5 mV steps at the seven corners and grades to a largest step of 1.673 % on the ideal overdrives. The calibration study's 32-code sweeps give at most 1.56 % at every corner (``doc/trim.rst``). Step 6b: rows trim_step and trim_step_mc.
+     - ``vantage-notch grade`` sweeps Gm in 0.5 mV steps at the seven corners and grades to a largest step of 1.673 % on the ideal overdrives. The calibration study's 32-code sweeps give at most 1.56 % at every corner (``doc/trim.rst``). The section bench's 32-code sweep on ``biquad1m``'s schematic gives at most 1.62 % at the seven corners (``doc/section.rst``), rows trim_step and trim_step_mc.
    * - R24
      - moderate
      - Nodesets on inner nets of the section core (``xcx.cm``, ``xbias.rg1``) vanish on the flat extraction, where ngspice ignores them with a warning only.
      - Nodesets and probes name nets in the netlist's own form, a nodeset on a missing node fails the run, and the zero-current check reads only nets of the top cell.
-     - Step 6b: the section bench's tests on a netlist with renamed nets. The benches that run on an extraction today (power-up and ``unitbench``) probe ports and bench nets only.
+     - ``tests/test_sectionrun.py`` gives the section bench a flat netlist with renamed inner nets (``xcx_cm``) and one without a net that a nodeset names, which fails before ngspice starts; a log that warns of a nodeset on a missing node fails too. The bench's check against the zero-current state reads the supply and X and Y only. The power-up and ``unitbench`` benches probe ports and bench nets only.
    * - R25
      - serious
      - With the strings moved into ``dac5``, the sink at chain 2's diode gate would draw 0.23 uA at tt from a diode fed with 0.2 uA, so ``rg2`` collapses and the power-up rows break.

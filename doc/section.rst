@@ -53,7 +53,7 @@ The section bench
 
 THD is one transient of two periods of a 100 kHz tone of 100 mVpp differential, at a fiftieth of a microsecond (a 200th of the period) at most. The first period settles, and the FFT of the second, interpolated onto an even grid, gives harmonics 2 to 9. The slowest mode the tone excites is the pole pair at about 430 kHz with a Q of 0.78, which decays by e in 0.6 us, so a period leaves it more than 140 dB down.
 
-The bench prints the figures of the plan's table under their names (``notch_khz``, ``code``, ``step_max_pct``, ``depth_db``, ``idd_per_gm_ua``, ``out_100k_nv``, ``thd_dbc``) and writes ``bode.png``, ``noise.png`` (the output noise at 100 kHz by instance) and ``sweep.png`` (the notch at every code) into its run folder, ``build/section/CORNER`` by hand or ``build/signoff/notch1m/spec/section/CORNER`` under signoff. The plots are not committed.
+The bench prints the figures of the plan's table under their names (``notch_khz``, ``code``, ``step_max_pct``, ``depth_db``, ``idd_per_gm_ua``, ``out_100k_nv``, ``thd_dbc``) and writes ``bode.png``, ``noise.png`` (the output noise at 100 kHz by instance) and ``sweep.png`` (the notch at every code) into its run folder, ``build/section/CORNER`` from the command line or ``build/signoff/notch1m/spec/section/CORNER`` under signoff. The plots are not committed.
 
 The depth is the DC gain (abs(H) at 10 Hz) less abs(H) at the fitted notch of the chosen code. The step is the largest of the 31 steps in % of the lower notch, and a sweep whose notch falls or stays from one code to the next fails the run, because the search assumes that the notch rises.
 
@@ -70,3 +70,52 @@ Gmin stepping from zero takes 130 to 600 Newton iterations for one operating poi
 - without the amplifiers' sources, every code at the hot corners fell back to gmin stepping.
 
 A code whose operating point draws a supply outside the band runs once more from gmin stepping, and the run names it. Each nodeset and probe names its net in the form of the netlist at hand: ``xdut.xcx.cm`` on the schematic, ``xdut.xcx_cm`` on a flat extraction. A net that neither form has fails the run before ngspice starts, and the log's warning of a nodeset on a missing node or of ngspice's transient fallback for the operating point fails it after. ``tests/cases/section`` holds a flat netlist with renamed inner nets and one without a net that a nodeset names.
+
+Hand checks
+~~~~~~~~~~~
+
+Each kind of figure is checked once at tt against a second reading or a sum, from ``vantage-notch section --corner tt`` at commit ``32d2208``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - check
+   * - DC gain and depth
+     - abs(H) at 10 Hz −0.021 dB; depth 42.048 dB
+     - Gm0 R_P = 5.7545 uS × 173.78 kOhm, 0.000 dB; the window's least point, −42.069 dB at 1002.8 kHz, gives a depth of 42.047 dB from the same two sweeps
+   * - supply
+     - 25.287 uA (6.322 uA per Gm cell)
+     - six tails of 2.5014 uA, the bias cell's 3.871 uA (sizes file), R_P's 2 × (1.8 − 1.4454) V / 173.78 kOhm and both loops' 2.286 uA (sizing report): 25.246 uA, 0.16 % under
+   * - THD
+     - −70.037 dBc
+     - ``--thd-periods 2 6``, two periods to settle and four analysed: −70.038 dBc
+   * - notch
+     - 1003.0 kHz at code 13
+     - sqrt(Gm2 Gm3 / (C_F C_L)) / 2π with Gm2 = Gm3 = 25.416 uS at code 13 on the bias cell (sizing report), C_F = 2.681 pF and C_L = 2 × 2.822 pF + 0.250 pF of ``cmfb_y`` per half circuit: 1017.5 kHz, 1.4 % above
+
+The noise figure is the one of ``vantage-notch noise`` on the section core, which the sizing report checks against 4kT/R_P through the measured response: 110.7 nV/√Hz at tt in both.
+
+Figures
+-------
+
+@FIGURES@
+
+Faults
+------
+
+@FAULTS@
+
+Run time
+--------
+
+@RUNTIME@
+
+Open points
+-----------
+
+- The notch found at a code depends on the operating point's path to within about 0.02 %, because Newton's method stops at ngspice's default relative tolerance of 1e-3 and each window sits on the previous code's notch. Runs from different nodesets moved the largest step at tt between 1.454 and 1.490 %.
+- Newton's method from the nodesets still finds a wrong state at a code or two of some corners and samples. Each such code runs again from gmin stepping, and the run names it on stderr.
+- THD, noise and supply are measured at the chosen code only. The plan's crossings study (the shortest bench at the specification's range crossings) is not run here.
+- The plots (``bode.png``, ``noise.png``, ``sweep.png``) are written by every run of ``vantage-notch section`` and of the signoff bench into the run's folder, and are not committed.

@@ -90,7 +90,7 @@ def test_the_arrays_land_within_one_percent_of_c_f_and_c_l():
     c_f, c_l = arrays(design.read(SPEC))
     assert c_f.side == c_l.side
     assert abs(c_f.error) < 0.01 and abs(c_l.error) < 0.01
-    # by hand: 19 units of 8.25 um hold 19 x 2 fF/um2 x 8.4 um x 8.4 um = 2.681 pF
+    # 19 units of 8.25 um hold 19 x 2 fF/um2 x 8.4 um x 8.4 um = 2.681 pF
     assert c_f.units == 19 and math.isclose(c_f.capacitance, 19 * 2e-15 * 8.4 ** 2)
 
 
@@ -209,7 +209,7 @@ def test_the_fitted_depth_may_only_undercut_the_windows_least_point_and_by_at_mo
 
 
 def test_the_supply_estimate_sums_the_cells_at_tt():
-    # by hand at tt: 6 x 2.5014 uA of tails, 3.871 uA of the bias cell, 2 x (1.8 - 1.4454) V / 173.78 kOhm of
+    # at tt: 6 x 2.5014 uA of tails, 3.871 uA of the bias cell, 2 x (1.8 - 1.4454) V / 173.78 kOhm of
     # R_P, and 2.286 uA of both loops, 25.25 uA in all
     values = Committed({}, 2.501398e-6, 3.871002e-6)
     total = sectionrun.supply_estimate(values, 1.8, 1.4454, 173.78e3, 2.286e-6)

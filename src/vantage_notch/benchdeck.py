@@ -34,6 +34,7 @@ SIGNOFF_HELP = ("Run by signoff, it takes SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_S
                 "and SIGNOFF_DIR from the environment, and --corner, --vdd, --seed, --netlist and --work must then be "
                 "left out.")
 SUPPLY_TOLERANCE_V = 1e-6
+BITS = 5                        # trim bits, trim4 the MSB
 # The section's nets where Newton's method starts, each with its key in the sizes file: X, Y, the load gates,
 # the tail bias, the references' gates, each vctrl at the middle code, each vgate and the sources of the loops'
 # error amplifiers; the loops' sensed midpoints start at X and Y. Without the bias cell's three, Newton's method
@@ -177,6 +178,16 @@ def sample(text, source):
 
 
 # DECKS
+
+def bit_lines(vdd):
+    """Control lines that set every trim bit from the vector code."""
+    lines = []
+    for bit in range(BITS):
+        lines += [f"let bit = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})",
+                  f"let level = bit * {vdd:g}",
+                  f"alter Vtrim{bit} dc = $&level"]
+    return lines
+
 
 def fill(template, values):
     text = template

@@ -1,4 +1,3 @@
-"""biquad1m: the whole section from its cells, as the plan's section Cells and Differential mapping draw it."""
 import math
 from dataclasses import dataclass
 

@@ -1,11 +1,3 @@
-"""The section bench: every binding figure of biquad1m at one corner or mismatch sample, in one ngspice process.
-
-The deck sweeps the 32 codes, hands the sweep's notches to vantage_notch.trim
-(through ngspice's shell command, so that the search is the one the trim
-command runs), and measures supply, response, noise and THD at the code it
-chooses. It runs on the schematic and on a flat extraction alike: every
-nodeset and probe names its net in the form of the netlist at hand.
-"""
 import math
 import re
 import sys
@@ -14,16 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice, trim
-from .benchdeck import (BENCHES, NODESETS, BenchError, Committed, committed, fill, is_part, noise_parts, read_wrdata,
-                        thd_of)
+from . import ngspice, trim
+from .benchdeck import (BENCHES, BITS, NODESETS, BenchError, bit_lines, committed, fill, is_part,
+                        noise_parts, read_wrdata, thd_of)
 from .output import note
 from .restore import restore
 
 TOP = "biquad1m"
 INSTANCE = "xdut"
 SUB_CELLS = ("pair_cc", "gm_unit", "gm_unit_iso", "bias", "gm_in", "cmfb_x", "cmfb_y", "dac5")
-BITS = 5                        # trim4 is the MSB
 THD_FREQUENCY = 100e3
 THD_AMPLITUDE = 0.025           # V peak at inp against cm; inn moves the other way: 100 mVpp differential
 THD_PERIODS = (1, 2)            # settle one period, then analyse one
@@ -134,16 +125,6 @@ def net_name(cells, net):
 
 
 # THE RUN
-
-def bit_lines(vdd):
-    """Control lines that set every trim bit from the vector code."""
-    lines = []
-    for bit in range(BITS):
-        lines += [f"let bit = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})",
-                  f"let level = bit * {vdd:g}",
-                  f"alter Vtrim{bit} dc = $&level"]
-    return lines
-
 
 def prepare(setting, cells_folder="cells"):
     """The run folder's netlists, every res_xhigh_po restored: the cells that the netlist at hand does not
@@ -354,7 +335,12 @@ def read_result(folder, done, values, target, periods=THD_PERIODS):
 
 
 def run(setting, design, sizes, python=sys.executable, periods=THD_PERIODS):
-    """One section run; the figures, or a failure that names what went wrong."""
+    """One section run in one ngspice process: the figures, or a failure that names what went wrong.
+
+    Between the sweep and the measurements the deck runs this module through
+    ngspice's shell command, so that the code comes from the search of
+    vantage_notch.trim.
+    """
     values = committed(sizes, setting.corner.name)
     folder = Path(setting.folder)
     folder.mkdir(parents=True, exist_ok=True)

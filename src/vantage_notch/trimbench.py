@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, ngspice, trim
-from .benchdeck import (BENCHES, NODESETS, BenchError, bias_placement, check_common_modes, committed, fill,
-                        section_cells)
+from .benchdeck import (BENCHES, BITS, NODESETS, BenchError, bias_placement, bit_lines, check_common_modes,
+                        committed, fill, section_cells)
 from .bias import read_bias_size
 from .biquad import solve
 from .cmfb import floating_cl, mim_side
@@ -14,7 +14,6 @@ from .output import note
 from .restore import restore
 from .transconductor import gm_unit_name
 
-BITS = 5                   # trim4 is the MSB
 # The zero-current state of the bias cell also solves the DC equations and draws some nA, so a code's
 # operating point fails under this fraction of the bias cell's committed supply at the corner.
 SUPPLY_FLOOR = 0.5
@@ -33,16 +32,6 @@ def levels(code, vdd):
     if not 0 <= code <= trim.LAST:
         raise BenchError(f"trim code {code} lies outside 0 to {trim.LAST}")
     return [vdd if code >> bit & 1 else 0.0 for bit in range(BITS)]
-
-
-def bit_lines(vdd):
-    """Control lines that set every trim bit from the vector code."""
-    lines = []
-    for bit in range(BITS):
-        lines += [f"let bit = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})",
-                  f"let level = bit * {vdd:g}",
-                  f"alter Vtrim{bit} dc = $&level"]
-    return lines
 
 
 @dataclass(frozen=True)

@@ -259,9 +259,9 @@ Each operating point starts with gmin stepping and a relative tolerance of 1e-6.
 
 Each fault of the specification is a patch under `tests/faults/`, planted by `signoff` in a copy of the project. `tests/test_faults.py` applies every patch to a copy of the tracked tree with `patch --dry-run`, so a change that moves the lines a patch rewrites fails the tests at once.
 
-Before it judges a `spec:` fault, `signoff` runs every row of the specification once more on the clean design, one run at a time, so the power-up and cell benches run twice in each sign-off run.
+A `spec:` fault runs the row it names once more, at that row's corners, on the planted copy. It can catch nothing while that row fails on the clean design, and `signoff` then asks for the fault's pending row.
 
 | fault | patch | caught by |
 |---|---|---|
 | no_guard_ring | the p+ ring of `pair_cc` is drawn as metal only | `lvs:pair_cc`, whose body net is then untied |
-| half_degeneration_w_thd, half_degeneration_w_notch | every reader of the sizes file takes M7 to M10 at half W/L (M9 and M10 at half width, M7 and M8 at twice their length, as half their width cannot be drawn) | `spec:thd` and `spec:notch_trimmed`, once the `section` bench exists; pending until then |
+| half_degeneration_w_thd, half_degeneration_w_notch | every reader of the sizes file takes M7 to M10 at half W/L (M9 and M10 at half width, M7 and M8 at twice their length, as half their width cannot be drawn) | `spec:notch_trimmed` catches it on the schematic: at the tt and ss corners the notch at code 31 reaches only 739 to 907 kHz, while the ff corners still land; `spec:thd` fails on the clean design until `biquad1m` is drawn, so that entry stays pending |
