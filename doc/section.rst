@@ -100,17 +100,181 @@ The noise figure is the one of ``vantage-notch noise`` on the section core, whic
 Figures
 -------
 
-@FIGURES@
+The seven corners and the 30 mismatch samples at tt on the schematic, from ``signoff run signoff/notch1m.toml`` in ``.ci/run`` on a clean clone at commit ``32d2208``. Every figure meets its limit at the seven corners, and the notch rises with every code in every run. Over the samples one figure misses: the largest step of sample 19, 2.11 % against at most 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - notch (kHz)
+     - largest step (%)
+     - depth (dB)
+     - noise at 100 kHz (nV/rtHz)
+     - supply per Gm (uA)
+     - THD (dBc)
+   * - tt
+     - 13
+     - 1003.0
+     - 1.45
+     - 42.0
+     - 110.7
+     - 6.32
+     - −70.0
+   * - tt_cold
+     - 12
+     - 996.5
+     - 1.51
+     - 44.9
+     - 105.1
+     - 5.49
+     - −68.3
+   * - tt_hot
+     - 17
+     - 997.1
+     - 1.47
+     - 36.4
+     - 111.3
+     - 7.47
+     - −71.5
+   * - ss_cold
+     - 22
+     - 1002.9
+     - 1.48
+     - 49.1
+     - 110.4
+     - 5.37
+     - −65.2
+   * - ss_hot
+     - 28
+     - 997.7
+     - 1.47
+     - 40.1
+     - 119.5
+     - 7.31
+     - −68.8
+   * - ff_cold
+     - 3
+     - 1003.6
+     - 1.56
+     - 40.3
+     - 97.4
+     - 5.61
+     - −71.4
+   * - ff_hot
+     - 7
+     - 1001.8
+     - 1.62
+     - 32.2
+     - 105.1
+     - 7.64
+     - −74.2
+
+Over the 30 samples at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least
+     - greatest
+     - limit
+   * - notch (kHz)
+     - 993.2 (tt sample 21)
+     - 1007.5 (tt sample 27)
+     - 970 to 1030
+   * - largest step (%)
+     - 1.16 (tt sample 28)
+     - 2.11 (tt sample 19)
+     - at most 2
+   * - depth (dB)
+     - 41.5 (tt sample 24)
+     - 42.4 (tt sample 2)
+     - at least 20
+   * - noise at 100 kHz (nV/rtHz)
+     - 109.3 (tt sample 12)
+     - 112.5 (tt sample 24)
+     - at most 150
+   * - supply per Gm (uA)
+     - 6.21 (tt sample 5)
+     - 6.48 (tt sample 1)
+     - at most 15
+   * - THD (dBc)
+     - −72.4 (tt sample 8)
+     - −63.2 (tt sample 27)
+     - at most −40
+
+The chosen code over the samples runs from 2 to 22.
+
+Sample 19 misses the step row at every part of its range: its 31 steps lie between 1.76 and 2.11 %, against 1.38 to 1.45 % at tt. Its notch runs from 659 kHz at code 0 to 1185 kHz at code 31, where tt runs from 834 to 1288 kHz and sample 8, at the other end of the spread, from 956 to 1341 kHz. So the sample's Gm2 and Gm3 sit at a lower effective overdrive than their taps give, where Gm rises faster with the overdrive and every step is larger. The likeliest cause is mismatch between M9 and M10 of Gm2 and Gm3 and chain 2's replica of them, which moves the effective overdrive where the taps cannot follow. This was read from the sweep's notches only; which devices of the sample give the shift was not traced. The row stays on ``signoff/pending`` with its figure.
 
 Faults
 ------
 
-@FAULTS@
+From the same CI run. The patch of ``half_degeneration_w`` halves W/L of M7 to M10 in every ``gm_unit``, so Gm falls at every code. ``spec:notch_trimmed`` catches it: at tt and the ss corners the notch of code 31 stays below 970 kHz, and the search returns code 31 out of range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - notch (kHz)
+   * - tt
+     - 31 (out of range)
+     - 907.0
+   * - tt_cold
+     - 31 (out of range)
+     - 901.7
+   * - tt_hot
+     - 31 (out of range)
+     - 868.1
+   * - ss_cold
+     - 31 (out of range)
+     - 762.0
+   * - ss_hot
+     - 31 (out of range)
+     - 739.0
+   * - ff_cold
+     - 28
+     - 1001.1
+   * - ff_hot
+     - 30
+     - 1008.3
+
+``half_degeneration_w_thd`` cannot be judged yet, because ``spec:thd`` fails on the clean design while ``biquad1m`` has no layout; it stays on ``signoff/pending``. The plan expects it to survive, since halving W makes each ``gm_unit`` more linear.
 
 Run time
 --------
 
-@RUNTIME@
+Times of ``.ci/run`` on a clean clone at commit ``32d2208`` under ``taskset -c 0,1`` with an empty HOME (59 s more for the virtual environment):
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - time (s)
+     - plan's budget (s)
+   * - ``make netlists``
+     - 453
+     - 480
+   * - ``pytest``
+     - 336
+     - 300
+   * - ``signoff run``, spec group
+     - 1752
+     -
+   * - ``signoff run``
+     - 2331
+     - 2100
+   * - ``make test``
+     - 3129
+     - 3000
+
+In that run one section run took 40 to 106 s (median 56 s, 40 s at tt, 83 s at ff_cold), 2208 s for the 37 runs. Three runs met a wrong operating point at a code and ran it again from gmin stepping. The plan gives a section run 60 s of CPU; the median run keeps it, a third of the runs do not.
+
+What a run spends, at tt on an idle core (``vantage-notch section --corner tt``, about 52 s in all): 3.5 s to read the netlist, 27 s for the 33 operating points and windows of the sweep, 1.5 s for the response, 1 s for the noise, 17 s for THD (400 steps of 50 ns) and about 5 s in Python (restoring the netlists, the search, the plots). Newton's method takes about 35 iterations an operating point at tt and up to 110 at ff_cold. The nodesets cost about 10 ms an iteration on top of the 13 ms of the circuit, because ngspice clears every other entry of a nodeset node's matrix row in each early iteration; without them the operating points take gmin stepping from zero, 130 to 600 iterations, and the sweep 160 s.
+
+The power-up benches took 379 s (1 us ramps) and 531 s (1 ms ramps) for their 27 runs each, against 578 and 4150 s at commit ``51868a8`` before their largest time step was doubled.
 
 Open points
 -----------
