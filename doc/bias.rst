@@ -129,7 +129,7 @@ The benches ramp ``vdd`` from 0 V with every node discharged (``uic``) and compa
      - 1.92 %
      - 3.01 mV
 
-The transient integrates by Gear with a largest step of a 250th of the run. On the trapezoidal rule at a thousandth of the run, the 1 ms ramp of a mismatch sample at ss_cold (seed 9014, on the schematic) stopped ngspice with a time step too small at 0.736 ms, near the body node of chain 2's diode copy of M9. Gear at that step stopped seed 9003 instead. At a 250th of the run, Gear finished all eleven samples tried (seeds 9001 to 9010 and 9014), with the same errors to three decimals as a 4000th of the run on either rule, in 11 to 20 s a run against 35 to 48 s. These were scratch runs of the bench's deck on the schematic at commit ``cca7d8e``, with the step and rule changed. A run that still stops with a time step too small is run once more at a 4000th of the run. ``tests/test_powerup.py`` runs seed 9014 from the command's options. At commit ``cca7d8e`` it read tail +0.22 %, string +0.23 % and ``vcm`` +0.90 mV against the committed values at ss_cold.
+The transient integrates by Gear with a largest step of a 125th of the run. On the trapezoidal rule at a thousandth of the run, the 1 ms ramp of a mismatch sample at ss_cold (seed 9014, on the schematic) stopped ngspice with a time step too small at 0.736 ms, near the body node of chain 2's diode copy of M9. Gear at that step stopped seed 9003 instead. At a 250th of the run, Gear finished all eleven samples tried (seeds 9001 to 9010 and 9014), with the same errors to three decimals as a 4000th of the run on either rule, in 11 to 20 s a run against 35 to 48 s. These were scratch runs of the bench's deck on the schematic at commit ``cca7d8e``, with the step and rule changed. A run that still stops with a time step too small is run once more at a 4000th of the run. With the graded strings a 250th of the run crawled through a few microseconds near 0.14 V of supply in the 1 ms ramps at tt and ss_hot, 220 to 440 s a run in the CI run at commit ``51868a8``, so since commit ``0e70df9`` a run takes a 125th first, then a 250th and a 4000th after a time step too small. The 1 ms runs then took 14 to 25 s on the extraction, and the figures moved by at most 0.18 % of tail current (at the hot corners). ``tests/test_powerup.py`` runs seed 9014 from the command's options. At commit ``cca7d8e`` it read tail +0.22 %, string +0.23 % and ``vcm`` +0.90 mV against the committed values at ss_cold.
 
 The RC extraction of ``bias`` holds about 30,600 wire resistors. One 1 us ramp at tt on it, the deck that ``signoff run`` wrote at commit ``521fa31`` run again with ``.option klu``, took 154 s, and with ngspice's default solver it had not finished after 9 minutes. The same bench takes about 15 s on the capacitance extraction, so the cell keeps capacitance only and a 'tool:' row on ``signoff/pending`` says so. The RC run read tail +0.26 %, string −0.03 % and ``vcm`` −0.20 mV, against +0.60 %, +0.01 % and +0.00 mV from ``signoff sim signoff/notch1m.toml powerup_fast --corner tt`` on the capacitance extraction at commit ``ee964a8``, with the same bench.
 

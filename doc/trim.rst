@@ -153,7 +153,7 @@ Calibration
 3. A binary search finds the largest code whose notch is at or below the target.
 4. That code and the next one, never beyond 31, are compared, and the one closer to the target is kept.
 
-The command runs the search with one ngspice process per code it tries, and in a second process sweeps all 32 codes, each with 21 points around the previous code's notch, and runs the same search over the sweep's notches. Each fresh process checks its operating point against the zero-current state of the bias: the bias cell must draw at least half its committed supply at the corner, and X and Y must sit at ``vcm``. The sweep checks that at code 0 and then reads ``vbn`` at every later code, which must stay within 10 mV of code 0's. The input common mode is held at the design's output common mode, without the passes of the noise bench that set it equal to the output's, because the notch moves by about 1 Hz with it. One operating point of the section core with ``dac5`` takes about 1.8 to 2.7 s on a loaded machine, against the 0.6 s that the plan's budget of a section run assumed. A fresh search takes 8 to 14 s a code, and a sweep 82 to 219 s, in the runs below.
+The command runs the search with one ngspice process per code it tries, and in a second process sweeps all 32 codes, each with 21 points around the previous code's notch, and runs the same search over the sweep's notches. Each fresh process checks its operating point against the zero-current state of the bias: the bias cell must draw at least half its committed supply at the corner, and X and Y must sit at ``vcm``. The sweep checks that at code 0, then reads ``vbn`` and the bias cell's supply at every later code from the operating point that each AC analysis keeps, and runs a code whose bias cell draws less than half its committed supply once more from gmin stepping. ``vbn`` must stay within 10 mV of code 0's. The input common mode is held at the design's output common mode, without the passes of the noise bench that set it equal to the output's, because the notch moves by about 1 Hz with it. One operating point of the section core with ``dac5`` took about 1.8 to 2.7 s on a loaded machine from gmin stepping, against the 0.6 s that the plan's budget of a section run assumed. A fresh search took 8 to 14 s a code, and a sweep 82 to 219 s, in the runs below. Since commit ``e02c653`` both decks start Newton's method from the nodesets of the sizes file with KLU, as the section bench does (``doc/section.rst``), and the three-corner test of fresh runs against the sweep takes about 200 s on two cores instead of 361 s.
 
 The calibration at the seven corners below comes from ``vantage-notch trim --corner NAME --jobs 2`` at commit ``a728cb6``, one run per corner. The target is 1 MHz, and the specification's window is 970 to 1030 kHz. The step is the largest rise of the notch from one code to the next over the 32-code sweep, in % of the lower notch.
 
