@@ -154,6 +154,7 @@ def deck(setting, design, values, paths, found, python, periods=THD_PERIODS):
     nodeset = " ".join(f"v({net_name(found, net)})={values.nodes[key]:.6g}" for net, key in NODESETS)
     probes = "print v(outp) v(outn) " + " ".join(f"v({net_name(found, net)})" for net in PROBES)
     points, low, high = trim.COARSE
+    least, most = supply_band(values)
     period = 1 / THD_FREQUENCY
     source = Path(__file__).resolve().parents[1]
     choose = (f"PYTHONPATH={source} {python} -m vantage_notch.sectionrun {Path(setting.folder).resolve()} "
@@ -174,8 +175,8 @@ def deck(setting, design, values, paths, found, python, periods=THD_PERIODS):
         "FINE_LOW": f"{1 - trim.FINE_SPAN:g}",
         "FINE_HIGH": f"{1 + trim.FINE_SPAN:g}",
         "CHOOSE": choose,
-        "SUPPLY_LEAST": f"{supply_band(values)[0]:.6g}",
-        "SUPPLY_MOST": f"{supply_band(values)[1]:.6g}",
+        "SUPPLY_LEAST": f"{least:.6g}",
+        "SUPPLY_MOST": f"{most:.6g}",
         **{net.upper(): net_name(found, net) for net in PROBES},
         "PROBES": probes,
         "BODE": f"{BODE[0]} {BODE[1]:g} {BODE[2]:g}",

@@ -46,6 +46,7 @@ class Bench:
         section = solve(self.design.targets)
         dac = " ".join("vdd" if port == "vdd" else "0" if port == "vss" else port for port in dac_ports())
         points, low, high = trim.COARSE
+        start = committed(self.sizes, corner.name).nodes
         return fill((BENCHES / "section_trim.sp").read_text(), {
             "HEADER": corners.header(corner, mismatch=seed is not None, seed=seed or 1).rstrip(),
             "CELLS": str(Path(self.cells).resolve()),
@@ -55,8 +56,7 @@ class Bench:
             "TRIM_SOURCES": "\n".join(f"Vtrim{bit} trim{bit} 0 {level:g}"
                                       for bit, level in enumerate(levels(first, corner.vdd))),
             "DAC_NODES": dac,
-            "NODESET": " ".join(f"v({net})={committed(self.sizes, corner.name).nodes[key]:.6g}"
-                                for net, key in NODESETS),
+            "NODESET": " ".join(f"v({net})={start[key]:.6g}" for net, key in NODESETS),
             "ICM": f"{self.design.operating.output_cm:g}",
             "CF_SIDE": f"{mim_side(section.c_f):g}",
             "CL_SIDE": f"{mim_side(floating_cl(section, self.design.cmfb) / 2):g}",
