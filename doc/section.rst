@@ -11,9 +11,9 @@ The section, biquad1m
    * - ``inp``, ``inn``
      - signal input, common mode at the output's (about 1.45 V)
    * - ``outp``, ``outn``
-     - filtered output
+     - filtered output, R_P to ``vdd`` on each side. The figures are taken unloaded, and a load capacitance lowers the cutoff.
    * - ``trim0`` … ``trim4``
-     - trim code, 1.8 V CMOS levels, ``trim4`` the MSB
+     - trim code, 1.8 V CMOS levels, ``trim4`` the MSB, found at the operating temperature
    * - ``vdd``, ``vss``
      - 1.8 V supply and ground
 

@@ -153,6 +153,8 @@ Calibration
 3. A binary search finds the largest code whose notch is at or below the target.
 4. That code and the next one, never beyond 31, are compared, and the one closer to the target is kept.
 
+The code is found at the die's operating temperature. The section has no tuning loop, and a code found at 27 °C and held to 125 °C leaves the 970 to 1030 kHz window at ss.
+
 The command runs the search with one ngspice process per code it tries, and in a second process sweeps all 32 codes, each with 21 points around the previous code's notch, and runs the same search over the sweep's notches. Each fresh process checks its operating point against the zero-current state of the bias: the bias cell must draw at least half its committed supply at the corner, and X and Y must sit at ``vcm``. The sweep checks that at code 0, then reads ``vbn`` and the bias cell's supply at every later code from the operating point that each AC analysis keeps, and runs a code whose bias cell draws less than half its committed supply once more from gmin stepping. ``vbn`` must stay within 10 mV of code 0's. The input common mode is held at the design's output common mode, without the passes of the noise bench that set it equal to the output's, because the notch moves by about 1 Hz with it. One operating point of the section core with ``dac5`` took about 1.8 to 2.7 s on a loaded machine from gmin stepping, against the 0.6 s that the plan's budget of a section run assumed. A fresh search took 8 to 14 s a code, and a sweep 82 to 219 s, in the runs below. Since commit ``e02c653`` both decks start Newton's method from the nodesets of the sizes file with KLU, as the section bench does (``doc/section.rst``), and the three-corner test of fresh runs against the sweep takes about 200 s on two cores instead of 361 s.
 
 The calibration at the seven corners below comes from ``vantage-notch trim --corner NAME --jobs 2`` at commit ``a728cb6``, one run per corner. The target is 1 MHz, and the specification's window is 970 to 1030 kHz. The step is the largest rise of the notch from one code to the next over the 32-code sweep, in % of the lower notch.
@@ -227,6 +229,6 @@ The calibration at the seven corners below comes from ``vantage-notch trim --cor
 
 Every corner lands within 0.41 % of 1 MHz, against the window of 3 %, and every step is at most 1.56 %, against the limit of 2 %. At every corner the search over the sweep gave the code of the fresh search. The ends of the range keep margin where the coverage study put it: code 31 reaches 5.0 % above the target at ss_hot, and code 0 lies 5.8 % below it at ff_cold. The notch moves a little less than Gm2 from code to code (1.49 % against 1.58 % at tt). The cause was not looked into.
 
-These runs are the nominal part only. Mismatch samples of the calibration, the section's layout and the section bench that judges notch_trimmed and trim_step in signoff are not built yet, and ``signoff/pending`` lists them.
+These runs are the nominal part only. The section bench runs the same search on ``biquad1m`` at the seven corners and over the 30 mismatch samples, and judges notch_trimmed and trim_step in signoff (``doc/section.rst``). The section's layout is not drawn yet, and ``signoff/pending`` lists it.
 
 ``tests/test_trim.py`` holds the search to its cases (a target below code 0, above code 31, exactly at a code, between two codes nearer either one, no notch, a garbled or missing sweep file), and runs the search on fresh processes and on the sweep at tt, ss_cold and ff_hot, which must give the same code.
